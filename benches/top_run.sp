@@ -1,0 +1,74 @@
+vref top_run: whole circuit from enable, fast mode, at the trim code found in this run
+.include $ROOT/spice/vref_core.spice
+.include $ROOT/benches/include/sequencer.spice
+.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/vref_top.spice
+
+* capacitor units of the array, for the charge equation
+.csparam ca_units=12
+.csparam cb0_units=64
+.param code=8
+.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
+.param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
+
+* supplies, settled before enable
+VDD vdd_src 0 {vdd}
+RVDD vdd_src vdd 1
+VDVDD dvdd 0 {dvdd}
+VLD vld 0 {vdd}
+RH1 dvdd half 100k
+RH2 half 0 100k
+
+* firmware pins through 1 kOhm, 1 ns edges
+VRST rst_src 0 PWL(0 0 20n 0 21n {dvdd})
+VEN enable_src 0 PWL(0 0 100n 0 101n {dvdd})
+VFAST fast_src 0 {dvdd}
+VT0 t0_src 0 {dvdd*bit0}
+VT1 t1_src 0 {dvdd*bit1}
+VT2 t2_src 0 {dvdd*bit2}
+VT3 t3_src 0 {dvdd*bit3}
+RRST rst_src rst_n 1k
+REN enable_src enable 1k
+RFAST fast_src fast_mode 1k
+RT0 t0_src trim_in0 1k
+RT1 t1_src trim_in1 1k
+RT2 t2_src trim_in2 1k
+RT3 t3_src trim_in3 1k
+
+XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
++ p1 p1e p2 hold bias_ok vref_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+let tcorner = @rvdd[temp]
+
+* emitter stage at 0 and 85 C: VBE at 8 units when p1e falls, at 1 unit when hold falls
+option temp=0
+tran 1n 3.2u 0 5n
+meas tran vbe8_0c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
+meas tran vbe1_0c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
+option temp=85
+tran 1n 3.2u 0 5n
+meas tran vbe8_85c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
+meas tran vbe1_85c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
+
+* code from the charge equation: CB/CA zeroes the drift of CA*VBE8 + CB*dVBE
+let cb_units = ca_units * (vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - (vbe8_0c - vbe1_0c))
+let code = floor(cb_units - cb0_units + 0.5)
+if code < 0
+  let code = 0
+end
+if code > 15
+  let code = 15
+end
+print cb_units code
+
+* the run itself, at the corner's temperature
+alterparam code=$&code
+reset
+option temp=$&tcorner
+tran 1n 6.5u 0 5n
+wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(vref)
+.endc
+.end

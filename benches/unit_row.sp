@@ -1,0 +1,106 @@
+* unit_row: VBE and delta VBE over temperature, and the eight-unit current after the gates attach
+
+* local inverter pair, the complement after one stage and the true level after two
+.subckt drive_pair a q qb vdd vss
+XN1 qb a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP1 qb a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends drive_pair
+
+VDD vdd 0 {vdd}
+
+* one fast-mode frame from phase 1: i1 rises and i8 falls before phase 2, then 250 ns later
+* i8 rises and i1 falls before the next phase 1, one 10 ns clock apart each time
+VI8 i8_in 0 dc 0 pwl(0 {vdd} 300n {vdd} 302n 0 550n 0 552n {vdd})
+VI1 i1_in 0 dc 0 pwl(0 0 290n 0 292n {vdd} 560n {vdd} 562n 0)
+XDI8 i8_in i8 i8b vdd 0 drive_pair
+XDI1 i1_in i1 i1b vdd 0 drive_pair
+XDEN vdd en enb vdd 0 drive_pair
+XDFAST vdd fast fastb vdd 0 drive_pair
+
+* blocks
+XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
+XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
+
+* loads: CA, CB and CF plates on vbe, the OTA bias diode on ib, its input gate on vcm
+XCVBE vbe 0 cap_cmim w=24.5u l=24.5u
+XOTAD ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XOTAIN otad vcm otat vdd sg13_lv_pmos w=10u l=0.5u ng=1
+
+.control
+set num_threads=1
+save v(i8) v(vbe) v(vb) @n.xrow.xu1.nsg13_lv_pmos[ids] @n.xrow.xu2.nsg13_lv_pmos[ids]
++ @n.xrow.xu3.nsg13_lv_pmos[ids] @n.xrow.xu4.nsg13_lv_pmos[ids] @n.xrow.xu6.nsg13_lv_pmos[ids]
++ @n.xrow.xu7.nsg13_lv_pmos[ids] @n.xrow.xu8.nsg13_lv_pmos[ids] @n.xrow.xu9.nsg13_lv_pmos[ids]
+
+* attach transient at the corner's own temperature
+tran 0.5n 2.5u
+let vsup = v(i8)[0]
+let vhalf = vsup / 2
+let isum = @n.xrow.xu1.nsg13_lv_pmos[ids] + @n.xrow.xu2.nsg13_lv_pmos[ids]
++ + @n.xrow.xu3.nsg13_lv_pmos[ids] + @n.xrow.xu4.nsg13_lv_pmos[ids]
++ + @n.xrow.xu6.nsg13_lv_pmos[ids] + @n.xrow.xu7.nsg13_lv_pmos[ids]
++ + @n.xrow.xu8.nsg13_lv_pmos[ids] + @n.xrow.xu9.nsg13_lv_pmos[ids]
+meas tran t_attach when v(i8)=vhalf rise=1
+let t_sample = t_attach + 220n
+meas tran i_sample find isum at=$&t_sample
+meas tran i_settled find isum at=2.4u
+let unit_error_pct = 100 * abs(i_sample - i_settled) / abs(i_settled)
+set unit_error_pct = $&unit_error_pct
+set vsup = $&vsup
+
+* operating points at 0, 27 and 85 C, eight units then the centre unit
+option temp=0
+alter vi8 dc=$vsup
+alter vi1 dc=0
+op
+set vbe8_0 = $&v(vbe)
+let vdsat = abs(@n.xrow.xu1.nsg13_lv_pmos[vdss])
+set vdsat_0 = $&vdsat
+alter vi8 dc=0
+alter vi1 dc=$vsup
+op
+set vbe1_0 = $&v(vbe)
+
+option temp=27
+alter vi8 dc=$vsup
+alter vi1 dc=0
+op
+set vbe8_27 = $&v(vbe)
+alter vi8 dc=0
+alter vi1 dc=$vsup
+op
+set vbe1_27 = $&v(vbe)
+
+option temp=85
+alter vi8 dc=$vsup
+alter vi1 dc=0
+op
+set vbe8_85 = $&v(vbe)
+alter vi8 dc=0
+alter vi1 dc=$vsup
+op
+set vbe1_85 = $&v(vbe)
+
+* zero-TC weight of delta VBE and the sum it gives
+let dvbe_0c_mv = 1000 * ($vbe8_0 - $vbe1_0)
+let dvbe_27c_mv = 1000 * ($vbe8_27 - $vbe1_27)
+let dvbe_85c_mv = 1000 * ($vbe8_85 - $vbe1_85)
+let cb_over_ca = 1000 * ($vbe8_0 - $vbe8_85) / (dvbe_85c_mv - dvbe_0c_mv)
+let v0_v = $vbe8_27 + cb_over_ca * dvbe_27c_mv / 1000
+let unit_headroom_mv = 1000 * ($vsup - $vbe8_0 - $vdsat_0)
+
+echo "vbe8_0c_v = $vbe8_0"
+echo "vbe8_27c_v = $vbe8_27"
+echo "vbe8_85c_v = $vbe8_85"
+echo "dvbe_0c_mv = $&dvbe_0c_mv"
+echo "dvbe_27c_mv = $&dvbe_27c_mv"
+echo "dvbe_85c_mv = $&dvbe_85c_mv"
+echo "cb_over_ca = $&cb_over_ca"
+echo "v0_v = $&v0_v"
+echo "unit_error_pct = $unit_error_pct"
+echo "unit_headroom_mv = $&unit_headroom_mv"
+.endc
+
+.end

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches, from the waveforms that each deck writes with wrdata.
+
+Run as a bench's post script: `python3 scripts/vref_measure.py BENCH`. It reads the files that the deck
+left in $SIGNOFF_DIR and prints `name = number` lines. Any missing file, column or edge is an error.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(header) < 2 or len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no column {name}; have {', '.join(sorted(waves))}") from None
+
+
+# edges and means
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, signal, level, rising=True, after=None):
+    edges = crossings(time, signal, level, rising)
+    if after is not None:
+        edges = edges[edges >= after]
+    if len(edges) == 0:
+        kind = "rising" if rising else "falling"
+        raise MeasureError(f"no {kind} crossing of {level:g}" + (f" after {after:g} s" if after is not None else ""))
+    return edges[0]
+
+
+def time_average(time, signal, start, stop):
+    """Mean of a waveform over [start, stop], by the trapezoid rule on the simulator's points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def frame_mean(time, signal, frame_starts, start, stop, frames):
+    """Mean over the last whole frames that lie in [start, stop]; frame_starts are the rises of p1."""
+    starts = np.asarray(frame_starts)
+    starts = starts[(starts >= start) & (starts <= stop)]
+    if len(starts) < frames + 1:
+        raise MeasureError(f"{len(starts) - 1 if len(starts) else 0} whole frames between {start:g} and {stop:g} s, "
+                           f"{frames} needed")
+    return time_average(time, signal, starts[-frames - 1], starts[-1])
+
+
+# figures
+
+def box_tc_ppm(temperatures, values):
+    """Box temperature coefficient: the spread of the values over the temperature span, against their mean."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or len(values) != len(temperatures):
+        raise MeasureError("box TC needs two or more temperatures, one value each")
+    span = temperatures.max() - temperatures.min()
+    if span <= 0:
+        raise MeasureError("box TC needs two distinct temperatures")
+    return float((values.max() - values.min()) / (values.mean() * span) * 1e6)
+
+
+def line_mv_per_v(supplies, values):
+    """Worst spread of the output over the supply range, in mV per V."""
+    supplies = np.asarray(supplies, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or len(values) != len(supplies):
+        raise MeasureError("line sensitivity needs two or more supplies, one value each")
+    span = supplies.max() - supplies.min()
+    if span <= 0:
+        raise MeasureError("line sensitivity needs two distinct supplies")
+    return float((values.max() - values.min()) / span * 1e3)
+
+
+def code_margin_mv(drift_by_code, code):
+    """How much more the neighbours of the code drift from 0 to 85 C than the code itself, in mV.
+
+    Negative when a neighbour drifts less, that is when the code is not the best of the three.
+    """
+    for each in (code - 1, code, code + 1):
+        if each not in drift_by_code:
+            raise MeasureError(f"no drift for code {each}")
+    neighbour = min(drift_by_code[code - 1], drift_by_code[code + 1])
+    return float((neighbour - drift_by_code[code]) * 1e3)
+
+
+# benches
+
+def logic_level(waves, name="vdd"):
+    return 0.5 * float(np.median(column(waves, name)))
+
+
+def measure_top_run(folder):
+    waves = read_wrdata(os.path.join(folder, "top_run.txt"))
+    time = column(waves, "time")
+    vref = column(waves, "v(vref)")
+    half = logic_level(waves, "v(dvdd)")
+
+    enable_time = first_crossing(time, column(waves, "v(enable)"), half)
+    valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
+    starts = crossings(time, column(waves, "v(p1)"), half)
+    final = frame_mean(time, vref, starts, valid_time, time[-1], frames=2)
+    at_valid = float(np.interp(valid_time, time, vref))
+    return {
+        "vref_mean_v": final,
+        "valid_time_us": (valid_time - enable_time) * 1e6,
+        "valid_error_mv": abs(at_valid - final) * 1e3,
+    }
+
+
+def main(argv):
+    benches = {"top_run": measure_top_run}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: vref_measure.py {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = benches[argv[1]](folder)
+    except MeasureError as error:
+        print(f"vref_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,56 @@
+* cap_array: MIM unit array CA, CB0, trim units, CF (schematic)
+
+* one unit, 2.3 um square, about 8.3 fF; the top plate (PLUS) faces x
+.subckt cap_unit top bottom
+XC1 top bottom cap_cmim w=2.3u l=2.3u
+.ends cap_unit
+
+* four units side by side
+.subckt cap_quad top bottom
+XU1 top bottom cap_unit
+XU2 top bottom cap_unit
+XU3 top bottom cap_unit
+XU4 top bottom cap_unit
+.ends cap_quad
+
+.subckt cap_array x vbe ca cf tp0 tp1 tp2 tp3
+
+* CA, 12 u
+XA1 x ca cap_quad
+XA2 x ca cap_quad
+XA3 x ca cap_quad
+
+* CF, 21 u
+XF1 x cf cap_quad
+XF2 x cf cap_quad
+XF3 x cf cap_quad
+XF4 x cf cap_quad
+XF5 x cf cap_quad
+XF6 x cf cap_unit
+
+* CB0, 64 u, always on vbe
+XB1 x vbe cap_quad
+XB2 x vbe cap_quad
+XB3 x vbe cap_quad
+XB4 x vbe cap_quad
+XB5 x vbe cap_quad
+XB6 x vbe cap_quad
+XB7 x vbe cap_quad
+XB8 x vbe cap_quad
+XB9 x vbe cap_quad
+XB10 x vbe cap_quad
+XB11 x vbe cap_quad
+XB12 x vbe cap_quad
+XB13 x vbe cap_quad
+XB14 x vbe cap_quad
+XB15 x vbe cap_quad
+XB16 x vbe cap_quad
+
+* trim units 1, 2, 4, 8 u
+XT0 x tp0 cap_unit
+XT1A x tp1 cap_unit
+XT1B x tp1 cap_unit
+XT2 x tp2 cap_quad
+XT3A x tp3 cap_quad
+XT3B x tp3 cap_quad
+.ends cap_array

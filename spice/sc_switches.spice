@@ -1,0 +1,47 @@
+* sc_switches: S1 to S6 and the static trim switches
+
+.subckt sc_switches vdd vss vbe x out vref ca cf tp0 tp1 tp2 tp3
++ p1 p1b p1e p1eb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b
+
+* S1, vbe to CA in phase 1; vbe reaches 0.75 V cold, so the PMOS carries it there
+XS1N vbe p1 ca vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS1P vbe p1b ca vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* S2, CA to vss in phase 2
+XS2 ca p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* S3, x to out on p1e
+* Kept at 3 um so its channel charge stays small; its resistance is covered by the
+* extra Miller capacitance in the OTA during phase 1.
+XS3N out p1e x vss sg13_lv_nmos w=3u l=0.13u ng=1
+XS3P out p1eb x vdd sg13_lv_pmos w=3u l=0.13u ng=1
+
+* S3 dummies on x, half size, drain and source shorted, driven in antiphase
+XD3N x p1eb x vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XD3P x p1e x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+
+* S4, CF to vss in phase 1
+XS4 cf p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* S5, CF to out in phase 2
+XS5N out p2 cf vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS5P out p2b cf vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* S6, out to vref while hold is high
+XS6N out hold vref vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS6P out holdb vref vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* trim plates: on vbe when the bit is set, else on vss
+XT0N vbe t0 tp0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT0P vbe t0b tp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XT0G tp0 t0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT1N vbe t1 tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT1P vbe t1b tp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XT1G tp1 t1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT2N vbe t2 tp2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT2P vbe t2b tp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XT2G tp2 t2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT3N vbe t3 tp3 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT3P vbe t3b tp3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XT3G tp3 t3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends sc_switches

@@ -1,0 +1,466 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of vref_seq against a behavioural model of the frame timing
+module vref_seq_tb;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       enable = 1'b0;
+  logic       fast_mode = 1'b0;
+  logic [3:0] trim = 4'd0;
+  logic       bias_ok = 1'b0;
+
+  wire        en, fast, p1, p1e, p2, hold, i8, i1, valid;
+  wire  [3:0] trim_q;
+  wire [12:0] all_outputs = {en, fast, trim_q, p1, p1e, p2, hold, i8, i1, valid};
+
+  vref_seq dut (
+      .clk(clk), .rst_n(rst_n), .enable(enable), .fast_mode(fast_mode), .trim(trim),
+      .bias_ok(bias_ok), .en(en), .fast(fast), .trim_q(trim_q), .p1(p1), .p1e(p1e), .p2(p2),
+      .hold(hold), .i8(i8), .i1(i1), .valid(valid)
+  );
+
+  always #5 clk = ~clk;
+
+  localparam int FAST_SLOT = 25;
+  localparam int SLOW_SLOT = 500;
+  localparam int SYNC_STAGES = 2;
+  localparam int MAX_MESSAGES = 20;
+
+  int failures = 0;
+  int messages = 0;
+  bit reset_seen = 1'b0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (messages < MAX_MESSAGES) $display("FAIL at %0t: %s", $time, what);
+    messages++;
+  endtask
+
+  function automatic bit in_range(input int value, input int low, input int high);
+    return value >= low && value <= high;
+  endfunction
+
+  // ------------------------------------------------------------------
+  // Reference model
+  //
+  // The model keeps absolute clock numbers: when the next frame starts,
+  // when the running one started and its slot. Each output is then a range
+  // of the offset into the frame or of the distance to the next frame.
+  // ------------------------------------------------------------------
+
+  typedef enum int {OFF, WAITING, RUNNING} mode_t;
+
+  mode_t    model_mode;
+  int       edge_count;
+  int       next_start;
+  int       frame_start;
+  int       frame_slot;
+  bit       in_frame;
+  bit       frame_quiet;
+  int       counted;
+  bit       model_valid;
+  bit       model_fast;
+  bit [3:0] model_trim;
+  bit [SYNC_STAGES+1:0] bias_history;
+  bit       stopped;
+
+  bit       exp_en, exp_fast, exp_p1, exp_p1e, exp_p2, exp_hold, exp_i8, exp_i1, exp_valid;
+  bit [3:0] exp_trim;
+
+  task automatic model_reset();
+    model_mode   = OFF;
+    next_start   = 0;
+    frame_start  = 0;
+    frame_slot   = SLOW_SLOT;
+    in_frame     = 1'b0;
+    frame_quiet  = 1'b0;
+    counted      = 0;
+    model_valid  = 1'b0;
+    model_fast   = 1'b0;
+    model_trim   = 4'd0;
+    bias_history = '0;
+    stopped      = 1'b1;
+    predict();
+  endtask
+
+  task automatic predict();
+    int offset, to_next;
+
+    exp_en    = model_mode != OFF;
+    exp_fast  = model_fast;
+    exp_trim  = model_trim;
+    exp_valid = model_valid;
+    exp_p1    = 1'b0;
+    exp_p1e   = 1'b0;
+    exp_p2    = 1'b0;
+    exp_hold  = 1'b0;
+    exp_i8    = 1'b0;
+    exp_i1    = model_mode != OFF;
+
+    if (model_mode == RUNNING) begin
+      to_next = next_start - edge_count;
+      exp_i8  = to_next <= 2;
+      exp_i1  = to_next != 1;
+
+      if (in_frame) begin
+        offset   = edge_count - frame_start;
+        exp_p1   = in_range(offset, 0, frame_slot - 3);
+        exp_p1e  = in_range(offset, 0, frame_slot - 4);
+        exp_p2   = in_range(offset, frame_slot, 2 * frame_slot - 3);
+        exp_hold = !frame_quiet && in_range(offset, frame_slot + frame_slot / 2, 2 * frame_slot - 4);
+        if (offset <= frame_slot - 2) exp_i8 = 1'b1;
+        if (offset <= frame_slot - 3) exp_i1 = 1'b0;
+      end
+    end
+  endtask
+
+  task automatic model_step();
+    bit synced_now, synced_before, change;
+
+    edge_count++;
+    bias_history  = {bias_history[SYNC_STAGES:0], bias_ok};
+    synced_now    = bias_history[SYNC_STAGES];
+    synced_before = bias_history[SYNC_STAGES+1];
+    stopped       = 1'b0;
+
+    if (!enable) begin
+      stopped     = model_mode != OFF;
+      model_mode  = OFF;
+      counted     = 0;
+      model_valid = 1'b0;
+    end else if (model_mode == OFF) begin
+      model_mode = WAITING;
+    end else if (model_mode == WAITING) begin
+      if (synced_now && !synced_before) begin
+        model_mode = RUNNING;
+        in_frame   = 1'b0;
+        next_start = edge_count + 2;
+      end
+    end else if (!synced_now) begin
+      stopped     = 1'b1;
+      model_mode  = WAITING;
+      counted     = 0;
+      model_valid = 1'b0;
+    end else begin
+      if (edge_count == next_start) begin
+        change      = fast_mode != model_fast || trim != model_trim;
+        frame_quiet = change;
+        if (change && !model_valid) counted = 0;
+        model_fast  = fast_mode;
+        model_trim  = trim;
+        frame_slot  = fast_mode ? FAST_SLOT : SLOW_SLOT;
+        in_frame    = 1'b1;
+        frame_start = edge_count;
+        next_start  = edge_count + 2 * frame_slot;
+      end
+
+      if (in_frame && !frame_quiet && edge_count - frame_start == 2 * frame_slot - 3) begin
+        counted++;
+        if (counted >= 4) model_valid = 1'b1;
+      end
+    end
+
+    predict();
+  endtask
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) model_reset();
+    else model_step();
+  end
+
+  // ------------------------------------------------------------------
+  // Checks, taken in the middle of every clock
+  // ------------------------------------------------------------------
+
+  int  sample_count = 0;
+  int  p1_fall_at = -1, p2_fall_at = -1;
+  int  last_phase = 0;
+  int  min_dead_12 = -1, min_dead_21 = -1;
+  int  p1_rises = 0, hold_falls = 0;
+  bit  prev_en, prev_p1, prev_p1e, prev_p2, prev_hold, prev_i8, prev_i1, prev_valid;
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  task automatic compare(input string name, input logic actual, input bit expected);
+    if (actual !== expected)
+      fail($sformatf("%s is %b, model %b", name, actual, expected));
+  endtask
+
+  task automatic note_dead(inout int least, input int gap, input string direction);
+    if (least < 0 || gap < least) least = gap;
+    if (gap < 2) fail($sformatf("dead time %s is %0d clocks", direction, gap));
+  endtask
+
+  always @(negedge clk) begin
+    if (reset_seen) begin
+      sample_count++;
+
+      // unknown outputs
+      if ($isunknown(all_outputs))
+        fail("unknown value on an output");
+
+      // against the model
+      compare("en", en, exp_en);
+      compare("fast", fast, exp_fast);
+      if (trim_q !== exp_trim) fail($sformatf("trim_q is %b, model %b", trim_q, exp_trim));
+      compare("p1", p1, exp_p1);
+      compare("p1e", p1e, exp_p1e);
+      compare("p2", p2, exp_p2);
+      compare("hold", hold, exp_hold);
+      compare("i8", i8, exp_i8);
+      compare("i1", i1, exp_i1);
+      compare("valid", valid, exp_valid);
+
+      // phases apart
+      if (p1 && p2) fail("p1 and p2 high together");
+
+      if (prev_p1 && !p1) p1_fall_at = sample_count;
+      if (prev_p2 && !p2) p2_fall_at = sample_count;
+      if (!prev_p2 && p2 && last_phase == 1) note_dead(min_dead_12, sample_count - p1_fall_at, "p1 to p2");
+      if (!prev_p1 && p1 && last_phase == 2) note_dead(min_dead_21, sample_count - p2_fall_at, "p2 to p1");
+      if (p1) last_phase = 1;
+      if (p2) last_phase = 2;
+
+      // p1e inside p1, hold inside p2
+      if (p1e && !p1) fail("p1e high outside p1");
+      if (!prev_p1 && p1 && !p1e) fail("p1e did not rise with p1");
+      if (prev_p1 && !p1 && prev_p1e && !stopped) fail("p1e still high in the last clock of p1");
+      if (hold && !p2) fail("hold high outside p2");
+      if (prev_p2 && !p2 && prev_hold && !stopped) fail("hold still high in the last clock of p2");
+
+      // make before break, and only in the dead time
+      if (en && !i8 && !i1) fail("i8 and i1 both low while enabled");
+      if (prev_i1 && !i1 && !stopped && !(prev_i8 && i8)) fail("i1 fell without i8 high");
+      if (prev_i8 && !i8 && !stopped && !(prev_i1 && i1)) fail("i8 fell without i1 high");
+      if ((prev_i8 != i8 || prev_i1 != i1) && (p1 || p2)) fail("unit enable switched during a phase");
+      if (!prev_en && en && !i1) fail("i1 did not rise with en");
+      if (!en && (p1 || p1e || p2 || hold || i8 || i1 || valid)) fail("output high while en is low");
+
+      if (!prev_p1 && p1) p1_rises++;
+      if (prev_hold && !hold) hold_falls++;
+      if (!prev_valid && valid && !prev_hold) fail("valid rose away from the end of a hold pulse");
+
+      prev_en    = en;
+      prev_p1    = p1;
+      prev_p1e   = p1e;
+      prev_p2    = p2;
+      prev_hold  = hold;
+      prev_i8    = i8;
+      prev_i1    = i1;
+      prev_valid = valid;
+    end
+  end
+
+  // ------------------------------------------------------------------
+  // Stimulus helpers; inputs change on the falling edge
+  // ------------------------------------------------------------------
+
+  task automatic clocks(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic apply_reset();
+    @(negedge clk);
+    #2 rst_n = 1'b0;
+    #1;
+    if ($isunknown(all_outputs) || all_outputs !== '0)
+      fail("outputs not all zero with reset applied");
+    enable    = 1'b0;
+    bias_ok   = 1'b0;
+    fast_mode = 1'b0;
+    trim      = 4'd0;
+    clocks(3);
+    rst_n = 1'b1;
+    clocks(2);
+  endtask
+
+  // Wait for valid and check how many frames it took from the mark.
+  task automatic expect_valid(input int frames, input int mark, input string label);
+    int waited;
+    waited = 0;
+    while (!valid && waited < 200_000) begin
+      clocks(1);
+      waited++;
+    end
+    if (!valid) fail($sformatf("%s: valid never rose", label));
+    else if (p1_rises - mark != frames)
+      fail($sformatf("%s: valid after %0d frames, expected %0d", label, p1_rises - mark, frames));
+    else $display("%s: valid after %0d frames at %0t", label, frames, $time);
+  endtask
+
+  task automatic expect_no_frames(input int count, input string label);
+    int mark;
+    mark = p1_rises;
+    clocks(count);
+    if (p1_rises != mark) fail($sformatf("%s: frames ran without a fresh bias_ok edge", label));
+  endtask
+
+  task automatic switch_off();
+    enable = 1'b0;
+    clocks(3);
+    bias_ok = 1'b0;
+    clocks(20);
+  endtask
+
+  // Start from enable low; bias_ok follows enable after a start-up delay.
+  task automatic start(input bit mode, input bit [3:0] code, input int frames, input string label);
+    int mark;
+    fast_mode = mode;
+    trim      = code;
+    enable    = 1'b1;
+    clocks(150);
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    expect_valid(frames, mark, label);
+  endtask
+
+  // Move to the middle of the phase-1 slot of the next frame.
+  task automatic mid_phase1();
+    @(posedge p1);
+    clocks(5);
+  endtask
+
+  task automatic check_valid_held(input int count, input string label);
+    repeat (count) begin
+      clocks(1);
+      if (!valid) begin
+        fail($sformatf("%s: valid dropped", label));
+        return;
+      end
+    end
+  endtask
+
+  // ------------------------------------------------------------------
+  // Cases
+  // ------------------------------------------------------------------
+
+  int mark, holds_before;
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+
+    // reset test from power-up
+    #1 rst_n = 1'b0;
+    #1;
+    if ($isunknown(all_outputs) || all_outputs !== '0)
+      fail("outputs not all zero with reset applied at power-up");
+    clocks(3);
+    rst_n = 1'b1;
+    clocks(2);
+
+    // normal fast start; fast differs from its reset value, so five frames
+    start(1'b1, 4'd0, 5, "fast start");
+    clocks(3 * 2 * FAST_SLOT);
+    switch_off();
+
+    // normal slow start from reset, nothing changes at the first frame
+    apply_reset();
+    start(1'b0, 4'd0, 4, "slow start");
+    clocks(2 * SLOW_SLOT);
+    switch_off();
+
+    // mode change mid-frame, both ways, with valid high
+    start(1'b1, 4'd0, 5, "fast restart");
+    mid_phase1();
+    holds_before = hold_falls;
+    fast_mode = 1'b0;
+    check_valid_held(2 * FAST_SLOT + 2 * SLOW_SLOT, "mode change to slow");
+    if (hold_falls != holds_before + 1) fail("mode change: hold pulse in the changed frame");
+    mid_phase1();
+    fast_mode = 1'b1;
+    check_valid_held(2 * SLOW_SLOT + 4 * FAST_SLOT, "mode change to fast");
+
+    // trim change mid-frame with valid high
+    mid_phase1();
+    holds_before = hold_falls;
+    trim = 4'd9;
+    check_valid_held(4 * FAST_SLOT, "trim change");
+    if (hold_falls != holds_before + 1) fail("trim change: hold pulse in the changed frame");
+    switch_off();
+
+    // trim change taken in frame 4 while valid is low: the count starts again
+    fast_mode = 1'b1;
+    trim      = 4'd9;
+    enable    = 1'b1;
+    clocks(150);
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    wait (p1_rises == mark + 3);
+    clocks(5);
+    trim = 4'd4;
+    wait (p1_rises == mark + 5);
+    if (valid) fail("trim change in frame 4: valid rose after that frame");
+    expect_valid(8, mark, "trim change in frame 4");
+    switch_off();
+
+    // trim pins differ from the registered code at the first frame
+    start(1'b1, 4'd12, 5, "new trim at first frame");
+    clocks(4 * FAST_SLOT);
+
+    // bias_ok lost and back with enable held high
+    mid_phase1();
+    bias_ok = 1'b0;
+    clocks(SYNC_STAGES + 2);
+    if (valid || p1 || p1e || p2 || hold || i8 || !i1)
+      fail("bias_ok loss: frames did not stop");
+    expect_no_frames(100, "bias_ok loss");
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    expect_valid(4, mark, "bias_ok return");
+    clocks(2 * FAST_SLOT);
+
+    // enable off for 50 ns with bias_ok still high: a fresh edge is needed
+    enable = 1'b0;
+    clocks(5);
+    enable = 1'b1;
+    expect_no_frames(200, "enable off 50 ns");
+    bias_ok = 1'b0;
+    clocks(10);
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    expect_valid(4, mark, "enable off 50 ns");
+
+    // enable off for 1 us, bias_ok falls behind it and returns late
+    enable = 1'b0;
+    clocks(3);
+    bias_ok = 1'b0;
+    clocks(97);
+    enable = 1'b1;
+    expect_no_frames(150, "enable off 1 us");
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    expect_valid(4, mark, "enable off 1 us");
+
+    // bias_ok already high when enable rises
+    enable = 1'b0;
+    clocks(20);
+    enable = 1'b1;
+    expect_no_frames(200, "bias_ok high at enable");
+    bias_ok = 1'b0;
+    clocks(10);
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    expect_valid(4, mark, "bias_ok high at enable");
+
+    // reset in the middle of a frame
+    mid_phase1();
+    #3 rst_n = 1'b0;
+    #1;
+    if ($isunknown(all_outputs) || all_outputs !== '0)
+      fail("outputs not all zero with reset applied mid-frame");
+    clocks(3);
+    rst_n = 1'b1;
+    clocks(20);
+    switch_off();
+
+    if (min_dead_12 < 0 || min_dead_21 < 0) fail("no dead time seen in one direction");
+    $display("least dead time: %0d clocks p1 to p2, %0d clocks p2 to p1", min_dead_12, min_dead_21);
+    $display("failures = %0d", failures);
+    $display("min_dead_clocks = %0d",
+             (min_dead_12 < 0 || min_dead_21 < 0) ? 0 :
+             (min_dead_12 < min_dead_21 ? min_dead_12 : min_dead_21));
+    $finish;
+  end
+
+endmodule

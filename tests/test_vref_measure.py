@@ -1,0 +1,152 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import vref_measure as vm  # noqa: E402
+
+
+def write_wave(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# box TC
+
+def test_box_tc_known_answer():
+    # 0.600 V and 0.601 V over 85 K: 1 mV / (0.6005 V * 85 K) = 19.59 ppm/K
+    assert vm.box_tc_ppm([0, 27, 85], [0.600, 0.6005, 0.601]) == pytest.approx(19.592, rel=1e-3)
+
+
+def test_box_tc_takes_the_spread_whatever_the_order():
+    rising = vm.box_tc_ppm([0, 27, 85], [0.600, 0.6012, 0.6004])
+    falling = vm.box_tc_ppm([0, 27, 85], [0.6004, 0.6012, 0.600])
+    assert rising == pytest.approx(falling)
+    assert rising == pytest.approx(1.2e-3 / (np.mean([0.600, 0.6012, 0.6004]) * 85) * 1e6)
+
+
+def test_box_tc_needs_a_span():
+    with pytest.raises(vm.MeasureError):
+        vm.box_tc_ppm([27, 27], [0.6, 0.601])
+    with pytest.raises(vm.MeasureError):
+        vm.box_tc_ppm([0], [0.6])
+
+
+# line sensitivity
+
+def test_line_known_answer_and_sign():
+    # 0.6 mV over 0.24 V is 2.5 mV/V, for a rising or a falling output
+    assert vm.line_mv_per_v([1.08, 1.2, 1.32], [0.6000, 0.6003, 0.6006]) == pytest.approx(2.5)
+    assert vm.line_mv_per_v([1.08, 1.2, 1.32], [0.6006, 0.6003, 0.6000]) == pytest.approx(2.5)
+
+
+def test_line_needs_two_supplies():
+    with pytest.raises(vm.MeasureError):
+        vm.line_mv_per_v([1.2], [0.6])
+
+
+# code margin
+
+def test_code_margin_sign():
+    assert vm.code_margin_mv({7: 0.003, 8: 0.001, 9: 0.002}, 8) == pytest.approx(1.0)
+    assert vm.code_margin_mv({7: 0.002, 8: 0.001, 9: 0.003}, 8) == pytest.approx(1.0)
+    assert vm.code_margin_mv({7: 0.0005, 8: 0.001, 9: 0.003}, 8) == pytest.approx(-0.5)
+
+
+def test_code_margin_needs_neighbours():
+    with pytest.raises(vm.MeasureError):
+        vm.code_margin_mv({8: 0.001, 9: 0.002}, 8)
+
+
+# averages and edges
+
+def test_time_average_of_a_sine_over_whole_periods():
+    time = np.linspace(0, 4e-6, 4001)
+    wave = 0.6 + 0.01 * np.sin(2 * np.pi * time / 1e-6)
+    assert vm.time_average(time, wave, 1e-6, 3e-6) == pytest.approx(0.6, abs=1e-7)
+
+
+def test_time_average_on_uneven_points():
+    time = np.array([0, 1e-9, 2e-9, 10e-9])
+    wave = np.array([0, 1e-9, 2e-9, 10e-9]) * 1e8
+    assert vm.time_average(time, wave, 0, 10e-9) == pytest.approx(0.5)
+
+
+def test_crossing_times_rising_and_falling():
+    time = np.array([0, 1, 2, 3, 4], dtype=float)
+    wave = np.array([0, 1, 1, 0, 0], dtype=float)
+    assert vm.crossings(time, wave, 0.5)[0] == pytest.approx(0.5)
+    assert vm.crossings(time, wave, 0.5, rising=False)[0] == pytest.approx(2.5)
+
+
+def test_frame_mean_uses_whole_frames_only():
+    time = np.linspace(0, 10e-6, 10001)
+    starts = np.arange(0, 10e-6, 0.5e-6)
+    wave = np.where(time < 9e-6, 0.5, 0.6)
+    assert vm.frame_mean(time, wave, starts, 0, 9.9e-6, frames=2) == pytest.approx(0.55, abs=1e-4)
+    with pytest.raises(vm.MeasureError):
+        vm.frame_mean(time, wave, starts, 9e-6, 9.9e-6, frames=2)
+
+
+# top_run figures from a synthetic record
+
+def synthetic_run(path, settle_error=0.0):
+    time = np.linspace(0, 6e-6, 6001)
+    dvdd = np.full_like(time, 1.2)
+    enable = np.where(time > 0.1e-6, 1.2, 0.0)
+    valid = np.where(time > 3.6e-6, 1.2, 0.0)
+    p1 = np.where((time > 1.6e-6) & (np.mod(time - 1.6e-6, 0.5e-6) < 0.23e-6), 1.2, 0.0)
+    vref = 0.6 + settle_error * np.exp(-(time - 3.6e-6) / 0.2e-6) * (time > 3.6e-6)
+    vref = np.where(time < 3.6e-6, 0.6 + settle_error, vref)
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(vref)"],
+               [time, dvdd, enable, valid, p1, vref])
+
+
+def test_top_run_known_answer(tmp_path):
+    synthetic_run(tmp_path / "top_run.txt", settle_error=2e-3)
+    figures = vm.measure_top_run(str(tmp_path))
+    assert figures["valid_time_us"] == pytest.approx(3.5, abs=2e-3)
+    assert figures["valid_error_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["vref_mean_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_top_run_fails_without_a_valid_edge(tmp_path):
+    time = np.linspace(0, 6e-6, 601)
+    zeros = np.zeros_like(time)
+    write_wave(tmp_path / "top_run.txt", ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(vref)"],
+               [time, zeros + 1.2, zeros + 1.2 * (time > 1e-7), zeros, zeros, zeros + 0.6])
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_run(str(tmp_path))
+
+
+def test_garbled_and_missing_records_fail(tmp_path):
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(tmp_path / "absent.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(vref)\n0 0.6\n1e-9 nan\n")
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(garbled))
+    short = tmp_path / "short.txt"
+    short.write_text("time v(vref)\n0 0.6\n1e-9\n")
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(short))
+    words = tmp_path / "words.txt"
+    words.write_text("time v(vref)\n0 0.6\n1e-9 ok\n")
+    with pytest.raises(vm.MeasureError):
+        vm.read_wrdata(str(words))
+
+
+def test_missing_column_fails(tmp_path):
+    write_wave(tmp_path / "top_run.txt", ["time", "v(vref)"], [np.linspace(0, 1, 5), np.zeros(5)])
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_run(str(tmp_path))
+
+
+def test_command_line_exit_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vm.main(["vref_measure.py", "top_run"]) == 1
+    assert vm.main(["vref_measure.py", "nobench"]) == 2
