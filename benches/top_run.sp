@@ -6,7 +6,7 @@ vref top_run: whole circuit from enable, fast mode, at the trim code found in th
 
 * capacitor units of the array, for the charge equation
 .csparam ca_units=12
-.csparam cb0_units=64
+.csparam cb0_units=62
 .param code=8
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
@@ -69,6 +69,6 @@ alterparam code=$&code
 reset
 option temp=$&tcorner
 tran 1n 6.5u 0 5n
-wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(vref)
+wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(p2) v(hold) v(vref) v(xtop.xcore.vbe) i(vdd)
 .endc
 .end

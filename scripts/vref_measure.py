@@ -95,6 +95,23 @@ def frame_mean(time, signal, frame_starts, start, stop, frames):
     return time_average(time, signal, starts[-frames - 1], starts[-1])
 
 
+def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
+    """Mean over the last whole frames before stop whose value CH took after start.
+
+    A change at start is taken at the next frame start, and that frame has no hold pulse, so only frames
+    that begin after the first hold pulse of a later frame count.
+    """
+    frame_starts = np.asarray(frame_starts)
+    hold_falls = np.asarray(hold_falls)
+    taken = frame_starts[frame_starts > start]
+    if len(taken) == 0:
+        raise MeasureError(f"no frame starts after {start:g} s")
+    holds = hold_falls[hold_falls > taken[0]]
+    if len(holds) == 0:
+        raise MeasureError(f"no hold pulse after {taken[0]:g} s")
+    return frame_mean(time, signal, frame_starts, holds[0], stop, frames)
+
+
 # figures
 
 def box_tc_ppm(temperatures, values):
@@ -157,8 +174,66 @@ def measure_top_run(folder):
     }
 
 
+def edges(waves):
+    half = logic_level(waves, "v(dvdd)")
+    time = column(waves, "time")
+    return (crossings(time, column(waves, "v(p1)"), half),
+            crossings(time, column(waves, "v(hold)"), half, rising=False))
+
+
+def trim_code(waves, time_point):
+    """The code on the trim pins at a time, from their levels."""
+    half = logic_level(waves, "v(dvdd)")
+    time = column(waves, "time")
+    code = 0
+    for bit in range(4):
+        if np.interp(time_point, time, column(waves, f"v(trim_in{bit})")) > half:
+            code += 1 << bit
+    return code
+
+
+def code_segments(waves, start):
+    """(start, stop, code) for each stretch of constant trim pins after start."""
+    time = column(waves, "time")
+    half = logic_level(waves, "v(dvdd)")
+    changes = []
+    for bit in range(4):
+        pin = column(waves, f"v(trim_in{bit})")
+        changes.extend(crossings(time, pin, half))
+        changes.extend(crossings(time, pin, half, rising=False))
+    bounds = sorted({start, time[-1], *[each for each in changes if start < each < time[-1]]})
+    return [(low, high, trim_code(waves, 0.5 * (low + high))) for low, high in zip(bounds[:-1], bounds[1:])]
+
+
+def measure_top_tc(folder):
+    means = {}
+    for temperature in (0, 27, 85):
+        waves = read_wrdata(os.path.join(folder, f"top_tc_{temperature}c.txt"))
+        time = column(waves, "time")
+        half = logic_level(waves, "v(dvdd)")
+        enable_time = first_crossing(time, column(waves, "v(enable)"), half)
+        valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
+        starts, holds = edges(waves)
+        vref = column(waves, "v(vref)")
+        for low, high, code in code_segments(waves, valid_time):
+            means[(temperature, code)] = settled_mean(time, vref, starts, holds, low, high, frames=2)
+    codes = sorted({code for _, code in means})
+    if len(codes) != 3 or codes[1] - codes[0] != 1 or codes[2] - codes[1] != 1:
+        raise MeasureError(f"the trim pins should step through a code and its two neighbours, not {codes}")
+    code = codes[1]
+    for key in [(temperature, each) for temperature in (0, 27, 85) for each in codes]:
+        if key not in means:
+            raise MeasureError(f"no settled mean at {key[0]} C, code {key[1]}")
+    drift = {each: abs(means[(85, each)] - means[(0, each)]) for each in codes}
+    return {
+        "vref_27_v": means[(27, code)],
+        "box_tc_ppm": box_tc_ppm([0, 27, 85], [means[(t, code)] for t in (0, 27, 85)]),
+        "code_margin_mv": code_margin_mv(drift, code),
+    }
+
+
 def main(argv):
-    benches = {"top_run": measure_top_run}
+    benches = {"top_run": measure_top_run, "top_tc": measure_top_tc}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: vref_measure.py {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -2,13 +2,13 @@
 
 .subckt bias_core vdd vss en enb fast fastb vb ib vcm bias_ok
 
-* PMOS mirror
+* PMOS mirror, long for low output conductance
 XP3 g3 g3 vdd vdd sg13_lv_pmos w=16u l=4u ng=1
 XP4 g1c g3 vdd vdd sg13_lv_pmos w=16u l=4u ng=1
 
 * weak-inversion pair, 1:8, cascoded
-* NMOS output conductance is high in weak inversion on this kit (about 60 %/V at L = 1 um),
-* so every NMOS that carries a copy of the core current sits under a cascode from g1c.
+* In weak inversion the sg13_lv NMOS current still rises by 40 to 60 % from VDS = 0.2 V to
+* 1 V at L = 1 to 2 um, so the pair and every NMOS output sit under a cascode from g1c.
 XC1 g1c g1c g1 vss sg13_lv_nmos w=4u l=1u ng=1
 XN1 g1 g1 vss vss sg13_lv_nmos w=4u l=2u ng=1
 XC2 g3 g1c n2 vss sg13_lv_nmos w=4u l=1u ng=1
@@ -45,8 +45,8 @@ XFOFF cgf fastb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIBOFF ib en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * vcm: replica diode over a resistor, and a follower of the same density
-* The resistor mixes rhigh (TC1 -2300 ppm/K) into rppd so that vcm stays flat against the
-* PTAT current, and its rhigh share follows the resistor corners opposite to temperature.
+* The rhigh share (TC1 -2300 ppm/K) flattens vcm against the PTAT current. rhigh also moves
+* further than rppd at the resistor corners, which pulls wcs-cold and bcs-hot back together.
 XP5 na g3 vdd vdd sg13_lv_pmos w=16u l=4u ng=1
 XREP na na nb vss sg13_lv_nmos w=4u l=1u ng=1
 XRV1 nb nm vss rhigh w=0.5u l=74u
@@ -54,6 +54,7 @@ XRV2 nm vss vss rppd w=0.5u l=284u
 XFOL vdd na vcm vss sg13_lv_nmos w=4u l=1u ng=1
 XVCC vcm g1c nvc vss sg13_lv_nmos w=4u l=1u ng=1
 XVCN nvc g1 vss vss sg13_lv_nmos w=4u l=2u ng=1
+* decap against the kicks of the OTA input and the vcm sampling switch
 XCVCM vcm vss cap_cmim w=26u l=26u
 XAOFF na enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XVCOFF vcm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

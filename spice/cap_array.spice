@@ -15,7 +15,7 @@ XU4 top bottom cap_unit
 
 .subckt cap_array x vbe ca cf tp0 tp1 tp2 tp3
 
-* CA, 12 u
+* CA, 12 u; CA/CF = 0.571 takes V0 = 1.043 V to 0.596 V
 XA1 x ca cap_quad
 XA2 x ca cap_quad
 XA3 x ca cap_quad
@@ -28,7 +28,7 @@ XF4 x cf cap_quad
 XF5 x cf cap_quad
 XF6 x cf cap_unit
 
-* CB0, 64 u, always on vbe
+* CB0, 62 u, always on vbe; the unit_row sweep puts the zero-TC CB/CA near 5.8
 XB1 x vbe cap_quad
 XB2 x vbe cap_quad
 XB3 x vbe cap_quad
@@ -44,7 +44,8 @@ XB12 x vbe cap_quad
 XB13 x vbe cap_quad
 XB14 x vbe cap_quad
 XB15 x vbe cap_quad
-XB16 x vbe cap_quad
+XB16 x vbe cap_unit
+XB17 x vbe cap_unit
 
 * trim units 1, 2, 4, 8 u
 XT0 x tp0 cap_unit

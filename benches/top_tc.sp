@@ -1,0 +1,82 @@
+vref top_tc: VREF at 0, 27 and 85 C at the trim code found in this run and at its two neighbours
+.include $ROOT/spice/vref_core.spice
+.include $ROOT/benches/include/sequencer.spice
+.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/vref_top.spice
+
+* capacitor units of the array, for the charge equation
+.csparam ca_units=12
+.csparam cb0_units=62
+.param code=8
+.func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
+
+* the code until 5.1 us, then its lower and its upper neighbour for 2.5 us each
+.param tlow=5.1u thigh=7.6u tedge=1n
+
+* supplies, settled before enable
+VDD vdd_src 0 {vdd}
+RVDD vdd_src vdd 1
+VDVDD dvdd 0 {dvdd}
+VLD vld 0 {vdd}
+RH1 dvdd half 100k
+RH2 half 0 100k
+
+* firmware pins through 1 kOhm, 1 ns edges
+VRST rst_src 0 PWL(0 0 20n 0 21n {dvdd})
+VEN enable_src 0 PWL(0 0 100n 0 101n {dvdd})
+VFAST fast_src 0 {dvdd}
+VT0 t0_src 0 PWL(0 {dvdd*bit(code,0)} {tlow} {dvdd*bit(code,0)} {tlow+tedge} {dvdd*bit(code-1,0)}
++ {thigh} {dvdd*bit(code-1,0)} {thigh+tedge} {dvdd*bit(code+1,0)})
+VT1 t1_src 0 PWL(0 {dvdd*bit(code,1)} {tlow} {dvdd*bit(code,1)} {tlow+tedge} {dvdd*bit(code-1,1)}
++ {thigh} {dvdd*bit(code-1,1)} {thigh+tedge} {dvdd*bit(code+1,1)})
+VT2 t2_src 0 PWL(0 {dvdd*bit(code,2)} {tlow} {dvdd*bit(code,2)} {tlow+tedge} {dvdd*bit(code-1,2)}
++ {thigh} {dvdd*bit(code-1,2)} {thigh+tedge} {dvdd*bit(code+1,2)})
+VT3 t3_src 0 PWL(0 {dvdd*bit(code,3)} {tlow} {dvdd*bit(code,3)} {tlow+tedge} {dvdd*bit(code-1,3)}
++ {thigh} {dvdd*bit(code-1,3)} {thigh+tedge} {dvdd*bit(code+1,3)})
+RRST rst_src rst_n 1k
+REN enable_src enable 1k
+RFAST fast_src fast_mode 1k
+RT0 t0_src trim_in0 1k
+RT1 t1_src trim_in1 1k
+RT2 t2_src trim_in2 1k
+RT3 t3_src trim_in3 1k
+
+XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
++ p1 p1e p2 hold bias_ok vref_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* emitter stage at 0 and 85 C: VBE at 8 units when p1e falls, at 1 unit when hold falls
+option temp=0
+tran 1n 3.2u 0 5n
+meas tran vbe8_0c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
+meas tran vbe1_0c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
+option temp=85
+tran 1n 3.2u 0 5n
+meas tran vbe8_85c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
+meas tran vbe1_85c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
+
+* code from the charge equation: CB/CA zeroes the drift of CA*VBE8 + CB*dVBE
+let cb_units = ca_units * (vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - (vbe8_0c - vbe1_0c))
+let code = floor(cb_units - cb0_units + 0.5)
+* a code at either end has one neighbour only; the bench then reports no margin
+if code < 1
+  let code = 1
+end
+if code > 14
+  let code = 14
+end
+print cb_units code
+
+* each temperature with the code and its neighbours
+alterparam code=$&code
+reset
+foreach temperature 0 27 85
+  option temp=$temperature
+  tran 1n 10.1u 0 5n
+  wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+end
+.endc
+.end
