@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 BUILD := build
-VVP := $(BUILD)/rtl/vref_seq.vvp
 
 .PHONY: all deps rtl gmid demo test pytest signoff clean
 
@@ -14,12 +13,18 @@ $(BUILD)/.deps: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p $(BUILD) && touch $@
 
-# sequencer image for d_cosim; ngspice's ivlng shim loads it by path
-rtl: $(VVP)
+# sequencer for d_cosim, built by Verilator through ngspice's vlnggen script
+# Icarus' libvvp runs once per process, and the whole-circuit decks run several transients.
+# vlnggen names its output after a .v source and finds none here, so the library comes out as .so.
+COSIM := $(BUILD)/rtl/vref_seq_pins.so
 
-$(VVP): rtl/vref_seq.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/vref_seq.sv
+rtl: $(COSIM)
+
+$(COSIM): rtl/vref_seq.sv benches/include/vref_seq_pins.sv
+	rm -rf $(BUILD)/rtl/cosim && mkdir -p $(BUILD)/rtl/cosim
+	cd $(BUILD)/rtl/cosim && ngspice vlnggen -- --top-module vref_seq_pins \
+		$(CURDIR)/benches/include/vref_seq_pins.sv $(CURDIR)/rtl/vref_seq.sv
+	mv $(BUILD)/rtl/cosim/.so $@
 
 gmid: deps
 	$(PYTHON) scripts/gmid_tables.py

@@ -11,17 +11,17 @@ vref top_run: whole circuit from enable, fast mode, at the trim code found in th
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
-* supplies, settled before enable
-VDD vdd_src 0 {vdd}
+* supplies, ramped and settled before enable
+VDD vdd_src 0 PWL(0 0 100n {vdd})
 RVDD vdd_src vdd 1
-VDVDD dvdd 0 {dvdd}
-VLD vld 0 {vdd}
+VDVDD dvdd 0 PWL(0 0 100n {dvdd})
+VLD vld 0 PWL(0 0 100n {vdd})
 RH1 dvdd half 100k
 RH2 half 0 100k
 
 * firmware pins through 1 kOhm, 1 ns edges
-VRST rst_src 0 PWL(0 0 20n 0 21n {dvdd})
-VEN enable_src 0 PWL(0 0 100n 0 101n {dvdd})
+VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
+VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd})
 VFAST fast_src 0 {dvdd}
 VT0 t0_src 0 {dvdd*bit0}
 VT1 t1_src 0 {dvdd*bit1}
@@ -41,20 +41,27 @@ XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 v
 .control
 set wr_singlescale
 set wr_vecnames
-let tcorner = @rvdd[temp]
+
+* corner temperature, read once the circuit is set up and before the search changes it
+op
+let corner_temp = @rvdd[temp]
+set corner_temp = "$&corner_temp"
 
 * emitter stage at 0 and 85 C: VBE at 8 units when p1e falls, at 1 unit when hold falls
+* Each figure is kept as a string, because the next analysis makes a new current plot.
 option temp=0
-tran 1n 3.2u 0 5n
+tran 1n 1.6u 0 2n
 meas tran vbe8_0c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
 meas tran vbe1_0c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
+set vbe8_0c = "$&vbe8_0c"
+set vbe1_0c = "$&vbe1_0c"
 option temp=85
-tran 1n 3.2u 0 5n
+tran 1n 1.6u 0 2n
 meas tran vbe8_85c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
 meas tran vbe1_85c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
 
 * code from the charge equation: CB/CA zeroes the drift of CA*VBE8 + CB*dVBE
-let cb_units = ca_units * (vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - (vbe8_0c - vbe1_0c))
+let cb_units = ca_units * ($vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - ($vbe8_0c - $vbe1_0c))
 let code = floor(cb_units - cb0_units + 0.5)
 if code < 0
   let code = 0
@@ -62,13 +69,13 @@ end
 if code > 15
   let code = 15
 end
-print cb_units code
+echo "trim code $&code from CB/CA = $&cb_units units"
 
 * the run itself, at the corner's temperature
 alterparam code=$&code
 reset
-option temp=$&tcorner
-tran 1n 6.5u 0 5n
+option temp=$corner_temp
+tran 1n 6.5u 0 2n
 wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(p2) v(hold) v(vref) v(xtop.xcore.vbe) i(vdd)
 .endc
 .end

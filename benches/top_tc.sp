@@ -13,17 +13,17 @@ vref top_tc: VREF at 0, 27 and 85 C at the trim code found in this run and at it
 * the code until 5.1 us, then its lower and its upper neighbour for 2.5 us each
 .param tlow=5.1u thigh=7.6u tedge=1n
 
-* supplies, settled before enable
-VDD vdd_src 0 {vdd}
+* supplies, ramped and settled before enable
+VDD vdd_src 0 PWL(0 0 100n {vdd})
 RVDD vdd_src vdd 1
-VDVDD dvdd 0 {dvdd}
-VLD vld 0 {vdd}
+VDVDD dvdd 0 PWL(0 0 100n {dvdd})
+VLD vld 0 PWL(0 0 100n {vdd})
 RH1 dvdd half 100k
 RH2 half 0 100k
 
 * firmware pins through 1 kOhm, 1 ns edges
-VRST rst_src 0 PWL(0 0 20n 0 21n {dvdd})
-VEN enable_src 0 PWL(0 0 100n 0 101n {dvdd})
+VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
+VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd})
 VFAST fast_src 0 {dvdd}
 VT0 t0_src 0 PWL(0 {dvdd*bit(code,0)} {tlow} {dvdd*bit(code,0)} {tlow+tedge} {dvdd*bit(code-1,0)}
 + {thigh} {dvdd*bit(code-1,0)} {thigh+tedge} {dvdd*bit(code+1,0)})
@@ -49,33 +49,37 @@ set wr_singlescale
 set wr_vecnames
 
 * emitter stage at 0 and 85 C: VBE at 8 units when p1e falls, at 1 unit when hold falls
+* Each figure is kept as a string, because the next analysis makes a new current plot.
 option temp=0
-tran 1n 3.2u 0 5n
+tran 1n 1.6u 0 2n
 meas tran vbe8_0c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
 meas tran vbe1_0c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
+set vbe8_0c = "$&vbe8_0c"
+set vbe1_0c = "$&vbe1_0c"
 option temp=85
-tran 1n 3.2u 0 5n
+tran 1n 1.6u 0 2n
 meas tran vbe8_85c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
 meas tran vbe1_85c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
 
 * code from the charge equation: CB/CA zeroes the drift of CA*VBE8 + CB*dVBE
-let cb_units = ca_units * (vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - (vbe8_0c - vbe1_0c))
+let cb_units = ca_units * ($vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - ($vbe8_0c - $vbe1_0c))
 let code = floor(cb_units - cb0_units + 0.5)
-* a code at either end has one neighbour only; the bench then reports no margin
+* both neighbours must exist
 if code < 1
   let code = 1
 end
 if code > 14
   let code = 14
 end
-print cb_units code
+echo "trim code $&code from CB/CA = $&cb_units units"
+echo "code = $&code"
 
 * each temperature with the code and its neighbours
 alterparam code=$&code
 reset
 foreach temperature 0 27 85
   option temp=$temperature
-  tran 1n 10.1u 0 5n
+  tran 1n 10.1u 0 2n
   wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 .endc

@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("failures", "min_dead_clocks")
-TIMEOUT_S = 600
 
 
 class BenchError(Exception):
@@ -34,10 +33,7 @@ def parse_figures(text):
 
 
 def run(command, what):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{what} took longer than {TIMEOUT_S} s")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout + result.stderr)
         raise BenchError(f"{what} failed with exit code {result.returncode}")

@@ -27,6 +27,9 @@ module vref_seq_tb;
   localparam int SYNC_STAGES = 2;
   localparam int MAX_MESSAGES = 20;
 
+  // The whole bench takes about 12 300 clocks; a stuck wait ends here.
+  localparam int MAX_CLOCKS = 60_000;
+
   int failures = 0;
   int messages = 0;
   bit reset_seen = 1'b0;
@@ -36,6 +39,14 @@ module vref_seq_tb;
     if (messages < MAX_MESSAGES) $display("FAIL at %0t: %s", $time, what);
     messages++;
   endtask
+
+  initial begin
+    repeat (MAX_CLOCKS) @(posedge clk);
+    fail($sformatf("bench still running after %0d clocks", MAX_CLOCKS));
+    $display("failures = %0d", failures);
+    $display("min_dead_clocks = 0");
+    $finish;
+  end
 
   function automatic bit in_range(input int value, input int low, input int high);
     return value >= low && value <= high;
