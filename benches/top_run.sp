@@ -42,37 +42,13 @@ XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 v
 set wr_singlescale
 set wr_vecnames
 
-* corner temperature, read once the circuit is set up and before the search changes it
-op
-let corner_temp = @rvdd[temp]
-set corner_temp = "$&corner_temp"
-
-* emitter stage at 0 and 85 C: VBE at 8 units when p1e falls, at 1 unit when hold falls
-* Each figure is kept as a string, because the next analysis makes a new current plot.
-option temp=0
-tran 1n 1.6u 0 2n
-meas tran vbe8_0c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
-meas tran vbe1_0c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
-set vbe8_0c = "$&vbe8_0c"
-set vbe1_0c = "$&vbe1_0c"
-option temp=85
-tran 1n 1.6u 0 2n
-meas tran vbe8_85c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
-meas tran vbe1_85c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
-
-* code from the charge equation: CB/CA zeroes the drift of CA*VBE8 + CB*dVBE
-let cb_units = ca_units * ($vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - ($vbe8_0c - $vbe1_0c))
-let code = floor(cb_units - cb0_units + 0.5)
-if code < 0
-  let code = 0
-end
-if code > 15
-  let code = 15
-end
-echo "trim code $&code from CB/CA = $&cb_units units"
+* trim code from this run's own emitter stage
+set code_low = 0
+set code_high = 15
+source $ROOT/benches/include/trim_search.ngs
 
 * the run itself, at the corner's temperature
-alterparam code=$&code
+alterparam code=$code
 reset
 option temp=$corner_temp
 tran 1n 6.5u 0 2n

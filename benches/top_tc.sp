@@ -48,34 +48,14 @@ XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 v
 set wr_singlescale
 set wr_vecnames
 
-* emitter stage at 0 and 85 C: VBE at 8 units when p1e falls, at 1 unit when hold falls
-* Each figure is kept as a string, because the next analysis makes a new current plot.
-option temp=0
-tran 1n 1.6u 0 2n
-meas tran vbe8_0c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
-meas tran vbe1_0c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
-set vbe8_0c = "$&vbe8_0c"
-set vbe1_0c = "$&vbe1_0c"
-option temp=85
-tran 1n 1.6u 0 2n
-meas tran vbe8_85c find v(xtop.xcore.vbe) when v(p1e)=v(half) fall=last
-meas tran vbe1_85c find v(xtop.xcore.vbe) when v(hold)=v(half) fall=last
-
-* code from the charge equation: CB/CA zeroes the drift of CA*VBE8 + CB*dVBE
-let cb_units = ca_units * ($vbe8_0c - vbe8_85c) / ((vbe8_85c - vbe1_85c) - ($vbe8_0c - $vbe1_0c))
-let code = floor(cb_units - cb0_units + 0.5)
+* trim code from this run's own emitter stage
 * both neighbours must exist
-if code < 1
-  let code = 1
-end
-if code > 14
-  let code = 14
-end
-echo "trim code $&code from CB/CA = $&cb_units units"
-echo "code = $&code"
+set code_low = 1
+set code_high = 14
+source $ROOT/benches/include/trim_search.ngs
+echo "code = $code"
 
-* each temperature with the code and its neighbours
-alterparam code=$&code
+alterparam code=$code
 reset
 foreach temperature 0 27 85
   option temp=$temperature

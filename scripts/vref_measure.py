@@ -85,18 +85,23 @@ def time_average(time, signal, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
-def frame_mean(time, signal, frame_starts, start, stop, frames):
-    """Mean over the last whole frames that lie in [start, stop]; frame_starts are the rises of p1."""
+def frame_window(frame_starts, start, stop, frames):
+    """(first, last) bounds of the last whole frames that lie in [start, stop]; frame_starts are the rises of p1."""
     starts = np.asarray(frame_starts)
     starts = starts[(starts >= start) & (starts <= stop)]
     if len(starts) < frames + 1:
         raise MeasureError(f"{len(starts) - 1 if len(starts) else 0} whole frames between {start:g} and {stop:g} s, "
                            f"{frames} needed")
-    return time_average(time, signal, starts[-frames - 1], starts[-1])
+    return float(starts[-frames - 1]), float(starts[-1])
 
 
-def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
-    """Mean over the last whole frames before stop whose value CH took after start.
+def frame_mean(time, signal, frame_starts, start, stop, frames):
+    """Mean over the last whole frames that lie in [start, stop]."""
+    return time_average(time, signal, *frame_window(frame_starts, start, stop, frames))
+
+
+def settled_window(frame_starts, hold_falls, start, stop, frames):
+    """Bounds of the last whole frames before stop whose value CH took after start.
 
     A change at start is taken at the next frame start, and that frame has no hold pulse, so only frames
     that begin after the first hold pulse of a later frame count.
@@ -109,7 +114,12 @@ def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
     holds = hold_falls[hold_falls > taken[0]]
     if len(holds) == 0:
         raise MeasureError(f"no hold pulse after {taken[0]:g} s")
-    return frame_mean(time, signal, frame_starts, holds[0], stop, frames)
+    return frame_window(frame_starts, holds[0], stop, frames)
+
+
+def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
+    """Mean over the last whole frames before stop whose value CH took after start."""
+    return time_average(time, signal, *settled_window(frame_starts, hold_falls, start, stop, frames))
 
 
 # figures
@@ -232,8 +242,59 @@ def measure_top_tc(folder):
     }
 
 
+def measure_top_modes(folder):
+    waves = read_wrdata(os.path.join(folder, "top_modes.txt"))
+    time = column(waves, "time")
+    half = logic_level(waves, "v(dvdd)")
+    vref = column(waves, "v(vref)")
+    supply = -column(waves, "i(vdd)")
+    enable_time = first_crossing(time, column(waves, "v(enable)"), half)
+    valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
+    change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
+    starts, holds = edges(waves)
+
+    fast = frame_window(starts, valid_time, change, frames=2)
+    slow = settled_window(starts, holds, change, time[-1], frames=1)
+    fast_frame = (fast[1] - fast[0]) / 2
+    if slow[1] - slow[0] < 10 * fast_frame:
+        raise MeasureError(f"a {slow[1] - slow[0]:g} s frame after the change is not a slow-mode frame")
+    return {
+        "mode_delta_mv": abs(time_average(time, vref, *fast) - time_average(time, vref, *slow)) * 1e3,
+        "idd_fast_ua": time_average(time, supply, *fast) * 1e6,
+        "idd_slow_ua": time_average(time, supply, *slow) * 1e6,
+    }
+
+
+def measure_top_line(folder):
+    waves = read_wrdata(os.path.join(folder, "top_line.txt"))
+    time = column(waves, "time")
+    half = logic_level(waves, "v(dvdd)")
+    vdd = column(waves, "v(vdd)")
+    vref = column(waves, "v(vref)")
+    enable_time = first_crossing(time, column(waves, "v(enable)"), half)
+    valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
+    starts, _ = edges(waves)
+
+    # the supply steps, from its level at valid, at the end, and halfway between them
+    low = float(np.interp(valid_time, time, vdd))
+    high = float(vdd[-1])
+    steps = [first_crossing(time, vdd, low + (high - low) * share, after=valid_time) for share in (0.25, 0.75)]
+    bounds = [valid_time, *steps, time[-1]]
+    supplies, values = [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        window = frame_window(starts, start, stop, frames=2)
+        supplies.append(time_average(time, vdd, *window))
+        values.append(time_average(time, vref, *window))
+    return {"line_mv_per_v": line_mv_per_v(supplies, values)}
+
+
 def main(argv):
-    benches = {"top_run": measure_top_run, "top_tc": measure_top_tc}
+    benches = {
+        "top_run": measure_top_run,
+        "top_tc": measure_top_tc,
+        "top_modes": measure_top_modes,
+        "top_line": measure_top_line,
+    }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: vref_measure.py {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

@@ -150,3 +150,81 @@ def test_command_line_exit_codes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vm.main(["vref_measure.py", "top_run"]) == 1
     assert vm.main(["vref_measure.py", "nobench"]) == 2
+
+
+# top_modes and top_line figures from synthetic records
+
+def frame_signals(time, starts, hold_frames):
+    """p1 high for the first 46 % of each frame, hold late in phase 2 of the frames listed."""
+    p1 = np.zeros_like(time)
+    hold = np.zeros_like(time)
+    for index, (start, stop) in enumerate(zip(starts[:-1], starts[1:])):
+        offset = time - start
+        length = stop - start
+        inside = (offset >= 0) & (offset < length)
+        p1[inside & (offset < 0.46 * length)] = 1.2
+        if index in hold_frames:
+            hold[inside & (offset > 0.75 * length) & (offset < 0.96 * length)] = 1.2
+    return p1, hold
+
+
+def synthetic_modes(path, slow_shift, stop=40e-6):
+    time = np.linspace(0, stop, int(stop / 1e-9) + 1)
+    fast_starts = list(np.arange(1.0e-6, 5.1e-6, 0.5e-6))
+    slow_starts = list(np.arange(15.0e-6, stop + 10e-6, 10e-6))
+    starts = np.array(fast_starts + slow_starts)
+    first_slow = len(fast_starts) - 1
+    holds = [index for index in range(len(starts)) if index != first_slow]
+    p1, hold = frame_signals(time, starts, holds)
+    dvdd = np.full_like(time, 1.2)
+    enable = np.where(time > 0.3e-6, 1.2, 0.0)
+    valid = np.where(time > 3.0e-6, 1.2, 0.0)
+    fast_mode = np.where(time < 4.7e-6, 1.2, 0.0)
+    vref = np.where(time < 24.6e-6, 0.600, 0.600 + slow_shift)
+    supply = np.where(time < 5.0e-6, -100e-6, -20e-6)
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(p1)", "v(hold)", "v(vref)",
+                      "i(vdd)"],
+               [time, dvdd, enable, valid, fast_mode, p1, hold, vref, supply])
+
+
+@pytest.mark.parametrize("shift", [1.5e-3, -1.5e-3])
+def test_top_modes_known_answer_either_sign(tmp_path, shift):
+    synthetic_modes(tmp_path / "top_modes.txt", shift)
+    figures = vm.measure_top_modes(str(tmp_path))
+    assert figures["mode_delta_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["idd_fast_ua"] == pytest.approx(100, abs=0.1)
+    assert figures["idd_slow_ua"] == pytest.approx(20, abs=0.1)
+
+
+def test_top_modes_fails_without_a_settled_slow_frame(tmp_path):
+    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3, stop=30e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_modes(str(tmp_path))
+
+
+def synthetic_line(path, slope, steps=True):
+    time = np.linspace(0, 9.5e-6, 9501)
+    starts = np.arange(1.0e-6, 10e-6, 0.5e-6)
+    p1, hold = frame_signals(time, starts, range(len(starts)))
+    if steps:
+        vdd = np.interp(time, [0, 4.5e-6, 4.6e-6, 7.0e-6, 7.1e-6, 9.5e-6], [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])
+    else:
+        vdd = np.full_like(time, 1.2)
+    dvdd = np.full_like(time, 1.2)
+    enable = np.where(time > 0.3e-6, 1.2, 0.0)
+    valid = np.where(time > 3.0e-6, 1.2, 0.0)
+    vref = 0.6 + slope * (vdd - 1.2)
+    write_wave(path, ["time", "v(dvdd)", "v(vdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)"],
+               [time, dvdd, vdd, enable, valid, p1, hold, vref])
+
+
+@pytest.mark.parametrize("slope", [4e-3, -4e-3])
+def test_top_line_known_answer_either_sign(tmp_path, slope):
+    synthetic_line(tmp_path / "top_line.txt", slope)
+    assert vm.measure_top_line(str(tmp_path))["line_mv_per_v"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_top_line_fails_without_supply_steps(tmp_path):
+    synthetic_line(tmp_path / "top_line.txt", 4e-3, steps=False)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_line(str(tmp_path))

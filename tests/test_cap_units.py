@@ -1,0 +1,65 @@
+"""The unit counts that the decks put into the charge equation match the capacitor array's netlist."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = {"cap_unit": 1, "cap_quad": 4}
+
+
+def array_units(text):
+    """Units of cap_cmim between x and each other port of cap_array."""
+    body = re.search(r"^\.subckt cap_array .*?^\.ends", text, re.S | re.M)
+    if body is None:
+        raise ValueError("no cap_array subcircuit")
+    counts = {}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        if len(fields) != 4 or fields[3] not in UNITS:
+            raise ValueError(f"unexpected instance: {line}")
+        top, bottom = fields[1], fields[2]
+        if top != "x":
+            raise ValueError(f"top plate not on x: {line}")
+        counts[bottom] = counts.get(bottom, 0) + UNITS[fields[3]]
+    return counts
+
+
+def deck_units(text):
+    found = dict(re.findall(r"^\.csparam\s+(\w+)\s*=\s*(\d+)\s*$", text, re.M))
+    return {name: int(value) for name, value in found.items()}
+
+
+def test_parser_counts_a_known_array():
+    text = ".subckt cap_array x vbe ca\nXA1 x ca cap_quad\nXA2 x ca cap_unit\nXB1 x vbe cap_unit\n.ends cap_array\n"
+    assert array_units(text) == {"ca": 5, "vbe": 1}
+
+
+def test_parser_rejects_a_stray_instance():
+    with pytest.raises(ValueError):
+        array_units(".subckt cap_array x ca\nXA1 ca x cap_quad\n.ends\n")
+    with pytest.raises(ValueError):
+        array_units(".subckt other x ca\n.ends\n")
+
+
+def test_trim_units_are_binary():
+    counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
+    assert [counts[f"tp{bit}"] for bit in range(4)] == [1, 2, 4, 8]
+
+
+DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if ".csparam" in path.read_text())
+
+
+def test_decks_with_a_charge_equation_exist():
+    assert {path.name for path in DECKS} >= {"top_run.sp", "top_tc.sp", "top_modes.sp", "top_line.sp"}
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
+def test_deck_units_match_the_array(deck):
+    counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
+    units = deck_units(deck.read_text())
+    assert units.get("ca_units") == counts["ca"]
+    assert units.get("cb0_units") == counts["vbe"]
