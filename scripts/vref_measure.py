@@ -124,28 +124,28 @@ def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
 
 # figures
 
+def spread_over_span(points, values, what):
+    """The values' mean, their spread (max - min) and the span of the points they were taken at."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or len(values) != len(points):
+        raise MeasureError(f"{what} needs two or more points, one value each")
+    span = points.max() - points.min()
+    if span <= 0:
+        raise MeasureError(f"{what} needs two distinct points")
+    return float(values.mean()), float(values.max() - values.min()), float(span)
+
+
 def box_tc_ppm(temperatures, values):
     """Box temperature coefficient: the spread of the values over the temperature span, against their mean."""
-    temperatures = np.asarray(temperatures, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(values) < 2 or len(values) != len(temperatures):
-        raise MeasureError("box TC needs two or more temperatures, one value each")
-    span = temperatures.max() - temperatures.min()
-    if span <= 0:
-        raise MeasureError("box TC needs two distinct temperatures")
-    return float((values.max() - values.min()) / (values.mean() * span) * 1e6)
+    mean, spread, span = spread_over_span(temperatures, values, "box TC")
+    return spread / (mean * span) * 1e6
 
 
 def line_mv_per_v(supplies, values):
     """Worst spread of the output over the supply range, in mV per V."""
-    supplies = np.asarray(supplies, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(values) < 2 or len(values) != len(supplies):
-        raise MeasureError("line sensitivity needs two or more supplies, one value each")
-    span = supplies.max() - supplies.min()
-    if span <= 0:
-        raise MeasureError("line sensitivity needs two distinct supplies")
-    return float((values.max() - values.min()) / span * 1e3)
+    _, spread, span = spread_over_span(supplies, values, "line sensitivity")
+    return spread / span * 1e3
 
 
 def code_margin_mv(drift_by_code, code):
