@@ -136,9 +136,11 @@ while mode < 2
   meas ac ph1 find phase1 at=fc1
   meas ac ph2 find phase2 at=fc2
   meas ac ph3 find phase3 at=fc3
-  let pm1 = 180 + ph1
-  let pm2 = 180 + ph2
-  let pm3 = 180 + ph3
+  * Wrap each margin into -180 to 180 deg. cph runs on past -180 deg, so without the
+  * wrap a loop that has turned unstable reads 280 deg instead of -80 deg.
+  let pm1 = 180 + ph1 - 360*floor((360 + ph1)/360)
+  let pm2 = 180 + ph2 - 360*floor((360 + ph2)/360)
+  let pm3 = 180 + ph3 - 360*floor((360 + ph3)/360)
   let fcm1 = fc1/1e6
   let fcm2 = fc2/1e6
   let fcm3 = fc3/1e6

@@ -38,7 +38,7 @@ Plan review
      - high
      - In phase 1, S3 near threshold at slow_cold with about 1 pF on x puts a pole inside the unity loop
        (PM about 25°). Widening S3 makes its charge track vdd.
-     - The OTA switches extra Miller capacitance (ccp) in during p1, for a unity-feedback crossover near 12 MHz.
+     - The OTA switches extra Miller capacitance (ccp) in during p1, for a unity-feedback crossover of 9.7 MHz at tt.
        S3 stays a 3 µm transmission gate with half-size dummies.
      - ota_loop prints pm_deg for phase 1, phase 2 and phase 2 without CH, in both modes, with the switch
        resistances and loads (run, tt). Every corner in CI.
