@@ -56,8 +56,9 @@ Plan review
      - bias_ok is en AND the core's sensor inside bias_core, and vref_seq waits for a fresh rising edge of the
        synchronised bias_ok after every rise of enable.
      - seq_sim covers enable off for 50 ns and for 1 µs and bias_ok already high at enable (run, 0 failures).
-       A whole-circuit deck with enable off for 50 ns and 1 µs is not built yet (not yet run; listed as
-       enable_pulse_top).
+       top_restart turns enable off for 50 ns and for 1 µs after valid, on the whole circuit. At tt valid
+       returns after 2.11 µs at worst, 0.29 mV from its final value, against the project's rows
+       restart_valid (5 µs) and restart_vref_at_valid (1 mV) (run, tt).
    * - R6
      - medium
      - Block decks and the whole-circuit deck draw different mismatch for the same seed, so a code taken from

@@ -288,12 +288,40 @@ def measure_top_line(folder):
     return {"line_mv_per_v": line_mv_per_v(supplies, values)}
 
 
+def measure_top_restart(folder):
+    """Valid time and VREF error at valid after each return of enable, the worst of them."""
+    waves = read_wrdata(os.path.join(folder, "top_restart.txt"))
+    time = column(waves, "time")
+    half = logic_level(waves, "v(dvdd)")
+    enable = column(waves, "v(enable)")
+    valid = column(waves, "v(valid)")
+    vref = column(waves, "v(vref)")
+    rises = crossings(time, enable, half)
+    falls = crossings(time, enable, half, rising=False)
+    if len(rises) < 2:
+        raise MeasureError(f"enable rose {len(rises)} times; a restart needs two rises or more")
+    starts = crossings(time, column(waves, "v(p1)"), half)
+
+    times, errors = [], []
+    for rise in rises[1:]:
+        later = falls[falls > rise]
+        stop = later[0] if len(later) else time[-1]
+        valid_time = first_crossing(time, valid, half, after=rise)
+        if valid_time >= stop:
+            raise MeasureError(f"valid did not rise between the enable edges at {rise:g} and {stop:g} s")
+        final = frame_mean(time, vref, starts, valid_time, stop, frames=2)
+        times.append((valid_time - rise) * 1e6)
+        errors.append(abs(float(np.interp(valid_time, time, vref)) - final) * 1e3)
+    return {"restart_valid_time_us": max(times), "restart_valid_error_mv": max(errors)}
+
+
 def main(argv):
     benches = {
         "top_run": measure_top_run,
         "top_tc": measure_top_tc,
         "top_modes": measure_top_modes,
         "top_line": measure_top_line,
+        "top_restart": measure_top_restart,
     }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: vref_measure.py {{{'|'.join(benches)}}}", file=sys.stderr)

@@ -228,3 +228,41 @@ def test_top_line_fails_without_supply_steps(tmp_path):
     synthetic_line(tmp_path / "top_line.txt", 4e-3, steps=False)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_line(str(tmp_path))
+
+
+# top_restart figures from a synthetic record
+
+def synthetic_restart(path, errors, valid_delays, second_valid=True):
+    """Enable at 0.3 us, off 3.5 to 3.55 us and 7 to 8 us; after each return VREF starts off by the given error."""
+    time = np.linspace(0, 11.8e-6, 11801)
+    starts = np.arange(0.5e-6, 12.5e-6, 0.5e-6)
+    p1, hold = frame_signals(time, starts, range(len(starts)))
+    dvdd = np.full_like(time, 1.2)
+    enable = np.where((time > 0.3e-6) & ~((time > 3.5e-6) & (time < 3.55e-6)) & ~((time > 7e-6) & (time < 8e-6)),
+                      1.2, 0.0)
+    valid = np.zeros_like(time)
+    valid[(time > 2.9e-6) & (time < 3.5e-6)] = 1.2
+    returns = [3.55e-6, 8e-6]
+    ends = [7e-6, 11.8e-6 + 1e-9]
+    vref = np.full_like(time, 0.6)
+    for index, (back, end, error, delay) in enumerate(zip(returns, ends, errors, valid_delays)):
+        if index == 0 or second_valid:
+            valid[(time > back + delay) & (time < end)] = 1.2
+        settling = (time > back) & (time < end)
+        vref[settling] += error * np.exp(-(time[settling] - back - delay) / 0.1e-6)
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)"],
+               [time, dvdd, enable, valid, p1, hold, vref])
+
+
+@pytest.mark.parametrize("errors, delays", [((2e-3, 0.5e-3), (2.2e-6, 2.0e-6)), ((0.5e-3, 2e-3), (2.0e-6, 2.2e-6))])
+def test_top_restart_takes_the_worst_in_either_order(tmp_path, errors, delays):
+    synthetic_restart(tmp_path / "top_restart.txt", errors, delays)
+    figures = vm.measure_top_restart(str(tmp_path))
+    assert figures["restart_valid_time_us"] == pytest.approx(2.2, abs=2e-3)
+    assert figures["restart_valid_error_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_top_restart_fails_when_valid_stays_low(tmp_path):
+    synthetic_restart(tmp_path / "top_restart.txt", (1e-3, 1e-3), (2e-6, 2e-6), second_valid=False)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_restart(str(tmp_path))
