@@ -45,7 +45,7 @@ xsink1 iba vdd 0 sink
 xota1 vdd 0 vcm1 x1 oa1 iba en enb p1on p1onb ota
 vz1 ob1 oa1 dc 0 ac 0
 iz1 0 oa1 dc 0 ac 0
-xs3 ob1 x1 vdd 0 vdd 0 tgate wn=3u wp=3u
+xs3 ob1 x1 vdd 0 vdd 0 tgate wn=2u wp=2u
 xcx1 x1 0 cap_cmim w=24.3e-6 l=24.3e-6
 xwo1 ob1 0 cparasitic c=20f
 

@@ -38,8 +38,8 @@ Plan review
      - high
      - In phase 1, S3 near threshold at slow_cold with about 1 pF on x puts a pole inside the unity loop
        (PM about 25°). Widening S3 makes its charge track vdd.
-     - The OTA switches extra Miller capacitance (ccp) in during p1, for a unity-feedback crossover of 9.7 MHz at tt.
-       S3 stays a 3 µm transmission gate with half-size dummies.
+     - The OTA switches extra Miller capacitance (ccp) in during p1, for a unity-feedback crossover near 9.5 MHz.
+       S3 is a 2 µm transmission gate with half-size dummies (see the sc_switches note on why not wider).
      - ota_loop prints pm_deg for phase 1, phase 2 and phase 2 without CH, in both modes, with the switch
        resistances and loads (run, tt). Every corner in CI.
    * - R4
@@ -47,8 +47,8 @@ Plan review
      - A decap on vb makes the eight-unit current settle slowly after the gates attach, so VBE8 is sampled low in
        fast mode only and mode_delta reaches about 2.8 mV.
      - vb carries no added decap, only its gates and the 30 fF wire estimate.
-     - unit_row prints the unit current error at the p1e fall in fast mode (run, tt). top_modes mode_delta,
-       0.27 mV at tt (run).
+     - unit_row prints the unit current error at the p1e fall in fast mode, 0.06 % at tt (run). top_modes
+       mode_delta (run at every corner).
    * - R5
      - medium
      - After a short enable-off, bias_ok can still be high when enable returns, so frames start on a core that
@@ -66,7 +66,7 @@ Plan review
      - Every whole-circuit deck computes its code within its own ngspice run, from the emitter stage of that
        netlist at 0 and 85 °C and the charge equation, then runs with it (alterparam and reset).
      - top_tc with four mismatch samples, code 8 to 10, box TC 4.6 to 29.6 ppm/°C (run, tt). trim_code is
-       still missed: the charge-equation code is one step from the best at tt (listed).
+       still missed: the charge-equation code is not always the best of the three (listed).
    * - R7
      - medium
      - A planted fault "OTA pair of minimum length" moves vref by about 1.7 mV and the model follows it, so no

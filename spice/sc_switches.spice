@@ -11,14 +11,15 @@ XS1P vbe p1b ca vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XS2 ca p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * S3, x to out on p1e
-* Kept at 3 um so its channel charge stays small; its resistance is covered by the
-* extra Miller capacitance in the OTA during phase 1.
-XS3N out p1e x vss sg13_lv_nmos w=3u l=0.13u ng=1
-XS3P out p1eb x vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* Kept at 2 um because its dummies leak into x for all of phase 2 (tens of pA at
+* fast_hot), which shifts slow-mode VREF. Its resistance is covered by the extra
+* Miller capacitance in the OTA during phase 1.
+XS3N out p1e x vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS3P out p1eb x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * S3 dummies on x, half size, drain and source shorted, driven in antiphase
-XD3N x p1eb x vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XD3P x p1e x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XD3N x p1eb x vss sg13_lv_nmos w=1u l=0.13u ng=1
+XD3P x p1e x vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * S4, CF to vss in phase 1
 XS4 cf p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
