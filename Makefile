@@ -1,6 +1,8 @@
 # vref: build, demo and test
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 BUILD := build
 
 .PHONY: all deps rtl gmid demo test pytest signoff clean
