@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reviewers who had only the specification and the plan.
 Every fault below came with a failing case, and the plan was changed before the blocks were sized. The
 second part holds two cases found later by reading the sequencer's timing. "Run" means the test or bench
-named in the last column has been run on the circuit as it is now, with the result given; "not yet run"
+named in the last column has been run on the circuit as it is now (the sign-off run named in the README
+unless a corner is given), with the result given; "not yet run"
 means it exists only as planned work and stands in signoff/pending.
 
 Plan review
@@ -25,15 +26,16 @@ Plan review
        CB/CA = 8 would pin the best code at 0 with about 250 ppm/°C, and CA:CF = 12:23 would give about 0.54 V.
      - CA:CF and CB0 were set from our own unit_row sweep (VBE8 0.751, 0.722, 0.656 V and ΔVBE 50.0, 55.2,
        66.5 mV at 0, 27 and 85 °C, tt). CA:CF = 12:21, CB0 = 62 units.
-     - unit_row bench (run, tt). top_tc finds code 10 at tt and 8 to 10 over the four mismatch samples (run,
-       tt). vref_27c and box_tc at every corner in CI.
+     - unit_row bench (run, tt). top_tc finds code 9 at tt, 7 at slow_cold, 9 at fast_hot and 7 to 10 over
+       the four mismatch samples (run). vref_27c (0.596 to 0.599 V) and box_tc (at most 10.2 ppm/°C) at every corner (run).
    * - R2
      - high
      - With the default selft=1 the npn13G2's self-heating node stalls ngspice at zero emitter current and when
        cold, which is every start from en = 0 and all of slow_cold.
      - selft=0 on the device, with the reason beside it. The centre unit is on from the rise of en, so the
        emitter never idles at zero current.
-     - core_start and top_run start from en = 0 (run at tt; slow_cold and fast_hot run in CI).
+     - core_start and top_run start from en = 0 at every corner, slow_cold included (run; unit current 0.80
+       to 1.42 µA).
    * - R3
      - high
      - In phase 1, S3 near threshold at slow_cold with about 1 pF on x puts a pole inside the unity loop
@@ -41,7 +43,7 @@ Plan review
      - The OTA switches extra Miller capacitance (ccp) in during p1, for a unity-feedback crossover near 9.5 MHz.
        S3 is a 2 µm transmission gate with half-size dummies (see the sc_switches note on why not wider).
      - ota_loop prints pm_deg for phase 1, phase 2 and phase 2 without CH, in both modes, with the switch
-       resistances and loads (run, tt). Every corner in CI.
+       resistances and loads, at every corner (run; at least 60.7°).
    * - R4
      - medium
      - A decap on vb makes the eight-unit current settle slowly after the gates attach, so VBE8 is sampled low in
@@ -65,7 +67,7 @@ Plan review
        block decks is about 1.6 LSB from the sample's own best.
      - Every whole-circuit deck computes its code within its own ngspice run, from the emitter stage of that
        netlist at 0 and 85 °C and the charge equation, then runs with it (alterparam and reset).
-     - top_tc with four mismatch samples, code 8 to 10, box TC 4.6 to 29.6 ppm/°C (run, tt). trim_code is
+     - top_tc with four mismatch samples at tt, box TC 6.6 to 23.3 ppm/°C (run). trim_code is
        still missed: the charge-equation code is not always the best of the three (listed).
    * - R7
      - medium
@@ -79,7 +81,8 @@ Plan review
        valid near 5 µs, and an analog 100 MHz clock forces about 200 points a microsecond.
      - The code comes from two 1.6 µs transients within the run. top_run lasts 6.5 µs. The clock is an XSPICE
        digital oscillator. The slow-mode leg of top_modes starts from fast-mode valid.
-     - One tt run of each bench is timed in the README (run). CI prints its own time.
+     - One tt run of each bench is timed in the README (run). CI prints its own time, 479 s on this machine
+       (run).
 
 Sequencer timing, second reading
 --------------------------------

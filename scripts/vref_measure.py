@@ -166,14 +166,19 @@ def logic_level(waves, name="vdd"):
     return 0.5 * float(np.median(column(waves, name)))
 
 
-def measure_top_run(folder):
-    waves = read_wrdata(os.path.join(folder, "top_run.txt"))
+def open_record(folder, filename):
+    """A deck's record, its time axis, the logic threshold and the first rises of enable and of valid."""
+    waves = read_wrdata(os.path.join(folder, filename))
     time = column(waves, "time")
-    vref = column(waves, "v(vref)")
     half = logic_level(waves, "v(dvdd)")
-
     enable_time = first_crossing(time, column(waves, "v(enable)"), half)
     valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
+    return waves, time, half, enable_time, valid_time
+
+
+def measure_top_run(folder):
+    waves, time, half, enable_time, valid_time = open_record(folder, "top_run.txt")
+    vref = column(waves, "v(vref)")
     starts = crossings(time, column(waves, "v(p1)"), half)
     final = frame_mean(time, vref, starts, valid_time, time[-1], frames=2)
     at_valid = float(np.interp(valid_time, time, vref))
@@ -243,13 +248,9 @@ def measure_top_tc(folder):
 
 
 def measure_top_modes(folder):
-    waves = read_wrdata(os.path.join(folder, "top_modes.txt"))
-    time = column(waves, "time")
-    half = logic_level(waves, "v(dvdd)")
+    waves, time, half, _, valid_time = open_record(folder, "top_modes.txt")
     vref = column(waves, "v(vref)")
     supply = -column(waves, "i(vdd)")
-    enable_time = first_crossing(time, column(waves, "v(enable)"), half)
-    valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
     change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
     starts, holds = edges(waves)
 
@@ -266,13 +267,9 @@ def measure_top_modes(folder):
 
 
 def measure_top_line(folder):
-    waves = read_wrdata(os.path.join(folder, "top_line.txt"))
-    time = column(waves, "time")
-    half = logic_level(waves, "v(dvdd)")
+    waves, time, _, _, valid_time = open_record(folder, "top_line.txt")
     vdd = column(waves, "v(vdd)")
     vref = column(waves, "v(vref)")
-    enable_time = first_crossing(time, column(waves, "v(enable)"), half)
-    valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
     starts, _ = edges(waves)
 
     # the supply steps, from its level at valid, at the end, and halfway between them

@@ -1,0 +1,123 @@
+# vref
+
+vref is a 0.600 V switched-capacitor bandgap reference for an IHP SG13G2 microcontroller. It feeds the chip's 1.2 V ADC and brown-out comparator from one 1.08 to 1.32 V supply, over 0 to 85 °C, and is valid within 5 µs of enable in fast mode.
+
+One diode-connected npn13G2 is fed 8 µA in phase 1 and 1 µA in phase 2 by nine gate-switched sg13_lv PMOS unit sources, so no switch carries the emitter current and ΔVBE = (kT/q)·ln 8 comes from a single device. Capacitor ratios weight VBE and ΔVBE: an auto-zeroed two-stage Miller OTA forms CF·vout = CA·VBE8 + CB·ΔVBE in phase 2, and the output is copied to a 1 pF hold capacitor that drives the vref pin. CB has a 4-bit trim. A mode bit divides the OTA and bias currents by about ten. A SystemVerilog sequencer makes the phases from a 100 MHz clock.
+
+```
+          vdd                                       trim[3:0]
+   +-------+--------+                                   |
+   |  9 unit PMOS   |<-- i8, i1 (gate switches)    +----+------------------+
+   |  row + vb line |                              | cap_array: CA CB CF   |
+   +-------+--------+                              | sc_switches S1..S6    |--> vref (CH)
+           | vbe                                   +----+--------+---------+
+        npn13G2 (diode)                               x |        | out
+                                                   +---v--------+---+
+   bias_core: PTAT core, start-up, vcm, bias_ok    | ota (2-stage   |
+   -> ibias to unit row and ota (fast: x10)        |  Miller, AZ)   |
+                                                   +----------------+
+   vref_seq (SystemVerilog, 100 MHz): p1 p1e p2 hold i8 i1 en fast trim, valid
+```
+
+## Results
+
+The table is spec/table.md of the `signoff run` that `.ci/run` made in a fresh clone of commit 6b28666 on 2026-12-22 (CI time 479 s). Every figure comes from the schematic, with estimated wire loads; nothing is drawn or extracted yet, and the model does not exist yet. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from four fixed-seed samples at tt. The verdict of that run was SIGNOFF OPEN: what it missed stands in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59613 | V | slow_cold | 0.59613 | 0.59927 | met on the schematic |
+| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 10.154 | ppm/C | tt | 5.5112 | 10.154 | met on the schematic |
+| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.3345 | mV | fast_hot | 0.47323 | 1.3345 | met on the schematic |
+| Enable to valid, fast mode, supply settled | at most 5 | 2.6371 | us | slow_cold | 2.5971 | 2.6371 | met on the schematic |
+| VREF against its final value when valid rises | at most 1 | 0.41159 | mV | fast_hot | 0.15353 | 0.41159 | met on the schematic |
+| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.7238 | mV/V | slow_cold | 1.8089 | 2.7238 | met on the schematic |
+| Analog supply current, fast mode | at most 200 | 87.793 | uA | tt | 87.793 | 87.793 | met on the schematic |
+| Analog supply current, slow mode | at most 30 | 23.796 | uA | tt | 23.796 | 23.796 | met on the schematic |
+| Sampled output noise, an estimate from .noise | at most 1 | 4.0389 | mV rms | tt | 3.051 | 4.0389 | missed on the schematic (stretch) |
+| Best trim code over the fixed-seed mismatch run | at least 2, at most 13 |  |  |  |  |  | not measured (stretch) |
+| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59927 | V | tt | 0.59927 | 0.59927 | met on the schematic |
+| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.59618 | V | slow_cold | 0.59618 | 0.59927 | met on the schematic |
+| Box temperature coefficient under mismatch | at most 60 | 23.329 | ppm/C | tt sample 2 | 6.5599 | 23.329 | met on the schematic |
+| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59782 | V | tt sample 3 | 0.59782 | 0.60081 | met on the schematic |
+| OTA phase margin in every feedback configuration | at least 45 | 60.742 | deg | fast_hot | 60.742 | 79.057 | met on the schematic |
+| Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | 0.80001 | 1.4235 | met on the schematic |
+| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | -0.24898 | mV | tt | -0.24898 | 0.43408 | missed on the schematic |
+| Model mean VREF against the transistors | at most 2 |  | mV |  |  |  | not measured |
+| Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Least dead time between the phases | at least 2 | 2 | clocks | tt | 2 | 2 | met |
+| Sequencer setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
+| OTA open-loop DC gain | at least 70 | 70.099 | dB | fast_hot | 70.099 | 82.076 | met on the schematic |
+| Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.1371 | us | slow_cold | 2.0971 | 2.1371 | met on the schematic |
+| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.45657 | mV | slow_cold | 0.29097 | 0.45657 | met on the schematic |
+
+The last three rows are the project's own. The noise row is a stretch row, and the estimate misses it by a factor of four because of the noise on vcm (doc/notes/top_noise.md).
+
+![vref, vbe and the phases at tt](doc/img/top_run_tt.png)
+
+The plot is the top_run record of the same run at tt (schematic), drawn by scripts/demo.py, the script behind `make demo`. VREF settles at 0.5993 V, valid rises 2.61 µs after enable with VREF 0.28 mV from its final value, and the analog supply draws 87.8 µA in fast mode.
+
+## Getting started
+
+Two commands do the whole set-up on a fresh machine:
+
+```
+make demo    # the whole circuit at tt from enable in fast mode: VREF, time to valid, supply current, and a plot
+make test    # what CI runs: the project's tests, the pending list and the sign-off
+```
+
+`make demo` prints VREF, the time from enable to valid and the analog supply current, and writes build/demo/vref_tt.png with vref, vbe and the phases. `.ci/run` installs what the project uses (Debian packages and PyPI), builds from source and runs `make test`. It passes with an empty HOME.
+
+### Tools
+
+The project needs these tools on the PATH, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: every bench at every corner, the mismatch runs, the planted faults, and the comparison with the locked limits |
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| Verilator | the sequencer inside ngspice (built by ngspice's vlnggen script) |
+| Icarus Verilog | the sequencer's own testbench |
+| Python 3 with numpy, scipy, matplotlib, pytest | measurements, gm/ID tables, tests |
+
+The last line of `signoff run signoff/vref.toml` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one block a file: bias_core, unit_row, ota, cap_array, sc_switches, phase_drivers, and vref_core above them with CH and the estimated wire loads |
+| rtl/vref_seq.sv | the sequencer |
+| tb/vref_seq_tb.sv | its self-checking testbench, with a reference model of the timing and a reset test |
+| benches/ | one ngspice deck per bench, and benches/include/ with the sequencer's d_cosim wrapper, the load on vref, the top level and the trim search |
+| scripts/ | gm/ID sweep, measurements of the whole-circuit decks, the sequencer bench runner, the demo |
+| gmid/ | gm/ID tables, generated by scripts/gmid_tables.py |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code and of the decks' capacitor units, and the planted faults |
+| doc/ | the design review table and the notes on design failures |
+
+## Benches
+
+The CPU times are for one run of each deck at tt on one core of this machine (`time signoff sim signoff/vref.toml BENCH --corner tt`), including the code search where the deck has one.
+
+| Bench | What it does | Figures | CPU, one tt run |
+|---|---|---|---|
+| top_run | the whole circuit from enable in fast mode, 6.5 µs, at the code it finds itself | vref_mean_v, valid_time_us, valid_error_mv | 72 s |
+| top_tc | VREF at 0, 27 and 85 °C at the code and at both neighbours, 10.1 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv | about 250 s |
+| top_modes | fast-mode valid, then three slow frames after the change, 35.5 µs | mode_delta_mv, idd_fast_ua, idd_slow_ua | 99 s |
+| top_line | fast mode with vdd at 1.08, 1.2 and 1.32 V in one 9.5 µs run | line_mv_per_v | 91 s |
+| top_restart | enable off for 50 ns and for 1 µs after valid, 12 µs | restart_valid_time_us, restart_valid_error_mv | 142 s |
+| top_noise | vref_core held in phase 2, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 14 s |
+| core_start | supply ramps of 1 and 100 µs from en = 0, bias core and unit row | unit_current_ua, bias_ok_us | 13 s (both ramps) |
+| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, with the switches and loads | pm_deg, a0_db | 3.5 s |
+| unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
+| seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | under 1 s |
+
+## How the trim code is found
+
+Until the model exists, every whole-circuit deck finds its own code within its own ngspice run, so that the code and the circuit it is judged on share one netlist and one mismatch draw. Two 1.6 µs transients at 0 and 85 °C give VBE at eight units (when p1e falls) and at one unit (when hold falls). The charge equation with the array's unit counts then gives the CB that zeroes the drift of CA·VBE8 + CB·ΔVBE, and the deck rounds it to a code, sets the trim pins with alterparam and runs at the corner's temperature.
+
+## The sequencer inside ngspice
+
+The decks load a Verilator build of rtl/vref_seq.sv through d_cosim, clocked by an XSPICE digital oscillator. Its outputs pass through sg13g2_buf_1 cells on dvdd, so every edge that reaches vref_core is a real one. Icarus would serve the same purpose, but its simulation library runs once per ngspice process and each deck runs three transients. The Icarus testbench (`scripts/seq_sim.py`) remains the reference for the sequencer's timing. The sequencer's outputs leave d_cosim 2.5 ns after the clock edge and the decks limit their time step to 2 ns, because d_cosim must never cut back a time step that the Verilog has already run past.
