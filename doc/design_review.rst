@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the plan.
-Every fault below came with a failing case, and the plan was changed before the blocks were sized. The
-second part holds two cases found later by reading the sequencer's timing. "Run" means the test or bench
-named in the last column has been run on the circuit as it is now (the sign-off run named in the README
-unless a corner is given), with the result given; "not yet run"
+The faults below were found in the plan before any design work. Every one came with a failing case, and the
+plan was changed before the blocks were sized. The second part holds two cases found later by reading the
+sequencer's timing. "Run" means the test or bench named in the last column has been run on the circuit as it
+is now (the sign-off run named in the README unless a corner is given), with the result given; "not yet run"
 means it exists only as planned work and stands in signoff/pending.
 
 Plan review
