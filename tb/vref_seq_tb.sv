@@ -307,6 +307,21 @@ module vref_seq_tb;
     if (p1_rises != mark) fail($sformatf("%s: frames ran without a fresh bias_ok edge", label));
   endtask
 
+  // Enable low for some clocks while bias_ok stays high: no frames may run until bias_ok
+  // falls and rises again, and valid then needs four frames.
+  task automatic enable_pulse(input int off_clocks, input string label);
+    int mark;
+    enable = 1'b0;
+    clocks(off_clocks);
+    enable = 1'b1;
+    expect_no_frames(200, label);
+    bias_ok = 1'b0;
+    clocks(10);
+    mark    = p1_rises;
+    bias_ok = 1'b1;
+    expect_valid(4, mark, label);
+  endtask
+
   task automatic switch_off();
     enable = 1'b0;
     clocks(3);
@@ -422,15 +437,7 @@ module vref_seq_tb;
     clocks(2 * FAST_SLOT);
 
     // enable off for 50 ns with bias_ok still high: a fresh edge is needed
-    enable = 1'b0;
-    clocks(5);
-    enable = 1'b1;
-    expect_no_frames(200, "enable off 50 ns");
-    bias_ok = 1'b0;
-    clocks(10);
-    mark    = p1_rises;
-    bias_ok = 1'b1;
-    expect_valid(4, mark, "enable off 50 ns");
+    enable_pulse(5, "enable off 50 ns");
 
     // enable off for 1 us, bias_ok falls behind it and returns late
     enable = 1'b0;
@@ -444,15 +451,7 @@ module vref_seq_tb;
     expect_valid(4, mark, "enable off 1 us");
 
     // bias_ok already high when enable rises
-    enable = 1'b0;
-    clocks(20);
-    enable = 1'b1;
-    expect_no_frames(200, "bias_ok high at enable");
-    bias_ok = 1'b0;
-    clocks(10);
-    mark    = p1_rises;
-    bias_ok = 1'b1;
-    expect_valid(4, mark, "bias_ok high at enable");
+    enable_pulse(20, "bias_ok high at enable");
 
     // reset in the middle of a frame
     mid_phase1();
