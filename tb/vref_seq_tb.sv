@@ -271,19 +271,24 @@ module vref_seq_tb;
     repeat (count) @(negedge clk);
   endtask
 
-  task automatic apply_reset();
-    @(negedge clk);
-    #2 rst_n = 1'b0;
+  // Assert reset now, check that every output is a known 0, release it after three clocks.
+  task automatic reset_now(input string when, input int after);
+    rst_n = 1'b0;
     #1;
     if ($isunknown(all_outputs) || all_outputs !== '0)
-      fail("outputs not all zero with reset applied");
+      fail($sformatf("outputs not all zero with reset applied %s", when));
+    clocks(3);
+    rst_n = 1'b1;
+    clocks(after);
+  endtask
+
+  task automatic apply_reset();
+    @(negedge clk);
     enable    = 1'b0;
     bias_ok   = 1'b0;
     fast_mode = 1'b0;
     trim      = 4'd0;
-    clocks(3);
-    rst_n = 1'b1;
-    clocks(2);
+    #2 reset_now("between cases", 2);
   endtask
 
   // Wait for valid and check how many frames it took from the mark.
@@ -367,13 +372,7 @@ module vref_seq_tb;
     $timeformat(-9, 0, " ns", 0);
 
     // reset test from power-up
-    #1 rst_n = 1'b0;
-    #1;
-    if ($isunknown(all_outputs) || all_outputs !== '0)
-      fail("outputs not all zero with reset applied at power-up");
-    clocks(3);
-    rst_n = 1'b1;
-    clocks(2);
+    #1 reset_now("at power-up", 2);
 
     // normal fast start; fast differs from its reset value, so five frames
     start(1'b1, 4'd0, 5, "fast start");
@@ -455,13 +454,7 @@ module vref_seq_tb;
 
     // reset in the middle of a frame
     mid_phase1();
-    #3 rst_n = 1'b0;
-    #1;
-    if ($isunknown(all_outputs) || all_outputs !== '0)
-      fail("outputs not all zero with reset applied mid-frame");
-    clocks(3);
-    rst_n = 1'b1;
-    clocks(20);
+    #3 reset_now("mid-frame", 20);
     switch_off();
 
     if (min_dead_12 < 0 || min_dead_21 < 0) fail("no dead time seen in one direction");
