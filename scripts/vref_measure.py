@@ -223,11 +223,7 @@ def code_segments(waves, start):
 def measure_top_tc(folder):
     means = {}
     for temperature in (0, 27, 85):
-        waves = read_wrdata(os.path.join(folder, f"top_tc_{temperature}c.txt"))
-        time = column(waves, "time")
-        half = logic_level(waves, "v(dvdd)")
-        enable_time = first_crossing(time, column(waves, "v(enable)"), half)
-        valid_time = first_crossing(time, column(waves, "v(valid)"), half, after=enable_time)
+        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c.txt")
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
         for low, high, code in code_segments(waves, valid_time):

@@ -1,4 +1,4 @@
-* seq_digital: vref_seq in Icarus through d_cosim, with its 100 MHz clock and kit buffers on dvdd
+* seq_digital: vref_seq (Verilator build) through d_cosim, with its 100 MHz clock and kit buffers on dvdd
 
 .subckt seq_digital dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 bias_ok
 + en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1 valid
