@@ -4,8 +4,10 @@ Design review
 The faults below were found in the plan before any design work. Every one came with a failing case, and the
 plan was changed before the blocks were sized. The second part holds two cases found later by reading the
 sequencer's timing. "Run" means the test or bench named in the last column has been run on the circuit as it
-is now (the sign-off run named in the README unless a corner is given), with the result given; "not yet run"
-means it exists only as planned work and stands in signoff/pending.
+is now, with the result given, and "not yet run" means it exists only as planned work and stands in
+signoff/pending. The circuit figures are schematic figures from the sign-off run named in the README, except
+the unit_row figures, which come from `signoff sim signoff/vref.toml unit_row --corner tt`. The sequencer
+figures come from seq_sim in the same sign-off run.
 
 Plan review
 -----------
