@@ -22,10 +22,10 @@ COSIM := $(BUILD)/rtl/vref_seq_pins.so
 
 rtl: $(COSIM)
 
-$(COSIM): rtl/vref_seq.sv benches/include/vref_seq_pins.sv
+$(COSIM): rtl/vref_seq.sv rtl/vref_seq_pins.sv
 	rm -rf $(BUILD)/rtl/cosim && mkdir -p $(BUILD)/rtl/cosim
 	cd $(BUILD)/rtl/cosim && ngspice vlnggen -- --top-module vref_seq_pins \
-		$(CURDIR)/benches/include/vref_seq_pins.sv $(CURDIR)/rtl/vref_seq.sv
+		$(CURDIR)/rtl/vref_seq_pins.sv $(CURDIR)/rtl/vref_seq.sv
 	mv $(BUILD)/rtl/cosim/.so $@
 
 gmid: deps

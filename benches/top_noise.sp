@@ -1,6 +1,6 @@
 vref top_noise: sampled output noise at vref, an estimate from .noise in phase 2 plus kT/C
 .include $ROOT/spice/vref_core.spice
-.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/spice/vref_load.spice
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so this is
 * an estimate. The .noise run gives what the loop passes to vref in phase 2, and the charge
@@ -26,6 +26,7 @@ XRHOLD vdd hold 0 rppd w=0.5u l=4u
 XRI1 vdd i1 0 rppd w=0.5u l=4u
 XRP1 0 p1 0 rppd w=0.5u l=4u
 XRP1E 0 p1e 0 rppd w=0.5u l=4u
+XRP1Y 0 p1y 0 rppd w=0.5u l=4u
 XRI8 0 i8 0 rppd w=0.5u l=4u
 
 * mode and trim code
@@ -40,7 +41,7 @@ XRT1 t1_src trim1 0 rppd w=0.5u l=4u
 XRT2 t2_src trim2 0 rppd w=0.5u l=4u
 XRT3 t3_src trim3 0 rppd w=0.5u l=4u
 
-XCORE vdd 0 en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1 bias_ok vref vref_core
+XCORE vdd 0 en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 XLOAD vld 0 vref vref_load
 
 * x has no DC path in phase 2, so 1 GOhm from out and 2 GOhm to vss give it one and put out
@@ -50,6 +51,7 @@ XLOAD vld 0 vref vref_load
 * shape the noise below 1 kHz, where the integration starts.
 RXOUT xcore.out xcore.x 1e9 noisy=0
 RXVSS xcore.x 0 2e9 noisy=0
+RYVCM xcore.vcm xcore.y 1e9 noisy=0
 
 .control
 set num_threads=1

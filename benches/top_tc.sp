@@ -1,8 +1,8 @@
 vref top_tc: VREF at 0, 27 and 85 C at the trim code found in this run and at its two neighbours
 .include $ROOT/spice/vref_core.spice
 .include $ROOT/benches/include/sequencer.spice
-.include $ROOT/benches/include/vref_load.spice
-.include $ROOT/benches/include/vref_top.spice
+.include $ROOT/spice/vref_load.spice
+.include $ROOT/spice/vref_top.spice
 
 * capacitor units of the array, for the charge equation
 .csparam ca_units=12

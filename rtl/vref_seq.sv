@@ -3,6 +3,8 @@
 // Sequencer of the vref switched-capacitor core. After enable rises it waits for a fresh
 // rising edge of the synchronised bias_ok, then runs frames of a phase-1 slot and a
 // phase-2 slot, each S clocks with the phase high for S-2 and two dead clocks at the end.
+// p1y samples vcm onto the OTA's held + input in the first half of phase 1 only, so the
+// + input is frozen well before p1e falls.
 // The unit enables i8 and i1 switch only in those dead clocks, make before break, and
 // valid rises once four frames in a row have completed their hold pulse.
 module vref_seq (
@@ -17,6 +19,7 @@ module vref_seq (
     output logic [3:0] trim_q,
     output logic       p1,
     output logic       p1e,
+    output logic       p1y,
     output logic       p2,
     output logic       hold,
     output logic       i8,
@@ -122,13 +125,14 @@ module vref_seq (
 
   // outputs decoded from the next state, so every output leaves a flop
   logic [9:0] slot_next;
-  logic       p1_next, p1e_next, p2_next, hold_next, i8_next, i1_next;
+  logic       p1_next, p1e_next, p1y_next, p2_next, hold_next, i8_next, i1_next;
 
   assign slot_next = slot_length(fast_next);
 
   always_comb begin
     p1_next   = 1'b0;
     p1e_next  = 1'b0;
+    p1y_next  = 1'b0;
     p2_next   = 1'b0;
     hold_next = 1'b0;
     i8_next   = 1'b0;
@@ -143,6 +147,7 @@ module vref_seq (
       RUN: begin
         p1_next   = position_next < slot_next - 2;
         p1e_next  = position_next < slot_next - 3;
+        p1y_next  = position_next < slot_next / 2;
         p2_next   = position_next >= slot_next && position_next < 2 * slot_next - 2;
         hold_next = !quiet_next && position_next >= slot_next + slot_next / 2
                     && position_next < 2 * slot_next - 3;
@@ -166,6 +171,7 @@ module vref_seq (
       trim_q   <= '0;
       p1       <= 1'b0;
       p1e      <= 1'b0;
+      p1y      <= 1'b0;
       p2       <= 1'b0;
       hold     <= 1'b0;
       i8       <= 1'b0;
@@ -181,6 +187,7 @@ module vref_seq (
       trim_q   <= trim_next;
       p1       <= p1_next;
       p1e      <= p1e_next;
+      p1y      <= p1y_next;
       p2       <= p2_next;
       hold     <= hold_next;
       i8       <= i8_next;

@@ -1,4 +1,4 @@
-* cap_array: MIM unit array CA, CB0, trim units, CF (schematic)
+* cap_array: MIM unit array CA, CB0, trim units, CF and CY
 
 * one unit, 2.3 um square, about 8.3 fF; the top plate (PLUS) faces x
 .subckt cap_unit top bottom
@@ -13,7 +13,7 @@ XU3 top bottom cap_unit
 XU4 top bottom cap_unit
 .ends cap_quad
 
-.subckt cap_array x vbe ca cf tp0 tp1 tp2 tp3
+.subckt cap_array x y vbe ca cf tp0 tp1 tp2 tp3 vss
 
 * CA, 12 u; CA/CF = 0.571 takes V0 = 1.043 V to 0.596 V
 XA1 x ca cap_quad
@@ -54,4 +54,36 @@ XT1B x tp1 cap_unit
 XT2 x tp2 cap_quad
 XT3A x tp3 cap_quad
 XT3B x tp3 cap_quad
+
+* CY, 110 u on y, as many as hang on x at every code, so both inputs of the OTA see the same
+* capacitance and the same top-plate parasitics
+XY1 y vss cap_quad
+XY2 y vss cap_quad
+XY3 y vss cap_quad
+XY4 y vss cap_quad
+XY5 y vss cap_quad
+XY6 y vss cap_quad
+XY7 y vss cap_quad
+XY8 y vss cap_quad
+XY9 y vss cap_quad
+XY10 y vss cap_quad
+XY11 y vss cap_quad
+XY12 y vss cap_quad
+XY13 y vss cap_quad
+XY14 y vss cap_quad
+XY15 y vss cap_quad
+XY16 y vss cap_quad
+XY17 y vss cap_quad
+XY18 y vss cap_quad
+XY19 y vss cap_quad
+XY20 y vss cap_quad
+XY21 y vss cap_quad
+XY22 y vss cap_quad
+XY23 y vss cap_quad
+XY24 y vss cap_quad
+XY25 y vss cap_quad
+XY26 y vss cap_quad
+XY27 y vss cap_quad
+XY28 y vss cap_unit
+XY29 y vss cap_unit
 .ends cap_array

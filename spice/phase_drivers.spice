@@ -13,9 +13,9 @@ X2 qb q vdd vss phase_inv
 .ends phase_pair
 
 .subckt phase_drivers vdd vss en_in fast_in trim_in0 trim_in1 trim_in2 trim_in3
-+ p1_in p1e_in p2_in hold_in i8_in i1_in
++ p1_in p1e_in p1y_in p2_in hold_in i8_in i1_in
 + en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
-+ p1 p1b p1e p1eb p2 p2b hold holdb i8 i8b i1 i1b
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b
 
 * mode and trim
 XEN en_in en enb vdd vss phase_pair
@@ -28,6 +28,7 @@ XT3 trim_in3 t3 t3b vdd vss phase_pair
 * phases
 XP1 p1_in p1 p1b vdd vss phase_pair
 XP1E p1e_in p1e p1eb vdd vss phase_pair
+XP1Y p1y_in p1y p1yb vdd vss phase_pair
 XP2 p2_in p2 p2b vdd vss phase_pair
 XHOLD hold_in hold holdb vdd vss phase_pair
 

@@ -1,7 +1,7 @@
-* sc_switches: S1 to S6 and the static trim switches
+* sc_switches: S1 to S7 and the static trim switches
 
-.subckt sc_switches vdd vss vbe x out vref ca cf tp0 tp1 tp2 tp3
-+ p1 p1b p1e p1eb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b
+.subckt sc_switches vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b
 
 * S1, vbe to CA in phase 1; vbe reaches 0.75 V cold, so the PMOS carries it there
 XS1N vbe p1 ca vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -20,6 +20,14 @@ XS3P out p1eb x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * S3 dummies on x, half size, drain and source shorted, driven in antiphase
 XD3N x p1eb x vss sg13_lv_nmos w=1u l=0.13u ng=1
 XD3P x p1e x vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* S7, vcm to the held + input y in the first half of phase 1
+* A replica of S3 and its dummies, so that y takes the same injection and the same
+* dummy leakage as x and both reach the OTA as common mode.
+XS7N vcm p1y y vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS7P vcm p1yb y vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XD7N y p1yb y vss sg13_lv_nmos w=1u l=0.13u ng=1
+XD7P y p1y y vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * S4, CF to vss in phase 1
 XS4 cf p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,27 +1,28 @@
 * vref_core: the analog core with CH and the estimated wire loads
 
-.subckt vref_core vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1 bias_ok vref
+.subckt vref_core vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref
 
 * controls
-XDRV vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1
+XDRV vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1
 + en_d enb_d fast_d fastb_d t0 t0b t1 t1b t2 t2b t3 t3b
-+ p1_d p1b_d p1e_d p1eb_d p2_d p2b_d hold_d holdb_d i8_d i8b_d i1_d i1b_d phase_drivers
++ p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d i8_d i8b_d i1_d i1b_d phase_drivers
 
 * bias and emitter stage
 XBIAS vdd vss en_d enb_d fast_d fastb_d vb ib vcm bias_ok bias_core
 XROW vdd vss vb vbe i8_d i8b_d i1_d i1b_d unit_row
 
 * amplifier and switched-capacitor network
-XOTA vdd vss vcm x out ib en_d enb_d p1_d p1b_d ota
-XSW vdd vss vbe x out vref ca cf tp0 tp1 tp2 tp3
-+ p1_d p1b_d p1e_d p1eb_d p2_d p2b_d hold_d holdb_d t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
-XCAP x vbe ca cf tp0 tp1 tp2 tp3 cap_array
+XOTA vdd vss y x out ib en_d enb_d p1_d p1b_d ota
+XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
++ p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
+XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array
 
 * hold capacitor, 1 pF MIM; a MOS capacitor would leak through its 2 nm oxide when hot
 XCH vref vss cap_cmim w=25.8u l=25.8u
 
 * estimated wire loads
 XWX x vss cparasitic c=20f
+XWY y vss cparasitic c=20f
 XWVBE vbe vss cparasitic c=40f
 XWOUT out vss cparasitic c=20f
 XWVB vb vss cparasitic c=30f

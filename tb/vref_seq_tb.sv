@@ -10,13 +10,14 @@ module vref_seq_tb;
   logic [3:0] trim = 4'd0;
   logic       bias_ok = 1'b0;
 
-  wire        en, fast, p1, p1e, p2, hold, i8, i1, valid;
+  wire        en, fast, p1, p1e, p1y, p2, hold, i8, i1, valid;
   wire  [3:0] trim_q;
-  wire [12:0] all_outputs = {en, fast, trim_q, p1, p1e, p2, hold, i8, i1, valid};
+  wire [13:0] all_outputs = {en, fast, trim_q, p1, p1e, p1y, p2, hold, i8, i1, valid};
 
   vref_seq dut (
       .clk(clk), .rst_n(rst_n), .enable(enable), .fast_mode(fast_mode), .trim(trim),
-      .bias_ok(bias_ok), .en(en), .fast(fast), .trim_q(trim_q), .p1(p1), .p1e(p1e), .p2(p2),
+      .bias_ok(bias_ok), .en(en), .fast(fast), .trim_q(trim_q), .p1(p1), .p1e(p1e), .p1y(p1y),
+      .p2(p2),
       .hold(hold), .i8(i8), .i1(i1), .valid(valid)
   );
 
@@ -76,7 +77,7 @@ module vref_seq_tb;
   bit [SYNC_STAGES+1:0] bias_history;
   bit       stopped;
 
-  bit       exp_en, exp_fast, exp_p1, exp_p1e, exp_p2, exp_hold, exp_i8, exp_i1, exp_valid;
+  bit       exp_en, exp_fast, exp_p1, exp_p1e, exp_p1y, exp_p2, exp_hold, exp_i8, exp_i1, exp_valid;
   bit [3:0] exp_trim;
 
   task automatic model_reset();
@@ -104,6 +105,7 @@ module vref_seq_tb;
     exp_valid = model_valid;
     exp_p1    = 1'b0;
     exp_p1e   = 1'b0;
+    exp_p1y   = 1'b0;
     exp_p2    = 1'b0;
     exp_hold  = 1'b0;
     exp_i8    = 1'b0;
@@ -118,6 +120,7 @@ module vref_seq_tb;
         offset   = edge_count - frame_start;
         exp_p1   = in_range(offset, 0, frame_slot - 3);
         exp_p1e  = in_range(offset, 0, frame_slot - 4);
+        exp_p1y  = in_range(offset, 0, frame_slot / 2 - 1);
         exp_p2   = in_range(offset, frame_slot, 2 * frame_slot - 3);
         exp_hold = !frame_quiet && in_range(offset, frame_slot + frame_slot / 2, 2 * frame_slot - 4);
         if (offset <= frame_slot - 2) exp_i8 = 1'b1;
@@ -189,7 +192,7 @@ module vref_seq_tb;
   int  last_phase = 0;
   int  min_dead_12 = -1, min_dead_21 = -1;
   int  p1_rises = 0, hold_falls = 0;
-  bit  prev_en, prev_p1, prev_p1e, prev_p2, prev_hold, prev_i8, prev_i1, prev_valid;
+  bit  prev_en, prev_p1, prev_p1e, prev_p1y, prev_p2, prev_hold, prev_i8, prev_i1, prev_valid;
 
   always @(negedge rst_n) reset_seen = 1'b1;
 
@@ -217,6 +220,7 @@ module vref_seq_tb;
       if (trim_q !== exp_trim) fail($sformatf("trim_q is %b, model %b", trim_q, exp_trim));
       compare("p1", p1, exp_p1);
       compare("p1e", p1e, exp_p1e);
+      compare("p1y", p1y, exp_p1y);
       compare("p2", p2, exp_p2);
       compare("hold", hold, exp_hold);
       compare("i8", i8, exp_i8);
@@ -233,8 +237,11 @@ module vref_seq_tb;
       if (p1) last_phase = 1;
       if (p2) last_phase = 2;
 
-      // p1e inside p1, hold inside p2
+      // p1e inside p1, p1y inside p1e, hold inside p2
       if (p1e && !p1) fail("p1e high outside p1");
+      if (p1y && !p1e) fail("p1y high outside p1e");
+      if (prev_p1e && !p1e && prev_p1y && !stopped) fail("p1y still high when p1e fell");
+      if (!prev_p1 && p1 && !p1y) fail("p1y did not rise with p1");
       if (!prev_p1 && p1 && !p1e) fail("p1e did not rise with p1");
       if (prev_p1 && !p1 && prev_p1e && !stopped) fail("p1e still high in the last clock of p1");
       if (hold && !p2) fail("hold high outside p2");
@@ -246,7 +253,7 @@ module vref_seq_tb;
       if (prev_i8 && !i8 && !stopped && !(prev_i1 && i1)) fail("i8 fell without i1 high");
       if ((prev_i8 != i8 || prev_i1 != i1) && (p1 || p2)) fail("unit enable switched during a phase");
       if (!prev_en && en && !i1) fail("i1 did not rise with en");
-      if (!en && (p1 || p1e || p2 || hold || i8 || i1 || valid)) fail("output high while en is low");
+      if (!en && (p1 || p1e || p1y || p2 || hold || i8 || i1 || valid)) fail("output high while en is low");
 
       if (!prev_p1 && p1) p1_rises++;
       if (prev_hold && !hold) hold_falls++;
@@ -255,6 +262,7 @@ module vref_seq_tb;
       prev_en    = en;
       prev_p1    = p1;
       prev_p1e   = p1e;
+      prev_p1y   = p1y;
       prev_p2    = p2;
       prev_hold  = hold;
       prev_i8    = i8;

@@ -10,7 +10,7 @@ UNITS = {"cap_unit": 1, "cap_quad": 4}
 
 
 def array_units(text):
-    """Units of cap_cmim between x and each other port of cap_array."""
+    """Units of cap_cmim between x and each other port of cap_array, and CY's units on y."""
     body = re.search(r"^\.subckt cap_array .*?^\.ends", text, re.S | re.M)
     if body is None:
         raise ValueError("no cap_array subcircuit")
@@ -22,7 +22,9 @@ def array_units(text):
         if len(fields) != 4 or fields[3] not in UNITS:
             raise ValueError(f"unexpected instance: {line}")
         top, bottom = fields[1], fields[2]
-        if top != "x":
+        if top == "y" and bottom == "vss":
+            bottom = "cy"
+        elif top != "x":
             raise ValueError(f"top plate not on x: {line}")
         counts[bottom] = counts.get(bottom, 0) + UNITS[fields[3]]
     return counts
@@ -43,6 +45,17 @@ def test_parser_rejects_a_stray_instance():
         array_units(".subckt cap_array x ca\nXA1 ca x cap_quad\n.ends\n")
     with pytest.raises(ValueError):
         array_units(".subckt other x ca\n.ends\n")
+
+
+def test_parser_counts_cy_apart():
+    text = ".subckt cap_array x y vss ca\nXA1 x ca cap_quad\nXY1 y vss cap_quad\nXY2 y vss cap_unit\n.ends\n"
+    assert array_units(text) == {"ca": 4, "cy": 5}
+
+
+def test_cy_matches_the_total_on_x():
+    counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
+    on_x = sum(units for port, units in counts.items() if port != "cy")
+    assert counts["cy"] == on_x == 110
 
 
 def test_trim_units_are_binary():

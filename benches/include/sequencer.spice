@@ -1,7 +1,7 @@
 * seq_digital: vref_seq (Verilator build) through d_cosim, with its 100 MHz clock and kit buffers on dvdd
 
 .subckt seq_digital dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 bias_ok
-+ en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1 valid
++ en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 valid
 
 * bench clock
 * A digital oscillator, so the clock itself forces no analog time points.
@@ -18,13 +18,13 @@ ain [rst_n enable fast_mode trim_in3 trim_in2 trim_in1 trim_in0 bias_ok]
 * The output delay must exceed the deck's longest time step (tran tmax 2 ns). Otherwise
 * d_cosim cuts back a step that the model has already run past.
 aseq [clk d_rst_n d_enable d_fast_mode d_trim3 d_trim2 d_trim1 d_trim0 d_bias_ok]
-+ [d_en d_fast d_trim_q3 d_trim_q2 d_trim_q1 d_trim_q0 d_p1 d_p1e d_p2 d_hold d_i8 d_i1 d_valid]
++ [d_en d_fast d_trim_q3 d_trim_q2 d_trim_q1 d_trim_q0 d_p1 d_p1e d_p1y d_p2 d_hold d_i8 d_i1 d_valid]
 + vref_seq_image
 .model vref_seq_image d_cosim simulation="$ROOT/build/rtl/vref_seq_pins.so" delay=2.5n
 
 * back to levels, then through kit buffers on dvdd for real edges and drive
-aout [d_en d_fast d_trim_q3 d_trim_q2 d_trim_q1 d_trim_q0 d_p1 d_p1e d_p2 d_hold d_i8 d_i1 d_valid]
-+ [a_en a_fast a_trim3 a_trim2 a_trim1 a_trim0 a_p1 a_p1e a_p2 a_hold a_i8 a_i1 a_valid] levels
+aout [d_en d_fast d_trim_q3 d_trim_q2 d_trim_q1 d_trim_q0 d_p1 d_p1e d_p1y d_p2 d_hold d_i8 d_i1 d_valid]
++ [a_en a_fast a_trim3 a_trim2 a_trim1 a_trim0 a_p1 a_p1e a_p1y a_p2 a_hold a_i8 a_i1 a_valid] levels
 .model levels dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.1n t_fall=0.1n
 
 XBEN en a_en dvdd vss sg13g2_buf_1
@@ -35,6 +35,7 @@ XBT1 trim1 a_trim1 dvdd vss sg13g2_buf_1
 XBT0 trim0 a_trim0 dvdd vss sg13g2_buf_1
 XBP1 p1 a_p1 dvdd vss sg13g2_buf_1
 XBP1E p1e a_p1e dvdd vss sg13g2_buf_1
+XBP1Y p1y a_p1y dvdd vss sg13g2_buf_1
 XBP2 p2 a_p2 dvdd vss sg13g2_buf_1
 XBHOLD hold a_hold dvdd vss sg13g2_buf_1
 XBI8 i8 a_i8 dvdd vss sg13g2_buf_1

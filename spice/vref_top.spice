@@ -4,9 +4,9 @@
 + p1 p1e p2 hold bias_ok
 
 XSEQ dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 bias_ok
-+ en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1 valid seq_digital
++ en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 valid seq_digital
 
-XCORE vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p2 hold i8 i1 bias_ok vref vref_core
+XCORE vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 
 XLOAD vld vss vref vref_load
 
@@ -19,6 +19,7 @@ XWT2 trim2 vss cparasitic c=10f
 XWT3 trim3 vss cparasitic c=10f
 XWP1 p1 vss cparasitic c=10f
 XWP1E p1e vss cparasitic c=10f
+XWP1Y p1y vss cparasitic c=10f
 XWP2 p2 vss cparasitic c=10f
 XWHOLD hold vss cparasitic c=10f
 XWI8 i8 vss cparasitic c=10f

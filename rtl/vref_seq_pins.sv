@@ -4,7 +4,7 @@
 // whose generated model reorders named ports
 module vref_seq_pins (
     input  logic [8:0]  pins_in,
-    output logic [12:0] pins_out
+    output logic [13:0] pins_out
 );
 
   vref_seq sequencer (
@@ -14,11 +14,12 @@ module vref_seq_pins (
       .fast_mode(pins_in[5]),
       .trim     (pins_in[4:1]),
       .bias_ok  (pins_in[0]),
-      .en       (pins_out[12]),
-      .fast     (pins_out[11]),
-      .trim_q   (pins_out[10:7]),
-      .p1       (pins_out[6]),
-      .p1e      (pins_out[5]),
+      .en       (pins_out[13]),
+      .fast     (pins_out[12]),
+      .trim_q   (pins_out[11:8]),
+      .p1       (pins_out[7]),
+      .p1e      (pins_out[6]),
+      .p1y      (pins_out[5]),
       .p2       (pins_out[4]),
       .hold     (pins_out[3]),
       .i8       (pins_out[2]),
