@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
 
-.PHONY: all deps rtl gmid demo test pytest signoff clean
+.PHONY: all deps rtl gmid demo test pytest signoff crossings clean
 
 all: rtl
 
@@ -35,6 +35,13 @@ gmid: deps
 demo: deps rtl
 	signoff sim signoff/vref.toml top_run --corner tt
 	$(PYTHON) scripts/demo.py $(BUILD)/signoff/vref.sim.top_run/spec/top_run/tt $(BUILD)/demo/vref_tt.png
+
+# the blocks' short benches and the whole circuit at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs,sf,fs
+
+crossings: deps rtl
+	signoff sim crossings/vref_crossings.toml unit_row ota_loop core_start top_run top_modes top_tc \
+		--corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
 
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests

@@ -11,12 +11,14 @@ vref top_line: VREF at analog supplies of 1.08, 1.2 and 1.32 V in one run, fast 
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
-* vdd steps up at 4.5 and 7 us, in 100 ns; dvdd and the load stay at the corner's supply
-.param tstep1=4.5u tstep2=7u tramp=100n
+* vdd steps up at 5 and 7.5 us, in 100 ns; dvdd and the load stay at the corner's supply
+* The trim search holds all three levels at the corner's supply, so the code is the one the
+* other decks find. The run then sets them to the ends and the middle of the range.
+.param tstep1=5u tstep2=7.5u tramp=100n
+.param vlow={vdd} vmid={vdd} vhigh={vdd}
 
 * supplies, ramped and settled before enable
-* The trim search runs at 1.08 V too, since the code barely moves with the supply.
-VDD vdd_src 0 PWL(0 0 100n 1.08 {tstep1} 1.08 {tstep1+tramp} 1.2 {tstep2} 1.2 {tstep2+tramp} 1.32)
+VDD vdd_src 0 PWL(0 0 100n {vlow} {tstep1} {vlow} {tstep1+tramp} {vmid} {tstep2} {vmid} {tstep2+tramp} {vhigh})
 RVDD vdd_src vdd 1
 VDVDD dvdd 0 PWL(0 0 100n {dvdd})
 VLD vld 0 PWL(0 0 100n {vdd})
@@ -53,9 +55,12 @@ source $ROOT/benches/include/trim_search.ngs
 
 * the run itself, at the corner's temperature
 alterparam code=$code
+alterparam vlow=1.08
+alterparam vmid=1.2
+alterparam vhigh=1.32
 reset
 option temp=$corner_temp
-tran 1n 9.5u 0 2n
+tran 1n 10.5u 0 2n
 wrdata top_line.txt v(dvdd) v(vdd) v(enable) v(valid) v(p1) v(hold) v(vref)
 .endc
 .end

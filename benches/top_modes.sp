@@ -11,7 +11,7 @@ vref top_modes: fast-mode valid, then the slow leg from there, at the trim code 
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
-* fast mode until 4.7 us, then slow; the slow leg runs three frames after the one that takes the change
+* fast mode until 4.7 us, then slow; two settled slow frames follow the one that takes the change
 .param tslow=4.7u
 
 * supplies, ramped and settled before enable
@@ -54,7 +54,7 @@ source $ROOT/benches/include/trim_search.ngs
 alterparam code=$code
 reset
 option temp=$corner_temp
-tran 1n 35.5u 0 2n
+tran 1n 45.5u 0 2n
 wrdata top_modes.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(p1) v(hold) v(vref) i(vdd)
 .endc
 .end

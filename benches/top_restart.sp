@@ -11,19 +11,27 @@ vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at t
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
-* supplies, ramped and settled before enable
-VDD vdd_src 0 PWL(0 0 100n {vdd})
+* supplies, ramped and settled before enable, or already up at the start (powered=1)
+.param powered=0
+VDD vdd_src 0 PWL(0 {powered*vdd} 100n {vdd})
 RVDD vdd_src vdd 1
-VDVDD dvdd 0 PWL(0 0 100n {dvdd})
-VLD vld 0 PWL(0 0 100n {vdd})
+VDVDD dvdd 0 PWL(0 {powered*dvdd} 100n {dvdd})
+VLD vld 0 PWL(0 {powered*vdd} 100n {vdd})
 RH1 dvdd half 100k
 RH2 half 0 100k
 
 * firmware pins through 1 kOhm, 1 ns edges
 VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
-* enable off from 3.5 to 3.55 us and from 7 to 8 us
-VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd} 3.5u {dvdd} 3.501u 0 3.55u 0 3.551u {dvdd}
-+ 7u {dvdd} 7.001u 0 8u 0 8.001u {dvdd})
+* enable off from 3.5 to 3.55 us and from 7 to 8 us; restarts=0 moves both past the run
+.param restarts=1 toff={3.5u + (1 - restarts)*1m}
+VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd} {toff} {dvdd} {toff+1n} 0 {toff+50n} 0 {toff+51n} {dvdd}
++ {toff+3.5u} {dvdd} {toff+3.501u} 0 {toff+4.5u} 0 {toff+4.501u} {dvdd})
+
+* the held + input y before the first frame, 0 V or vdd (yhigh=1)
+* With the supplies up and en low, .ic holds y there through the operating point, as a long
+* enable-off leaves it. With a supply ramp, coupling would lift y before the first frame.
+.param yhigh=0
+.ic v(xtop.xcore.y)={yhigh*vdd}
 VFAST fast_src 0 {dvdd}
 VT0 t0_src 0 {dvdd*bit0}
 VT1 t1_src 0 {dvdd*bit1}
@@ -55,5 +63,16 @@ reset
 option temp=$corner_temp
 tran 1n 12u 0 2n
 wrdata top_restart.txt v(dvdd) v(enable) v(valid) v(p1) v(p2) v(hold) v(vref)
+
+* one start each with y at 0 V, as after a long enable-off, and at vdd, with no restart
+alterparam restarts=0
+alterparam powered=1
+reset
+tran 1n 5u 0 2n
+wrdata top_restart_ylow.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(xtop.xcore.y)
+alterparam yhigh=1
+reset
+tran 1n 5u 0 2n
+wrdata top_restart_yhigh.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(xtop.xcore.y)
 .endc
 .end

@@ -52,6 +52,7 @@ alterparam code=$code
 reset
 option temp=$corner_temp
 tran 1n 6.5u 0 2n
-wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(p2) v(hold) v(vref) v(xtop.xcore.vbe) i(vdd)
+wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(p1e) v(p2) v(hold) v(vref) v(xtop.xcore.vbe)
++ v(xtop.xcore.x) v(xtop.xcore.y) i(vdd)
 .endc
 .end

@@ -1,4 +1,4 @@
-vref top_tc: VREF at 0, 27 and 85 C at the trim code found in this run and at its two neighbours
+vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two neighbours at 0 and 85 C
 .include $ROOT/spice/vref_core.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/vref_load.spice
@@ -55,11 +55,19 @@ set code_high = 14
 source $ROOT/benches/include/trim_search.ngs
 echo "code = $code"
 
+* the code and both neighbours at the ends of the range
 alterparam code=$code
 reset
-foreach temperature 0 27 85
+foreach temperature 0 85
   option temp=$temperature
   tran 1n 10.1u 0 2n
+  wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+end
+
+* the code alone in between, where the bow of a trimmed reference peaks
+foreach temperature 14 27 42 56 70
+  option temp=$temperature
+  tran 1n 5.1u 0 2n
   wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 .endc

@@ -85,6 +85,15 @@ def time_average(time, signal, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
+def peak_to_peak(time, signal, start, stop):
+    """Peak-to-peak excursion of a waveform over [start, stop], on the simulator's points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(values.max() - values.min())
+
+
 def frame_window(frame_starts, start, stop, frames):
     """(first, last) bounds of the last whole frames that lie in [start, stop]; frame_starts are the rises of p1."""
     starts = np.asarray(frame_starts)
@@ -176,16 +185,39 @@ def open_record(folder, filename):
     return waves, time, half, enable_time, valid_time
 
 
+def sample_shifts(waves, time, half, stop):
+    """Change of y and of x from the last p1e fall before stop to the hold fall after it, in mV.
+
+    Both are signed. x and y should move together, because the OTA's offset and vcm cancel only if
+    y is the same at both samples.
+    """
+    p1e_falls = crossings(time, column(waves, "v(p1e)"), half, rising=False)
+    hold_falls = crossings(time, column(waves, "v(hold)"), half, rising=False)
+    pairs = [(fall, hold_falls[hold_falls > fall][0]) for fall in p1e_falls
+             if np.any(hold_falls > fall) and hold_falls[hold_falls > fall][0] <= stop]
+    if not pairs:
+        raise MeasureError("no p1e fall followed by a hold fall")
+    first, second = pairs[-1]
+    shifts = {}
+    for name in ("y", "x"):
+        node = column(waves, f"v(xtop.xcore.{name})")
+        shifts[f"{name}_shift_mv"] = (float(np.interp(second, time, node)) - float(np.interp(first, time, node))) * 1e3
+    return shifts
+
+
 def measure_top_run(folder):
     waves, time, half, enable_time, valid_time = open_record(folder, "top_run.txt")
     vref = column(waves, "v(vref)")
     starts = crossings(time, column(waves, "v(p1)"), half)
-    final = frame_mean(time, vref, starts, valid_time, time[-1], frames=2)
+    window = frame_window(starts, valid_time, time[-1], frames=2)
+    final = time_average(time, vref, *window)
     at_valid = float(np.interp(valid_time, time, vref))
     return {
         "vref_mean_v": final,
         "valid_time_us": (valid_time - enable_time) * 1e6,
         "valid_error_mv": abs(at_valid - final) * 1e3,
+        "ripple_mv": peak_to_peak(time, vref, *window) * 1e3,
+        **sample_shifts(waves, time, half, window[1]),
     }
 
 
@@ -220,25 +252,35 @@ def code_segments(waves, start):
     return [(low, high, trim_code(waves, 0.5 * (low + high))) for low, high in zip(bounds[:-1], bounds[1:])]
 
 
+TC_TEMPERATURES = (0, 14, 27, 42, 56, 70, 85)
+
+
 def measure_top_tc(folder):
+    """Box TC of the code over seven temperatures, and the drift of the code and its neighbours from 0 to 85 C.
+
+    The deck steps the trim pins through the code and both neighbours at 0 and 85 C, and holds the code
+    alone at the temperatures between.
+    """
     means = {}
-    for temperature in (0, 27, 85):
+    for temperature in TC_TEMPERATURES:
         waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c.txt")
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
         for low, high, code in code_segments(waves, valid_time):
             means[(temperature, code)] = settled_mean(time, vref, starts, holds, low, high, frames=2)
-    codes = sorted({code for _, code in means})
+    codes = sorted({code for temperature, code in means if temperature in (0, 85)})
     if len(codes) != 3 or codes[1] - codes[0] != 1 or codes[2] - codes[1] != 1:
         raise MeasureError(f"the trim pins should step through a code and its two neighbours, not {codes}")
     code = codes[1]
-    for key in [(temperature, each) for temperature in (0, 27, 85) for each in codes]:
+    wanted = [(temperature, code) for temperature in TC_TEMPERATURES]
+    wanted += [(temperature, each) for temperature in (0, 85) for each in codes]
+    for key in wanted:
         if key not in means:
             raise MeasureError(f"no settled mean at {key[0]} C, code {key[1]}")
     drift = {each: abs(means[(85, each)] - means[(0, each)]) for each in codes}
     return {
         "vref_27_v": means[(27, code)],
-        "box_tc_ppm": box_tc_ppm([0, 27, 85], [means[(t, code)] for t in (0, 27, 85)]),
+        "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, code)] for t in TC_TEMPERATURES]),
         "code_margin_mv": code_margin_mv(drift, code),
     }
 
@@ -251,14 +293,50 @@ def measure_top_modes(folder):
     starts, holds = edges(waves)
 
     fast = frame_window(starts, valid_time, change, frames=2)
-    slow = settled_window(starts, holds, change, time[-1], frames=1)
+    slow = settled_window(starts, holds, change, time[-1], frames=2)
     fast_frame = (fast[1] - fast[0]) / 2
-    if slow[1] - slow[0] < 10 * fast_frame:
-        raise MeasureError(f"a {slow[1] - slow[0]:g} s frame after the change is not a slow-mode frame")
-    return {
+    if slow[1] - slow[0] < 20 * fast_frame:
+        raise MeasureError(f"a {(slow[1] - slow[0]) / 2:g} s frame after the change is not a slow-mode frame")
+    figures = {
         "mode_delta_mv": abs(time_average(time, vref, *fast) - time_average(time, vref, *slow)) * 1e3,
         "idd_fast_ua": time_average(time, supply, *fast) * 1e6,
         "idd_slow_ua": time_average(time, supply, *slow) * 1e6,
+        "ripple_fast_mv": peak_to_peak(time, vref, *fast) * 1e3,
+        "ripple_slow_mv": peak_to_peak(time, vref, *slow) * 1e3,
+    }
+    figures["ripple_mv"] = max(figures["ripple_fast_mv"], figures["ripple_slow_mv"])
+    return figures
+
+
+def slow_leg_mean(folder, filename):
+    """Mean VREF over the last two settled slow-mode frames of a record that starts in fast mode."""
+    waves, time, half, _, valid_time = open_record(folder, filename)
+    change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
+    starts, holds = edges(waves)
+    window = settled_window(starts, holds, change, time[-1], frames=2)
+    if window[1] - window[0] < 2 * 5e-6:
+        raise MeasureError(f"{filename}: a {(window[1] - window[0]) / 2:g} s frame is not a slow-mode frame")
+    vref = column(waves, "v(vref)")
+    return time_average(time, vref, *window), peak_to_peak(time, vref, *window)
+
+
+SLOW_TEMPERATURES = (0, 27, 85)
+SLOW_SUPPLIES = (1.08, 1.32)
+
+
+def slow_supply_record(supply):
+    return f"top_slow_vdd{supply:.2f}.txt"
+
+
+def measure_top_slow(folder):
+    """Slow mode at the code found in the run: box TC at the corner's supply, line at its temperature."""
+    by_temperature = [slow_leg_mean(folder, f"top_slow_{t}c.txt") for t in SLOW_TEMPERATURES]
+    by_supply = [slow_leg_mean(folder, slow_supply_record(v)) for v in SLOW_SUPPLIES]
+    ripples = [ripple for _, ripple in by_temperature + by_supply]
+    return {
+        "slow_box_tc_ppm": box_tc_ppm(SLOW_TEMPERATURES, [mean for mean, _ in by_temperature]),
+        "slow_line_mv_per_v": line_mv_per_v(SLOW_SUPPLIES, [mean for mean, _ in by_supply]),
+        "slow_ripple_mv": max(ripples) * 1e3,
     }
 
 
@@ -266,7 +344,7 @@ def measure_top_line(folder):
     waves, time, _, _, valid_time = open_record(folder, "top_line.txt")
     vdd = column(waves, "v(vdd)")
     vref = column(waves, "v(vref)")
-    starts, _ = edges(waves)
+    starts, holds = edges(waves)
 
     # the supply steps, from its level at valid, at the end, and halfway between them
     low = float(np.interp(valid_time, time, vdd))
@@ -274,38 +352,59 @@ def measure_top_line(folder):
     steps = [first_crossing(time, vdd, low + (high - low) * share, after=valid_time) for share in (0.25, 0.75)]
     bounds = [valid_time, *steps, time[-1]]
     supplies, values = [], []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        window = frame_window(starts, start, stop, frames=2)
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        if index == 0:
+            window = frame_window(starts, start, stop, frames=2)
+        else:
+            window = settled_window(starts, holds, start, stop, frames=2)
         supplies.append(time_average(time, vdd, *window))
         values.append(time_average(time, vref, *window))
     return {"line_mv_per_v": line_mv_per_v(supplies, values)}
 
 
-def measure_top_restart(folder):
-    """Valid time and VREF error at valid after each return of enable, the worst of them."""
-    waves = read_wrdata(os.path.join(folder, "top_restart.txt"))
+def start_figures(time, enable, valid, vref, starts, half, rise, stop):
+    """Time from a rise of enable to valid, in us, and VREF's distance from its final value then, in mV."""
+    valid_time = first_crossing(time, valid, half, after=rise)
+    if valid_time >= stop:
+        raise MeasureError(f"valid did not rise between the enable edges at {rise:g} and {stop:g} s")
+    final = frame_mean(time, vref, starts, valid_time, stop, frames=2)
+    return (valid_time - rise) * 1e6, abs(float(np.interp(valid_time, time, vref)) - final) * 1e3
+
+
+def enable_starts(folder, filename, first=0):
+    """(time to valid, error at valid) after each rise of enable in a record, from rise number first on."""
+    waves = read_wrdata(os.path.join(folder, filename))
     time = column(waves, "time")
     half = logic_level(waves, "v(dvdd)")
     enable = column(waves, "v(enable)")
-    valid = column(waves, "v(valid)")
-    vref = column(waves, "v(vref)")
     rises = crossings(time, enable, half)
     falls = crossings(time, enable, half, rising=False)
-    if len(rises) < 2:
-        raise MeasureError(f"enable rose {len(rises)} times; a restart needs two rises or more")
+    if len(rises) <= first:
+        raise MeasureError(f"{filename}: enable rose {len(rises)} times, {first + 1} or more needed")
     starts = crossings(time, column(waves, "v(p1)"), half)
-
-    times, errors = [], []
-    for rise in rises[1:]:
+    found = []
+    for rise in rises[first:]:
         later = falls[falls > rise]
         stop = later[0] if len(later) else time[-1]
-        valid_time = first_crossing(time, valid, half, after=rise)
-        if valid_time >= stop:
-            raise MeasureError(f"valid did not rise between the enable edges at {rise:g} and {stop:g} s")
-        final = frame_mean(time, vref, starts, valid_time, stop, frames=2)
-        times.append((valid_time - rise) * 1e6)
-        errors.append(abs(float(np.interp(valid_time, time, vref)) - final) * 1e3)
-    return {"restart_valid_time_us": max(times), "restart_valid_error_mv": max(errors)}
+        found.append(start_figures(time, enable, column(waves, "v(valid)"), column(waves, "v(vref)"),
+                                   starts, half, rise, stop))
+    return found
+
+
+def measure_top_restart(folder):
+    """Valid time and VREF error at valid after each return of enable, and from y held at 0 V and at vdd.
+
+    The first start of the main record is not judged, because enable falls again one frame after valid.
+    Each figure is the worst of its cases.
+    """
+    restarts = enable_starts(folder, "top_restart.txt", first=1)
+    ystarts = enable_starts(folder, "top_restart_ylow.txt") + enable_starts(folder, "top_restart_yhigh.txt")
+    return {
+        "restart_valid_time_us": max(each[0] for each in restarts),
+        "restart_valid_error_mv": max(each[1] for each in restarts),
+        "ystart_valid_time_us": max(each[0] for each in ystarts),
+        "ystart_valid_error_mv": max(each[1] for each in ystarts),
+    }
 
 
 def main(argv):
@@ -314,6 +413,7 @@ def main(argv):
         "top_tc": measure_top_tc,
         "top_modes": measure_top_modes,
         "top_line": measure_top_line,
+        "top_slow": measure_top_slow,
         "top_restart": measure_top_restart,
     }
     if len(argv) != 2 or argv[1] not in benches:

@@ -94,16 +94,25 @@ def test_frame_mean_uses_whole_frames_only():
 
 # top_run figures from a synthetic record
 
-def synthetic_run(path, settle_error=0.0):
+def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0):
+    """Frames every 0.5 us from 1.6 us; VREF dips by the ripple during each hold pulse, y moves by y_step in phase 2."""
     time = np.linspace(0, 6e-6, 6001)
     dvdd = np.full_like(time, 1.2)
     enable = np.where(time > 0.1e-6, 1.2, 0.0)
     valid = np.where(time > 3.6e-6, 1.2, 0.0)
-    p1 = np.where((time > 1.6e-6) & (np.mod(time - 1.6e-6, 0.5e-6) < 0.23e-6), 1.2, 0.0)
+    offset = np.mod(time - 1.6e-6, 0.5e-6)
+    running = time > 1.6e-6
+    p1 = np.where(running & (offset < 0.23e-6), 1.2, 0.0)
+    p1e = np.where(running & (offset < 0.22e-6), 1.2, 0.0)
+    hold = np.where(running & (offset > 0.37e-6) & (offset < 0.47e-6), 1.2, 0.0)
     vref = 0.6 + settle_error * np.exp(-(time - 3.6e-6) / 0.2e-6) * (time > 3.6e-6)
     vref = np.where(time < 3.6e-6, 0.6 + settle_error, vref)
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(vref)"],
-               [time, dvdd, enable, valid, p1, vref])
+    vref = vref - ripple * (hold > 0.6)
+    y = 0.4 + y_step * (running & (offset > 0.25e-6))
+    x = 0.401 + 2 * y_step * (running & (offset > 0.25e-6))
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(p1e)", "v(hold)", "v(vref)",
+                      "v(xtop.xcore.x)", "v(xtop.xcore.y)"],
+               [time, dvdd, enable, valid, p1, p1e, hold, vref, x, y])
 
 
 def test_top_run_known_answer(tmp_path):
@@ -112,6 +121,23 @@ def test_top_run_known_answer(tmp_path):
     assert figures["valid_time_us"] == pytest.approx(3.5, abs=2e-3)
     assert figures["valid_error_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["vref_mean_v"] == pytest.approx(0.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("step", [0.3e-3, -0.3e-3])
+def test_top_run_ripple_and_sample_shifts(tmp_path, step):
+    synthetic_run(tmp_path / "top_run.txt", ripple=0.25e-3, y_step=step)
+    figures = vm.measure_top_run(str(tmp_path))
+    assert figures["ripple_mv"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["y_shift_mv"] == pytest.approx(step * 1e3, abs=1e-3)
+    assert figures["x_shift_mv"] == pytest.approx(2 * step * 1e3, abs=1e-3)
+
+
+def test_peak_to_peak_needs_its_window_inside():
+    time = np.linspace(0, 1e-6, 201)
+    wave = np.sin(2 * np.pi * time / 0.5e-6)
+    assert vm.peak_to_peak(time, wave, 0, 1e-6) == pytest.approx(2.0, abs=1e-3)
+    with pytest.raises(vm.MeasureError):
+        vm.peak_to_peak(time, wave, 0.5e-6, 2e-6)
 
 
 def test_top_run_fails_without_a_valid_edge(tmp_path):
@@ -168,7 +194,7 @@ def frame_signals(time, starts, hold_frames):
     return p1, hold
 
 
-def synthetic_modes(path, slow_shift, stop=40e-6):
+def synthetic_modes(path, slow_shift, stop=50e-6, slow_ripple=0.0):
     time = np.linspace(0, stop, int(stop / 1e-9) + 1)
     fast_starts = list(np.arange(1.0e-6, 5.1e-6, 0.5e-6))
     slow_starts = list(np.arange(15.0e-6, stop + 10e-6, 10e-6))
@@ -181,6 +207,7 @@ def synthetic_modes(path, slow_shift, stop=40e-6):
     valid = np.where(time > 3.0e-6, 1.2, 0.0)
     fast_mode = np.where(time < 4.7e-6, 1.2, 0.0)
     vref = np.where(time < 24.6e-6, 0.600, 0.600 + slow_shift)
+    vref = vref + slow_ripple * ((time > 24.6e-6) & (hold > 0.6))
     supply = np.where(time < 5.0e-6, -100e-6, -20e-6)
     write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(p1)", "v(hold)", "v(vref)",
                       "i(vdd)"],
@@ -196,10 +223,52 @@ def test_top_modes_known_answer_either_sign(tmp_path, shift):
     assert figures["idd_slow_ua"] == pytest.approx(20, abs=0.1)
 
 
+def test_top_modes_ripple_in_the_slow_frames_only(tmp_path):
+    synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=0.2e-3)
+    figures = vm.measure_top_modes(str(tmp_path))
+    assert figures["ripple_fast_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ripple_slow_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_top_modes_ripple_takes_the_worse_mode(tmp_path):
+    synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=-0.3e-3)
+    assert vm.measure_top_modes(str(tmp_path))["ripple_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
 def test_top_modes_fails_without_a_settled_slow_frame(tmp_path):
-    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3, stop=30e-6)
+    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3, stop=40e-6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_modes(str(tmp_path))
+
+
+# top_slow figures from synthetic slow legs
+
+def write_slow_leg(path, level, ripple=0.0):
+    synthetic_modes(path, level - 0.6, slow_ripple=ripple)
+
+
+def slow_records(folder, by_temperature, by_supply, ripple=0.0):
+    for temperature, level in zip(vm.SLOW_TEMPERATURES, by_temperature):
+        write_slow_leg(folder / f"top_slow_{temperature}c.txt", level, ripple)
+    for supply, level in zip(vm.SLOW_SUPPLIES, by_supply):
+        write_slow_leg(folder / vm.slow_supply_record(supply), level, ripple)
+
+
+@pytest.mark.parametrize("levels", [(0.600, 0.6012, 0.6004), (0.6004, 0.6012, 0.600)])
+def test_top_slow_known_answer_either_order(tmp_path, levels):
+    slow_records(tmp_path, levels, (0.600, 0.6006), ripple=0.1e-3)
+    figures = vm.measure_top_slow(str(tmp_path))
+    assert figures["slow_box_tc_ppm"] == pytest.approx(1.2e-3 / (np.mean(levels) * 85) * 1e6, rel=1e-3)
+    assert figures["slow_line_mv_per_v"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["slow_ripple_mv"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_top_slow_fails_on_a_missing_leg(tmp_path):
+    slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
+    (tmp_path / "top_slow_85c.txt").unlink()
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_slow(str(tmp_path))
 
 
 def synthetic_line(path, slope, steps=True):
@@ -254,15 +323,41 @@ def synthetic_restart(path, errors, valid_delays, second_valid=True):
                [time, dvdd, enable, valid, p1, hold, vref])
 
 
+def synthetic_start(path, error, delay):
+    """One enable at 0.3 us, frames every 0.5 us, valid after the delay with VREF off by the error."""
+    time = np.linspace(0, 5e-6, 5001)
+    starts = np.arange(0.5e-6, 5.5e-6, 0.5e-6)
+    p1, hold = frame_signals(time, starts, range(len(starts)))
+    enable = np.where(time > 0.3e-6, 1.2, 0.0)
+    valid = np.where(time > 0.3e-6 + delay, 1.2, 0.0)
+    vref = 0.6 + error * np.exp(-(time - 0.3e-6 - delay) / 0.1e-6)
+    vref = np.where(time > 0.3e-6 + delay, vref, 0.6 + error)
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)"],
+               [time, np.full_like(time, 1.2), enable, valid, p1, hold, vref])
+
+
 @pytest.mark.parametrize("errors, delays", [((2e-3, 0.5e-3), (2.2e-6, 2.0e-6)), ((0.5e-3, 2e-3), (2.0e-6, 2.2e-6))])
 def test_top_restart_takes_the_worst_in_either_order(tmp_path, errors, delays):
     synthetic_restart(tmp_path / "top_restart.txt", errors, delays)
+    synthetic_start(tmp_path / "top_restart_ylow.txt", errors[0] / 2, delays[0] - 0.1e-6)
+    synthetic_start(tmp_path / "top_restart_yhigh.txt", errors[1] / 2, delays[1] - 0.1e-6)
     figures = vm.measure_top_restart(str(tmp_path))
     assert figures["restart_valid_time_us"] == pytest.approx(2.2, abs=2e-3)
     assert figures["restart_valid_error_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["ystart_valid_time_us"] == pytest.approx(2.1, abs=2e-3)
+    assert figures["ystart_valid_error_mv"] == pytest.approx(1.0, abs=0.03)
 
 
 def test_top_restart_fails_when_valid_stays_low(tmp_path):
     synthetic_restart(tmp_path / "top_restart.txt", (1e-3, 1e-3), (2e-6, 2e-6), second_valid=False)
+    synthetic_start(tmp_path / "top_restart_ylow.txt", 1e-3, 2e-6)
+    synthetic_start(tmp_path / "top_restart_yhigh.txt", 1e-3, 2e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_restart(str(tmp_path))
+
+
+def test_top_restart_fails_without_the_y_starts(tmp_path):
+    synthetic_restart(tmp_path / "top_restart.txt", (1e-3, 1e-3), (2e-6, 2e-6))
+    synthetic_start(tmp_path / "top_restart_ylow.txt", 1e-3, 2e-6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_restart(str(tmp_path))
