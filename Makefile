@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
 
-.PHONY: all deps rtl gmid demo test pytest signoff clean
+.PHONY: all deps rtl gmid layout demo test pytest signoff clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ $(COSIM): rtl/vref_seq.sv rtl/vref_seq_pins.sv
 
 gmid: deps
 	$(PYTHON) scripts/gmid_tables.py
+
+# MIM unit array: the GDS, and the plot that is committed under doc/img
+layout: deps
+	$(PYTHON) layout/cap_array.py $(BUILD)/gds/cap_array.gds doc/img/cap_array.png
 
 # whole circuit at tt from enable, fast mode
 demo: deps rtl

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Draw cell cap_array, the MIM unit array of vref, and its plot.
+
+Usage: python3 layout/cap_array.py GDS PNG. `make layout` runs it; the PNG under doc/img is generated
+by this script and committed with it.
+"""
+
+import math
+import random
+import sys
+from pathlib import Path
+
+import gdstk
+
+# IHP SG13G2 layers (layer, datatype)
+METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+MIM, VMIM, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (36, 0), (129, 0), (125, 0), (126, 0), (133, 0), (134, 0)
+PIN, TEXT = 2, 25
+
+# Lengths are integer nanometres until written.
+UNIT = 2300                 # MIM side, the schematic's w = l = 2.3u
+PLATE = UNIT + 2 * 600      # Metal5 bottom plate, MIM.c
+STRIP = 2000                # TopMetal1 and TopMetal2 top-plate strips, room for a TopVia2
+SHIELD = 1640               # vss TopMetal1 between the columns, TM1.a
+PITCH_X = 7000              # strip, 1.68 um, shield, 1.68 um (TM1.b 1.64)
+PITCH_Y = 4100              # plate and a 0.6 um gap
+SLIT = 300                  # Metal5 and Metal4 cut around a plate or an island
+ISLAND = PLATE - 2 * SLIT   # Metal4 under a plate that carries a bottom net
+TRACK = 420                 # Metal3 trunk pitch under a column
+DUMMY_GAP = 5000            # row centre to dummy row centre: strip ends clear the dummy TopMetal1 by 1.64 um
+STRIP_END = PLATE // 2 + 600
+
+COLUMNS, ROWS = 20, 11
+BOTTOM_NETS = ["ca", "cf", "vbe", "tp0", "tp1", "tp2", "tp3"]
+COUNTS = {"ca": 12, "cf": 21, "vbe": 62, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
+
+# Columns whose top plates are x; the others are y (CY). The set is mapped onto y by a half turn
+# (c -> 19 - c) and has its mean at the array's centre, so x and y share one centroid and y is
+# routed as x turned by 180 degrees.
+X_COLUMNS = [0, 2, 4, 7, 10, 11, 13, 14, 16, 18]
+
+SEED = 7
+STEPS = 200000
+
+
+def check_columns():
+    y_columns = [c for c in range(COLUMNS) if c not in X_COLUMNS]
+    assert sorted(COLUMNS - 1 - c for c in X_COLUMNS) == y_columns
+    assert sum(X_COLUMNS) * 2 == (COLUMNS - 1) * len(X_COLUMNS)
+    assert len(X_COLUMNS) * ROWS == sum(COUNTS.values()) == 110
+
+
+# common-centroid assignment of the x slots
+
+def assign_groups():
+    """Bottom net of every x slot, {(column, row): net}, by annealing from a fixed seed.
+
+    The cost is each group's centroid offset, weighted by its size, plus a small term that keeps each
+    group's spread (second moments) equal to that of all slots, so that no group clusters.
+    """
+    slots = [(c, r) for c in X_COLUMNS for r in range(ROWS)]
+    centre_x, centre_y = (COLUMNS - 1) / 2, (ROWS - 1) / 2
+    offsets = {slot: (slot[0] - centre_x, slot[1] - centre_y) for slot in slots}
+    spread_x = sum(dx * dx for dx, _ in offsets.values()) / len(slots)
+    spread_y = sum(dy * dy for _, dy in offsets.values()) / len(slots)
+
+    rng = random.Random(SEED)
+    nets = [net for net in BOTTOM_NETS for _ in range(COUNTS[net])]
+    rng.shuffle(nets)
+    owner = dict(zip(slots, nets))
+
+    sums = {net: [0.0, 0.0, 0.0, 0.0] for net in BOTTOM_NETS}
+    for slot, net in owner.items():
+        dx, dy = offsets[slot]
+        for index, value in enumerate((dx, dy, dx * dx, dy * dy)):
+            sums[net][index] += value
+
+    def group_cost(net, moments):
+        count = COUNTS[net]
+        sx, sy, qx, qy = moments
+        centroid = (sx * sx + sy * sy) / count
+        spread = ((qx / count - spread_x) ** 2 + (qy / count - spread_y) ** 2) * count
+        return centroid + 0.001 * spread
+
+    temperature = 2.0
+    cooling = math.exp(math.log(1e-4 / temperature) / STEPS)
+    for _ in range(STEPS):
+        first, second = rng.sample(slots, 2)
+        net_a, net_b = owner[first], owner[second]
+        if net_a == net_b:
+            temperature *= cooling
+            continue
+        (ax, ay), (bx, by) = offsets[first], offsets[second]
+        delta = (bx - ax, by - ay, bx * bx - ax * ax, by * by - ay * ay)
+        new_a = [value + change for value, change in zip(sums[net_a], delta)]
+        new_b = [value - change for value, change in zip(sums[net_b], delta)]
+        change = (group_cost(net_a, new_a) + group_cost(net_b, new_b)
+                  - group_cost(net_a, sums[net_a]) - group_cost(net_b, sums[net_b]))
+        if change <= 0 or rng.random() < math.exp(-change / temperature):
+            owner[first], owner[second] = net_b, net_a
+            sums[net_a], sums[net_b] = new_a, new_b
+        temperature *= cooling
+    return owner
+
+
+# geometry helpers
+
+def um(value):
+    return value / 1000
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, side):
+    box(cell, layer, x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
+def region(x0, y0, x1, y1):
+    return gdstk.rectangle((um(x0), um(y0)), (um(x1), um(y1)))
+
+
+def column_x(c):
+    return c * PITCH_X
+
+
+def row_y(r):
+    return r * PITCH_Y
+
+
+# the array
+
+def draw(owner):
+    library = gdstk.Library("cap_array", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("cap_array")
+
+    top_row, bottom_row = row_y(ROWS - 1) + DUMMY_GAP, row_y(0) - DUMMY_GAP
+    left, right = column_x(-1), column_x(COLUMNS)
+    x_bus = (top_row + 2000, top_row + 5000)
+    y_bus = (bottom_row - 5000, bottom_row - 2000)
+    edge_left, edge_right = left - PLATE // 2 - 1000, right + PLATE // 2 + 1000
+    edge_bottom, edge_top = y_bus[0] - 1000, x_bus[1] + 1000
+    net_bus = {net: bottom_row - PLATE // 2 - 1500 - 1000 * index for index, net in enumerate(BOTTOM_NETS)}
+
+    # unit sites: every unit, dummies included, has the same MIM and the same single Vmim
+    real = [(c, r) for c in range(COLUMNS) for r in range(ROWS)]
+    dummy_sites = ([(column_x(c), row_y(r)) for c in (-1, COLUMNS) for r in range(ROWS)]
+                   + [(column_x(c), y) for c in range(-1, COLUMNS + 1) for y in (bottom_row, top_row)])
+    for c, r in real:
+        square(cell, MIM, column_x(c), row_y(r), UNIT)
+        square(cell, VMIM, column_x(c), row_y(r), 420)
+    for x, y in dummy_sites:
+        square(cell, MIM, x, y, UNIT)
+        square(cell, VMIM, x, y, 420)
+
+    # Metal5: a plate under every real unit, vss everywhere else (dummy plates, the gaps between
+    # columns and the periphery). The cut runs down each column from its first to its last plate.
+    plane = region(edge_left, edge_bottom, edge_right, edge_top)
+    cuts = [region(column_x(c) - PLATE // 2 - SLIT, row_y(0) - PLATE // 2 - SLIT,
+                   column_x(c) + PLATE // 2 + SLIT, row_y(ROWS - 1) + PLATE // 2 + SLIT) for c in range(COLUMNS)]
+    for shape in gdstk.boolean(plane, cuts, "not", layer=METAL5[0], datatype=METAL5[1]):
+        cell.add(shape)
+    for c, r in real:
+        square(cell, METAL5, column_x(c), row_y(r), PLATE)
+        for dx in (-300, 300):
+            for dy in (-300, 300):
+                square(cell, VIA4, column_x(c) + dx, row_y(r) + dy, 190)
+
+    # Metal4: a vss plane, cut around an island under every plate of an x unit
+    islands = [(c, r) for c, r in real if c in X_COLUMNS]
+    cuts = [region(column_x(c) - PLATE // 2, row_y(r) - PLATE // 2, column_x(c) + PLATE // 2, row_y(r) + PLATE // 2)
+            for c, r in islands]
+    plane = region(edge_left, net_bus[BOTTOM_NETS[0]] + 600, edge_right, edge_top)
+    for shape in gdstk.boolean(plane, cuts, "not", layer=METAL4[0], datatype=METAL4[1]):
+        cell.add(shape)
+    for c, r in islands:
+        square(cell, METAL4, column_x(c), row_y(r), ISLAND)
+
+    # Metal4 to Metal5 in the periphery
+    for y in (top_row + PLATE // 2 + 1500, bottom_row - PLATE // 2 - 600):
+        for x in range(edge_left + 1000, edge_right - 999, 1000):
+            square(cell, VIA4, x, y, 190)
+
+    # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array
+    for c in X_COLUMNS:
+        for index, net in enumerate(BOTTOM_NETS):
+            rows = [r for r in range(ROWS) if owner[(c, r)] == net]
+            if not rows:
+                continue
+            x = column_x(c) + (index - 3) * TRACK
+            box(cell, METAL3, x - 100, net_bus[net] - 200, x + 100, row_y(max(rows)) + 250)
+            square(cell, VIA2, x, net_bus[net], 190)
+            for r in rows:
+                square(cell, VIA3, x, row_y(r), 190)
+    for net, y in net_bus.items():
+        box(cell, METAL2, edge_left - 2000, y - 250, column_x(max(X_COLUMNS)) + 1600, y + 250)
+        box(cell, (METAL2[0], PIN), edge_left - 2000, y - 250, edge_left - 1500, y + 250)
+        cell.add(gdstk.Label(net, (um(edge_left - 1750), um(y)), layer=METAL2[0], texttype=TEXT))
+
+    # top plates: a TopMetal1 strip down each real column with a TopMetal2 strip over it and one
+    # TopVia2 a unit. Every strip reaches 0.6 um past its end plates, so the end units see the
+    # same strip as the inner ones.
+    for c in range(COLUMNS):
+        x = column_x(c)
+        box(cell, TOPMETAL1, x - STRIP // 2, row_y(0) - STRIP_END, x + STRIP // 2, row_y(ROWS - 1) + STRIP_END)
+        for r in range(ROWS):
+            square(cell, TOPVIA2, x, row_y(r), 900)
+        # x leaves at the top, y at the bottom; each strip stops 2 um short of the other bus
+        if c in X_COLUMNS:
+            box(cell, TOPMETAL2, x - STRIP // 2, y_bus[1] + 2000, x + STRIP // 2, x_bus[0])
+        else:
+            box(cell, TOPMETAL2, x - STRIP // 2, y_bus[1], x + STRIP // 2, x_bus[0] - 2000)
+    bus_left, bus_right = column_x(0) - STRIP // 2, column_x(COLUMNS - 1) + STRIP // 2
+    box(cell, TOPMETAL2, bus_left, x_bus[0], bus_right, x_bus[1])
+    box(cell, TOPMETAL2, bus_left, y_bus[0], bus_right, y_bus[1])
+    for name, (x, y0, y1) in {"x": (bus_left, *x_bus), "y": (bus_right - 3000, *y_bus)}.items():
+        box(cell, (TOPMETAL2[0], PIN), x, y0, x + 3000, y1)
+        cell.add(gdstk.Label(name, (um(x + 1500), um((y0 + y1) // 2)), layer=TOPMETAL2[0], texttype=TEXT))
+
+    # vss TopMetal1: shields between all columns, the dummy columns' strips and the dummy rows' bars,
+    # tied to the Metal5 gaps by TopVia1
+    low, high = bottom_row - STRIP // 2, top_row + STRIP // 2
+    for c in range(-1, COLUMNS):
+        x = column_x(c) + PITCH_X // 2
+        box(cell, TOPMETAL1, x - SHIELD // 2, low, x + SHIELD // 2, high)
+        for r in range(ROWS):
+            square(cell, TOPVIA1, x, row_y(r), 420)
+    for c in (-1, COLUMNS):
+        box(cell, TOPMETAL1, column_x(c) - STRIP // 2, low, column_x(c) + STRIP // 2, high)
+    for y in (bottom_row, top_row):
+        box(cell, TOPMETAL1, column_x(-1) - STRIP // 2, y - STRIP // 2, column_x(COLUMNS) + STRIP // 2, y + STRIP // 2)
+    box(cell, (METAL5[0], PIN), edge_left, edge_bottom, edge_left + 1000, edge_bottom + 1000)
+    cell.add(gdstk.Label("vss", (um(edge_left + 500), um(edge_bottom + 500)), layer=METAL5[0], texttype=TEXT))
+    return library
+
+
+# plot
+
+COLOURS = {"ca": "#d62728", "cf": "#1f77b4", "vbe": "#2ca02c", "tp0": "#9467bd", "tp1": "#8c564b",
+           "tp2": "#e377c2", "tp3": "#ff7f0e", "cy": "#bcbd22", "dummy": "#c7c7c7"}
+
+
+def plot(owner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Rectangle
+
+    figure, axes = plt.subplots(figsize=(9, 4.2), dpi=100)
+    for c in range(-1, COLUMNS + 1):
+        for r in range(-1, ROWS + 1):
+            dummy = c in (-1, COLUMNS) or r in (-1, ROWS)
+            kind = "dummy" if dummy else owner.get((c, r), "cy")
+            y = row_y(r) if 0 <= r < ROWS else (row_y(0) - DUMMY_GAP if r < 0 else row_y(ROWS - 1) + DUMMY_GAP)
+            axes.add_patch(Rectangle((um(column_x(c) - UNIT // 2), um(y - UNIT // 2)), um(UNIT), um(UNIT),
+                                     color=COLOURS[kind], linewidth=0))
+    for c in range(COLUMNS):
+        colour = "black" if c in X_COLUMNS else "white"
+        axes.add_patch(Rectangle((um(column_x(c) - 150), um(row_y(0) - STRIP_END)), 0.3,
+                                 um(row_y(ROWS - 1) - row_y(0) + 2 * STRIP_END), color=colour, linewidth=0))
+    axes.set_xlim(um(column_x(-1) - PITCH_X), um(column_x(COLUMNS) + PITCH_X))
+    axes.set_ylim(um(row_y(0) - DUMMY_GAP - PITCH_Y), um(row_y(ROWS - 1) + DUMMY_GAP + PITCH_Y))
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("cap_array: bottom net of every unit (black line: top plate on x, white: on y)", fontsize=10)
+    names = {"ca": "CA (ca)", "cf": "CF (cf)", "vbe": "CB0 (vbe)", "tp0": "tp0", "tp1": "tp1", "tp2": "tp2",
+             "tp3": "tp3", "cy": "CY (y, vss)", "dummy": "dummy (vss)"}
+    axes.legend(handles=[Patch(color=COLOURS[key], label=label) for key, label in names.items()],
+                loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=9, fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: cap_array.py GDS PNG")
+    check_columns()
+    owner = assign_groups()
+    for net in BOTTOM_NETS:
+        units = [slot for slot, owned in owner.items() if owned == net]
+        cx = sum(c for c, _ in units) / len(units) - (COLUMNS - 1) / 2
+        cy = sum(r for _, r in units) / len(units) - (ROWS - 1) / 2
+        print(f"{net:4s} {len(units):3d} units, centroid offset {cx:+.3f} {cy:+.3f} pitches")
+    gds, png = Path(sys.argv[1]), Path(sys.argv[2])
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    draw(owner).write_gds(gds)
+    plot(owner, png)
+
+
+if __name__ == "__main__":
+    main()
