@@ -24,9 +24,9 @@ STRIP = 2000                # TopMetal1 and TopMetal2 top-plate strips, room for
 SHIELD = 1640               # vss TopMetal1 between the columns, TM1.a
 PITCH_X = 7000              # strip, 1.68 um, shield, 1.68 um (TM1.b 1.64)
 PITCH_Y = 4100              # plate and a 0.6 um gap
-SLIT = 300                  # Metal5 and Metal4 cut around a plate or an island
-ISLAND = PLATE - 2 * SLIT   # Metal4 under a plate that carries a bottom net
-TRACK = 420                 # Metal3 trunk pitch under a column
+SLIT = 600                  # Metal5 cut around the plates of a column
+ISLAND = PLATE - 600        # Metal4 under a plate that carries a bottom net, cut out of the vss plane
+TRACK_SPAN = 2520           # Metal3 trunks under a column lie within +-1.26 um, over the island
 DUMMY_GAP = 5000            # row centre to dummy row centre: strip ends clear the dummy TopMetal1 by 1.64 um
 STRIP_END = PLATE // 2 + 600
 
@@ -182,13 +182,14 @@ def draw(owner):
         for x in range(edge_left + 1000, edge_right - 999, 1000):
             square(cell, VIA4, x, y, 190)
 
-    # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array
+    # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array.
+    # The trunks of a column are spread over the island's width to keep their coupling low.
     for c in X_COLUMNS:
-        for index, net in enumerate(BOTTOM_NETS):
+        nets = [net for net in BOTTOM_NETS if any(owner[(c, r)] == net for r in range(ROWS))]
+        step = TRACK_SPAN // max(len(nets) - 1, 1) // 5 * 5
+        for index, net in enumerate(nets):
             rows = [r for r in range(ROWS) if owner[(c, r)] == net]
-            if not rows:
-                continue
-            x = column_x(c) + (index - 3) * TRACK
+            x = column_x(c) + (index * step - (len(nets) - 1) * step // 2) // 5 * 5
             box(cell, METAL3, x - 100, net_bus[net] - 200, x + 100, row_y(max(rows)) + 250)
             square(cell, VIA2, x, net_bus[net], 190)
             for r in rows:
