@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
 
-.PHONY: all deps rtl gmid demo test pytest signoff crossings clean
+.PHONY: all deps rtl gmid layout demo test pytest signoff crossings clean
 
 all: rtl
 
@@ -31,29 +31,36 @@ $(COSIM): rtl/vref_seq.sv rtl/vref_seq_pins.sv
 gmid: deps
 	$(PYTHON) scripts/gmid_tables.py
 
+# MIM unit array: the GDS, and the plot that is committed under doc/img
+layout: deps
+	$(PYTHON) layout/cap_array.py $(BUILD)/gds/cap_array.gds doc/img/cap_array.png
+
 # whole circuit at tt from enable, fast mode
-demo: deps rtl
+demo: deps rtl layout
 	signoff sim signoff/vref.toml top_run --corner tt
 	$(PYTHON) scripts/demo.py $(BUILD)/signoff/vref.sim.top_run/spec/top_run/tt $(BUILD)/demo/vref_tt.png
 
 # the blocks' short benches and the whole circuit at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs,sf,fs
 
-crossings: deps rtl
+crossings: deps rtl layout
 	signoff sim crossings/vref_crossings.toml unit_row ota_loop core_start top_run top_modes top_tc \
 		--corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
 
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
-	signoff run signoff/vref.toml
+# every configuration under signoff/, the drawn array first
+CONFIGS := signoff/cap_array.toml signoff/vref.toml
+
+signoff: deps rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: own tests, the sign-off and the list of what is still open
 test: pytest
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	signoff run signoff/vref.toml
+	$(MAKE) signoff
 
 clean:
 	rm -rf $(BUILD)

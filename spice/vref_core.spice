@@ -20,13 +20,12 @@ XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array
 * hold capacitor, 1 pF MIM; a MOS capacitor would leak through its 2 nm oxide when hot
 XCH vref vss cap_cmim w=25.8u l=25.8u
 
-* estimated wire loads
-XWX x vss cparasitic c=20f
-XWY y vss cparasitic c=20f
+* estimated wire loads between the blocks
+* Those of x, y, ca and cf inside the array come with the array's extraction.
+XWX x vss cparasitic c=10f
+XWY y vss cparasitic c=10f
 XWVBE vbe vss cparasitic c=40f
 XWOUT out vss cparasitic c=20f
 XWVB vb vss cparasitic c=30f
-XWCA ca vss cparasitic c=10f
-XWCF cf vss cparasitic c=10f
 XWVCM vcm vss cparasitic c=20f
 .ends vref_core
