@@ -126,9 +126,23 @@ def settled_window(frame_starts, hold_falls, start, stop, frames):
     return frame_window(frame_starts, holds[0], stop, frames)
 
 
+SETTLED_V = 20e-6
+
+
 def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
-    """Mean over the last whole frames before stop whose value CH took after start."""
-    return time_average(time, signal, *settled_window(frame_starts, hold_falls, start, stop, frames))
+    """Mean over the last whole frames before stop whose value CH took after start.
+
+    The means of the first and the last of those frames must agree within SETTLED_V, so that a window
+    that is still moving fails rather than giving a figure.
+    """
+    first, last = settled_window(frame_starts, hold_falls, start, stop, frames)
+    starts = np.asarray(frame_starts)
+    inside = starts[(starts >= first) & (starts <= last)]
+    early = time_average(time, signal, inside[0], inside[1])
+    late = time_average(time, signal, inside[-2], inside[-1])
+    if abs(late - early) > SETTLED_V:
+        raise MeasureError(f"not settled: frame means {early:.6f} and {late:.6f} V between {first:g} and {last:g} s")
+    return time_average(time, signal, first, last)
 
 
 # figures
@@ -297,8 +311,9 @@ def measure_top_modes(folder):
     fast_frame = (fast[1] - fast[0]) / 2
     if slow[1] - slow[0] < 20 * fast_frame:
         raise MeasureError(f"a {(slow[1] - slow[0]) / 2:g} s frame after the change is not a slow-mode frame")
+    slow_mean = settled_mean(time, vref, starts, holds, change, time[-1], frames=2)
     figures = {
-        "mode_delta_mv": abs(time_average(time, vref, *fast) - time_average(time, vref, *slow)) * 1e3,
+        "mode_delta_mv": abs(time_average(time, vref, *fast) - slow_mean) * 1e3,
         "idd_fast_ua": time_average(time, supply, *fast) * 1e6,
         "idd_slow_ua": time_average(time, supply, *slow) * 1e6,
         "ripple_fast_mv": peak_to_peak(time, vref, *fast) * 1e3,
@@ -317,7 +332,8 @@ def slow_leg_mean(folder, filename):
     if window[1] - window[0] < 2 * 5e-6:
         raise MeasureError(f"{filename}: a {(window[1] - window[0]) / 2:g} s frame is not a slow-mode frame")
     vref = column(waves, "v(vref)")
-    return time_average(time, vref, *window), peak_to_peak(time, vref, *window)
+    mean = settled_mean(time, vref, starts, holds, change, time[-1], frames=2)
+    return mean, peak_to_peak(time, vref, *window)
 
 
 SLOW_TEMPERATURES = (0, 27, 85)
@@ -355,10 +371,11 @@ def measure_top_line(folder):
     for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
         if index == 0:
             window = frame_window(starts, start, stop, frames=2)
+            values.append(time_average(time, vref, *window))
         else:
             window = settled_window(starts, holds, start, stop, frames=2)
+            values.append(settled_mean(time, vref, starts, holds, start, stop, frames=2))
         supplies.append(time_average(time, vdd, *window))
-        values.append(time_average(time, vref, *window))
     return {"line_mv_per_v": line_mv_per_v(supplies, values)}
 
 

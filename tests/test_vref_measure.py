@@ -36,6 +36,28 @@ def test_box_tc_needs_a_span():
         vm.box_tc_ppm([0], [0.6])
 
 
+def test_box_tc_sees_a_bow_between_the_three_points():
+    # a bow that peaks at 56 C: three points miss most of it, seven catch it
+    temperatures = np.array([0, 14, 27, 42, 56, 70, 85])
+    values = 0.600 + 1.0e-3 * (1 - ((temperatures - 56) / 56) ** 2)
+    three = vm.box_tc_ppm([0, 27, 85], values[[0, 2, 6]])
+    seven = vm.box_tc_ppm(temperatures, values)
+    assert seven == pytest.approx(1.0e-3 / (values.mean() * 85) * 1e6, rel=1e-6)
+    assert seven > 1.3 * three
+
+
+def test_settled_mean_refuses_a_moving_window():
+    time = np.linspace(0, 10e-6, 10001)
+    starts = np.arange(0.5e-6, 10e-6, 1e-6)
+    holds = starts + 0.9e-6
+    still = np.full_like(time, 0.6)
+    assert vm.settled_mean(time, still, starts, holds, 1e-6, 9.9e-6, frames=2) == pytest.approx(0.6)
+    for slope in (100.0, -100.0):
+        moving = 0.6 + slope * time
+        with pytest.raises(vm.MeasureError):
+            vm.settled_mean(time, moving, starts, holds, 1e-6, 9.9e-6, frames=2)
+
+
 # line sensitivity
 
 def test_line_known_answer_and_sign():
