@@ -1,41 +1,50 @@
-vref top_noise: sampled output noise at vref, an estimate from .noise in phase 2 plus kT/C
+vref top_noise: held-value noise as the difference of two samples, an estimate from .noise in phase 1 and phase 2
 .include $ROOT/spice/vref_core.spice
 .include $ROOT/spice/vref_load.spice
 
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is
-* an estimate. The .noise run gives what the loop passes to vref in phase 2, and the charge
-* that sampling freezes on x and on CH is added as kT/C in the control block.
+* ngspice has no periodic noise analysis and its devices are silent in transient. The deck
+* holds vref_core in three static configurations (phase 1 with y frozen, the first half of
+* phase 1 with S7 closed, phase 2 with hold closed) and writes every generator's output
+* density in each. scripts/noise_estimate.py combines the phase-1 and phase-2 densities of
+* each generator with the time between p1e fall and hold fall.
 
 * capacitor units on x, as placed in cap_array
 .csparam ca_units=12
 .csparam cb0_units=62
 .csparam trim_units=15
 .csparam cf_units=21
-.param code=8 fast_level=1
+.param code=8
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
 * supplies
+* VDD only serves as the input source that .noise asks for.
 VDD vdd 0 dc {vdd} ac 1
 VLD vld 0 {vdd}
 
-* phase 2 with hold closed: en, p2, hold and i1 high, p1, p1e and i8 low
-XREN vdd en 0 rppd w=0.5u l=4u
-XRP2 vdd p2 0 rppd w=0.5u l=4u
-XRHOLD vdd hold 0 rppd w=0.5u l=4u
-XRI1 vdd i1 0 rppd w=0.5u l=4u
-XRP1 0 p1 0 rppd w=0.5u l=4u
-XRP1E 0 p1e 0 rppd w=0.5u l=4u
-XRP1Y 0 p1y 0 rppd w=0.5u l=4u
-XRI8 0 i8 0 rppd w=0.5u l=4u
-
-* mode and trim code
-VFAST fast_src 0 {vdd*fast_level}
+* control levels, set per configuration by alter
+VEN en_src 0 {vdd}
+VFAST fast_src 0 {vdd}
+VP1 p1_src 0 0
+VP1E p1e_src 0 0
+VP1Y p1y_src 0 0
+VP2 p2_src 0 {vdd}
+VHOLD hold_src 0 {vdd}
+VI8 i8_src 0 0
+VI1 i1_src 0 {vdd}
 VT0 t0_src 0 {vdd*bit0}
 VT1 t1_src 0 {vdd*bit1}
 VT2 t2_src 0 {vdd*bit2}
 VT3 t3_src 0 {vdd*bit3}
+XREN en_src en 0 rppd w=0.5u l=4u
 XRFAST fast_src fast 0 rppd w=0.5u l=4u
+XRP1 p1_src p1 0 rppd w=0.5u l=4u
+XRP1E p1e_src p1e 0 rppd w=0.5u l=4u
+XRP1Y p1y_src p1y 0 rppd w=0.5u l=4u
+XRP2 p2_src p2 0 rppd w=0.5u l=4u
+XRHOLD hold_src hold 0 rppd w=0.5u l=4u
+XRI8 i8_src i8 0 rppd w=0.5u l=4u
+XRI1 i1_src i1 0 rppd w=0.5u l=4u
 XRT0 t0_src trim0 0 rppd w=0.5u l=4u
 XRT1 t1_src trim1 0 rppd w=0.5u l=4u
 XRT2 t2_src trim2 0 rppd w=0.5u l=4u
@@ -44,168 +53,179 @@ XRT3 t3_src trim3 0 rppd w=0.5u l=4u
 XCORE vdd 0 en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 XLOAD vld 0 vref vref_load
 
-* x has no DC path in phase 2, so 1 GOhm from out and 2 GOhm to vss give it one and put out
-* near its working level of 1.5 vcm. Gate leakage into x (the input pair, S3 and its dummies,
-* 8 to 20 pA at tt and up to 130 pA at fast_hot) drove out into the rail through the 1 TOhm
-* we tried first. Both resistors are noiseless because the chip has neither, and they only
-* shape the noise below 1 kHz, where the integration starts.
+* DC paths for the held nodes
+* x, y and (in phase 1) vref float in the circuit. 1 GOhm from out and 2 GOhm to vss put out
+* near its working level of 1.5 vcm against the gate leakage into x, 1 GOhm ties y to vcm and
+* 1 GOhm ties vref to out. All are noiseless and only shape the spectra below 1 kHz, where the
+* integration starts. Without RVREF the phase-1 operating point fails at 85 C.
 RXOUT xcore.out xcore.x 1e9 noisy=0
 RXVSS xcore.x 0 2e9 noisy=0
 RYVCM xcore.vcm xcore.y 1e9 noisy=0
+RVREF xcore.out vref 1e9 noisy=0
+
+* phase-1 sample probe
+* p1probe is minus the charge on x over CF, the part of the held value that is frozen when
+* p1e falls. The control block sets the gains from the operating point: the MIM plates, the
+* input device's gate (to tail and d1) and the switch parasitics on x.
+EQX q1 0 xcore.x 0 -1
+EQCA q2 q1 xcore.ca 0 0
+EQCB q3 q2 xcore.vbe 0 0
+EQT0 q4 q3 xcore.tp0 0 0
+EQT1 q5 q4 xcore.tp1 0 0
+EQT2 q6 q5 xcore.tp2 0 0
+EQT3 q7 q6 xcore.tp3 0 0
+EQCF q8 q7 xcore.cf 0 0
+EQTAIL q9 q8 xcore.xota.tail 0 0
+EQD1 p1probe q9 xcore.xota.d1 0 0
+
+* injections for the transfer checks, silent outside them
+IINY 0 xcore.y dc 0 ac 0
+IINM2 xcore.xota.tail xcore.xota.o1 dc 0 ac 0
+IINQ xcore.vbe 0 dc 0 ac 0
 
 .control
-set num_threads=1
 * KLU gives wrong .noise results, so the sparse solver is forced here
 option sparse
-let boltzmann = 1.380649e-23
 
-* noise generators of the kit's MOS model, and the devices of each block
-set mos_parts = ( idid flicker igig igs igd ibs ibd rgate ididedge rbulk rdrain rsource rjund rjuns rwell )
-set bias_pmos = ( xp3 xp4 xp5 xpu1 xpu2 xsh xoff3 xvboff xfp xiboff xokp1 xokp2 xokip xokop )
-set bias_nmos = ( xc1 xn1 xc2 xn2 xsen xst xsten xoff1 xoff1c xvbc xvbn xibsc xibsn xibfc xibfn
-+ xfn xfoff xrep xfol xvcc xvcn xaoff xvcoff xokn1 xokn2 xokin xokon )
-set bias_poly = ( xrc xrv1 xrv2 )
-set ota_pmos = ( xmbias xmtail xmcasb xmload xm1 xm2 xsp xshp xmoff )
-set ota_nmos = ( xm3c xm4c xm3 xm4 xmcb1 xmcb2 xm6 xsn xshn xmvc xmo1 xmout )
-set ota_poly = ( xrz )
-set row_pmos = ( xref1 xref2 xref3 xref4 xref5 xref6 xref7 xref8 xduma xdumb
-+ xu1 xu2 xu3 xu4 xu5 xu6 xu7 xu8 xu9 xsp1 xsp2 xsp3 xsp4 xsp5 xsp6 xsp7 xsp8 xsp9
-+ xsu1 xsu2 xsu3 xsu4 xsu5 xsu6 xsu7 xsu8 xsu9 )
-set row_nmos = ( xsn1 xsn2 xsn3 xsn4 xsn5 xsn6 xsn7 xsn8 xsn9 )
+op
+let corner_temp = @rxout[temp]
+set corner_temp = "$&corner_temp"
+let supply = v(vdd)
+set supply = "$&supply"
+echo "corner_temp $corner_temp" > noise_meta.txt
 
-let mode = 0
-while mode < 2
-  if mode = 0
-    set tag = fast
-  else
-    alterparam fast_level=0
-    reset
-    set tag = slow
-  end
+* at the corner's temperature, then at 85 C
+set at = ""
+foreach temperature $corner_temp 85
+  option temp=$temperature
 
-  * operating point in phase 2
-  op
-  let corner_temp = @rxout[temp]
-  let vx = v(xcore.x)
-  let vout = v(xcore.out)
-  let vvcm = v(xcore.vcm)
-  echo "phase 2 $tag: x $&vx V, out $&vout V, vcm $&vvcm V at $&corner_temp C"
-
-  * capacitances at this corner, from the kit's own devices
-  let c_unit = @c.xcore.xcap.xa1.xu1.xc1.c1[capacitance]
-  let c_wire = @c.xcore.xwx.c1[capacitance]
-  let c_x = (ca_units + cb0_units + trim_units + cf_units) * c_unit + c_wire
-  let c_f = cf_units * c_unit
-  let c_h = @c.xcore.xch.c1[capacitance]
-
-  * charge sampled on x when p1e falls, and the voltage left on CH when hold falls
-  * Both are kept as strings, because the noise analysis makes a new current plot.
-  let kt = boltzmann * (corner_temp + 273.15)
-  let ktc_x_mv = 1000 * sqrt(kt * c_x) / c_f
-  let ktc_ch_mv = 1000 * sqrt(kt / c_h)
-  set ktc_x_mv = "$&ktc_x_mv"
-  set ktc_ch_mv = "$&ktc_ch_mv"
-
-  * what the loop passes to vref in phase 2, with the summary of every generator
-  noise v(vref) vdd dec 20 1k 10g 1
-  let loop_mv = 1000 * onoise_total
-
-  * bias core
-  let bias_sq = 0
-  foreach dev $bias_pmos
-    foreach part $mos_parts
-      set name = "onoise_total_n.xcore.xbias.{$dev}.nsg13_lv_pmos_{$part}"
-      let bias_sq = bias_sq + "$name"^2
+  foreach fast_level 1 0
+    if $fast_level = 1
+      set mode = fast
+      alter vfast = $supply
+    else
+      set mode = slow
+      alter vfast = 0
     end
-  end
-  foreach dev $bias_nmos
-    foreach part $mos_parts
-      set name = "onoise_total_n.xcore.xbias.{$dev}.nsg13_lv_nmos_{$part}"
-      let bias_sq = bias_sq + "$name"^2
-    end
-  end
-  foreach dev $bias_poly
-    set name = "onoise_total_n.xcore.xbias.{$dev}.nr1_body thermal noise"
-    let bias_sq = bias_sq + "$name"^2
-    set name = "onoise_total_n.xcore.xbias.{$dev}.nr1_body 1/f noise"
-    let bias_sq = bias_sq + "$name"^2
-    set name = "onoise_total_n.xcore.xbias.{$dev}.nr1_end 1 resistance thermal noise"
-    let bias_sq = bias_sq + "$name"^2
-    set name = "onoise_total_n.xcore.xbias.{$dev}.nr1_end 2 resistance thermal noise"
-    let bias_sq = bias_sq + "$name"^2
-  end
+    set tag = "{$mode}{$at}"
 
-  * OTA
-  let ota_sq = 0
-  foreach dev $ota_pmos
-    foreach part $mos_parts
-      set name = "onoise_total_n.xcore.xota.{$dev}.nsg13_lv_pmos_{$part}"
-      let ota_sq = ota_sq + "$name"^2
-    end
-  end
-  foreach dev $ota_nmos
-    foreach part $mos_parts
-      set name = "onoise_total_n.xcore.xota.{$dev}.nsg13_lv_nmos_{$part}"
-      let ota_sq = ota_sq + "$name"^2
-    end
-  end
-  foreach dev $ota_poly
-    set name = "onoise_total_n.xcore.xota.{$dev}.nr1_body thermal noise"
-    let ota_sq = ota_sq + "$name"^2
-    set name = "onoise_total_n.xcore.xota.{$dev}.nr1_body 1/f noise"
-    let ota_sq = ota_sq + "$name"^2
-    set name = "onoise_total_n.xcore.xota.{$dev}.nr1_end 1 resistance thermal noise"
-    let ota_sq = ota_sq + "$name"^2
-    set name = "onoise_total_n.xcore.xota.{$dev}.nr1_end 2 resistance thermal noise"
-    let ota_sq = ota_sq + "$name"^2
-  end
+    * first half of phase 1: S7 closed, y tracks vcm
+    alter vp1 = $supply
+    alter vp1e = $supply
+    alter vp1y = $supply
+    alter vp2 = 0
+    alter vhold = 0
+    alter vi8 = $supply
+    alter vi1 = 0
+    op
+    noise v(xcore.y) vdd dec 20 1k 10g 1
+    setplot previous
+    write noise_y_{$tag}.raw onoise_spectrum
+    setplot const
 
-  * emitter stage, the npn13G2 and the unit sources
-  let row_sq = onoise_total_q.xcore.xrow.xq.qnpn13g2^2
-  foreach dev $row_pmos
-    foreach part $mos_parts
-      set name = "onoise_total_n.xcore.xrow.{$dev}.nsg13_lv_pmos_{$part}"
-      let row_sq = row_sq + "$name"^2
+    * phase 1 with y frozen, sampled when p1e falls
+    alter vp1y = 0
+    op
+    let vx = v(xcore.x)
+    let vy = v(xcore.y)
+    let vout = v(xcore.out)
+    echo "phase 1 $tag: x $&vx V, y $&vy V, out $&vout V at $temperature C"
+
+    * capacitance on x
+    let c_unit = @c.xcore.xcap.xa1.xu1.xc1.c1[capacitance]
+    let c_wire = @c.xcore.xwx.c1[capacitance]
+    let c_f = cf_units * c_unit
+    let c_h = @c.xcore.xch.c1[capacitance]
+    let gate_tail = @n.xcore.xota.xm1.nsg13_lv_pmos[cgs] + @n.xcore.xota.xm1.nsg13_lv_pmos[cgb]
+    let gate_tail = gate_tail + @n.xcore.xota.xm1.nsg13_lv_pmos[cgsol]
+    let gate_d1 = @n.xcore.xota.xm1.nsg13_lv_pmos[cgd] + @n.xcore.xota.xm1.nsg13_lv_pmos[cgdol]
+    let switches = 0
+    foreach dev xs3n.nsg13_lv_nmos xs3p.nsg13_lv_pmos xd3n.nsg13_lv_nmos xd3p.nsg13_lv_pmos
+      let switches = switches + @n.xcore.xsw.{$dev}[csg] + @n.xcore.xsw.{$dev}[csb]
+      let switches = switches + @n.xcore.xsw.{$dev}[cjs] + @n.xcore.xsw.{$dev}[cgsol]
     end
-  end
-  foreach dev $row_nmos
-    foreach part $mos_parts
-      set name = "onoise_total_n.xcore.xrow.{$dev}.nsg13_lv_nmos_{$part}"
-      let row_sq = row_sq + "$name"^2
+    * the dummies hang on x with their drains as well
+    foreach dev xd3n.nsg13_lv_nmos xd3p.nsg13_lv_pmos
+      let switches = switches + @n.xcore.xsw.{$dev}[cdg] + @n.xcore.xsw.{$dev}[cdb]
+      let switches = switches + @n.xcore.xsw.{$dev}[cjd] + @n.xcore.xsw.{$dev}[cgdol]
     end
+    let c_mim = (ca_units + cb0_units + trim_units + cf_units) * c_unit
+    let c_x = c_mim + c_wire + gate_tail + gate_d1 + switches
+    echo "$tag temp $temperature" >> noise_meta.txt
+    echo "$tag c_x $&c_x" >> noise_meta.txt
+    echo "$tag c_mim $&c_mim" >> noise_meta.txt
+    echo "$tag c_wire $&c_wire" >> noise_meta.txt
+    echo "$tag c_gate $&gate_tail $&gate_d1" >> noise_meta.txt
+    echo "$tag c_switches $&switches" >> noise_meta.txt
+    echo "$tag c_f $&c_f" >> noise_meta.txt
+    echo "$tag c_h $&c_h" >> noise_meta.txt
+
+    * probe gains, in units of CF
+    let gain = -c_x / c_f
+    alter @eqx[gain] = $&gain
+    let gain = ca_units / cf_units
+    alter @eqca[gain] = $&gain
+    let gain = cb0_units / cf_units
+    alter @eqcb[gain] = $&gain
+    let gain = 1 / cf_units
+    alter @eqt0[gain] = $&gain
+    let gain = 2 / cf_units
+    alter @eqt1[gain] = $&gain
+    let gain = 4 / cf_units
+    alter @eqt2[gain] = $&gain
+    let gain = 8 / cf_units
+    alter @eqt3[gain] = $&gain
+    alter @eqcf[gain] = 1
+    let gain = gate_tail / c_f
+    alter @eqtail[gain] = $&gain
+    let gain = gate_d1 / c_f
+    alter @eqd1[gain] = $&gain
+
+    noise v(p1probe) vdd dec 20 1k 10g 1
+    setplot previous
+    write noise_p1_{$tag}.raw
+    setplot const
+
+    * transfers of single injections, for the phase check and for y
+    alter @vdd[acmag] = 0
+    foreach injection iny inm2 inq
+      alter @i{$injection}[acmag] = 1
+      ac dec 20 1k 10g
+      write ac_p1_{$injection}_{$tag}.raw v(p1probe) v(xcore.y)
+      setplot const
+      alter @i{$injection}[acmag] = 0
+    end
+    alter @vdd[acmag] = 1
+
+    * phase 2 with hold closed, sampled when hold falls
+    alter vp1 = 0
+    alter vp1e = 0
+    alter vp2 = $supply
+    alter vhold = $supply
+    alter vi8 = 0
+    alter vi1 = $supply
+    op
+    let vx = v(xcore.x)
+    let vy = v(xcore.y)
+    let vout = v(xcore.out)
+    echo "phase 2 $tag: x $&vx V, y $&vy V, out $&vout V at $temperature C"
+    noise v(vref) vdd dec 20 1k 10g 1
+    setplot previous
+    write noise_p2_{$tag}.raw
+    setplot const
+
+    alter @vdd[acmag] = 0
+    foreach injection iny inm2 inq
+      alter @i{$injection}[acmag] = 1
+      ac dec 20 1k 10g
+      write ac_p2_{$injection}_{$tag}.raw v(vref) v(xcore.y)
+      setplot const
+      alter @i{$injection}[acmag] = 0
+    end
+    alter @vdd[acmag] = 1
   end
-
-  * the rest: switches, drivers, control ties and the load on vref
-  let bias_mv = 1000 * sqrt(bias_sq)
-  let ota_mv = 1000 * sqrt(ota_sq)
-  let row_mv = 1000 * sqrt(row_sq)
-  let other_mv = 1000 * sqrt(abs(onoise_total^2 - bias_sq - ota_sq - row_sq))
-  let total_mv = sqrt(loop_mv^2 + $ktc_x_mv^2 + $ktc_ch_mv^2)
-
-  * A poly resistor that stays silent means the kit's resistor model lost its noise, and then
-  * the total is withheld so that the row fails.
-  set name = "onoise_total_n.xcore.xbias.xrc.nr1_body thermal noise"
-  let core_r_uv = 1e6 * "$name"
-  set name = "onoise_total_n.xcore.xota.xrz.nr1_body thermal noise"
-  let zero_r_uv = 1e6 * "$name"
-  echo "rppd_core_{$tag}_uv_rms = $&core_r_uv"
-  echo "rppd_zero_{$tag}_uv_rms = $&zero_r_uv"
-  if core_r_uv > 0 & zero_r_uv > 0
-    echo "noise_mv_rms = $&total_mv"
-    echo "noise_{$tag}_mv_rms = $&total_mv"
-  else
-    echo "poly resistors are silent in .noise, no total"
-  end
-  echo "noise_loop_{$tag}_mv_rms = $&loop_mv"
-  echo "noise_bias_{$tag}_mv_rms = $&bias_mv"
-  echo "noise_ota_{$tag}_mv_rms = $&ota_mv"
-  echo "noise_emitter_{$tag}_mv_rms = $&row_mv"
-  echo "noise_other_{$tag}_mv_rms = $&other_mv"
-
-  let mode = mode + 1
+  set at = "_85c"
 end
-
-echo "noise_ktc_x_mv_rms = $ktc_x_mv"
-echo "noise_ktc_ch_mv_rms = $ktc_ch_mv"
+echo "done" >> noise_meta.txt
 .endc
 .end
