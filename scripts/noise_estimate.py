@@ -29,7 +29,7 @@ class RecordError(Exception):
 
 
 def read_raw(path):
-    """(names, array of points by variables) of an ngspice raw file, real or complex, binary or ascii."""
+    """(names, array of points by variables) of a binary ngspice raw file, real or complex."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
@@ -44,7 +44,7 @@ def read_raw(path):
         line = blob[position:end].decode("ascii", "replace")
         position = end + 1
         if line.startswith("Variables:"):
-            count = int(header.get("No. Variables", "-1"))
+            count = _count(header, "No. Variables", path)
             if count < 1:
                 raise RecordError(f"{path} has no variable count")
             for _ in range(count):
@@ -60,7 +60,7 @@ def read_raw(path):
         key, _, value = line.partition(":")
         header[key.strip()] = value.strip()
 
-    points = int(header.get("No. Points", "-1"))
+    points = _count(header, "No. Points", path)
     complex_values = "complex" in header.get("Flags", "")
     if points < 1:
         raise RecordError(f"{path} has no points")
@@ -82,6 +82,13 @@ def column(names, data, name, path="record"):
     if name not in names:
         raise RecordError(f"{path} has no vector {name}")
     return data[:, names.index(name)]
+
+
+def _count(header, key, path):
+    try:
+        return int(header.get(key, "-1"))
+    except ValueError:
+        raise RecordError(f"{path} has a garbled '{key}' line") from None
 
 
 # integration over frequency

@@ -1,0 +1,212 @@
+"""The two-sample noise estimate of top_noise."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import noise_estimate as estimate  # noqa: E402
+
+
+def one_pole(frequency, level, corner):
+    return level / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def write_raw(path, names, rows, complex_values=False, points=None):
+    rows = np.asarray(rows)
+    header = [
+        "Title: test",
+        "Plotname: test",
+        f"Flags: {'complex' if complex_values else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(rows) if points is None else points}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    if complex_values:
+        values = np.empty(rows.shape[:1] + (2 * rows.shape[1],))
+        values[:, 0::2] = rows.real
+        values[:, 1::2] = rows.imag
+    else:
+        values = rows.astype(float)
+    path.write_bytes(("\n".join(header) + "\n").encode() + values.astype("<f8").tobytes())
+
+
+# difference of two samples
+
+
+def test_one_pole_source_with_equal_opposite_transfers():
+    # x(t) − x(t − Δ) of a one-pole process has variance 2σ²(1 − exp(−2π·fc·Δ)).
+    corner, delay, level = 1e6, 250e-9, 1e-7
+    frequency = np.logspace(1, 12, 2201)
+    density = one_pole(frequency, level, corner)
+    sigma_squared = level**2 * math.pi * corner / 2
+    expected = 2 * sigma_squared * (1 - math.exp(-2 * math.pi * corner * delay))
+    found = estimate.difference_variance(frequency, density, density, delay)
+    assert found == pytest.approx(expected, rel=0.01)
+
+    # the same transfers with equal signs add instead
+    added = estimate.difference_variance(frequency, density, density, delay, cross=density**2)
+    assert added == pytest.approx(2 * sigma_squared * (1 + math.exp(-2 * math.pi * corner * delay)), rel=0.01)
+
+
+def test_white_band_on_a_coarse_grid_is_exact():
+    # 2a²(B − sin(2πBΔ)/(2πΔ)) even when the weight turns many times between grid points
+    band, delay, level = 100e6, 250e-9, 3e-8
+    frequency = np.linspace(0, band, 11)
+    density = np.full_like(frequency, level)
+    expected = 2 * level**2 * (band - math.sin(2 * math.pi * band * delay) / (2 * math.pi * delay))
+    assert estimate.difference_variance(frequency, density, density, delay) == pytest.approx(expected, rel=1e-9)
+
+
+def test_phase_two_delayed_by_the_interval_cancels():
+    # G1 = 1 and G2 = −exp(−j2πfΔ): both samples see the same instant of the source.
+    band, delay, level = 20e6, 250e-9, 3e-8
+    frequency = np.linspace(0, band, 2001)
+    second = -np.exp(-2j * math.pi * frequency * delay)
+    density = np.full_like(frequency, level)
+    cross = level**2 * second
+    found = estimate.difference_variance(frequency, density, density, delay, cross=cross)
+    assert abs(found) < 1e-3 * 2 * level**2 * band
+
+
+def test_unequal_transfers_keep_their_difference_at_low_frequency():
+    frequency = np.linspace(0, 1e3, 101)
+    first = np.full_like(frequency, 3e-8)
+    second = np.full_like(frequency, 1e-8)
+    # With no delay only (first − second)² remains.
+    assert estimate.difference_variance(frequency, first, second, 0.0) == pytest.approx((2e-8) ** 2 * 1e3, rel=1e-9)
+    assert estimate.difference_variance(frequency, second, first, 0.0) == pytest.approx((2e-8) ** 2 * 1e3, rel=1e-9)
+
+
+def test_bad_spectra_fail():
+    frequency = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(estimate.RecordError):
+        estimate.difference_variance(frequency, np.array([1.0, -1.0, 1.0]), np.ones(3), 1e-6)
+    with pytest.raises(estimate.RecordError):
+        estimate.spectral_integral(np.array([1.0, 3.0, 2.0]), np.ones(3))
+    with pytest.raises(estimate.RecordError):
+        estimate.spectral_integral(np.array([1.0]), np.ones(1))
+
+
+# worst of the modes
+
+
+def test_worst_in_both_orders():
+    assert estimate.worst({"fast": 1.2, "slow_85c": 1.9}) == ("slow_85c", 1.9)
+    assert estimate.worst({"slow_85c": 1.9, "fast": 1.2}) == ("slow_85c", 1.9)
+
+
+def test_worst_fails_on_a_missing_or_garbled_figure():
+    with pytest.raises(estimate.RecordError):
+        estimate.worst({})
+    with pytest.raises(estimate.RecordError):
+        estimate.worst({"fast": 1.2, "slow": float("nan")})
+    with pytest.raises(estimate.RecordError):
+        estimate.worst({"fast": "1.2"})
+
+
+# timing
+
+
+def test_sample_interval_from_the_sequencer():
+    rtl = (ROOT / "rtl" / "vref_seq.sv").read_text()
+    clock = estimate.clock_frequency((ROOT / "benches" / "include" / "sequencer.spice").read_text())
+    assert clock == 100e6
+    delays = estimate.sample_interval(rtl, clock)
+    assert delays["fast"] == pytest.approx(250e-9)
+    assert delays["slow"] == pytest.approx(5e-6)
+
+
+def test_sample_interval_follows_the_decode():
+    rtl = (
+        "localparam int FAST_SLOT = 20;\nlocalparam int SLOW_SLOT = 400;\n"
+        "p1e_next  = position_next < slot_next - 4;\n"
+        "hold_next = !quiet_next && position_next >= slot_next\n    && position_next < 2 * slot_next - 2;\n"
+    )
+    delays = estimate.sample_interval(rtl, 100e6)
+    assert delays["fast"] == pytest.approx(22e-8)
+    assert delays["slow"] == pytest.approx(402e-8)
+
+
+def test_sample_interval_fails_without_the_decode():
+    with pytest.raises(estimate.RecordError):
+        estimate.sample_interval("localparam int FAST_SLOT = 25;\n", 100e6)
+    with pytest.raises(estimate.RecordError):
+        estimate.clock_frequency("freq_array=[100meg 50meg]")
+
+
+# records
+
+
+def test_raw_files_round_trip(tmp_path):
+    real = tmp_path / "real.raw"
+    write_raw(real, ["frequency", "onoise_spectrum"], [[1.0, 2.0], [10.0, 3.0]])
+    names, data = estimate.read_raw(real)
+    assert names == ["frequency", "onoise_spectrum"]
+    assert data[1, 1] == 3.0
+
+    complex_file = tmp_path / "complex.raw"
+    write_raw(complex_file, ["frequency", "v(vref)"], np.array([[1.0, 1 - 2j], [10.0, -3j]]), complex_values=True)
+    names, data = estimate.read_raw(complex_file)
+    assert data[0, 1] == 1 - 2j
+    assert data[1, 1] == -3j
+
+
+def test_raw_files_that_are_missing_or_cut_fail(tmp_path):
+    with pytest.raises(estimate.RecordError):
+        estimate.read_raw(tmp_path / "absent.raw")
+    cut = tmp_path / "cut.raw"
+    write_raw(cut, ["frequency", "onoise_spectrum"], [[1.0, 2.0]], points=2)
+    with pytest.raises(estimate.RecordError):
+        estimate.read_raw(cut)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: test\nNo. Variables: two\nVariables:\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.read_raw(garbled)
+
+
+def test_leaves_skip_totals_and_keep_repeated_names():
+    names = [
+        "frequency",
+        "onoise_spectrum",
+        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos",
+        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_flicker",
+        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_flicker",
+        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_idid",
+        "onoise_q.xcore.xrow.xq.qnpn13g2",
+        "onoise_q.xcore.xrow.xq.qnpn13g2_ic",
+        "onoise_n.xcore.xsw.xs3n.nsg13_lv_nmos_idid",
+    ]
+    assert estimate.leaves(names) == [3, 4, 5, 7, 8]
+    assert [estimate.block(names[index]) for index in (3, 7, 8)] == ["ota", "emitter", "x_switch"]
+
+
+def test_generators_that_do_not_add_up_fail():
+    names = ["frequency", "onoise_spectrum", "onoise_a", "onoise_b"]
+    good = np.array([[1.0, 5.0, 3.0, 4.0]])
+    estimate.check_sum(names, good, "good")
+    with pytest.raises(estimate.RecordError):
+        estimate.check_sum(names, np.array([[1.0, 10.0, 3.0, 4.0]]), "bad")
+
+
+def test_meta_must_be_complete(tmp_path):
+    meta = tmp_path / "noise_meta.txt"
+    lines = [f"{mode} {key} {value}" for mode in estimate.MODES for key, value in (("temp", 27), ("c_x", 1e-12), ("c_f", 2e-13), ("c_h", 1e-12))]
+    meta.write_text("\n".join(lines + ["done"]) + "\n")
+    assert estimate.read_meta(meta)["slow_85c"]["c_x"] == [1e-12]
+    meta.write_text("\n".join(lines) + "\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.read_meta(meta)
+    meta.write_text("\n".join(lines[1:] + ["done"]) + "\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.read_meta(meta)
+    meta.write_text("\n".join(lines + ["fast c_x one", "done"]) + "\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.read_meta(meta)
