@@ -2,11 +2,9 @@ vref top_noise: held-value noise as the difference of two samples, an estimate f
 .include $ROOT/spice/vref_core.spice
 .include $ROOT/spice/vref_load.spice
 
-* ngspice has no periodic noise analysis and its devices are silent in transient. The deck
-* holds vref_core in three static configurations (phase 1 with y frozen, the first half of
-* phase 1 with S7 closed, phase 2 with hold closed) and writes every generator's output
-* density in each. scripts/noise_estimate.py combines the phase-1 and phase-2 densities of
-* each generator with the time between p1e fall and hold fall.
+* ngspice has no periodic noise analysis, so each generator's density is written in three
+* static configurations and scripts/noise_estimate.py combines the phase-1 and phase-2 ones
+* over the time from p1e fall to hold fall.
 
 * capacitor units on x, as placed in cap_array
 .csparam ca_units=12
@@ -78,7 +76,8 @@ EQCF q8 q7 xcore.cf 0 0
 EQTAIL q9 q8 xcore.xota.tail 0 0
 EQD1 p1probe q9 xcore.xota.d1 0 0
 
-* injections for the transfer checks, silent outside them
+* injections for the phase check and for y's transfers
+* They carry no DC and are zero in every run but their own .ac.
 IINY 0 xcore.y dc 0 ac 0
 IINM2 xcore.xota.tail xcore.xota.o1 dc 0 ac 0
 IINQ xcore.vbe 0 dc 0 ac 0
