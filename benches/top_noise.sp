@@ -81,6 +81,8 @@ EQD1 p1probe q9 xcore.xota.d1 0 0
 IINY 0 xcore.y dc 0 ac 0
 IINM2 xcore.xota.tail xcore.xota.o1 dc 0 ac 0
 IINQ xcore.vbe 0 dc 0 ac 0
+IINLOAD vdd xcore.out dc 0 ac 0
+IINIB xcore.ib 0 dc 0 ac 0
 
 .control
 * KLU gives wrong .noise results, so the sparse solver is forced here
@@ -187,7 +189,7 @@ foreach temperature $corner_temp 85
 
     * transfers of single injections, for the phase check and for y
     alter @vdd[acmag] = 0
-    foreach injection iny inm2 inq
+    foreach injection iny inm2 inq inload inib
       alter @i{$injection}[acmag] = 1
       ac dec 20 1k 10g
       write ac_p1_{$injection}_{$tag}.raw v(p1probe) v(xcore.y)
@@ -214,7 +216,7 @@ foreach temperature $corner_temp 85
     setplot const
 
     alter @vdd[acmag] = 0
-    foreach injection iny inm2 inq
+    foreach injection iny inm2 inq inload inib
       alter @i{$injection}[acmag] = 1
       ac dec 20 1k 10g
       write ac_p2_{$injection}_{$tag}.raw v(vref) v(xcore.y)

@@ -17,6 +17,10 @@ MODES = ("fast", "slow", "fast_85c", "slow_85c")
 # instants enters the charge equation once as a phase-1 charge and once against it in phase 2.
 OPPOSITE = -1.0
 
+# sources whose two transfers the deck also finds with their phase: the input device, the
+# emitter, the second-stage load and the OTA's bias line
+CHECKED = (("ota", "inm2"), ("emitter", "inq"), ("load", "inload"), ("bias", "inib"))
+
 # the frequency at which the y residual is read; see doc/notes/top_noise.md
 Y_CHECK_HZ = 1e5
 
@@ -292,7 +296,7 @@ def estimate(folder, mode, delay, meta):
 
     # the phase assumption against the transfers of single injections
     checks = {}
-    for label, injection in (("ota", "inm2"), ("emitter", "inq")):
+    for label, injection in CHECKED:
         grid, g1 = transfer(folder, "p1", injection, mode, "v(p1probe)")
         other, g2 = transfer(folder, "p2", injection, mode, "v(vref)")
         if not np.array_equal(grid, other):
@@ -307,8 +311,8 @@ def estimate(folder, mode, delay, meta):
     figures[f"noise_y_{mode}_mv_rms"] = 1e3 * y_residual * y_sigma
     figures[f"y_sample_{mode}_mv_rms"] = 1e3 * y_sigma
     figures[f"y_residual_gain_{mode}"] = y_residual
-    figures[f"phase_check_ota_{mode}"] = checks["ota"]
-    figures[f"phase_check_emitter_{mode}"] = checks["emitter"]
+    for label in checks:
+        figures[f"phase_check_{label}_{mode}"] = checks[label]
     figures[f"rppd_core_{mode}_uv_rms"] = resistors["core"]
     figures[f"rppd_zero_{mode}_uv_rms"] = resistors["zero"]
     total = sum(parts[part] for part in ("ota", "bias", "emitter", "rest")) + ktc_x**2 + ktc_ch**2 + (y_residual * y_sigma) ** 2

@@ -1,6 +1,8 @@
 """The two-sample noise estimate of top_noise."""
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -210,3 +212,73 @@ def test_meta_must_be_complete(tmp_path):
     meta.write_text("\n".join(lines + ["fast c_x one", "done"]) + "\n")
     with pytest.raises(estimate.RecordError):
         estimate.read_meta(meta)
+
+
+# one mode from end to end
+
+
+def synthetic_records(folder, mode, frequency, ota, resistor, y_density, y_gains):
+    names = [
+        "frequency",
+        "inoise_spectrum",
+        "onoise_spectrum",
+        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos",
+        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_idid",
+        "onoise_n.xcore.xbias.xrc.nr1",
+        "onoise_n.xcore.xbias.xrc.nr1_body thermal noise",
+        "onoise_n.xcore.xota.xrz.nr1",
+        "onoise_n.xcore.xota.xrz.nr1_body thermal noise",
+    ]
+    flat = np.ones_like(frequency)
+    spectrum = math.sqrt(ota**2 + 2 * resistor**2)
+    columns = [frequency, flat, spectrum * flat, ota * flat, ota * flat, resistor * flat, resistor * flat, resistor * flat, resistor * flat]
+    for phase in ("p1", "p2"):
+        write_raw(folder / f"noise_{phase}_{mode}.raw", names, np.column_stack(columns))
+    write_raw(folder / f"noise_y_{mode}.raw", ["frequency", "onoise_spectrum"], np.column_stack([frequency, y_density * flat]))
+    for injection in ("iny", "inm2", "inq", "inload", "inib"):
+        first, second = y_gains if injection == "iny" else (1.0, -1.0)
+        for phase, output, gain in (("p1", "v(p1probe)", first), ("p2", "v(vref)", second)):
+            rows = np.column_stack([frequency, gain * flat, flat]).astype(complex)
+            write_raw(folder / f"ac_{phase}_{injection}_{mode}.raw", ["frequency", output, "v(xcore.y)"], rows, complex_values=True)
+
+
+def test_one_mode_adds_up(tmp_path):
+    low, high, delay = 1e3, 1e8, 250e-9
+    frequency = np.linspace(low, high, 4001)
+    ota, resistor, y_density = 2e-8, 1e-8, 5e-8
+    synthetic_records(tmp_path, "fast", frequency, ota, resistor, y_density, (-5.0, 4.9))
+    meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
+
+    def difference(level):
+        band = high - low
+        turn = (math.sin(2 * math.pi * high * delay) - math.sin(2 * math.pi * low * delay)) / (2 * math.pi * delay)
+        return 2 * level**2 * (band - turn)
+
+    kt = estimate.BOLTZMANN * 300.15
+    expected = {
+        "noise_ota_fast_mv_rms": 1e3 * math.sqrt(difference(ota) + difference(resistor)),
+        "noise_bias_fast_mv_rms": 1e3 * math.sqrt(difference(resistor)),
+        "noise_ktc_x_fast_mv_rms": 1e3 * math.sqrt(kt * 1.2e-12) / 2e-13,
+        "noise_ktc_ch_fast_mv_rms": 1e3 * math.sqrt(kt / 1e-12),
+        "noise_y_fast_mv_rms": 1e3 * 0.1 * y_density * math.sqrt(high - low),
+    }
+    expected["noise_fast_mv_rms"] = math.sqrt(sum(value**2 for value in expected.values()))
+    figures = estimate.estimate(tmp_path, "fast", delay, meta)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
+    assert figures["phase_check_load_fast"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_a_silent_poly_resistor_fails(tmp_path):
+    frequency = np.linspace(1e3, 1e8, 11)
+    synthetic_records(tmp_path, "fast", frequency, 2e-8, 0.0, 5e-8, (-5.0, 4.9))
+    meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
+    with pytest.raises(estimate.RecordError):
+        estimate.estimate(tmp_path, "fast", 250e-9, meta)
+
+
+def test_the_script_fails_without_records(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_estimate.py")], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "noise_mv_rms" not in done.stdout
