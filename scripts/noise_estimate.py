@@ -138,8 +138,12 @@ def difference_variance(frequency, first, second, delay, cross=None):
         raise RecordError("a noise density is negative")
     if cross is None:
         cross = OPPOSITE * first * second
-    power = spectral_integral(frequency, first**2 + second**2).real
-    return power + 2 * spectral_integral(frequency, cross, delay).real
+    return combined_variance(frequency, first**2 + second**2, cross, delay)
+
+
+def combined_variance(frequency, power, cross, delay):
+    """∫ power + 2·Re(cross·exp(j2πfΔ)) df, for one generator or for the sums over several."""
+    return spectral_integral(frequency, power).real + 2 * spectral_integral(frequency, cross, delay).real
 
 
 def worst(figures):
@@ -265,9 +269,17 @@ def estimate(folder, mode, delay, meta):
     check_sum(first_names, first, f"noise_p1_{mode}.raw")
     check_sum(second_names, second, f"noise_p2_{mode}.raw")
 
-    parts = dict.fromkeys(("ota", "bias", "emitter", "rest", "x_switch", "hold_switch"), 0.0)
+    # Each block's generators add in power, so their sums are integrated once.
+    if np.any(first < 0) or np.any(second < 0):
+        raise RecordError(f"a noise density of {mode} is negative")
+    members = {}
     for index in leaves(first_names):
-        parts[block(first_names[index])] += difference_variance(frequency, first[:, index], second[:, index], delay)
+        members.setdefault(block(first_names[index]), []).append(index)
+    parts = dict.fromkeys(("ota", "bias", "emitter", "rest", "x_switch", "hold_switch"), 0.0)
+    for part, indices in members.items():
+        power = np.sum(first[:, indices] ** 2 + second[:, indices] ** 2, axis=1)
+        cross = OPPOSITE * np.sum(first[:, indices] * second[:, indices], axis=1)
+        parts[part] = combined_variance(frequency, power, cross, delay)
 
     # poly resistors must make noise
     resistors = {}

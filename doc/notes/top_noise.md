@@ -28,7 +28,7 @@ and the script integrates it from 1 kHz to 10 GHz. Each interval of the frequenc
 
 ## The phase assumption
 
-.noise gives each density but not its phase. The estimate takes the two transfers of every generator as real and opposite in sign, which is what the charge equation gives for anything that moves x or vbe at both instants. The deck checks this with .ac transfers of two dominant sources, a current across the OTA's input device xm2 and a current into vbe, in both configurations. At tt the phase of G2/G1 is within 6° of 180° from 10 kHz to 100 kHz in both modes. It leaves 180° near the loop bandwidths (156° at 4 MHz for xm2 and 116° for vbe in fast mode), where the cosine already turns fast enough that the cross term averages out. The exact combination with the measured phases differs from the assumed one by less than 1 % at every corner and mode (phase_check_ota_* and phase_check_emitter_* from 0.993 to 1.0003). Below 10 kHz the DC paths of x, y and vref bend the transfers (−152° at 1 kHz), but the band from 1 to 10 kHz adds at most 0.06 mV to any block at tt.
+.noise gives each density but not its phase. The estimate takes the two transfers of every generator as real and opposite in sign, which is what the charge equation gives for anything that moves x or vbe at both instants. The deck checks this with .ac transfers of single injections in both configurations: a current across the OTA's input device xm2, one into vbe, one across the second-stage load xmload and one into the OTA's bias line ib. At tt the phase of G2/G1 for xm2 and vbe is within 6° of 180° from 10 kHz to 100 kHz in both modes. It leaves 180° near the loop bandwidths (156° at 4 MHz for xm2 and 116° for vbe in fast mode), where the cosine already turns fast enough that the cross term averages out. For all four sources the exact combination with the measured phases differs from the assumed one by less than 1 % at every corner and mode (phase_check_* from 0.993 to 1.0003). Below 10 kHz the DC paths of x, y and vref bend the transfers (−152° at 1 kHz), but the band from 1 to 10 kHz adds at most 0.06 mV to any block at tt.
 
 ## kT/C terms and y
 
@@ -55,7 +55,7 @@ Each row comes from `signoff sim signoff/vref.toml top_noise --corner CORNER` on
 | fast_hot | fast | 85 °C | 2.09 | 1.72 | 1.01 | 0.38 | 0.07 | 0.48 | 0.074 | 0.005 |
 | fast_hot | slow | 85 °C | 1.81 | 1.58 | 0.72 | 0.26 | 0.07 | 0.45 | 0.074 | 0.025 |
 
-The worst is 2.09 mV at fast_hot in fast mode, against the stretch limit of 1 mV. One tt run takes 25 s of CPU, 22 s of it in ngspice.
+The worst is 2.09 mV at fast_hot in fast mode, against the stretch limit of 1 mV. One tt run takes 31 s of CPU, about 2 s of it in the script.
 
 The single-sample estimate that this bench replaces gave 4.04 mV at tt in fast mode while vcm drove the OTA's + input, and 0.72 mV at tt in fast mode once y was held (the previous deck, run here before this change). Both counted only the phase-2 sample. The new figure is larger because it also counts the charge frozen on x at the end of phase 1.
 
