@@ -24,7 +24,7 @@ For one generator with phase-1 density A1 and phase-2 density A2 at vref, the he
 
     A1² + A2² − 2·A1·A2·cos(2πfΔ)
 
-and the script integrates it from 1 kHz to 10 GHz. Each interval of the frequency grid is integrated exactly, because above 1/Δ the cosine turns many times between two grid points. Components slower than 1/(2πΔ) cancel where the two transfers are equal, and they remain as (A1 − A2)² where they differ. The OTA's own noise reaches the first sample through the unity loop and the second through β ≈ 0.17 with CH, so its two transfers are far from equal above a few hundred kHz.
+and the script integrates it from 1 kHz to 10 GHz. The spectra list each device's total beside its generators, and the MOS model names two different generators `flicker`, so the script takes only the leaves (each name that is no other name's prefix) by position. It fails if they do not add up to onoise_spectrum within 1 %. Each interval of the frequency grid is integrated exactly, because above 1/Δ the cosine turns many times between two grid points. Components slower than 1/(2πΔ) cancel where the two transfers are equal, and they remain as (A1 − A2)² where they differ. The OTA's own noise reaches the first sample through the unity loop and the second through β ≈ 0.17 with CH, so its two transfers are far from equal above a few hundred kHz.
 
 ## The phase assumption
 
@@ -34,7 +34,7 @@ and the script integrates it from 1 kHz to 10 GHz. Each interval of the frequenc
 
 The generators of S3 and its dummies are replaced by the charge frozen on x when p1e falls, sqrt(kT·Cx)/CF at vref, with Cx the total above. This is conservative, since .noise gives S3 only 0.20 mV at tt in fast mode because the loop holds x during phase 1 (noise_x_switch_*). The generators of S6 are likewise replaced by the voltage left on CH when hold falls, sqrt(kT/CH).
 
-y is frozen when p1y falls and is then common to both samples. Its noise (vcm's noise as seen through S7, plus S7's own, which integrates to kT/CY) therefore enters only through the sum of its two transfers. That sum is nearly zero, because x settles onto y in phase 1 and the phase-2 loop holds x at y again. The y configuration gives y's sampled noise (0.69 to 0.74 mV rms at every corner), and an .ac run with a current into y gives |G1y + G2y|, read at 100 kHz (0.007 to 0.25). At DC only the OTA's finite gain leaves a residual, and the DC paths bend the transfers below 10 kHz, so the 100 kHz value is an upper estimate. The y term is 0.005 to 0.18 mV.
+y is frozen when p1y falls and is then common to both samples. Its noise (vcm's noise as seen through S7, plus S7's own, which integrates to kT/CY) therefore enters only through the sum of its two transfers. That sum is nearly zero, because x settles onto y in phase 1 and the phase-2 loop holds x at y again. The y configuration gives y's sampled noise (0.69 to 0.74 mV rms at every corner), and an .ac run with a current into y gives |G1y + G2y|, read at 100 kHz (0.007 to 0.25). At DC only the OTA's finite gain leaves a residual, and the DC paths bend the transfers below 10 kHz, so the 100 kHz value is an upper estimate. The y term is 0.005 to 0.18 mV. The same run also checks the probe. At tt in fast mode the two transfers from y are 5.47 and 5.465 at 100 kHz, which they can only be if p1probe counts the charge on x as the phase-2 circuit does.
 
 All terms are added as a root sum of squares. The deck runs fast and slow mode at the corner's temperature and again at 85 °C, and the script prints noise_mv_rms for all four, so the stretch row is judged on the worst.
 
@@ -67,7 +67,6 @@ Almost all of the noise is in that phase-1 sample, from 1 to 100 MHz in fast mod
 - With hold open, vref floats in the phase-1 configuration, and at 85 °C the operating point fell back to a transient one. A noiseless 1 GΩ from out to vref now gives it a DC path, and it converges with gmin stepping.
 - `setplot noise1` found no plot after the first analysis, because ngspice numbers every new plot. The deck now uses `setplot previous` right after each .noise run.
 - `if $mode = fast` compared vectors, not words, so slow mode was never selected and the 85 °C runs repeated fast mode. The loop now runs over the numeric level of the fast pin.
-- The per-device totals of OSDI devices are wrong in the spectra as well as in the summary, and the MOS model names two of its generators `flicker`. The script takes only the leaves (each name that is no other name's prefix), reads them by position so that both `flicker` entries count, and fails if they do not add up to onoise_spectrum within 1 %.
 - The first single-sample cut tied x to out through 1 TΩ. Gate leakage into x (20 pA in fast mode at tt, 126 pA at fast_hot) drove out into the rail, so x now has 1 GΩ from out and 2 GΩ to vss, which keep out within 0.13 V of its working level.
 - The .noise run stopped with "ac input not found" because VDD had no AC value. VDD now carries ac 1, which only scales inoise, and it is set to ac 0 during the .ac checks.
 - Device names built as `$dev.nsg13_lv_pmos` were read as one variable name. The deck writes `{$dev}` instead.
