@@ -275,11 +275,16 @@ def estimate(folder, mode, delay, meta):
     members = {}
     for index in leaves(first_names):
         members.setdefault(block(first_names[index]), []).append(index)
-    parts = dict.fromkeys(("ota", "bias", "emitter", "rest", "x_switch", "hold_switch"), 0.0)
-    for part, indices in members.items():
+    parts = {}
+    for part in ("ota", "bias", "emitter", "rest", "x_switch", "hold_switch"):
+        indices = members.get(part)
+        if not indices:
+            raise RecordError(f"the records of {mode} hold no generator of {part}")
         power = np.sum(first[:, indices] ** 2 + second[:, indices] ** 2, axis=1)
         cross = OPPOSITE * np.sum(first[:, indices] * second[:, indices], axis=1)
         parts[part] = combined_variance(frequency, power, cross, delay)
+        if parts[part] < 0:
+            raise RecordError(f"the variance of {part} in {mode} is negative")
 
     # poly resistors must make noise
     resistors = {}
@@ -315,9 +320,11 @@ def estimate(folder, mode, delay, meta):
             raise RecordError(f"the {injection} transfers of {mode} use different frequencies")
         exact = difference_variance(grid, np.abs(g1), np.abs(g2), delay, cross=g2 * np.conj(g1))
         assumed = difference_variance(grid, np.abs(g1), np.abs(g2), delay)
+        if not exact > 0 or not assumed > 0:
+            raise RecordError(f"the {injection} transfers of {mode} give no variance")
         checks[label] = math.sqrt(exact / assumed)
 
-    figures = {f"noise_{part}_{mode}_mv_rms": 1e3 * math.sqrt(max(value, 0.0)) for part, value in parts.items()}
+    figures = {f"noise_{part}_{mode}_mv_rms": 1e3 * math.sqrt(value) for part, value in parts.items()}
     figures[f"noise_ktc_x_{mode}_mv_rms"] = 1e3 * ktc_x
     figures[f"noise_ktc_ch_{mode}_mv_rms"] = 1e3 * ktc_ch
     figures[f"noise_y_{mode}_mv_rms"] = 1e3 * y_residual * y_sigma
@@ -329,6 +336,9 @@ def estimate(folder, mode, delay, meta):
     figures[f"rppd_zero_{mode}_uv_rms"] = resistors["zero"]
     total = sum(parts[part] for part in ("ota", "bias", "emitter", "rest")) + ktc_x**2 + ktc_ch**2 + (y_residual * y_sigma) ** 2
     figures[f"noise_{mode}_mv_rms"] = 1e3 * math.sqrt(total)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise RecordError(f"{name} is not a finite number")
     return figures
 
 

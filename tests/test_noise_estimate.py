@@ -217,7 +217,7 @@ def test_meta_must_be_complete(tmp_path):
 # one mode from end to end
 
 
-def synthetic_records(folder, mode, frequency, ota, resistor, y_density, y_gains):
+def synthetic_records(folder, mode, frequency, ota, resistor, y_density, y_gains, with_emitter=True):
     names = [
         "frequency",
         "inoise_spectrum",
@@ -228,10 +228,17 @@ def synthetic_records(folder, mode, frequency, ota, resistor, y_density, y_gains
         "onoise_n.xcore.xbias.xrc.nr1_body thermal noise",
         "onoise_n.xcore.xota.xrz.nr1",
         "onoise_n.xcore.xota.xrz.nr1_body thermal noise",
+        "onoise_q.xcore.xrow.xq.qnpn13g2_ic",
+        "onoise_n.xcore.xsw.xs1n.nsg13_lv_nmos_idid",
+        "onoise_n.xcore.xsw.xs3n.nsg13_lv_nmos_idid",
+        "onoise_n.xcore.xsw.xs6p.nsg13_lv_pmos_idid",
     ]
     flat = np.ones_like(frequency)
     spectrum = math.sqrt(ota**2 + 2 * resistor**2)
     columns = [frequency, flat, spectrum * flat, ota * flat, ota * flat, resistor * flat, resistor * flat, resistor * flat, resistor * flat]
+    columns += [0 * flat] * 4
+    if not with_emitter:
+        names, columns = names[:9] + names[10:], columns[:9] + columns[10:]
     for phase in ("p1", "p2"):
         write_raw(folder / f"noise_{phase}_{mode}.raw", names, np.column_stack(columns))
     write_raw(folder / f"noise_y_{mode}.raw", ["frequency", "onoise_spectrum"], np.column_stack([frequency, y_density * flat]))
@@ -272,6 +279,14 @@ def test_one_mode_adds_up(tmp_path):
 def test_a_silent_poly_resistor_fails(tmp_path):
     frequency = np.linspace(1e3, 1e8, 11)
     synthetic_records(tmp_path, "fast", frequency, 2e-8, 0.0, 5e-8, (-5.0, 4.9))
+    meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
+    with pytest.raises(estimate.RecordError):
+        estimate.estimate(tmp_path, "fast", 250e-9, meta)
+
+
+def test_a_missing_block_fails(tmp_path):
+    frequency = np.linspace(1e3, 1e8, 11)
+    synthetic_records(tmp_path, "fast", frequency, 2e-8, 1e-8, 5e-8, (-5.0, 4.9), with_emitter=False)
     meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
     with pytest.raises(estimate.RecordError):
         estimate.estimate(tmp_path, "fast", 250e-9, meta)
