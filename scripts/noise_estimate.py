@@ -21,7 +21,8 @@ OPPOSITE = -1.0
 # emitter, the second-stage load and the OTA's bias line
 CHECKED = (("ota", "inm2"), ("emitter", "inq"), ("load", "inload"), ("bias", "inib"))
 
-# the frequency at which the y residual is read; see doc/notes/top_noise.md
+# y's residual is read where the DC paths no longer bend the transfers. The loop gain is lower
+# there than at DC, so the residual is an upper estimate.
 Y_CHECK_HZ = 1e5
 
 
