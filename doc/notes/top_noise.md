@@ -55,7 +55,7 @@ Each row comes from `signoff sim signoff/vref.toml top_noise --corner CORNER` on
 | fast_hot | fast | 85 °C | 2.09 | 1.72 | 1.01 | 0.38 | 0.07 | 0.48 | 0.074 | 0.005 |
 | fast_hot | slow | 85 °C | 1.81 | 1.58 | 0.72 | 0.26 | 0.07 | 0.45 | 0.074 | 0.025 |
 
-The worst is 2.09 mV at fast_hot in fast mode, against the stretch limit of 1 mV. One tt run takes 31 s of CPU, about 2 s of it in the script.
+The worst is 2.09 mV at fast_hot in fast mode, against the stretch limit of 1 mV. One tt run takes 27 to 31 s of CPU, about 2 s of it in the script.
 
 The single-sample estimate that this bench replaces gave 4.04 mV at tt in fast mode while vcm drove the OTA's + input, and 0.72 mV at tt in fast mode once y was held (the previous deck, run here before this change). Both counted only the phase-2 sample. The new figure is larger because it also counts the charge frozen on x at the end of phase 1.
 
