@@ -66,7 +66,7 @@ Almost all of the noise is in that phase-1 sample, from 1 to 100 MHz in fast mod
 - The estimate misses the stretch limit by a factor of about two, because the OTA's wideband noise in phase 1 is frozen on x with the gain Cx/CF. A run-folder check with a 4 pF MIM from ib to vdd inside the OTA brought the tt figures to 1.32 mV (fast) and 1.22 mV (slow), so filtering ib alone is not enough. What remains is the OTA's own noise in phase 1, which needs a narrower phase-1 bandwidth when p1e falls or a smaller Cx/CF. Neither is done yet.
 - With hold open, vref floats in the phase-1 configuration, and at 85 °C the operating point fell back to a transient one. A noiseless 1 GΩ from out to vref now gives it a DC path, and it converges with gmin stepping.
 - `setplot noise1` found no plot after the first analysis, because ngspice numbers every new plot. The deck now uses `setplot previous` right after each .noise run.
-- `if $mode = fast` compared vectors, not words, so slow mode was never selected and the 85 °C runs repeated fast mode. The loop now runs over the numeric level of the fast pin.
+- `if $mode = fast` compared vectors, not words, so every pass took the slow-mode branch, and the 85 °C fast-mode run was in slow mode (the first fast-mode run was right only because VFAST starts high). The loop now runs over the numeric level of the fast pin.
 - The first single-sample cut tied x to out through 1 TΩ. Gate leakage into x (20 pA in fast mode at tt, 126 pA at fast_hot) drove out into the rail, so x now has 1 GΩ from out and 2 GΩ to vss, which keep out within 0.13 V of its working level.
 - The .noise run stopped with "ac input not found" because VDD had no AC value. VDD now carries ac 1, which only scales inoise, and it is set to ac 0 during the .ac checks.
 - Device names built as `$dev.nsg13_lv_pmos` were read as one variable name. The deck writes `{$dev}` instead.
