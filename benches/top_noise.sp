@@ -51,6 +51,10 @@ XRT3 t3_src trim3 0 rppd w=0.5u l=4u
 XCORE vdd 0 en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 XLOAD vld 0 vref vref_load
 
+* one array unit alone, whose capacitance the probe gains count in
+* The array may be extracted and flattened, so its own instances have no fixed names.
+XCUNIT cunit 0 cap_cmim w=2.3u l=2.3u
+
 * DC paths for the held nodes
 * x, y and (in phase 1) vref float in the circuit. 1 GOhm from out and 2 GOhm to vss put out
 * near its working level of 1.5 vcm against the gate leakage into x, 1 GOhm ties y to vcm and
@@ -133,7 +137,7 @@ foreach temperature $corner_temp 85
     echo "phase 1 $tag: x $&vx V, y $&vy V, out $&vout V at $temperature C"
 
     * capacitance on x
-    let c_unit = @c.xcore.xcap.xa1.xu1.xc1.c1[capacitance]
+    let c_unit = @c.xcunit.c1[capacitance]
     let c_wire = @c.xcore.xwx.c1[capacitance]
     let c_f = cf_units * c_unit
     let c_h = @c.xcore.xch.c1[capacitance]
