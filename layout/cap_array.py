@@ -24,14 +24,18 @@ STRIP = 2000                # TopMetal1 and TopMetal2 top-plate strips, room for
 SHIELD = 1640               # vss TopMetal1 between the columns, TM1.a
 PITCH_X = 7000              # strip, 1.68 um, shield, 1.68 um (TM1.b 1.64)
 PITCH_Y = 4100              # plate and a 0.6 um gap
-SLIT = 600                  # Metal5 cut around the plates of a column
-ISLAND = PLATE - 600        # Metal4 under a plate that carries a bottom net, cut out of the vss plane
-TRACK_SPAN = 2520           # Metal3 trunks under a column lie within +-1.26 um, over the island
+SLIT = 900                  # Metal5 cut around the array's plates
+WINDOW = 3300               # half-width of the Metal4 window at every column, 0.4 um of plane between columns
+TRACK = 1600                # outermost Metal3 trunk from the column centre, under the plate
+TRACK_PITCH = 600
+PAD = 1000                  # Metal4 under the four Via4 of a unit that carries a bottom net
+BUS_PITCH = 2000
+BUS_WIDTH = 300
 DUMMY_GAP = 5000            # row centre to dummy row centre: strip ends clear the dummy TopMetal1 by 1.64 um
 STRIP_END = PLATE // 2 + 600
 
 COLUMNS, ROWS = 20, 11
-BOTTOM_NETS = ["ca", "cf", "vbe", "tp0", "tp1", "tp2", "tp3"]
+BOTTOM_NETS = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"]
 COUNTS = {"ca": 12, "cf": 21, "vbe": 62, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
 
 # Columns whose top plates are x; the others are y (CY). The set is mapped onto y by a half turn
@@ -141,7 +145,7 @@ def draw(owner):
     y_bus = (bottom_row - 5000, bottom_row - 2000)
     edge_left, edge_right = left - PLATE // 2 - 1000, right + PLATE // 2 + 1000
     edge_bottom, edge_top = y_bus[0] - 1000, x_bus[1] + 1000
-    net_bus = {net: bottom_row - PLATE // 2 - 1500 - 1000 * index for index, net in enumerate(BOTTOM_NETS)}
+    net_bus = {net: bottom_row - PLATE // 2 - 1500 - BUS_PITCH * index for index, net in enumerate(BOTTOM_NETS)}
 
     # unit sites: every unit, dummies included, has the same MIM and the same single Vmim
     real = [(c, r) for c in range(COLUMNS) for r in range(ROWS)]
@@ -154,12 +158,12 @@ def draw(owner):
         square(cell, MIM, x, y, UNIT)
         square(cell, VMIM, x, y, 420)
 
-    # Metal5: a plate under every real unit, vss everywhere else (dummy plates, the gaps between
-    # columns and the periphery). The cut runs down each column from its first to its last plate.
+    # Metal5: a plate under every real unit, vss around the array (dummy plates and the periphery).
+    # There is no vss Metal5 between the columns, because the plates' coupling to it fell on the bottom nets.
     plane = region(edge_left, edge_bottom, edge_right, edge_top)
-    cuts = [region(column_x(c) - PLATE // 2 - SLIT, row_y(0) - PLATE // 2 - SLIT,
-                   column_x(c) + PLATE // 2 + SLIT, row_y(ROWS - 1) + PLATE // 2 + SLIT) for c in range(COLUMNS)]
-    for shape in gdstk.boolean(plane, cuts, "not", layer=METAL5[0], datatype=METAL5[1]):
+    cut = region(column_x(0) - PLATE // 2 - SLIT, row_y(0) - PLATE // 2 - SLIT,
+                 column_x(COLUMNS - 1) + PLATE // 2 + SLIT, row_y(ROWS - 1) + PLATE // 2 + SLIT)
+    for shape in gdstk.boolean(plane, cut, "not", layer=METAL5[0], datatype=METAL5[1]):
         cell.add(shape)
     for c, r in real:
         square(cell, METAL5, column_x(c), row_y(r), PLATE)
@@ -167,36 +171,57 @@ def draw(owner):
             for dy in (-300, 300):
                 square(cell, VIA4, column_x(c) + dx, row_y(r) + dy, 190)
 
-    # Metal4: a vss plane, cut around an island under every plate of an x unit
-    islands = [(c, r) for c, r in real if c in X_COLUMNS]
-    cuts = [region(column_x(c) - PLATE // 2, row_y(r) - PLATE // 2, column_x(c) + PLATE // 2, row_y(r) + PLATE // 2)
-            for c, r in islands]
-    plane = region(edge_left, net_bus[BOTTOM_NETS[0]] + 600, edge_right, edge_top)
-    for shape in gdstk.boolean(plane, cuts, "not", layer=METAL4[0], datatype=METAL4[1]):
+    # Metal4: a vss plane with a window at every column and row, 0.6 um short of the plate gaps, so
+    # that vss bars stay under the gaps and the strips see the same Metal4 over x and y columns.
+    # Under an x column the window also spans the plate, and a channel runs down to the buses.
+    # Under a y column the plane stays below the plates, which reach vss through it.
+    plane_bottom = net_bus[BOTTOM_NETS[0]] + 600
+    channel_top = row_y(0) - PLATE // 2 - SLIT
+    plane = region(edge_left, plane_bottom, edge_right, edge_top)
+    openings = []
+    for c in range(COLUMNS):
+        x = column_x(c)
+        for r in range(ROWS):
+            low, high = row_y(r) - PLATE // 2, row_y(r) + PLATE // 2
+            if c in X_COLUMNS:
+                openings.append(region(x - WINDOW, low, x + WINDOW, high))
+            else:
+                openings.append(region(x - WINDOW, low, x - PLATE // 2, high))
+                openings.append(region(x + PLATE // 2, low, x + WINDOW, high))
+        if c in X_COLUMNS:
+            openings.append(region(x - WINDOW, plane_bottom - 10, x + WINDOW, channel_top))
+    for shape in gdstk.boolean(plane, openings, "not", layer=METAL4[0], datatype=METAL4[1]):
         cell.add(shape)
-    for c, r in islands:
-        square(cell, METAL4, column_x(c), row_y(r), ISLAND)
 
     # Metal4 to Metal5 in the periphery
     for y in (top_row + PLATE // 2 + 1500, bottom_row - PLATE // 2 - 600):
         for x in range(edge_left + 1000, edge_right - 999, 1000):
+            if y < 0 and any(abs(x - column_x(c)) < WINDOW + 300 for c in X_COLUMNS):
+                continue
             square(cell, VIA4, x, y, 190)
 
-    # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array.
-    # The trunks of a column are spread over the island's width to keep their coupling low.
+    # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array, and a
+    # Metal4 pad under each plate from its Via4 to its trunk
+    # vbe, the largest group, takes the centre and the others alternate to the sides, outermost first
+    trunks = {}
     for c in X_COLUMNS:
         nets = [net for net in BOTTOM_NETS if any(owner[(c, r)] == net for r in range(ROWS))]
-        step = TRACK_SPAN // max(len(nets) - 1, 1) // 5 * 5
-        for index, net in enumerate(nets):
-            rows = [r for r in range(ROWS) if owner[(c, r)] == net]
-            x = column_x(c) + (index * step - (len(nets) - 1) * step // 2) // 5 * 5
-            box(cell, METAL3, x - 100, net_bus[net] - 200, x + 100, row_y(max(rows)) + 250)
-            square(cell, VIA2, x, net_bus[net], 190)
-            for r in rows:
-                square(cell, VIA3, x, row_y(r), 190)
+        trunks[(c, nets[0])] = column_x(c)
+        for index, net in enumerate(nets[1:]):
+            side = -1 if index % 2 == 0 else 1
+            trunks[(c, net)] = column_x(c) + side * (TRACK - index // 2 * TRACK_PITCH)
+    for (c, net), x in trunks.items():
+        rows = [r for r in range(ROWS) if owner[(c, r)] == net]
+        box(cell, METAL3, x - 100, net_bus[net] - 200, x + 100, row_y(max(rows)) + 250)
+        square(cell, VIA2, x, net_bus[net], 190)
+        for r in rows:
+            square(cell, VIA3, x, row_y(r), 190)
+            square(cell, METAL4, column_x(c), row_y(r), PAD)
+            box(cell, METAL4, min(x - 150, column_x(c)), row_y(r) - 200, max(x + 150, column_x(c)), row_y(r) + 200)
     for net, y in net_bus.items():
-        box(cell, METAL2, edge_left - 2000, y - 250, column_x(max(X_COLUMNS)) + 1600, y + 250)
-        box(cell, (METAL2[0], PIN), edge_left - 2000, y - 250, edge_left - 1500, y + 250)
+        end = max(x for (c, owned), x in trunks.items() if owned == net) + 400
+        box(cell, METAL2, edge_left - 2000, y - BUS_WIDTH // 2, end, y + BUS_WIDTH // 2)
+        box(cell, (METAL2[0], PIN), edge_left - 2000, y - BUS_WIDTH // 2, edge_left - 1500, y + BUS_WIDTH // 2)
         cell.add(gdstk.Label(net, (um(edge_left - 1750), um(y)), layer=METAL2[0], texttype=TEXT))
 
     # top plates: a TopMetal1 strip down each real column with a TopMetal2 strip over it and one
@@ -225,8 +250,12 @@ def draw(owner):
     for c in range(-1, COLUMNS):
         x = column_x(c) + PITCH_X // 2
         box(cell, TOPMETAL1, x - SHIELD // 2, low, x + SHIELD // 2, high)
-        for r in range(ROWS):
-            square(cell, TOPVIA1, x, row_y(r), 420)
+        if c not in (-1, COLUMNS - 1):
+            for y in (bottom_row, top_row):
+                square(cell, TOPVIA1, x, y, 420)
+        else:
+            for r in range(ROWS):
+                square(cell, TOPVIA1, x, row_y(r), 420)
     for c in (-1, COLUMNS):
         box(cell, TOPMETAL1, column_x(c) - STRIP // 2, low, column_x(c) + STRIP // 2, high)
     for y in (bottom_row, top_row):
