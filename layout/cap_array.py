@@ -36,7 +36,8 @@ STRIP_END = PLATE // 2 + 600
 
 COLUMNS, ROWS = 20, 11
 BOTTOM_NETS = ["ca", "cf", "vbe", "tp0", "tp1", "tp2", "tp3"]
-ROUTING_ORDER = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"]   # buses from the array down, trunks from the centre out
+BUS_ORDER = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"]        # from the array down
+TRUNK_ORDER = ["tp3", "ca", "vbe", "cf", "tp2", "tp0", "tp1"]      # centre, then alternately left and right
 COUNTS = {"ca": 12, "cf": 21, "vbe": 62, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
 
 # Columns whose top plates are x; the others are y (CY). The set is mapped onto y by a half turn
@@ -146,7 +147,7 @@ def draw(owner):
     y_bus = (bottom_row - 5000, bottom_row - 2000)
     edge_left, edge_right = left - PLATE // 2 - 1000, right + PLATE // 2 + 1000
     edge_bottom, edge_top = y_bus[0] - 1000, x_bus[1] + 1000
-    net_bus = {net: bottom_row - PLATE // 2 - 1500 - BUS_PITCH * index for index, net in enumerate(ROUTING_ORDER)}
+    net_bus = {net: bottom_row - PLATE // 2 - 1500 - BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
 
     # unit sites: every unit, dummies included, has the same MIM and the same single Vmim
     real = [(c, r) for c in range(COLUMNS) for r in range(ROWS)]
@@ -176,7 +177,7 @@ def draw(owner):
     # that vss bars stay under the gaps and the strips see the same Metal4 over x and y columns.
     # Under an x column the window also spans the plate, and a channel runs down to the buses.
     # Under a y column the plane stays below the plates, which reach vss through it.
-    plane_bottom = net_bus[ROUTING_ORDER[0]] + 600
+    plane_bottom = net_bus[BUS_ORDER[0]] + 600
     channel_top = row_y(0) - PLATE // 2 - SLIT
     plane = region(edge_left, plane_bottom, edge_right, edge_top)
     openings = []
@@ -202,11 +203,12 @@ def draw(owner):
             square(cell, VIA4, x, y, 190)
 
     # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array, and a
-    # Metal4 pad under each plate from its Via4 to its trunk
-    # vbe, the largest group, takes the centre and the others alternate to the sides, outermost first
+    # Metal4 pad under each plate from its Via4 to its trunk. The first net of a column takes the
+    # centre and the others alternate to the sides, outermost first. A centre trunk picks up about
+    # 0.02 fF more from x than a side one, so the centre goes to a small group and vbe to a side.
     trunks = {}
     for c in X_COLUMNS:
-        nets = [net for net in ROUTING_ORDER if any(owner[(c, r)] == net for r in range(ROWS))]
+        nets = [net for net in TRUNK_ORDER if any(owner[(c, r)] == net for r in range(ROWS))]
         trunks[(c, nets[0])] = column_x(c)
         for index, net in enumerate(nets[1:]):
             side = -1 if index % 2 == 0 else 1
