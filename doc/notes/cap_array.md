@@ -1,12 +1,12 @@
 # cap_array layout
 
-The MIM array is drawn by layout/cap_array.py (`make layout`), which writes build/gds/cap_array.gds and the plot below. It holds the 220 units of spice/cap_array.spice in 20 columns and 11 rows, at a pitch of 7.0 µm across and 4.1 µm down, inside a ring of 66 dummy units. The cell measures 154.5 × 66.5 µm.
+The MIM array is drawn by layout/cap_array.py (`make layout`), which writes build/gds/cap_array.gds and the plot below. It holds the 220 units of spice/cap_array.spice in 20 columns and 11 rows, at a pitch of 7.0 µm across and 4.1 µm down, inside a ring of 66 dummy units. The cell measures 154.5 × 72.5 µm.
 
 ![bottom net of every unit](../img/cap_array.png)
 
 ## Unit
 
-Every unit is the same: a 2.3 × 2.3 µm MIM with one 0.42 µm Vmim at its centre, a 3.5 µm Metal5 bottom plate (0.6 µm past the MIM, MIM.c), four Via4 down to Metal4, and a TopVia2 above the Vmim. All units face the same way. The dummies have the same MIM and Vmim, and both of their plates are on vss: the bottom plate is part of the vss Metal5 and the top plate is part of the vss TopMetal1.
+Every unit is the same: a 2.3 × 2.3 µm MIM with one 0.42 µm Vmim at its centre, a 3.5 µm Metal5 bottom plate (0.6 µm past the MIM, MIM.c), four Via4 down to Metal4 at its centre, and a TopVia2 above the Vmim. All units face the same way. The dummies have the same MIM and Vmim, and both of their plates are on vss: the bottom plate is part of the vss Metal5 and the top plate is part of the vss TopMetal1.
 
 ## Pattern
 
@@ -32,43 +32,60 @@ The x columns sit at half-pitch offsets from the centre, because there is an eve
 |---|---|---|
 | TopMetal2 | x, y | a 2 µm strip over each column's TopMetal1 strip, and the buses: x above the top dummy row, y below the bottom one |
 | TopMetal1 | x, y | a 2 µm strip down each column over the unit vias, 0.6 µm past the end plates |
-| TopMetal1 | vss | 1.64 µm shields between every pair of columns, the dummy columns' strips and the dummy rows' bars, on TopVia1 to Metal5 |
-| Metal5 | bottom nets, vss | the plates, and vss in the column gaps and around the array |
-| Metal4 | bottom nets, vss | an island under each plate of an x unit, and a vss plane everywhere else |
-| Metal3 | bottom nets | one trunk per net and column, spread over the island's width |
-| Metal2 | bottom nets | seven buses below the array, ending at its left edge |
+| TopMetal1 | vss | 1.64 µm shields between every pair of columns, the dummy columns' strips and the dummy rows' bars, on TopVia1 to the Metal5 of the dummy rows |
+| Metal5 | bottom nets, vss | the plates; vss only around the array, 0.6 µm from the outer plates |
+| Metal4 | vss | a plane with a window beside every plate, out to 3.3 µm from the column centre, which leaves bars under the 0.6 µm row gaps and 0.4 µm of plane between the columns. Under an x column the window also spans the plates, and a channel runs from the array down to the buses |
+| Metal4 | vss | under the plates of the y columns, which reach vss through it |
+| Metal4 | bottom nets | a 1 µm pad under the Via4 of each x unit, with a 0.4 µm arm to its trunk |
+| Metal3 | bottom nets | one trunk per net and column: the first net of the column in the order tp3, ca, vbe, cf, tp2, tp0, tp1 at the centre, the others alternately at −1.6, +1.6, −1.0 and +1.0 µm |
+| Metal2 | bottom nets | seven 0.3 µm buses at a 2 µm pitch below the array, vbe nearest, each from the left edge to 0.4 µm past its last trunk |
 
-A top-plate strip sees only its own plates below it, the vss shields 1.68 µm to each side, and vss Metal5 and Metal4 in the gaps. The bottom-net trunks run under the Metal4 plane, so they are out of sight of x and y. The top and bottom dummy rows sit 5.0 µm from the end rows instead of 4.1 µm, so that the strips can run past their end plates and still clear the dummies' TopMetal1 by 1.64 µm (TM1.b). The x strips leave at the top and the y strips at the bottom, and each strip stops 2 µm short of the other bus, so the two routes are the same shape.
+A top-plate strip sees its own plates below it, the vss shields 1.68 µm to each side, and vss Metal4 bars under the row gaps. The bars and the windows beside the plates are the same over x and y columns, so both strips see the same Metal4, and whatever differs (the pads and trunks under the x plates, the plane under the y plates) is hidden under the plates. The trunks cross under the bars, run under their own or other nets' plates, and leave the array through the channel under the vss Metal5 of the bottom dummy row. The top and bottom dummy rows sit 5.0 µm from the end rows instead of 4.1 µm, so that the strips can run past their end plates and still clear the dummies' TopMetal1 by 1.64 µm (TM1.b). The x strips leave at the top and the y strips at the bottom, and each strip stops 2 µm short of the other bus, so the two routes are the same shape.
 
 | Port | Layer | Where |
 |---|---|---|
 | x | TopMetal2 | left end of the top bus |
 | y | TopMetal2 | right end of the bottom bus |
-| ca, cf, vbe, tp0, tp1, tp2, tp3 | Metal2 | left ends of the buses below the array, top to bottom in that order |
+| vbe, ca, cf, tp0, tp1, tp2, tp3 | Metal2 | left ends of the buses below the array, top to bottom in that order |
 | vss | Metal5 | bottom left corner |
 
 ## Sign-off
 
-`signoff run signoff/cap_array.toml` on the committed script gives SIGNOFF PASS in about 10 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 220 devices and 10 ports, and the 66 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 1119 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
+`signoff run signoff/cap_array.toml` on the committed script (commit 884ffcd) gives SIGNOFF PASS in about 10 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 220 devices and 10 ports, and the 66 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 819 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
 
 The row cap_ratio comes from benches/cap_ratio.sp on the extracted array. The bench drives one port with 1 V at 1 MHz with every other port grounded, and reads the current into x, or out of the driven x or y. scripts/cap_ratio.py turns the currents into capacitances and errors. Figures of that run, extracted:
 
 | Corner | CA (fF) | CF (fF) | CB0 (fF) | total on x (fF) | total on y (fF) | CA/CF error (%) | CB0/CF error (%) | CY/x error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 103.315 | 180.786 | 533.783 | 1101.77 | 1101.84 | 0.0085 | 0.0064 | 0.0062 |
-| slow_cold | 112.827 | 197.431 | 582.926 | 1188.96 | 1189.03 | 0.0078 | 0.0058 | 0.0058 |
-| fast_hot | 93.813 | 164.156 | 484.687 | 1014.67 | 1014.74 | 0.0093 | 0.0070 | 0.0068 |
+| tt | 103.315 | 180.786 | 533.771 | 1092.14 | 1092.15 | 0.0083 | 0.0044 | 0.0009 |
+| slow_cold | 112.826 | 197.431 | 582.914 | 1179.33 | 1179.34 | 0.0076 | 0.0040 | 0.0008 |
+| fast_hot | 93.812 | 164.156 | 484.675 | 1005.03 | 1005.04 | 0.0091 | 0.0049 | 0.0010 |
 
 The limit is 0.2 % for each. A unit on x comes to 8.61 fF at tt, of which 0.31 fF is the fringe from the strip to its own plate, the same for every group.
 
-The wiring that the same extraction puts on x and y (tt, fF):
+The wiring that the same extraction puts on each node, in fF. The units' own MIM capacitance is not included, and "other nets" are the other ports.
 
-| Node | to vss | to the substrate | x to y | to the bottom nets | total |
-|---|---|---|---|---|---|
-| x | 120.5 | 6.6 | 27.6 | 33.7 | 188.4 |
-| y | 153.2 | 6.3 | 27.6 | 1.4 | 188.5 |
+| Node | to vss | to the substrate | to other nets | total |
+|---|---|---|---|---|
+| x | 107.2 | 10.3 | 61.3 | 178.8 |
+| y | 139.9 | 10.2 | 28.7 | 178.8 |
+| vbe | 74.5 | 34.9 | 71.1 | 180.5 |
+| ca | 18.8 | 14.1 | 46.7 | 79.5 |
+| cf | 27.2 | 18.3 | 63.0 | 108.6 |
 
-The wiring on vbe is 355 fF (207.6 fF of it to vss), and on ca and cf 120 and 182 fF. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these.
+Of x's share to other nets, 27.6 fF goes to y and 33.68 fF to the bottom nets (19.0 fF of it to vbe), nearly all of it the strip-to-plate fringe. y sees 1.1 fF of the bottom nets.
+
+The architecture plan (Budgets) allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 180.5 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
+
+## Where the wiring capacitance sits
+
+The figures in this section come from `signoff extract` on variants of the script, which were not committed, and are extracted. Before the change, the Metal4 vss plane carried most of vbe's wiring to vss. It came within 0.3 µm of every x unit's Metal4 island under the plate edge and lay over the Metal3 trunks between the islands and on the way down to the buses. Opening it under the x columns alone took vbe's wiring to vss from 207.6 to 78 fF, but x then lost 5 fF to vss that y kept (a 0.44 % CY/x error). This is why the windows are cut beside every column, x and y alike, and why the plane stays under the y plates, where no strip can see it.
+
+The bars under the row gaps cost vbe about 31 fF (the plate edges' fringe onto them and the trunks crossing under them). Without them x sees the trunks through the gaps and its coupling to the bottom nets grows by 1.5 fF, so they stay. The vss Metal5 between the columns added 8 to 17 fF through the 0.6 µm slits beside the plates, and the TopVia1 on it can move to the dummy rows. The shields cost vbe about 10 fF, and they stay because they keep x and y apart.
+
+The coupling between the bottom nets sat mostly in parallel trunks 0.2 to 0.5 µm apart and in the Metal2 buses at a 1 µm pitch. With the trunks at the fixed positions above, vbe to cf fell from 50.6 to 12.0 fF. A 2 µm bus pitch saves 3.7 fF on vbe, 6.6 fF on ca and 5.1 fF on cf against a 1 µm pitch, for 6 µm of cell height.
+
+What is left on vbe is mostly the plates themselves. An estimate from the coefficients of the kit's Magic extraction rules (a model, not a run) gives each 3.5 µm plate about 1.2 fF of wiring even with nothing else near: the 0.31 fF strip fringe, and fringe and sidewall to the substrate, the shields and its neighbours. This is about 75 fF for CB0's 62 plates before any trunk or bus. By the same estimate a trunk costs about 60 fF/mm wherever it does not run under its own plates.
 
 ## Planted fault
 
@@ -76,7 +93,10 @@ tests/faults/cap_array_missing_via.patch leaves out the Vmim of the unit at colu
 
 ## Design failures
 
-- **Bottom-net bus too short.** The first DRC found a Via2 past the end of the tp3 bus (V2.c1), and LVS found that tp3 unit unconnected. The buses ended 0.5 µm past the last x column's centre, while the tp3 trunk sat 1.26 µm off it. The buses now run 1.6 µm past.
-- **Coupling between the bottom nets.** The first extraction (layout of commit 2ad6d05) gave 62.7 fF from ca to cf, 99.1 fF from cf to vbe and 241.2 fF from vbe to vss. Every column had all seven trunks at the minimum 0.42 µm pitch, and the Metal5 plates were 0.3 µm from the vss Metal5. Now only the nets present in a column get a trunk, spread over 2.52 µm, and the Metal5 cut is 0.6 µm, which gives 31.9, 50.6 and 207.6 fF. The ratio errors did not move by more than 0.005 %.
+- **Bottom-net bus too short.** The first DRC found a Via2 past the end of the tp3 bus (V2.c1), and LVS found that tp3 unit unconnected. The buses ended 0.5 µm past the last x column's centre, while the tp3 trunk sat 1.26 µm off it. The buses were then run 1.6 µm past it, and now each runs 0.4 µm past its own last trunk.
+- **Coupling between the bottom nets.** The first extraction (layout of commit 2ad6d05) gave 62.7 fF from ca to cf, 99.1 fF from cf to vbe and 241.2 fF from vbe to vss. Every column had all seven trunks at the minimum 0.42 µm pitch, and the Metal5 plates were 0.3 µm from the vss Metal5. Only the nets present in a column then got a trunk, spread over 2.52 µm, and the Metal5 cut became 0.6 µm, which gave 31.9, 50.6 and 207.6 fF. The ratio errors did not move by more than 0.005 %.
 - **Ratio bench read the wrong column.** wrdata writes each vector of an AC plot as a real and an imaginary column under one name. The first post script keyed the values by name, so the imaginary column (zero) replaced the real one, and it stopped on "ca = 0.0 is not a positive capacitance". It now reads the columns in pairs and requires the imaginary part to be zero.
 - **Row without a supply.** signoff refused the row because the deck never uses {vdd}. The array has no supply, and the row now gives that reason.
+- **Wiring on vbe.** The extraction of the layout of commit 4d25569 put 355.3 fF of wiring on vbe (207.6 fF to vss, 18.8 fF to the substrate and 128.8 fF to other nets), 119.8 fF on ca and 181.9 fF on cf. On x it was 188.4 fF (120.5 to vss, 6.6 to the substrate, 27.6 to y and 33.69 to the bottom nets) and on y 188.5 fF. That is more than three times what the budget leaves. The cause was the vss Metal4 and Metal5 around the bottom-net wiring, the close trunks and the close buses, as described above. The windows in the Metal4, the vss Metal5 taken out of the array, the fixed trunk positions and the wider bus pitch bring vbe to 180.5 fF, ca to 79.5 fF and cf to 108.6 fF, with every ratio error under 0.01 % and the bottom nets' coupling to x no larger (33.68 fF). vbe is still 80 fF over what the budget leaves.
+- **Centre trunk seen by x.** With vbe's trunk at the column centre, the wiring on vbe came to 172.5 fF, but the bottom nets' coupling to x rose from 33.687 to 33.698 fF. A trunk at the centre picks up about 0.02 fF more from x than one at the side, and no Metal4 pad or bar shape changed that. The centre now goes to tp3 (or the next group of the order in a column without tp3), which gives 33.681 fF for 8 fF more on vbe.
+- **Annealing order.** Reordering BOTTOM_NETS to put vbe's bus first also changed the list that the annealing shuffles, so the pattern moved. The buses and trunks now have their own orders and the pattern is the one above.
