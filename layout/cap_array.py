@@ -161,7 +161,7 @@ def draw(owner):
         square(cell, VMIM, x, y, 420)
 
     # Metal5: a plate under every real unit, vss around the array (dummy plates and the periphery).
-    # There is no vss Metal5 between the columns, because the plates' coupling to it fell on the bottom nets.
+    # There is no vss Metal5 between the columns, because its coupling to the plates loaded the bottom nets.
     plane = region(edge_left, edge_bottom, edge_right, edge_top)
     cut = region(column_x(0) - PLATE // 2 - SLIT, row_y(0) - PLATE // 2 - SLIT,
                  column_x(COLUMNS - 1) + PLATE // 2 + SLIT, row_y(ROWS - 1) + PLATE // 2 + SLIT)
@@ -173,10 +173,10 @@ def draw(owner):
             for dy in (-300, 300):
                 square(cell, VIA4, column_x(c) + dx, row_y(r) + dy, 190)
 
-    # Metal4: a vss plane with a window at every column and row, 0.6 um short of the plate gaps, so
-    # that vss bars stay under the gaps and the strips see the same Metal4 over x and y columns.
-    # Under an x column the window also spans the plate, and a channel runs down to the buses.
-    # Under a y column the plane stays below the plates, which reach vss through it.
+    # Metal4: a vss plane with a window beside every plate. The windows leave vss bars under the row
+    # gaps, so the strips see the same Metal4 over x and y columns. Under an x column the window also
+    # spans the plates, and a channel runs down to the buses. Under a y column the plane stays below
+    # the plates, which reach vss through it.
     plane_bottom = net_bus[BUS_ORDER[0]] + 600
     channel_top = row_y(0) - PLATE // 2 - SLIT
     plane = region(edge_left, plane_bottom, edge_right, edge_top)
@@ -199,7 +199,7 @@ def draw(owner):
     for y in (top_row + PLATE // 2 + 1500, bottom_row - PLATE // 2 - 600):
         for x in range(edge_left + 1000, edge_right - 999, 1000):
             if y < 0 and any(abs(x - column_x(c)) < WINDOW + 300 for c in X_COLUMNS):
-                continue
+                continue    # channel
             square(cell, VIA4, x, y, 190)
 
     # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array, and a
@@ -248,7 +248,7 @@ def draw(owner):
         cell.add(gdstk.Label(name, (um(x + 1500), um((y0 + y1) // 2)), layer=TOPMETAL2[0], texttype=TEXT))
 
     # vss TopMetal1: shields between all columns, the dummy columns' strips and the dummy rows' bars,
-    # tied to the Metal5 gaps by TopVia1
+    # tied by TopVia1 to the vss Metal5 of the dummy rows, or all along for the two outer shields
     low, high = bottom_row - STRIP // 2, top_row + STRIP // 2
     for c in range(-1, COLUMNS):
         x = column_x(c) + PITCH_X // 2
