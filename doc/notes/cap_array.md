@@ -51,7 +51,7 @@ A top-plate strip sees its own plates below it, the vss shields 1.68 µm to each
 
 ## Sign-off
 
-`signoff run signoff/cap_array.toml` on the committed script (commit 884ffcd) gives SIGNOFF PASS in about 10 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 220 devices and 10 ports, and the 66 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 819 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
+`signoff run signoff/cap_array.toml` on the script of commit 4775a20 gives SIGNOFF PASS in about 10 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 220 devices and 10 ports, and the 66 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 819 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
 
 The row cap_ratio comes from benches/cap_ratio.sp on the extracted array. The bench drives one port with 1 V at 1 MHz with every other port grounded, and reads the current into x, or out of the driven x or y. scripts/cap_ratio.py turns the currents into capacitances and errors. Figures of that run, extracted:
 
