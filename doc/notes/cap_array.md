@@ -37,7 +37,7 @@ The x columns sit at half-pitch offsets from the centre, because there is an eve
 | Metal4 | vss | a plane with a window beside every plate, out to 3.3 µm from the column centre, which leaves bars under the 0.6 µm row gaps and 0.4 µm of plane between the columns. Under an x column the window also spans the plates, and a channel runs from the array down to the buses |
 | Metal4 | vss | under the plates of the y columns, which reach vss through it |
 | Metal4 | bottom nets | a 1 µm pad under the Via4 of each x unit, with a 0.4 µm arm to its trunk |
-| Metal3 | bottom nets | one trunk per net and column: the first net of the column in the order tp3, ca, vbe, cf, tp2, tp0, tp1 at the centre, the others alternately at −1.6, +1.6, −1.0 and +1.0 µm |
+| Metal3 | bottom nets | one trunk per net and column: the first net of the column in the order tp3, ca, vbe, cf, tp2, tp0, tp1 at the centre, the others alternately at −1.6, +1.6, −0.8 and +0.8 µm |
 | Metal2 | bottom nets | seven 0.3 µm buses at a 2 µm pitch below the array, vbe nearest, each from the left edge to 0.4 µm past its last trunk |
 
 A top-plate strip sees its own plates below it, the vss shields 1.68 µm to each side, and vss Metal4 bars under the row gaps. The bars and the windows beside the plates are the same over x and y columns, so both strips see the same Metal4, and whatever differs (the pads and trunks under the x plates, the plane under the y plates) is hidden under the plates. The trunks cross under the bars, run under their own or other nets' plates, and leave the array through the channel under the vss Metal5 of the bottom dummy row. The top and bottom dummy rows sit 5.0 µm from the end rows instead of 4.1 µm, so that the strips can run past their end plates and still clear the dummies' TopMetal1 by 1.64 µm (TM1.b). The x strips leave at the top and the y strips at the bottom, and each strip stops 2 µm short of the other bus, so the two routes are the same shape.
@@ -51,15 +51,15 @@ A top-plate strip sees its own plates below it, the vss shields 1.68 µm to each
 
 ## Sign-off
 
-`signoff run signoff/cap_array.toml` on the script of commit 4775a20 gives SIGNOFF PASS in about 10 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 220 devices and 10 ports, and the 66 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 819 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
+`signoff run signoff/cap_array.toml` on the script of commit 2e4f132 gives SIGNOFF PASS in about 10 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 220 devices and 10 ports, and the 66 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 814 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
 
 The row cap_ratio comes from benches/cap_ratio.sp on the extracted array. The bench drives one port with 1 V at 1 MHz with every other port grounded, and reads the current into x, or out of the driven x or y. scripts/cap_ratio.py turns the currents into capacitances and errors. Figures of that run, extracted:
 
 | Corner | CA (fF) | CF (fF) | CB0 (fF) | total on x (fF) | total on y (fF) | CA/CF error (%) | CB0/CF error (%) | CY/x error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 103.315 | 180.786 | 533.771 | 1092.14 | 1092.15 | 0.0083 | 0.0044 | 0.0009 |
-| slow_cold | 112.826 | 197.431 | 582.914 | 1179.33 | 1179.34 | 0.0076 | 0.0040 | 0.0008 |
-| fast_hot | 93.812 | 164.156 | 484.675 | 1005.03 | 1005.04 | 0.0091 | 0.0049 | 0.0010 |
+| tt | 103.315 | 180.785 | 533.771 | 1092.14 | 1092.15 | 0.0091 | 0.0049 | 0.0012 |
+| slow_cold | 112.826 | 197.430 | 582.914 | 1179.33 | 1179.34 | 0.0083 | 0.0045 | 0.0011 |
+| fast_hot | 93.812 | 164.155 | 484.674 | 1005.03 | 1005.04 | 0.0100 | 0.0054 | 0.0013 |
 
 The limit is 0.2 % for each. A unit on x comes to 8.61 fF at tt, of which 0.31 fF is the fringe from the strip to its own plate, the same for every group.
 
@@ -69,13 +69,13 @@ The wiring that the same extraction puts on each node, in fF. The units' own MIM
 |---|---|---|---|---|
 | x | 107.2 | 10.3 | 61.3 | 178.8 |
 | y | 139.9 | 10.2 | 28.7 | 178.8 |
-| vbe | 74.5 | 34.9 | 71.1 | 180.5 |
-| ca | 18.8 | 14.1 | 46.7 | 79.5 |
-| cf | 27.2 | 18.3 | 63.0 | 108.6 |
+| vbe | 74.6 | 34.9 | 67.9 | 177.4 |
+| ca | 18.9 | 14.1 | 42.3 | 75.3 |
+| cf | 27.1 | 18.2 | 60.3 | 105.6 |
 
 Of x's share to other nets, 27.6 fF goes to y and 33.68 fF to the bottom nets (19.0 fF of it to vbe), nearly all of it the strip-to-plate fringe. y sees 1.1 fF of the bottom nets.
 
-The architecture plan (Budgets) allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 180.5 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
+The architecture plan (Budgets) allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 177.4 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
 
 ## Where the wiring capacitance sits
 
@@ -83,7 +83,7 @@ The figures in this section come from `signoff extract` on variants of the scrip
 
 The bars under the row gaps cost vbe about 31 fF (the plate edges' fringe onto them and the trunks crossing under them). Without them x sees the trunks through the gaps and its coupling to the bottom nets grows by 1.5 fF, so they stay. The vss Metal5 between the columns added 8 to 17 fF through the 0.6 µm slits beside the plates, and the TopVia1 on it can move to the dummy rows. The shields cost vbe about 10 fF, and they stay because they keep x and y apart.
 
-The coupling between the bottom nets sat mostly in parallel trunks 0.2 to 0.5 µm apart and in the Metal2 buses at a 1 µm pitch. With the trunks at the fixed positions above, vbe to cf fell from 50.6 to 12.0 fF. A 2 µm bus pitch saves 3.7 fF on vbe, 6.6 fF on ca and 5.1 fF on cf against a 1 µm pitch, for 6 µm of cell height.
+The coupling between the bottom nets sat mostly in parallel trunks 0.2 to 0.5 µm apart and in the Metal2 buses at a 1 µm pitch. With the trunks at the fixed positions above, vbe to cf fell from 50.6 to 12.2 fF and ca to cf from 31.9 to 19.7 fF. A 2 µm bus pitch saves 3.7 fF on vbe, 6.6 fF on ca and 5.1 fF on cf against a 1 µm pitch, for 6 µm of cell height.
 
 What is left on vbe is mostly the plates themselves. An estimate from the coefficients of the kit's Magic extraction rules (a model, not a run) gives each 3.5 µm plate about 1.2 fF of wiring even with nothing else near: the 0.31 fF strip fringe, and fringe and sidewall to the substrate, the shields and its neighbours. This is about 75 fF for CB0's 62 plates before any trunk or bus. By the same estimate a trunk costs about 60 fF/mm wherever it does not run under its own plates.
 
@@ -97,6 +97,6 @@ tests/faults/cap_array_missing_via.patch leaves out the Vmim of the unit at colu
 - **Coupling between the bottom nets.** The first extraction (layout of commit 2ad6d05) gave 62.7 fF from ca to cf, 99.1 fF from cf to vbe and 241.2 fF from vbe to vss. Every column had all seven trunks at the minimum 0.42 µm pitch, and the Metal5 plates were 0.3 µm from the vss Metal5. Only the nets present in a column then got a trunk, spread over 2.52 µm, and the Metal5 cut became 0.6 µm, which gave 31.9, 50.6 and 207.6 fF. The ratio errors did not move by more than 0.005 %.
 - **Ratio bench read the wrong column.** wrdata writes each vector of an AC plot as a real and an imaginary column under one name. The first post script keyed the values by name, so the imaginary column (zero) replaced the real one, and it stopped on "ca = 0.0 is not a positive capacitance". It now reads the columns in pairs and requires the imaginary part to be zero.
 - **Row without a supply.** signoff refused the row because the deck never uses {vdd}. The array has no supply, and the row now gives that reason.
-- **Wiring on vbe.** The extraction of the layout of commit 4d25569 put 355.3 fF of wiring on vbe (207.6 fF to vss, 18.8 fF to the substrate and 128.8 fF to other nets), 119.8 fF on ca and 181.9 fF on cf. On x it was 188.4 fF (120.5 to vss, 6.6 to the substrate, 27.6 to y and 33.69 to the bottom nets) and on y 188.5 fF. That is more than three times what the budget leaves. The cause was the vss Metal4 and Metal5 around the bottom-net wiring, the close trunks and the close buses, as described above. The windows in the Metal4, the vss Metal5 taken out of the array, the fixed trunk positions and the wider bus pitch bring vbe to 180.5 fF, ca to 79.5 fF and cf to 108.6 fF, with every ratio error under 0.01 % and the bottom nets' coupling to x no larger (33.68 fF). vbe is still 80 fF over what the budget leaves.
-- **Centre trunk seen by x.** With vbe's trunk at the column centre, the wiring on vbe came to 172.5 fF, but the bottom nets' coupling to x rose from 33.687 to 33.698 fF. A trunk at the centre picks up about 0.02 fF more from x than one at the side, and no Metal4 pad or bar shape changed that. The centre now goes to tp3 (or the next group of the order in a column without tp3), which gives 33.681 fF for 8 fF more on vbe.
+- **Wiring on vbe.** The extraction of the layout of commit 4d25569 put 355.3 fF of wiring on vbe (207.6 fF to vss, 18.8 fF to the substrate and 128.8 fF to other nets), 119.8 fF on ca and 181.9 fF on cf. On x it was 188.4 fF (120.5 to vss, 6.6 to the substrate, 27.6 to y and 33.69 to the bottom nets) and on y 188.5 fF. That is more than three times what the budget leaves. The cause was the vss Metal4 and Metal5 around the bottom-net wiring, the close trunks and the close buses, as described above. The windows in the Metal4, the vss Metal5 taken out of the array, the fixed trunk positions and the wider bus pitch bring vbe to 177.4 fF, ca to 75.3 fF and cf to 105.6 fF, with every ratio error at most 0.010 % and the bottom nets' coupling to x no larger (33.678 fF). vbe is still 77 fF over what the budget leaves.
+- **Centre trunk seen by x.** With vbe's trunk at the column centre (and the side trunks then on a 0.6 µm grid), the wiring on vbe came to 172.5 fF, but the bottom nets' coupling to x rose from 33.687 to 33.698 fF. A trunk at the centre picks up about 0.02 fF more from x than one at the side, and no Metal4 pad or bar shape changed that. The centre now goes to tp3 (or the next group of the order in a column without tp3), which gave 33.681 fF for 8 fF more on vbe.
 - **Annealing order.** Reordering BOTTOM_NETS to put vbe's bus first also changed the list that the annealing shuffles, so the pattern moved. The buses and trunks now have their own orders and the pattern is the one above.
