@@ -4,7 +4,8 @@
 // rising edge of the synchronised bias_ok, then runs frames of a phase-1 slot and a
 // phase-2 slot, each S clocks with the phase high for S-2 and two dead clocks at the end.
 // p1y samples vcm onto the OTA's held + input in the first half of phase 1 only, so the
-// + input is frozen well before p1e falls.
+// + input is frozen well before p1e falls. hold copies out onto CH in the last quarter
+// of phase 2 only, once the emitter node and out have settled.
 // The unit enables i8 and i1 switch only in those dead clocks, make before break, and
 // valid rises once four frames in a row have completed their hold pulse.
 module vref_seq (
@@ -149,7 +150,7 @@ module vref_seq (
         p1e_next  = position_next < slot_next - 3;
         p1y_next  = position_next < slot_next / 2;
         p2_next   = position_next >= slot_next && position_next < 2 * slot_next - 2;
-        hold_next = !quiet_next && position_next >= slot_next + slot_next / 2
+        hold_next = !quiet_next && position_next >= slot_next + slot_next / 2 + slot_next / 4
                     && position_next < 2 * slot_next - 3;
         i8_next   = position_next < slot_next - 1 || position_next >= 2 * slot_next - 2;
         i1_next   = position_next >= slot_next - 2 && position_next < 2 * slot_next - 1;

@@ -122,7 +122,8 @@ module vref_seq_tb;
         exp_p1e  = in_range(offset, 0, frame_slot - 4);
         exp_p1y  = in_range(offset, 0, frame_slot / 2 - 1);
         exp_p2   = in_range(offset, frame_slot, 2 * frame_slot - 3);
-        exp_hold = !frame_quiet && in_range(offset, frame_slot + frame_slot / 2, 2 * frame_slot - 4);
+        exp_hold = !frame_quiet && in_range(offset, frame_slot + frame_slot / 2 + frame_slot / 4,
+                                             2 * frame_slot - 4);
         if (offset <= frame_slot - 2) exp_i8 = 1'b1;
         if (offset <= frame_slot - 3) exp_i1 = 1'b0;
       end
