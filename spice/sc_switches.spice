@@ -37,13 +37,11 @@ XS5N out p2 cf vss sg13_lv_nmos w=2u l=0.13u ng=1
 XS5P out p2b cf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * S6, out to vref while hold is high
-XS6N out hold vref vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS6P out holdb vref vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* S6 dummies on vref, half size, driven in antiphase
-* They take back the channel charge and the overlap kick that S6 leaves on CH when it opens.
-XD6N vref holdb vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD6P vref hold vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Wide, because hold lasts only 40 ns in fast mode and vref sits near mid-supply, where
+* both devices are weak at 1.08 V and 0 C. Half-size dummies were tried and doubled the
+* edge spikes on vref, since hold and holdb switch one inverter delay apart.
+XS6N out hold vref vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS6P out holdb vref vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * trim plates: on vbe when the bit is set, else on vss
 XT0N vbe t0 tp0 vss sg13_lv_nmos w=1u l=0.13u ng=1
