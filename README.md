@@ -150,7 +150,7 @@ The CPU times are for one run of each deck at tt on one core of this machine (`t
 
 ## How the trim code is found
 
-Until the model exists, every whole-circuit deck finds its own code within its own ngspice run, so that the code and the circuit it is judged on share one netlist and one mismatch draw. Two 1.6 µs transients at 0 and 85 °C give VBE at eight units (when p1e falls) and at one unit (when hold falls). The charge equation with the array's unit counts then gives the CB that zeroes the drift of CA·VBE8 + CB·ΔVBE, and the deck rounds it to a code, sets the trim pins with alterparam and runs at the corner's temperature.
+Until the model exists, every whole-circuit deck finds its own code within its own ngspice run, so that the code and the circuit it is judged on share one netlist and one mismatch draw. Two 2.4 µs transients at 0 and 85 °C give VBE at eight units (when p1e falls) and at one unit (when hold falls), both in the last frame, since the first hold pulse charges CH from 0 V and kicks vbe. The charge equation with the array's unit counts then gives the CB that zeroes the drift of CA·VBE8 + CB·ΔVBE, and the deck rounds it to a code, sets the trim pins with alterparam and runs at the corner's temperature.
 
 ## The sequencer inside ngspice
 
