@@ -60,14 +60,14 @@ alterparam code=$code
 reset
 foreach temperature 0 85
   option temp=$temperature
-  tran 1n 10.1u 0 2n
+  tran 1n 10.6u 0 2n
   wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 
 * the code alone in between, where the bow of a trimmed reference peaks
 foreach temperature 14 27 42 56 70
   option temp=$temperature
-  tran 1n 5.1u 0 2n
+  tran 1n 5.6u 0 2n
   wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 .endc

@@ -109,11 +109,12 @@ def frame_mean(time, signal, frame_starts, start, stop, frames):
     return time_average(time, signal, *frame_window(frame_starts, start, stop, frames))
 
 
-def settled_window(frame_starts, hold_falls, start, stop, frames):
+def settled_window(frame_starts, hold_falls, start, stop, frames, holds_before=1):
     """Bounds of the last whole frames before stop whose value CH took after start.
 
     A change at start is taken at the next frame start, and that frame has no hold pulse, so only frames
-    that begin after the first hold pulse of a later frame count.
+    that begin after hold pulse number holds_before of a later frame count. In fast mode the first value
+    held after a change still carries some of the old one, so the fast-mode benches ask for two.
     """
     frame_starts = np.asarray(frame_starts)
     hold_falls = np.asarray(hold_falls)
@@ -121,21 +122,21 @@ def settled_window(frame_starts, hold_falls, start, stop, frames):
     if len(taken) == 0:
         raise MeasureError(f"no frame starts after {start:g} s")
     holds = hold_falls[hold_falls > taken[0]]
-    if len(holds) == 0:
-        raise MeasureError(f"no hold pulse after {taken[0]:g} s")
-    return frame_window(frame_starts, holds[0], stop, frames)
+    if len(holds) < holds_before:
+        raise MeasureError(f"{len(holds)} hold pulses after {taken[0]:g} s, {holds_before} needed")
+    return frame_window(frame_starts, holds[holds_before - 1], stop, frames)
 
 
 SETTLED_V = 20e-6
 
 
-def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames):
+def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames, holds_before=1):
     """Mean over the last whole frames before stop whose value CH took after start.
 
     The means of the first and the last of those frames must agree within SETTLED_V, so that a window
     that is still moving fails rather than giving a figure.
     """
-    first, last = settled_window(frame_starts, hold_falls, start, stop, frames)
+    first, last = settled_window(frame_starts, hold_falls, start, stop, frames, holds_before)
     starts = np.asarray(frame_starts)
     inside = starts[(starts >= first) & (starts <= last)]
     early = time_average(time, signal, inside[0], inside[1])
@@ -281,7 +282,11 @@ def measure_top_tc(folder):
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
         for low, high, code in code_segments(waves, valid_time):
-            means[(temperature, code)] = settled_mean(time, vref, starts, holds, low, high, frames=2)
+            # a code holds until the frame that takes the next one starts
+            later = starts[starts >= high]
+            end = later[0] if high < time[-1] and len(later) else high
+            means[(temperature, code)] = settled_mean(time, vref, starts, holds, low, end, frames=2,
+                                                      holds_before=2)
     codes = sorted({code for temperature, code in means if temperature in (0, 85)})
     if len(codes) != 3 or codes[1] - codes[0] != 1 or codes[2] - codes[1] != 1:
         raise MeasureError(f"the trim pins should step through a code and its two neighbours, not {codes}")
@@ -373,8 +378,8 @@ def measure_top_line(folder):
             window = frame_window(starts, start, stop, frames=2)
             values.append(time_average(time, vref, *window))
         else:
-            window = settled_window(starts, holds, start, stop, frames=2)
-            values.append(settled_mean(time, vref, starts, holds, start, stop, frames=2))
+            window = settled_window(starts, holds, start, stop, frames=2, holds_before=2)
+            values.append(settled_mean(time, vref, starts, holds, start, stop, frames=2, holds_before=2))
         supplies.append(time_average(time, vdd, *window))
     return {"line_mv_per_v": line_mv_per_v(supplies, values)}
 

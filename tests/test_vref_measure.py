@@ -58,6 +58,16 @@ def test_settled_mean_refuses_a_moving_window():
             vm.settled_mean(time, moving, starts, holds, 1e-6, 9.9e-6, frames=2)
 
 
+def test_settled_window_waits_for_the_asked_hold_pulse():
+    starts = np.arange(0.0, 10e-6, 1e-6)
+    holds = starts[1:] + 0.9e-6
+    assert vm.settled_window(starts, holds, 0.5e-6, 9.5e-6, frames=2) == pytest.approx((7e-6, 9e-6))
+    assert vm.settled_window(starts, holds, 0.5e-6, 4.5e-6, frames=2) == pytest.approx((2e-6, 4e-6))
+    assert vm.settled_window(starts, holds, 0.5e-6, 4.5e-6, frames=1, holds_before=2) == pytest.approx((3e-6, 4e-6))
+    with pytest.raises(vm.MeasureError):
+        vm.settled_window(starts, holds, 0.5e-6, 4.5e-6, frames=2, holds_before=2)
+
+
 # line sensitivity
 
 def test_line_known_answer_and_sign():
@@ -294,11 +304,11 @@ def test_top_slow_fails_on_a_missing_leg(tmp_path):
 
 
 def synthetic_line(path, slope, steps=True):
-    time = np.linspace(0, 9.5e-6, 9501)
-    starts = np.arange(1.0e-6, 10e-6, 0.5e-6)
+    time = np.linspace(0, 10.5e-6, 10501)
+    starts = np.arange(1.0e-6, 11e-6, 0.5e-6)
     p1, hold = frame_signals(time, starts, range(len(starts)))
     if steps:
-        vdd = np.interp(time, [0, 4.5e-6, 4.6e-6, 7.0e-6, 7.1e-6, 9.5e-6], [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])
+        vdd = np.interp(time, [0, 5.0e-6, 5.1e-6, 7.5e-6, 7.6e-6, 10.5e-6], [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])
     else:
         vdd = np.full_like(time, 1.2)
     dvdd = np.full_like(time, 1.2)
