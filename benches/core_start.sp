@@ -1,4 +1,4 @@
-* core_start: bias_core and unit_row from a supply ramp, en held low until the ramp ends
+* core_start: bias_core and unit_row from a supply ramp, with en after the ramp and with en rising with it
 
 .param ramp_us=1
 .param ten={ramp_us*1u + 0.2u}
@@ -12,35 +12,67 @@ XN2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends drive_pair
 
-* supply ramp
-VDD vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-
-* controls: en and i1 rise together after the ramp, fast mode, eight outer units off
-VEN en_in 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd})
-XDEN en_in en enb vdd 0 drive_pair
-XDI1 en_in i1 i1b vdd 0 drive_pair
-XDFAST vdd fast fastb vdd 0 drive_pair
-XDI8 0 i8 i8b vdd 0 drive_pair
-
-* blocks
-XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
-XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
-
-* loads: CA, CB and CF plates on vbe, the OTA bias diode on ib, its input gate on vcm,
-* and a logic input on bias_ok
-XCVBE vbe 0 cap_cmim w=24.5u l=24.5u
+* bias core, unit row and their loads: CA, CB and CF plates on vbe, the OTA bias diode
+* on ib, its input gate on vcm, and a logic input on bias_ok
+.subckt start_case vdd vss en_in bias_ok
+XDEN en_in en enb vdd vss drive_pair
+XDI1 en_in i1 i1b vdd vss drive_pair
+XDFAST vdd fast fastb vdd vss drive_pair
+XDI8 vss i8 i8b vdd vss drive_pair
+XBIAS vdd vss en enb fast fastb vb ib vcm bias_ok bias_core
+XROW vdd vss vb vbe i8 i8b i1 i1b unit_row
+XCVBE vbe vss cap_cmim w=24.5u l=24.5u
 XOTAD ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XOTAIN otad vcm otat vdd sg13_lv_pmos w=10u l=0.5u ng=1
-XOKN okb bias_ok 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOKN okb bias_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOKP okb bias_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.ends start_case
 
-.save v(en) v(bias_ok) v(vdd) @n.xrow.xu5.nsg13_lv_pmos[ids]
+* supply ramp, one source for each case
+VDD vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+VDDR vddr 0 pwl(0 0 {ramp_us*1u} {vdd})
+
+* en after the ramp, with i1, in fast mode with the eight outer units off
+VEN en_in 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd})
+XLATE vdd 0 en_in bias_ok start_case
+
+* en tied high on the board, so the pin follows the supply through its 1 kOhm source
+VENR en_src 0 pwl(0 0 {ramp_us*1u} {vdd})
+RENR en_src en_pin 1k
+XRAMP vddr 0 en_pin bias_ok_ramp start_case
+
+.save v(xlate.en) v(bias_ok) v(bias_ok_ramp) v(vdd) v(vddr)
++ @n.xlate.xrow.xu5.nsg13_lv_pmos[ids] @n.xramp.xrow.xu5.nsg13_lv_pmos[ids]
 .tran 10n {tstop}
 
-.meas tran t_en when v(en)={vdd/2} rise=1
-.meas tran t_ok when v(bias_ok)={vdd/2} rise=1 from={ten}
-.meas tran i_unit find @n.xrow.xu5.nsg13_lv_pmos[ids] at={tstop - 20n}
-.meas tran unit_current_ua param='abs(i_unit)*1e6'
-.meas tran bias_ok_us param='(t_ok - t_en)*1e6'
+* Measures run in the control block: ngspice drops .meas param lines after a run
+* started there.
+.control
+run
+let last = length(time) - 1
+let half = v(vdd)[last]/2
+let sample = time[last] - 20n
+
+* en after the ramp: unit current, and bias_ok after en
+meas tran t_en when v(xlate.en)=$&half rise=1
+meas tran t_ok when v(bias_ok)=$&half rise=1 from=$&t_en
+meas tran i_late find @n.xlate.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
+let unit_late = abs(i_late)*1e6
+let ok_late = (t_ok - t_en)*1e6
+
+* en with the ramp: unit current, and bias_ok from the start of the ramp
+meas tran t_ok_ramp when v(bias_ok_ramp)=$&half rise=1
+meas tran i_ramp find @n.xramp.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
+let unit_ramp = abs(i_ramp)*1e6
+let ok_ramp = t_ok_ramp*1e6
+
+* the row's figure once for each case, and each case under its own name
+echo "unit_current_ua = $&unit_late"
+echo "unit_current_ua = $&unit_ramp"
+echo "unit_current_late_ua = $&unit_late"
+echo "unit_current_ramp_ua = $&unit_ramp"
+echo "bias_ok_us = $&ok_late"
+echo "bias_ok_ramp_us = $&ok_ramp"
+.endc
 
 .end

@@ -1,97 +1,87 @@
 * ota_loop: OTA loop gain in its three feedback configurations, fast and slow mode
+.include $ROOT/spice/vref_load.spice
 
 * Loop gain is found by Tian's method. Each loop is broken at the OTA output by a
 * zero-volt source (vz*) and driven once by it and once by a current (iz*) into
 * the same node, so the loads on the output stay in place.
 
-.subckt tgate a b on onb vdd vss wn=1u wp=1u
-xn a on b vss sg13_lv_nmos w={wn} l=0.13u ng=1
-xp a onb b vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-.ends tgate
+* One copy of vref_core's blocks, CH, wire loads and the load on vref, with the OTA
+* output brought out as oa apart from the node out that the switches see
+.subckt loop_core vdd vld vss fast_in p1_in p1e_in p2_in hold_in i8_in i1_in oa out x vref
 
-.subckt inverter in out vdd vss
-xn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-.ends inverter
+* controls
+XDRV vdd vss vdd fast_in vdd vss vss vdd p1_in p1e_in vss p2_in hold_in i8_in i1_in
++ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers
 
-* supply
+* bias and emitter stage
+XBIAS vdd vss en enb fast fastb vb ib vcm bias_ok bias_core
+XROW vdd vss vb vbe i8 i8b i1 i1b unit_row
+
+* amplifier and switched-capacitor network
+XOTA vdd vss y x oa ib en enb p1 p1b ota
+XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
+XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array
+
+* hold capacitor and the load on vref
+XCH vref vss cap_cmim w=25.8u l=25.8u
+XLOAD vld vss vref vref_load
+
+* estimated wire loads
+XWX x vss cparasitic c=20f
+XWY y vss cparasitic c=20f
+XWVBE vbe vss cparasitic c=40f
+XWOUT out vss cparasitic c=20f
+XWVB vb vss cparasitic c=30f
+XWCA ca vss cparasitic c=10f
+XWCF cf vss cparasitic c=10f
+XWVCM vcm vss cparasitic c=20f
+
+* DC paths for the held nodes, open above a few hertz
+* y holds what S7 sampled from vcm, and vref what S6 last took from out. Without
+* the second path the operating point fails at fast_hot.
+LY vcm y 1e9
+LV out vref 1e9
+.ends loop_core
+
+* supplies and mode
 vsupply vdd 0 {vdd}
+vload vld 0 {vdd}
+vfast fast_in 0 {vdd}
 
-* enable and phase levels through local inverters
-xinven vdd enb vdd 0 inverter
-xinven2 enb en vdd 0 inverter
-xinvp1 0 p1on vdd 0 inverter
-xinvp1b p1on p1onb vdd 0 inverter
-xinvp2 vdd p1off vdd 0 inverter
-xinvp2b p1off p1offb vdd 0 inverter
+* code 9 (1001), the code that the whole-circuit decks find at tt, is wired in loop_core
 
-* common mode from a 10 kohm source, one for each OTA
-vcommon cm 0 0.4
-xrcm1 cm vcm1 0 rppd w=0.5e-6 l=19e-6
-xrcm2 cm vcm2 0 rppd w=0.5e-6 l=19e-6
-xrcm3 cm vcm3 0 rppd w=0.5e-6 l=19e-6
-
-* bias current sinks, cascoded so that ib sees the set current
-.subckt sink ib vdd vss iset=4u
-iref vdd nref {iset}
-xmc nref nref ncasc vss sg13_lv_nmos w=20u l=1u ng=2
-xmr ncasc ncasc vss vss sg13_lv_nmos w=20u l=2u ng=2
-xmoc ib nref nout vss sg13_lv_nmos w=20u l=1u ng=2
-xmo nout ncasc vss vss sg13_lv_nmos w=20u l=2u ng=2
-.ends sink
-
-* phase 1: unity feedback through S3, 0.9 pF on x
-xsink1 iba vdd 0 sink
-xota1 vdd 0 vcm1 x1 oa1 iba en enb p1on p1onb ota
+* phase 1: p1 and p1e high, S7 open, unity feedback through S3, eight units on vbe
+xcore1 vdd vld 0 fast_in vdd vdd 0 0 vdd 0 oa1 ob1 x1 vref1 loop_core
 vz1 ob1 oa1 dc 0 ac 0
 iz1 0 oa1 dc 0 ac 0
-xs3 ob1 x1 vdd 0 vdd 0 tgate wn=2u wp=2u
-xcx1 x1 0 cap_cmim w=24.3e-6 l=24.3e-6
-xwo1 ob1 0 cparasitic c=20f
 
-* phase 2: CF through S5, CH through S6
-* The 1 GH choke closes the loop for DC only and sets out 0.15 V above x.
-xsink2 ibb vdd 0 sink
-xota2 vdd 0 vcm2 x2 oa2 ibb en enb p1off p1offb ota
+* phase 2 late: CF through S5, CH and the load through S6, the centre unit on vbe
+xcore2 vdd vld 0 fast_in 0 0 vdd vdd 0 vdd oa2 ob2 x2 vref2 loop_core
 vz2 ob2 oa2 dc 0 ac 0
 iz2 0 oa2 dc 0 ac 0
-xs5 ob2 f2 vdd 0 vdd 0 tgate wn=2u wp=2u
-xcf2 f2 x2 cap_cmim w=10.4e-6 l=10.4e-6
-xcx2 x2 0 cap_cmim w=22.1e-6 l=22.1e-6
-xwx2 x2 0 cparasitic c=30f
-xs6 ob2 h2 vdd 0 vdd 0 tgate wn=1u wp=1u
-xch2 h2 0 cap_cmim w=25.6e-6 l=25.6e-6
-xwo2 ob2 0 cparasitic c=20f
 ldc2 ob2 l2 1e9
-vofs2 l2 x2 0.15
+vofs2 l2 x2 0.2
 
-* phase 2 without CH
-xsink3 ibc vdd 0 sink
-xota3 vdd 0 vcm3 x3 oa3 ibc en enb p1off p1offb ota
+* phase 2 before hold
+xcore3 vdd vld 0 fast_in 0 0 vdd 0 0 vdd oa3 ob3 x3 vref3 loop_core
 vz3 ob3 oa3 dc 0 ac 0
 iz3 0 oa3 dc 0 ac 0
-xs5c ob3 f3 vdd 0 vdd 0 tgate wn=2u wp=2u
-xcf3 f3 x3 cap_cmim w=10.4e-6 l=10.4e-6
-xcx3 x3 0 cap_cmim w=22.1e-6 l=22.1e-6
-xwx3 x3 0 cparasitic c=30f
-xwo3 ob3 0 cparasitic c=20f
 ldc3 ob3 l3 1e9
-vofs3 l3 x3 0.15
+vofs3 l3 x3 0.2
 
 .control
 set num_threads=1
 save oa1 ob1 oa2 ob2 oa3 ob3 vz1#branch vz2#branch vz3#branch
+let supply = @vsupply[dc]
 let mode = 0
 while mode < 2
   if mode = 0
-    alter @i.xsink1.iref[dc] = 4u
-    alter @i.xsink2.iref[dc] = 4u
-    alter @i.xsink3.iref[dc] = 4u
+    alter vfast dc = $&supply
     set tag = fast
   else
-    alter @i.xsink1.iref[dc] = 0.4u
-    alter @i.xsink2.iref[dc] = 0.4u
-    alter @i.xsink3.iref[dc] = 0.4u
+    alter vfast dc = 0
     set tag = slow
   end
 
@@ -154,7 +144,7 @@ while mode < 2
   echo "fc_p2_{$tag}_mhz = $&fcm2"
   echo "fc_p2_noch_{$tag}_mhz = $&fcm3"
 
-  * DC gain at out = 0.55 V, where the choke gives unity feedback
+  * DC gain with out 0.2 V above x, where the choke gives unity feedback
   alter iz3 acmag = 0
   alter vz3 acmag = 1
   ac lin 1 1m 1m
