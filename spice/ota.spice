@@ -2,35 +2,41 @@
 .subckt ota vdd vss inp inn out ib en enb p1 p1b
 
 * bias mirror from the ib diode (4 uA fast, 0.4 uA slow)
-* All four share 0.33 uA/um at L = 0.5u, near gm/ID 19, so the tail keeps
-* saturation with 0.15 V at 1.08 V, 0 C, vcm 0.45 V.
-xmbias ib ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xmtail tail ib vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
-xmcasb vc ib vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xmload out ib vdd vdd sg13_lv_pmos w=150u l=0.5u ng=30
+* All four share 0.17 uA/um at L = 1 um, near gm/ID 19. L = 1 um doubles the
+* load's output resistance, which is worth about 2 dB of gain at ff, 85 C.
+xmbias ib ib vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xmtail tail ib vdd vdd sg13_lv_pmos w=60u l=1u ng=12
+xmcasb vc ib vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xmload out ib vdd vdd sg13_lv_pmos w=300u l=1u ng=60
 
 * input pair
 * Weak inversion and bulk on the source keep VSG low for the tail's headroom.
-xm1 d1 inn tail tail sg13_lv_pmos w=28u l=1.5u ng=4
-xm2 o1 inp tail tail sg13_lv_pmos w=28u l=1.5u ng=4
+* At ff, 85 C in fast mode xm2 has only 0.32 V across it and sets the first
+* stage's gain, so it is at L = 2 um. Longer, it loads x and slows phase 2.
+xm1 d1 inn tail tail sg13_lv_pmos w=37u l=2u ng=4
+xm2 o1 inp tail tail sg13_lv_pmos w=37u l=2u ng=4
 
 * cascoded mirror load
-* The NMOS gm/gds is only 30 to 40, so the load is cascoded to reach 70 dB, and
-* every NMOS in the gain path is at L = 1 um or longer. xm3c runs in triode on the
-* diode side, which only shifts the offset that auto-zero removes.
-xm3c d1 vc s3 vss sg13_lv_nmos w=16u l=1u ng=4
-xm4c o1 vc s4 vss sg13_lv_nmos w=16u l=1u ng=4
+* The NMOS gm/gds is only 30 to 50, so the load is cascoded to reach 70 dB, and
+* every NMOS in the gain path is at L = 2 um or longer. xm3c runs in triode on the
+* diode side, which only shifts the offset that auto-zero removes. The wide
+* cascodes keep their VGS low, which leaves room for xm3 and xm4.
+xm3c d1 vc s3 vss sg13_lv_nmos w=32u l=2u ng=8
+xm4c o1 vc s4 vss sg13_lv_nmos w=32u l=2u ng=8
 xm3 s3 d1 vss vss sg13_lv_nmos w=8u l=2u ng=2
 xm4 s4 d1 vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * cascode gate bias
-* The long device runs in triode and sets about 0.2 V across xm3 and xm4.
-xmcb1 vc vc sc vss sg13_lv_nmos w=6.4u l=0.5u ng=2
-xmcb2 sc vc vss vss sg13_lv_nmos w=1u l=2u ng=1
+* xmcb1 runs at six times the current density of xm4c, which holds xm3 and xm4
+* 30 mV above VDSAT in slow mode at slow_cold. xmcb2 runs in triode and adds a
+* drop that grows with the current, for the fast mode.
+xmcb1 vc vc sc vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmcb2 sc vc vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * second stage
-* Sized for VGS near 0.44 V so the cascode keeps its headroom at the fast corner.
-xm6 out o1 vss vss sg13_lv_nmos w=12u l=2u ng=3
+* VGS is 0.44 V at tt in fast mode. A smaller W/L would give the mirror more room
+* in slow mode, but would take it from xm2 in fast mode at ff, 85 C.
+xm6 out o1 vss vss sg13_lv_nmos w=18u l=3u ng=3
 
 * Miller compensation
 * rz is about 1.6/gm of xm6 in fast mode, so the zero sits in the left half-plane
@@ -39,7 +45,7 @@ xm6 out o1 vss vss sg13_lv_nmos w=12u l=2u ng=3
 * Outside p1 ccp is shorted to out rather than left floating, so it holds no stale
 * charge.
 xrz o1 m vss rppd w=0.5e-6 l=7e-6
-xcc m out cap_cmim w=14e-6 l=14e-6
+xcc m out cap_cmim w=13e-6 l=13e-6
 xsn m p1 mp vss sg13_lv_nmos w=4u l=0.13u ng=1
 xsp m p1b mp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xccp mp out cap_cmim w=26e-6 l=26e-6
