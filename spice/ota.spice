@@ -11,7 +11,7 @@ xmload out ib vdd vdd sg13_lv_pmos w=300u l=1u ng=60
 
 * input pair
 * Weak inversion and bulk on the source keep VSG low for the tail's headroom.
-* At ff, 85 C in fast mode xm2 has only 0.32 V across it and sets the first
+* At ff, 85 C in fast mode xm2 has only 0.31 V across it and sets the first
 * stage's gain, so it is at L = 2 um. Longer, it loads x and slows phase 2.
 xm1 d1 inn tail tail sg13_lv_pmos w=37u l=2u ng=4
 xm2 o1 inp tail tail sg13_lv_pmos w=37u l=2u ng=4
@@ -34,14 +34,14 @@ xmcb1 vc vc sc vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmcb2 sc vc vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * second stage
-* VGS is 0.44 V at tt in fast mode. A smaller W/L would give the mirror more room
+* VGS is 0.42 V at tt in fast mode. A smaller W/L would give the mirror more room
 * in slow mode, but would take it from xm2 in fast mode at ff, 85 C.
 xm6 out o1 vss vss sg13_lv_nmos w=18u l=3u ng=3
 
 * Miller compensation
 * rz is about 1.6/gm of xm6 in fast mode, so the zero sits in the left half-plane
 * and wins back the phase lost to the long devices. ccp adds to cc during p1
-* for a 10 MHz unity-gain crossover, and its switch resistance adds to rz there.
+* for a crossover near 8 MHz, and its switch resistance adds to rz there.
 * Outside p1 ccp is shorted to out rather than left floating, so it holds no stale
 * charge.
 xrz o1 m vss rppd w=0.5e-6 l=7e-6
