@@ -37,6 +37,21 @@ The table gives fast / slow mode from `signoff sim signoff/vref.toml ota_loop` a
 
 The gain meets 70 dB everywhere but reaches the 73 dB we aimed for only away from ff at 85 °C, where it is 71.1 to 72.6 dB. There xm2 runs with little VSD in fast mode, and in slow mode the mirror has no room (below).
 
+## Whole circuit
+
+With these sizes the whole-circuit decks give the figures below (`signoff sim signoff/vref.toml BENCH --corner CORNER`, schematic). The supply current is the row's, at tt.
+
+| Bench | Corner | Figures |
+|---|---|---|
+| top_run | tt | vref_mean_v 0.5930 V, valid_time_us 2.607, valid_error_mv 0.167 |
+| top_run | slow_cold | vref_mean_v 0.5897 V, valid_time_us 2.627, valid_error_mv 0.076 |
+| top_run | fast_hot | vref_mean_v 0.5904 V, valid_time_us 2.597, valid_error_mv 0.394 |
+| top_modes | tt | mode_delta_mv 0.525, idd_fast_ua 87.2, idd_slow_ua 23.8 |
+| top_modes | fast_hot | mode_delta_mv 0.573 |
+| top_tc | tt | code 7, box_tc_ppm 9.44, code_margin_mv −0.057 |
+
+The trim search in top_run now finds code 7 at tt, where the same deck found 9 with the old OTA (vref_mean_v 0.5973 V). VBE at one unit when hold falls reads 0.26 mV lower at 0 °C and 0.74 mV lower at 85 °C, and a run with the new OTA and the old bias_core gives the same, so the shift comes from the OTA. top_tc confirms code 7 as the zero-drift code, but VREF at tt is 4.3 mV lower. We have not found the mechanism yet.
+
 ## Headroom
 
 The second stage's VGS is the whole of the room that xm4 and xm4c share, and it moves with the mode and the corner: 0.42 V at tt in fast mode, 0.28 V at slow_cold and 0.24 V at tt in slow mode, 0.21 V at ff, 85 °C in slow mode. The table gives VDS − VDSAT from the operating point of ota_loop's phase-2 configuration without CH (schematic, run in the run folder with the kit's corner libraries).
