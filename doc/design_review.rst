@@ -114,3 +114,136 @@ Sequencer timing, second reading
        rising edge starts four fresh updates.
      - seq_sim case "bias_ok return": frames stop within the synchroniser's delay, none run while bias_ok is
        low, and valid returns after four frames (run, 0 failures).
+
+Second review, after the first cut ran
+--------------------------------------
+
+The first cut was reviewed again once it ran, by reading its netlists, benches and measurement code and by
+running single benches, and the blocks' short benches were run at five crossings of the ranges. The plan then
+took the held + input (R9, R17) and the checks below. Figures in this table come from the runs named in the
+last column and are schematic unless they say "extracted".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R9
+     - high
+     - The OTA's + input sat on vcm, a 1 µA follower with 1 pF. The OTA tail kicked vcm by 21 mV every frame,
+       and vcm at hold fall was 0.12 mV above vcm at p1e fall, about +0.4 mV at vref in fast mode only.
+     - The + input is the held node y. S7, a replica of S3 with its dummies, samples vcm onto CY (110 units)
+       while p1y is high, the first half of phase 1.
+     - top_run prints y_shift_mv and x_shift_mv between p1e fall and hold fall; top_modes mode_delta_mv
+       (RESULT_R9).
+   * - R10
+     - high
+     - Slow mode's box TC and line sensitivity were never measured, while gate leakage into x integrates for
+       5 µs in slow mode.
+     - top_slow, a bench of its own at the code the run finds, with the project's rows slow_box_tc (60 ppm/°C)
+       and slow_line_sensitivity (5 mV/V).
+     - top_slow at tt, slow_cold and fast_hot (RESULT_R10).
+   * - R11
+     - high
+     - VREF rippled 0.82 mV peak to peak every frame at tt in fast mode: hold closed while out was short of
+       final, and S6 added +0.30 mV when it opened.
+     - The hold pulse moved to the last quarter of phase 2 (H1 to H5 below), and S6 was resized. The project's
+       row ripple (0.3 mV) judges the worse of the two modes in top_modes.
+     - top_run ripple_mv, top_modes ripple_fast_mv and ripple_slow_mv (RESULT_R11).
+   * - R12
+     - high
+     - The noise estimate took one sample, while the held value is the difference of two samples Δ apart.
+     - top_noise takes each generator through its phase-1 and phase-2 transfers and combines them with Δ
+       (doc/notes/top_noise.md).
+     - top_noise at every corner, both modes, and at 85 °C (RESULT_R12).
+   * - R13
+     - high
+     - Box TC from 0, 27 and 85 °C read 25 % low when the bow of a trimmed reference peaks between them.
+     - top_tc runs the code at 0, 14, 27, 42, 56, 70 and 85 °C, and the neighbours at 0 and 85 °C.
+     - The measurement's test with a bow that peaks at 56 °C (run, passes); top_tc (RESULT_R13).
+   * - R14
+     - high
+     - core_start held en low until the supply ramp had ended, so the core never started during a ramp.
+     - core_start also raises en with the supply through the pin's 1 kΩ, for both ramps.
+     - core_start unit_current_ua for both cases at every corner (RESULT_R14).
+   * - R15
+     - medium
+     - The OTA's gain had no margin: 69.4 dB at ss and ff, 85 °C, 1.08 V, and the mirror and the vcm sink had
+       no headroom in slow mode at slow_cold.
+     - Longer pair, cascodes, second stage and PMOS mirror, cascode bias moved into a density step, and the
+       vcm sink without its cascode (doc/notes/ota.md, doc/notes/bias_core.md).
+     - ota_loop a0_db at the corners and at the crossings (RESULT_R15).
+   * - R16
+     - medium
+     - ota_loop's phase-2 loop was not the circuit's: S6 and the vref wire differed, CB went to ground.
+     - ota_loop instantiates vref_core's blocks with the load on vref.
+     - ota_loop pm_deg (RESULT_R16).
+   * - R17
+     - high
+     - With S7 on p1e, y froze at the same instant as x while x still lagged y, 0.4 to 0.6 mV at vref in fast
+       mode only.
+     - S7 has its own phase p1y, the first half of phase 1, so y freezes ten clocks (fast) or 247 clocks (slow)
+       before p1e falls.
+     - seq_sim checks that p1y lies within p1e and falls before it (run, 0 failures).
+   * - R18
+     - medium
+     - The noise budget missed the OTA's two different loops and would have dropped the vcm term.
+     - As R12, printed at every corner and at 85 °C, both modes.
+     - top_noise (RESULT_R12).
+   * - R19
+     - medium
+     - Box TC and line in both modes at seven temperatures did not fit the CPU budget.
+     - Slow mode runs at the found code only, at 0, 27 and 85 °C and at both supply ends, at the three
+       corners and not on the mismatch samples.
+     - CI time printed by .ci/run (RESULT_R19).
+
+Review of the shorter hold pulse
+--------------------------------
+
+With the held input and the drawn array, out was still 2 to 6 mV short of final when hold closed at position
+37, and VREF rippled 3 to 7 mV (doc/notes/held_input.md). The plan was changed to a hold pulse in the last
+quarter of phase 2 (positions 43 to 46 in fast mode, 875 to 996 in slow mode), and the change was reviewed
+on its own, by hand calculation, before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - H1
+     - medium
+     - At position 43 out is still 0.4 to 1.8 mV short if the emitter node settles with τ of 35 to 50 ns, so
+       the dip when S6 closes exceeds the 0.3 mV ripple budget.
+     - The array's wiring on vbe was cut from 355 to 177 fF (extracted). No further fix.
+     - top_modes ripple_fast_mv (RESULT_H1).
+   * - H2
+     - high
+     - Four 40 ns pulses may not charge CH from 0 V before valid rises at slow_cold, which would miss VREF
+       within 1 mV at valid.
+     - S6 widened to 2 µm NMOS and 4 µm PMOS. A 1 µm TG left CH 8 mV short after seven frames at slow_cold
+       (run-folder check).
+     - top_run valid_error_mv and top_restart ystart_valid_error_mv at every corner (RESULT_H2).
+   * - H3
+     - high
+     - With τ of 50 ns on the emitter node, out is 0.8 mV short at hold fall in fast mode and settled in slow
+       mode, which takes the mode delta past its budget.
+     - As H1; the OTA's Miller capacitor was cut to 13 µm square for a faster phase-2 loop.
+     - top_modes mode_delta_mv at every corner (RESULT_H3).
+   * - H4
+     - low
+     - The gap between hold pulses in slow mode grows from 7.5 to 8.8 µs, and the droop with it.
+     - None needed if the slow-mode ripple holds.
+     - top_modes ripple_slow_mv (RESULT_H4).
+   * - H5
+     - low
+     - After a trim step with valid high, the first short pulse leaves part of the step on CH.
+     - None; the fast-mode benches judge the frames after the second hold pulse that follows a change.
+     - top_tc's settled check, frame means within 20 µV (RESULT_H5).
