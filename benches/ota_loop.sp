@@ -46,9 +46,10 @@ LV out vref 1e9
 .ends loop_core
 
 * supplies and mode
+.param fast_level={vdd}
 vsupply vdd 0 {vdd}
 vload vld 0 {vdd}
-vfast fast_in 0 {vdd}
+vfast fast_in 0 {fast_level}
 
 * code 9 (1001), the code that the whole-circuit decks find at tt, is wired in loop_core
 
@@ -74,14 +75,15 @@ vofs3 l3 x3 0.2
 .control
 set num_threads=1
 save oa1 ob1 oa2 ob2 oa3 ob3 vz1#branch vz2#branch vz3#branch
-let supply = @vsupply[dc]
+* Slow mode starts from a fresh operating point: from the fast-mode solution
+* Newton fails at ss, 0 C with bcs resistors.
 let mode = 0
 while mode < 2
   if mode = 0
-    alter vfast dc = $&supply
     set tag = fast
   else
-    alter vfast dc = 0
+    alterparam fast_level=0
+    reset
     set tag = slow
   end
 

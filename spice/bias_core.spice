@@ -52,9 +52,11 @@ XREP na na nb vss sg13_lv_nmos w=4u l=1u ng=1
 XRV1 nb nm vss rhigh w=0.5u l=74u
 XRV2 nm vss vss rppd w=0.5u l=284u
 XFOL vdd na vcm vss sg13_lv_nmos w=4u l=1u ng=1
-* The sink has no cascode: vcm falls to 0.34 V at ss, 0 C with bcs resistors, and a
-* cascode from g1c had no room there. Its current only sets the follower's VGS.
-XVCN vcm g1 vss vss sg13_lv_nmos w=4u l=2u ng=1
+* Self-cascoded sink: XVCC shares XVCN's gate at 40 times its W/L, so it holds
+* XVCN's drain near n(kT/q)ln 40, which tracks VDSAT. vcm falls to 0.34 V at ss,
+* 0 C with bcs resistors, and a cascode gate from g1c left no room there.
+XVCC vcm g1 nvc vss sg13_lv_nmos w=40u l=0.5u ng=4
+XVCN nvc g1 vss vss sg13_lv_nmos w=4u l=2u ng=1
 * decap against the kicks of the OTA input and the vcm sampling switch
 XCVCM vcm vss cap_cmim w=26u l=26u
 XAOFF na enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

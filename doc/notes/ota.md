@@ -18,24 +18,24 @@ The cascode gate vc comes from xmcb1, a diode at six times the current density o
 
 ## Loop gain
 
-ota_loop builds the loop from vref_core's own blocks: phase_drivers, bias_core (for ib and vcm), unit_row (for vbe), ota, sc_switches, cap_array, CH, the estimated wire loads and vref_load on vref, at trim code 9. Only the control levels, the supplies, the Tian probe at the OTA output and three 1 GH chokes are ideal. The chokes give DC paths to the held nodes and open above a few hertz. One holds y at vcm, as S7 leaves it, one holds vref at out, as S6 leaves it, and in phase 2 one holds out 0.2 V above x, near VREF. Without the vref path the operating point fails at fast_hot, because vref then floats on leakage alone. pm_deg is printed for the three configurations in both modes. a0_db is taken in the configuration without CH.
+ota_loop builds the loop from vref_core's own blocks: phase_drivers, bias_core (for ib and vcm), unit_row (for vbe), ota, sc_switches, cap_array, CH, the estimated wire loads and vref_load on vref, at trim code 9. Only the control levels, the supplies, the Tian probe at the OTA output and three 1 GH chokes are ideal. The chokes give DC paths to the held nodes and open above a few hertz. One holds y at vcm, as S7 leaves it, one holds vref at out, as S6 leaves it, and in phase 2 one holds out 0.2 V above x, near VREF. Without the vref path the operating point fails at fast_hot, because vref then floats on leakage alone. pm_deg is printed for the three configurations in both modes. a0_db is taken in the configuration without CH. Slow mode starts from a fresh operating point (alterparam and reset), because Newton started from the fast-mode solution failed at ss, 0 °C, 1.08 V with bcs resistors.
 
 The table gives fast / slow mode from `signoff sim signoff/vref.toml ota_loop` at the three corners, with `--at temp=85` on slow_cold, `--at vdd=1.08` and `--at temp=0` on fast_hot, and from a temporary configuration outside the repository with the four remaining crossings as corners (schematic). PM is the worst of the three configurations.
 
 | Case | a0 (dB) | worst PM (deg) | phase-2 crossover, fast (MHz) |
 |---|---|---|---|
-| tt | 75.5 / 84.6 | 69.8 / 70.0 | 5.43 |
-| slow_cold (ss, 1.08 V, 0 °C, wcs) | 76.6 / 87.8 | 71.1 / 70.8 | 4.70 |
-| fast_hot (ff, 1.32 V, 85 °C, bcs) | 72.6 / 72.4 | 63.0 / 64.5 | 5.97 |
-| ss, 1.08 V, 85 °C, wcs | 74.6 / 77.6 | 64.5 / 68.2 | 4.57 |
-| ff, 1.08 V, 85 °C, bcs | 71.3 / 71.6 | 62.0 / 64.3 | 5.71 |
-| ff, 1.32 V, 0 °C, bcs | 74.6 / 85.5 | 69.6 / 69.2 | 6.41 |
-| ss, 1.08 V, 0 °C, bcs | 73.9 / 86.0 | 71.9 / 69.5 | 6.05 |
-| ff, 1.32 V, 85 °C, wcs | 75.7 / 71.1 | 66.9 / 66.9 | 4.94 |
-| sf, 1.2 V, 27 °C | 74.5 / 85.2 | 70.0 / 70.1 | 5.44 |
-| fs, 1.2 V, 27 °C | 76.3 / 83.3 | 69.7 / 69.8 | 5.43 |
+| tt | 75.7 / 84.7 | 69.7 / 70.0 | 5.43 |
+| slow_cold (ss, 1.08 V, 0 °C, wcs) | 76.8 / 88.0 | 70.5 / 70.7 | 4.67 |
+| fast_hot (ff, 1.32 V, 85 °C, bcs) | 72.8 / 72.4 | 63.0 / 64.5 | 5.97 |
+| ss, 1.08 V, 85 °C, wcs | 74.8 / 77.6 | 63.4 / 68.0 | 4.57 |
+| ff, 1.08 V, 85 °C, bcs | 71.6 / 71.6 | 61.9 / 64.2 | 5.71 |
+| ff, 1.32 V, 0 °C, bcs | 74.8 / 85.6 | 69.6 / 69.2 | 6.41 |
+| ss, 1.08 V, 0 °C, bcs | 74.2 / 86.1 | 71.6 / 69.4 | 6.02 |
+| ff, 1.32 V, 85 °C, wcs | 75.9 / 71.1 | 66.8 / 66.9 | 4.94 |
+| sf, 1.2 V, 27 °C | 74.8 / 85.3 | 69.8 / 70.1 | 5.44 |
+| fs, 1.2 V, 27 °C | 76.5 / 83.4 | 69.6 / 69.8 | 5.42 |
 
-The gain meets 70 dB everywhere but reaches the 73 dB we aimed for only away from ff at 85 °C, where it is 71.1 to 72.6 dB. There xm2 runs with little VSD in fast mode, and in slow mode the mirror has no room (below).
+The gain meets 70 dB everywhere but reaches the 73 dB we aimed for only away from ff at 85 °C, where it is 71.1 to 72.8 dB. There xm2 runs with little VSD in fast mode, and in slow mode the mirror has no room (below).
 
 ## Whole circuit
 
@@ -60,12 +60,12 @@ The second stage's VGS is the whole of the room that xm4 and xm4c share, and it 
 |---|---|---|---|
 | slow_cold, slow | +32 mV | +45 mV | +31 mV |
 | slow_cold, fast | +75 mV | +136 mV | +71 mV |
-| tt, slow | +22 mV | −4 mV | +18 mV |
-| ff, 1.08 V, 85 °C, fast | +81 mV | +38 mV | +41 mV |
+| tt, slow | +22 mV | −5 mV | +18 mV |
+| ff, 1.08 V, 85 °C, fast | +81 mV | +37 mV | +41 mV |
 | ff, 1.08 V, 85 °C, slow | +12 mV | −71 mV | −23 mV |
-| ff, 1.32 V, 85 °C, wcs, slow | +8 mV | −77 mV | −27 mV |
+| ff, 1.32 V, 85 °C, wcs, slow | +8 mV | −78 mV | −27 mV |
 
-In slow mode at ff and 85 °C, xm4 and xm4c need about 0.27 V between them and get 0.21 V, so xm4c is in triode there and the gain falls to 71 to 72 dB. At tt in slow mode the split leaves xm4c 4 mV short, which costs little gain (84.6 dB). A smaller xm6 raises that VGS, but it raises it in fast mode as well, where it takes the same room from xm2. At W/L = 4 the fast-mode gain at ff, 85 °C, 1.08 V fell to 67.4 dB. This needs the second stage to scale with the mode (a fast pin on the OTA, which switches part of xm6 off in slow mode), which vref_core does not wire yet.
+In slow mode at ff and 85 °C, xm4 and xm4c need about 0.27 V between them and get 0.21 V, so xm4c is in triode there and the gain falls to 71 to 72 dB. At tt in slow mode the split leaves xm4c 5 mV short, which costs little gain (84.7 dB). A smaller xm6 raises that VGS, but it raises it in fast mode as well, where it takes the same room from xm2. At W/L = 4 the fast-mode gain at ff, 85 °C, 1.08 V fell to 67.4 dB. This needs the second stage to scale with the mode (a fast pin on the OTA, which switches part of xm6 off in slow mode), which vref_core does not wire yet.
 
 ## Design failures met
 
