@@ -39,18 +39,19 @@ The gain meets 70 dB everywhere but reaches the 73 dB we aimed for only away fro
 
 ## Whole circuit
 
-With these sizes the whole-circuit decks give the figures below (`signoff sim signoff/vref.toml BENCH --corner CORNER`, schematic). The supply current is the row's, at tt.
+With these sizes the whole-circuit decks give the figures below (`signoff sim signoff/vref.toml BENCH --corner CORNER`, schematic). The supply current is the row's, at tt. Two runs were made with an earlier bias_core whose vcm sink had no cascode at all, and say so.
 
 | Bench | Corner | Figures |
 |---|---|---|
-| top_run | tt | vref_mean_v 0.5930 V, valid_time_us 2.607, valid_error_mv 0.167 |
-| top_run | slow_cold | vref_mean_v 0.5897 V, valid_time_us 2.627, valid_error_mv 0.076 |
-| top_run | fast_hot | vref_mean_v 0.5904 V, valid_time_us 2.597, valid_error_mv 0.394 |
-| top_modes | tt | mode_delta_mv 0.525, idd_fast_ua 87.2, idd_slow_ua 23.8 |
-| top_modes | fast_hot | mode_delta_mv 0.573 |
-| top_tc | tt | code 7, box_tc_ppm 9.44, code_margin_mv −0.057 |
+| top_run | tt | vref_mean_v 0.5930 V, valid_time_us 2.607, valid_error_mv 0.170 |
+| top_run | slow_cold | vref_mean_v 0.5897 V, valid_time_us 2.637, valid_error_mv 0.080 |
+| top_run | fast_hot | vref_mean_v 0.5936 V, valid_time_us 2.597, valid_error_mv 0.391 |
+| top_modes | tt | mode_delta_mv 0.528, idd_fast_ua 86.9, idd_slow_ua 23.6 |
+| top_noise | tt | noise_mv_rms 0.777 fast, 0.731 slow |
+| top_modes | fast_hot | mode_delta_mv 0.573 (plain vcm sink) |
+| top_tc | tt | code 7, box_tc_ppm 9.44, code_margin_mv −0.057 (plain vcm sink) |
 
-The trim search in top_run now finds code 7 at tt, where the same deck found 9 with the old OTA (vref_mean_v 0.5973 V). VBE at one unit when hold falls reads 0.26 mV lower at 0 °C and 0.74 mV lower at 85 °C, and a run with the new OTA and the old bias_core gives the same, so the shift comes from the OTA. top_tc confirms code 7 as the zero-drift code, but VREF at tt is 4.3 mV lower. We have not found the mechanism yet.
+The trim search in top_run now finds code 7 at tt, where the same deck found 9 with the old OTA (vref_mean_v 0.5973 V). VBE at one unit when hold falls reads 0.3 to 0.5 mV lower at 0 °C and 0.7 to 0.8 mV lower at 85 °C, and a run with the new OTA and the old bias_core gives the same, so the shift comes from the OTA. top_tc confirms code 7 as the zero-drift code, but VREF at tt is 4.3 mV lower. We have not found the mechanism yet.
 
 ## Headroom
 
