@@ -51,7 +51,7 @@ vsupply vdd 0 {vdd}
 vload vld 0 {vdd}
 vfast fast_in 0 {fast_level}
 
-* code 9 (1001), the code that the whole-circuit decks find at tt, is wired in loop_core
+* trim code 9 (1001), mid-range, is wired in loop_core
 
 * phase 1: p1 and p1e high, S7 open, unity feedback through S3, eight units on vbe
 xcore1 vdd vld 0 fast_in vdd vdd 0 0 vdd 0 oa1 ob1 x1 vref1 loop_core
