@@ -11,10 +11,10 @@ vref top_line: VREF at analog supplies of 1.08, 1.2 and 1.32 V in one run, fast 
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
-* vdd steps up at 5 and 7.5 us, in 100 ns; dvdd and the load stay at the corner's supply
+* vdd steps up at 5 and 8 us, in 100 ns; dvdd and the load stay at the corner's supply
 * The trim search holds all three levels at the corner's supply, so the code is the one the
 * other decks find. The run then sets them to the ends and the middle of the range.
-.param tstep1=5u tstep2=7.5u tramp=100n
+.param tstep1=5u tstep2=8u tramp=100n
 .param vlow={vdd} vmid={vdd} vhigh={vdd}
 
 * supplies, ramped and settled before enable
@@ -60,7 +60,7 @@ alterparam vmid=1.2
 alterparam vhigh=1.32
 reset
 option temp=$corner_temp
-tran 1n 10.5u 0 2n
+tran 1n 11.5u 0 2n
 wrdata top_line.txt v(dvdd) v(vdd) v(enable) v(valid) v(p1) v(hold) v(vref)
 .endc
 .end

@@ -10,8 +10,8 @@ vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two
 .param code=8
 .func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
 
-* the code until 5.1 us, then its lower and its upper neighbour for 2.5 us each
-.param tlow=5.1u thigh=7.6u tedge=1n
+* the code until 5.1 us, then its lower and its upper neighbour for 3 us each
+.param tlow=5.1u thigh=8.1u tedge=1n
 
 * supplies, ramped and settled before enable
 VDD vdd_src 0 PWL(0 0 100n {vdd})
@@ -60,7 +60,7 @@ alterparam code=$code
 reset
 foreach temperature 0 85
   option temp=$temperature
-  tran 1n 10.6u 0 2n
+  tran 1n 11.1u 0 2n
   wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 

@@ -113,8 +113,9 @@ def settled_window(frame_starts, hold_falls, start, stop, frames, holds_before=1
     """Bounds of the last whole frames before stop whose value CH took after start.
 
     A change at start is taken at the next frame start, and that frame has no hold pulse, so only frames
-    that begin after hold pulse number holds_before of a later frame count. In fast mode the first value
-    held after a change still carries some of the old one, so the fast-mode benches ask for two.
+    that begin after hold pulse number holds_before of a later frame count. In fast mode each value held
+    after a change still carries about a tenth of the error of the one before, so the fast-mode benches
+    ask for three.
     """
     frame_starts = np.asarray(frame_starts)
     hold_falls = np.asarray(hold_falls)
@@ -286,7 +287,7 @@ def measure_top_tc(folder):
             later = starts[starts >= high]
             end = later[0] if high < time[-1] and len(later) else high
             means[(temperature, code)] = settled_mean(time, vref, starts, holds, low, end, frames=2,
-                                                      holds_before=2)
+                                                      holds_before=3)
     codes = sorted({code for temperature, code in means if temperature in (0, 85)})
     if len(codes) != 3 or codes[1] - codes[0] != 1 or codes[2] - codes[1] != 1:
         raise MeasureError(f"the trim pins should step through a code and its two neighbours, not {codes}")
@@ -378,8 +379,8 @@ def measure_top_line(folder):
             window = frame_window(starts, start, stop, frames=2)
             values.append(time_average(time, vref, *window))
         else:
-            window = settled_window(starts, holds, start, stop, frames=2, holds_before=2)
-            values.append(settled_mean(time, vref, starts, holds, start, stop, frames=2, holds_before=2))
+            window = settled_window(starts, holds, start, stop, frames=2, holds_before=3)
+            values.append(settled_mean(time, vref, starts, holds, start, stop, frames=2, holds_before=3))
         supplies.append(time_average(time, vdd, *window))
     return {"line_mv_per_v": line_mv_per_v(supplies, values)}
 

@@ -304,11 +304,11 @@ def test_top_slow_fails_on_a_missing_leg(tmp_path):
 
 
 def synthetic_line(path, slope, steps=True):
-    time = np.linspace(0, 10.5e-6, 10501)
-    starts = np.arange(1.0e-6, 11e-6, 0.5e-6)
+    time = np.linspace(0, 11.5e-6, 11501)
+    starts = np.arange(1.0e-6, 12e-6, 0.5e-6)
     p1, hold = frame_signals(time, starts, range(len(starts)))
     if steps:
-        vdd = np.interp(time, [0, 5.0e-6, 5.1e-6, 7.5e-6, 7.6e-6, 10.5e-6], [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])
+        vdd = np.interp(time, [0, 5.0e-6, 5.1e-6, 8.0e-6, 8.1e-6, 11.5e-6], [1.08, 1.08, 1.2, 1.2, 1.32, 1.32])
     else:
         vdd = np.full_like(time, 1.2)
     dvdd = np.full_like(time, 1.2)
