@@ -11,12 +11,11 @@ vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at t
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
-* supplies, ramped and settled before enable, or already up at the start (powered=1)
-.param powered=0
-VDD vdd_src 0 PWL(0 {powered*vdd} 100n {vdd})
+* supplies, ramped and settled before enable
+VDD vdd_src 0 PWL(0 0 100n {vdd})
 RVDD vdd_src vdd 1
-VDVDD dvdd 0 PWL(0 {powered*dvdd} 100n {dvdd})
-VLD vld 0 PWL(0 {powered*vdd} 100n {vdd})
+VDVDD dvdd 0 PWL(0 0 100n {dvdd})
+VLD vld 0 PWL(0 0 100n {vdd})
 RH1 dvdd half 100k
 RH2 half 0 100k
 
@@ -28,8 +27,7 @@ VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd} {toff} {dvdd} {toff+1n} 0 {toff+50n}
 + {toff+3.5u} {dvdd} {toff+3.501u} 0 {toff+4.5u} 0 {toff+4.501u} {dvdd})
 
 * the held + input y before the first frame, 0 V or vdd (yhigh=1)
-* With the supplies up and en low, .ic holds y there through the operating point, as a long
-* enable-off leaves it. With a supply ramp, coupling would lift y before the first frame.
+* CY keeps y there through the supply ramp, as after a long enable-off, until the first p1y.
 .param yhigh=0
 .ic v(xtop.xcore.y)={yhigh*vdd}
 VFAST fast_src 0 {dvdd}
@@ -66,7 +64,6 @@ wrdata top_restart.txt v(dvdd) v(enable) v(valid) v(p1) v(p2) v(hold) v(vref)
 
 * one start each with y at 0 V, as after a long enable-off, and at vdd, with no restart
 alterparam restarts=0
-alterparam powered=1
 reset
 tran 1n 5u 0 2n
 wrdata top_restart_ylow.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(xtop.xcore.y)

@@ -60,7 +60,7 @@ alterparam code=$code
 reset
 foreach temperature 0 85
   option temp=$temperature
-  tran 1n 11.1u 0 2n
+  tran 1n 11.6u 0 2n
   wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 

@@ -4,8 +4,9 @@
 // rising edge of the synchronised bias_ok, then runs frames of a phase-1 slot and a
 // phase-2 slot, each S clocks with the phase high for S-2 and two dead clocks at the end.
 // p1y samples vcm onto the OTA's held + input in the first half of phase 1 only, so the
-// + input is frozen well before p1e falls. hold copies out onto CH in the last quarter
-// of phase 2 only, once the emitter node and out have settled.
+// + input is frozen well before p1e falls. hold copies out onto CH from the middle of phase 2
+// for the first three hold pulses after a start or a change, so that CH charges quickly, and
+// in the last quarter of phase 2 only after that, once the emitter node and out have settled.
 // The unit enables i8 and i1 switch only in those dead clocks, make before break, and
 // valid rises once four frames in a row have completed their hold pulse.
 module vref_seq (
@@ -42,6 +43,7 @@ module vref_seq (
   logic [9:0]  position, position_next;
   logic        quiet, quiet_next;
   logic [2:0]  counted, counted_next;
+  logic [1:0]  fresh, fresh_next;
   logic        fast_next;
   logic [3:0]  trim_next;
   logic        valid_next;
@@ -81,6 +83,7 @@ module vref_seq (
     position_next = position + 10'd1;
     quiet_next    = quiet;
     counted_next  = counted;
+    fresh_next    = fresh;
     fast_next     = fast;
     trim_next     = trim_q;
     valid_next    = valid;
@@ -89,6 +92,7 @@ module vref_seq (
       state_next    = IDLE;
       position_next = '0;
       counted_next  = '0;
+      fresh_next    = '0;
       valid_next    = 1'b0;
     end else begin
       case (state)
@@ -107,6 +111,7 @@ module vref_seq (
             state_next    = ARMED;
             position_next = '0;
             counted_next  = '0;
+            fresh_next    = '0;
             valid_next    = 1'b0;
           end else if (frame_end) begin
             state_next    = RUN;
@@ -115,9 +120,11 @@ module vref_seq (
             trim_next     = trim;
             quiet_next    = fast_mode != fast || trim != trim_q;
             if (quiet_next && !valid) counted_next = '0;
-          end else if (hold_end && counted != 3'd4) begin
-            counted_next = counted + 3'd1;
+            if (quiet_next) fresh_next = '0;
+          end else if (hold_end) begin
+            if (counted != 3'd4) counted_next = counted + 3'd1;
             if (counted == 3'd3) valid_next = 1'b1;
+            if (fresh != 2'd3) fresh_next = fresh + 2'd1;
           end
         end
       endcase
@@ -129,6 +136,11 @@ module vref_seq (
   logic       p1_next, p1e_next, p1y_next, p2_next, hold_next, i8_next, i1_next;
 
   assign slot_next = slot_length(fast_next);
+
+  // long hold pulses for the first three after a start or a change
+  logic [9:0] hold_start;
+  assign hold_start = fresh_next == 2'd3 ? slot_next + slot_next / 2 + slot_next / 4
+                                         : slot_next + slot_next / 2;
 
   always_comb begin
     p1_next   = 1'b0;
@@ -150,7 +162,7 @@ module vref_seq (
         p1e_next  = position_next < slot_next - 3;
         p1y_next  = position_next < slot_next / 2;
         p2_next   = position_next >= slot_next && position_next < 2 * slot_next - 2;
-        hold_next = !quiet_next && position_next >= slot_next + slot_next / 2 + slot_next / 4
+        hold_next = !quiet_next && position_next >= hold_start
                     && position_next < 2 * slot_next - 3;
         i8_next   = position_next < slot_next - 1 || position_next >= 2 * slot_next - 2;
         i1_next   = position_next >= slot_next - 2 && position_next < 2 * slot_next - 1;
@@ -167,6 +179,7 @@ module vref_seq (
       position <= '0;
       quiet    <= 1'b0;
       counted  <= '0;
+      fresh    <= '0;
       en       <= 1'b0;
       fast     <= 1'b0;
       trim_q   <= '0;
@@ -183,6 +196,7 @@ module vref_seq (
       position <= position_next;
       quiet    <= quiet_next;
       counted  <= counted_next;
+      fresh    <= fresh_next;
       en       <= state_next != IDLE;
       fast     <= fast_next;
       trim_q   <= trim_next;

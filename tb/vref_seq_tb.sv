@@ -71,6 +71,7 @@ module vref_seq_tb;
   bit       in_frame;
   bit       frame_quiet;
   int       counted;
+  int       fresh;
   bit       model_valid;
   bit       model_fast;
   bit [3:0] model_trim;
@@ -88,6 +89,7 @@ module vref_seq_tb;
     in_frame     = 1'b0;
     frame_quiet  = 1'b0;
     counted      = 0;
+    fresh        = 0;
     model_valid  = 1'b0;
     model_fast   = 1'b0;
     model_trim   = 4'd0;
@@ -122,8 +124,8 @@ module vref_seq_tb;
         exp_p1e  = in_range(offset, 0, frame_slot - 4);
         exp_p1y  = in_range(offset, 0, frame_slot / 2 - 1);
         exp_p2   = in_range(offset, frame_slot, 2 * frame_slot - 3);
-        exp_hold = !frame_quiet && in_range(offset, frame_slot + frame_slot / 2 + frame_slot / 4,
-                                             2 * frame_slot - 4);
+        exp_hold = !frame_quiet && in_range(offset, frame_slot + frame_slot / 2
+                                             + (fresh >= 3 ? frame_slot / 4 : 0), 2 * frame_slot - 4);
         if (offset <= frame_slot - 2) exp_i8 = 1'b1;
         if (offset <= frame_slot - 3) exp_i1 = 1'b0;
       end
@@ -143,6 +145,7 @@ module vref_seq_tb;
       stopped     = model_mode != OFF;
       model_mode  = OFF;
       counted     = 0;
+      fresh       = 0;
       model_valid = 1'b0;
     end else if (model_mode == OFF) begin
       model_mode = WAITING;
@@ -156,12 +159,14 @@ module vref_seq_tb;
       stopped     = 1'b1;
       model_mode  = WAITING;
       counted     = 0;
+      fresh       = 0;
       model_valid = 1'b0;
     end else begin
       if (edge_count == next_start) begin
         change      = fast_mode != model_fast || trim != model_trim;
         frame_quiet = change;
         if (change && !model_valid) counted = 0;
+        if (change) fresh = 0;
         model_fast  = fast_mode;
         model_trim  = trim;
         frame_slot  = fast_mode ? FAST_SLOT : SLOW_SLOT;
@@ -172,6 +177,7 @@ module vref_seq_tb;
 
       if (in_frame && !frame_quiet && edge_count - frame_start == 2 * frame_slot - 3) begin
         counted++;
+        fresh++;
         if (counted >= 4) model_valid = 1'b1;
       end
     end

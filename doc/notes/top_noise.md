@@ -61,6 +61,10 @@ The single-sample estimate that this bench replaces gave 4.04 mV at tt in fast m
 
 Almost all of the noise is in that phase-1 sample, from 1 to 100 MHz in fast mode and from 100 kHz to 10 MHz in slow mode. In unity feedback, x carries the OTA's output noise above the loop's crossover (the second-stage load xmload, the input pair, the input device's induced gate noise and the zero resistor), about 0.18 mV rms at tt in both modes, and the charge that it leaves on x reaches vref with the gain Cx/CF ≈ 7. The bias-core part is mostly the OTA's bias current (XIBFN, XP4, XN1), which xmbias mirrors into xmload and the tail. Stopping the integration at 100 MHz instead of 10 GHz lowers the tt fast figure from 1.69 to 1.63 mV, so the result does not hang on the upper band edge.
 
+## The drawn array
+
+Since the array is drawn, top_noise simulates its extraction like every other deck. The probe still counts the MIM units with the capacitance of a unit of its own (XCUNIT) and the 10 fF wire estimate on x, and it does not see the array's own wiring on x (179 fF at tt, extracted, of which 28 fF to y and 34 fF to the bottom plates). On the extracted array the charge probe and the kT/C at x are therefore low by roughly 15 %, and y no longer cancels in the estimate: at tt in fast mode the y term read 0.79 mV against 0.02 mV on the schematic array (`signoff sim signoff/vref.toml top_noise --corner tt`, before the final OTA). Counting the array's wiring capacitors in the probe would mend both.
+
 ## Design failures met
 
 - The estimate misses the stretch limit by a factor of about two, because the OTA's wideband noise in phase 1 is frozen on x with the gain Cx/CF. A run-folder check with a 4 pF MIM from ib to vdd inside the OTA brought the tt figures to 1.32 mV (fast) and 1.22 mV (slow), so filtering ib alone is not enough. What remains is the OTA's own noise in phase 1, which needs a narrower phase-1 bandwidth when p1e falls or a smaller Cx/CF. Neither is done yet.
