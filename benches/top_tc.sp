@@ -1,4 +1,4 @@
-vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two neighbours at 0 and 85 C
+vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two neighbours at 0 and 85 C, each from enable
 .include $ROOT/spice/vref_core.spice
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/spice/vref_load.spice
@@ -10,8 +10,8 @@ vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two
 .param code=8
 .func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
 
-* the code until 5.1 us, then its lower and its upper neighbour for 3 us each
-.param tlow=5.1u thigh=8.1u tedge=1n
+* each code runs from enable on its own, since a code step leaves the held value ringing for
+* several frames of long and then short hold pulses
 
 * supplies, ramped and settled before enable
 VDD vdd_src 0 PWL(0 0 100n {vdd})
@@ -25,14 +25,10 @@ RH2 half 0 100k
 VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
 VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd})
 VFAST fast_src 0 {dvdd}
-VT0 t0_src 0 PWL(0 {dvdd*bit(code,0)} {tlow} {dvdd*bit(code,0)} {tlow+tedge} {dvdd*bit(code-1,0)}
-+ {thigh} {dvdd*bit(code-1,0)} {thigh+tedge} {dvdd*bit(code+1,0)})
-VT1 t1_src 0 PWL(0 {dvdd*bit(code,1)} {tlow} {dvdd*bit(code,1)} {tlow+tedge} {dvdd*bit(code-1,1)}
-+ {thigh} {dvdd*bit(code-1,1)} {thigh+tedge} {dvdd*bit(code+1,1)})
-VT2 t2_src 0 PWL(0 {dvdd*bit(code,2)} {tlow} {dvdd*bit(code,2)} {tlow+tedge} {dvdd*bit(code-1,2)}
-+ {thigh} {dvdd*bit(code-1,2)} {thigh+tedge} {dvdd*bit(code+1,2)})
-VT3 t3_src 0 PWL(0 {dvdd*bit(code,3)} {tlow} {dvdd*bit(code,3)} {tlow+tedge} {dvdd*bit(code-1,3)}
-+ {thigh} {dvdd*bit(code-1,3)} {thigh+tedge} {dvdd*bit(code+1,3)})
+VT0 t0_src 0 {dvdd*bit(code,0)}
+VT1 t1_src 0 {dvdd*bit(code,1)}
+VT2 t2_src 0 {dvdd*bit(code,2)}
+VT3 t3_src 0 {dvdd*bit(code,3)}
 RRST rst_src rst_n 1k
 REN enable_src enable 1k
 RFAST fast_src fast_mode 1k
@@ -56,19 +52,31 @@ source $ROOT/benches/include/trim_search.ngs
 echo "code = $code"
 
 * the code and both neighbours at the ends of the range
-alterparam code=$code
-reset
+let found = $code
 foreach temperature 0 85
-  option temp=$temperature
-  tran 1n 11.6u 0 2n
-  wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+  foreach step lower upper code
+    if $step = lower
+      let each = found - 1
+    end
+    if $step = upper
+      let each = found + 1
+    end
+    if $step = code
+      let each = found
+    end
+    alterparam code=$&each
+    reset
+    option temp=$temperature
+    tran 1n 5.6u 0 2n
+    wrdata top_tc_{$temperature}c_{$step}.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+  end
 end
 
 * the code alone in between, where the bow of a trimmed reference peaks
 foreach temperature 14 27 42 56 70
   option temp=$temperature
   tran 1n 5.6u 0 2n
-  wrdata top_tc_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+  wrdata top_tc_{$temperature}c_code.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 .endc
 .end

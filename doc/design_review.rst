@@ -1,13 +1,13 @@
 Design review
 =============
 
-The faults below were found in the plan before any design work. Every one came with a failing case, and the
-plan was changed before the blocks were sized. The second part holds two cases found later by reading the
-sequencer's timing. "Run" means the test or bench named in the last column has been run on the circuit as it
-is now, with the result given, and "not yet run" means it exists only as planned work and stands in
-signoff/pending. The circuit figures are schematic figures from the sign-off run named in the README, except
-the unit_row figures, which come from `signoff sim signoff/vref.toml unit_row --corner tt`. The sequencer
-figures come from seq_sim in the same sign-off run.
+The faults below were found in the plan before any design work, and later in the first cut and in two
+changes of the hold timing. Every one came with a failing case, and the plan was changed before the fix was
+built. "Run" means the test or bench named in the last column has been run on the circuit as it is now, with
+the result given, and "not yet run" means it exists only as planned work and stands in signoff/pending. The
+figures of the first two tables come from the first cut (schematic, the sign-off run of that landing), and
+those of the later tables from the sign-off run named in the README, on the extracted array, unless a row
+names another run.
 
 Plan review
 -----------
@@ -229,7 +229,8 @@ on its own, by hand calculation, before it was built.
      - Four 40 ns pulses may not charge CH from 0 V before valid rises at slow_cold, which would miss VREF
        within 1 mV at valid.
      - S6 widened to 2 µm NMOS and 4 µm PMOS. A 1 µm TG left CH 8 mV short after seven frames at slow_cold
-       (run-folder check).
+       (run-folder check). The 2 µm TG still left VREF 1.07 mV from final at valid at slow_cold, so the
+       first three hold pulses after a start or a change are long again (V1 below).
      - top_run valid_error_mv and top_restart ystart_valid_error_mv at every corner (RESULT_H2).
    * - H3
      - high
@@ -247,3 +248,59 @@ on its own, by hand calculation, before it was built.
      - After a trim step with valid high, the first short pulse leaves part of the step on CH.
      - None; the fast-mode benches judge the frames after the second hold pulse that follows a change.
      - top_tc's settled check, frame means within 20 µV (RESULT_H5).
+
+Review of the hold window that depends on the start
+---------------------------------------------------
+
+The 40 ns hold pulse missed VREF within 1 mV at valid at slow_cold (1.07 mV), so the plan was changed again:
+the hold pulse runs from the middle of phase 2 while valid is low and from the last quarter once valid is
+high. That change was reviewed on its own, by hand calculation, before it was built. The review's own fix for
+V1 (short pulses from the fourth frame on) is what was built, with the count restarted at every start and
+every change of trim or mode, so that V4 is covered by the same rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - V1
+     - medium
+     - The held value steps by 0.4 to 1 mV when the pulse shortens right after valid, which takes up the
+       allowance for VREF at valid.
+     - Long pulses for the first three hold pulses after a start or a change, short from the fourth, which
+       is the one that raises valid.
+     - seq_sim compares every hold pulse with its reference model, which carries the same rule (run, 0
+       failures; a copy with the rule moved by one pulse gave 525 failures). top_run valid_error_mv
+       (RESULT_V1).
+   * - V2
+     - high
+     - A trim change taken in frame 4 before valid would let valid rise on the old code.
+     - Already in the sequencer (S1): while valid is low a change taken at a frame start clears the count.
+     - seq_sim "trim change in frame 4" (run, 0 failures).
+   * - V3
+     - high
+     - A fall of bias_ok with enable high was taken to leave the frames running.
+     - Already in the sequencer (S2): a fall of the synchronised bias_ok stops the frames and clears the count.
+     - seq_sim "bias_ok return" (run, 0 failures).
+   * - V4
+     - high
+     - After a large trim step with valid high, short pulses close only about 75 % of the step per frame at
+       slow_cold, so VREF stays over 1 mV off for about 1.5 µs with valid high.
+     - Every change of trim or mode restarts the three long pulses. valid stays high through a change, as the
+       plan states.
+     - seq_sim (run, 0 failures); top_tc's code steps, judged after the third hold pulse (RESULT_V4).
+   * - V5
+     - low
+     - The first short pulse after valid moves VREF inside the ripple window of top_run.
+     - None; the ripple row is not met for another reason (edge spikes, doc/notes/held_input.md).
+     - top_run ripple_mv (RESULT_V5).
+   * - V6
+     - medium
+     - The short window itself leaves 0.6 to 1.1 mV between the fast-mode held value and settled out, which
+       the slow mode does not have, so the mode delta budget is tight.
+     - None beyond the cut of the vbe wiring (H1).
+     - top_modes mode_delta_mv at every corner (RESULT_V6).

@@ -255,52 +255,36 @@ def trim_code(waves, time_point):
     return code
 
 
-def code_segments(waves, start):
-    """(start, stop, code) for each stretch of constant trim pins after start."""
-    time = column(waves, "time")
-    half = logic_level(waves, "v(dvdd)")
-    changes = []
-    for bit in range(4):
-        pin = column(waves, f"v(trim_in{bit})")
-        changes.extend(crossings(time, pin, half))
-        changes.extend(crossings(time, pin, half, rising=False))
-    bounds = sorted({start, time[-1], *[each for each in changes if start < each < time[-1]]})
-    return [(low, high, trim_code(waves, 0.5 * (low + high))) for low, high in zip(bounds[:-1], bounds[1:])]
-
-
 TC_TEMPERATURES = (0, 14, 27, 42, 56, 70, 85)
 
 
 def measure_top_tc(folder):
     """Box TC of the code over seven temperatures, and the drift of the code and its neighbours from 0 to 85 C.
 
-    The deck steps the trim pins through the code and both neighbours at 0 and 85 C, and holds the code
-    alone at the temperatures between.
+    Each record runs one code from enable. Its mean is taken over the frames after the second hold pulse
+    that follows valid.
     """
     means = {}
-    for temperature in TC_TEMPERATURES:
-        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c.txt")
+    names = [(temperature, "code") for temperature in TC_TEMPERATURES]
+    names += [(temperature, step) for temperature in (0, 85) for step in ("lower", "upper")]
+    codes = {}
+    for temperature, step in names:
+        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{step}.txt")
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
-        for low, high, code in code_segments(waves, valid_time):
-            # a code holds until the frame that takes the next one starts
-            later = starts[starts >= high]
-            end = later[0] if high < time[-1] and len(later) else high
-            means[(temperature, code)] = settled_mean(time, vref, starts, holds, low, end, frames=2,
-                                                      holds_before=3)
-    codes = sorted({code for temperature, code in means if temperature in (0, 85)})
-    if len(codes) != 3 or codes[1] - codes[0] != 1 or codes[2] - codes[1] != 1:
-        raise MeasureError(f"the trim pins should step through a code and its two neighbours, not {codes}")
-    code = codes[1]
-    wanted = [(temperature, code) for temperature in TC_TEMPERATURES]
-    wanted += [(temperature, each) for temperature in (0, 85) for each in codes]
-    for key in wanted:
-        if key not in means:
-            raise MeasureError(f"no settled mean at {key[0]} C, code {key[1]}")
-    drift = {each: abs(means[(85, each)] - means[(0, each)]) for each in codes}
+        codes[(temperature, step)] = trim_code(waves, valid_time)
+        means[(temperature, step)] = settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2,
+                                                  holds_before=2)
+    code = codes[(27, "code")]
+    for (temperature, step), each in codes.items():
+        wanted = code + {"lower": -1, "code": 0, "upper": 1}[step]
+        if each != wanted:
+            raise MeasureError(f"the {step} record at {temperature} C runs code {each}, not {wanted}")
+    drift = {code + offset: abs(means[(85, step)] - means[(0, step)])
+             for offset, step in ((-1, "lower"), (0, "code"), (1, "upper"))}
     return {
-        "vref_27_v": means[(27, code)],
-        "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, code)] for t in TC_TEMPERATURES]),
+        "vref_27_v": means[(27, "code")],
+        "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, "code")] for t in TC_TEMPERATURES]),
         "code_margin_mv": code_margin_mv(drift, code),
     }
 

@@ -393,3 +393,55 @@ def test_top_restart_fails_without_the_y_starts(tmp_path):
     synthetic_start(tmp_path / "top_restart_ylow.txt", 1e-3, 2e-6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_restart(str(tmp_path))
+
+
+# top_tc figures from synthetic records, one code each from enable
+
+def synthetic_tc_record(path, code, level):
+    time = np.linspace(0, 5.6e-6, 5601)
+    starts = np.arange(0.43e-6, 6e-6, 0.5e-6)
+    p1, hold = frame_signals(time, starts, range(len(starts)))
+    enable = np.where(time > 0.3e-6, 1.2, 0.0)
+    valid = np.where(time > 2.9e-6, 1.2, 0.0)
+    pins = [np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(4)]
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)",
+                      "v(trim_in0)", "v(trim_in1)", "v(trim_in2)", "v(trim_in3)"],
+               [time, np.full_like(time, 1.2), enable, valid, p1, hold, np.full_like(time, level), *pins])
+
+
+def synthetic_tc(folder, code, bow, drifts):
+    """VREF bows by `bow` volts, peaking at 56 C; drifts maps lower/code/upper to their 0-to-85 C drift."""
+    for temperature in vm.TC_TEMPERATURES:
+        level = 0.600 + bow * (1 - ((temperature - 56) / 56) ** 2)
+        synthetic_tc_record(folder / f"top_tc_{temperature}c_code.txt", code, level + drifts["code"] * temperature / 85)
+    for temperature in (0, 85):
+        for step, offset in (("lower", -1), ("upper", 1)):
+            synthetic_tc_record(folder / f"top_tc_{temperature}c_{step}.txt", code + offset,
+                                0.6 + drifts[step] * temperature / 85)
+
+
+@pytest.mark.parametrize("lower, upper", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_top_tc_known_answer_and_worse_neighbour_either_order(tmp_path, lower, upper):
+    synthetic_tc(tmp_path, 7, 1e-3, {"lower": lower, "code": 0.0, "upper": upper})
+    figures = vm.measure_top_tc(str(tmp_path))
+    temperatures = np.array(vm.TC_TEMPERATURES)
+    levels = 0.600 + 1e-3 * (1 - ((temperatures - 56) / 56) ** 2)
+    assert figures["box_tc_ppm"] == pytest.approx(1e-3 / (levels.mean() * 85) * 1e6, rel=1e-3)
+    assert figures["vref_27_v"] == pytest.approx(levels[2], abs=1e-6)
+    code_drift = 1e-3 * (1 - ((85 - 56) / 56) ** 2)
+    assert figures["code_margin_mv"] == pytest.approx((1e-3 - code_drift) * 1e3, abs=1e-3)
+
+
+def test_top_tc_margin_is_negative_when_a_neighbour_drifts_less(tmp_path):
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": 0.5e-3, "code": 1e-3, "upper": 2e-3})
+    assert vm.measure_top_tc(str(tmp_path))["code_margin_mv"] == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_top_tc_fails_on_a_wrong_neighbour_or_a_missing_record(tmp_path):
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_tc_record(tmp_path / "top_tc_85c_upper.txt", 9, 0.6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
+    (tmp_path / "top_tc_85c_upper.txt").unlink()
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
