@@ -51,24 +51,16 @@ set code_high = 14
 source $ROOT/benches/include/trim_search.ngs
 echo "code = $code"
 
-* the code and both neighbours at the ends of the range
-let found = $code
+* the code and both neighbours at the ends of the range, each in records named by its offset
+* Each analysis makes a new current plot, so the code is kept as a string.
 foreach temperature 0 85
-  foreach step lower upper code
-    if $step = lower
-      let each = found - 1
-    end
-    if $step = upper
-      let each = found + 1
-    end
-    if $step = code
-      let each = found
-    end
+  foreach offset -1 1 0
+    let each = $code + $offset
     alterparam code=$&each
     reset
     option temp=$temperature
     tran 1n 5.6u 0 2n
-    wrdata top_tc_{$temperature}c_{$step}.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+    wrdata top_tc_{$temperature}c_{$offset}.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
   end
 end
 
@@ -76,7 +68,7 @@ end
 foreach temperature 14 27 42 56 70
   option temp=$temperature
   tran 1n 5.6u 0 2n
-  wrdata top_tc_{$temperature}c_code.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+  wrdata top_tc_{$temperature}c_0.txt v(dvdd) v(enable) v(valid) v(p1) v(hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 .endc
 .end

@@ -2,7 +2,8 @@
 """Print the crossings run's main figures as a Markdown table, from the log of `make crossings`.
 
 Usage: crossings_table.py LOG. Each bench's line in the log reads `BENCH CORNER: name=value, ...`, or
-`BENCH CORNER: <what failed>` when the run gave no figures, which is printed as it is.
+`BENCH CORNER: <what failed>` when the run gave no figures, which is printed as it is. A figure printed
+more than once (pm_deg, once for each loop) keeps its least value.
 """
 
 import re
@@ -28,8 +29,16 @@ def parse(text):
             continue
         bench, corner, at, rest = match.groups()
         key = (bench, corner, (at or "").strip())
-        pairs = re.findall(r"(\w+)=([^,]+)", rest)
-        found[key] = {name: value.strip() for name, value in pairs} if "=" in rest else rest.strip()
+        if "=" not in rest:
+            found[key] = rest.strip()
+            continue
+        figures = {}
+        for name, value in re.findall(r"(\w+)=([^,]+)", rest):
+            value = value.strip()
+            if name in figures and float(figures[name]) <= float(value):
+                continue
+            figures[name] = value
+        found[key] = figures
     return found
 
 

@@ -265,26 +265,25 @@ def measure_top_tc(folder):
     that follows valid.
     """
     means = {}
-    names = [(temperature, "code") for temperature in TC_TEMPERATURES]
-    names += [(temperature, step) for temperature in (0, 85) for step in ("lower", "upper")]
     codes = {}
-    for temperature, step in names:
-        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{step}.txt")
+    names = [(temperature, 0) for temperature in TC_TEMPERATURES]
+    names += [(temperature, offset) for temperature in (0, 85) for offset in (-1, 1)]
+    for temperature, offset in names:
+        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
-        codes[(temperature, step)] = trim_code(waves, valid_time)
-        means[(temperature, step)] = settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2,
-                                                  holds_before=2)
-    code = codes[(27, "code")]
-    for (temperature, step), each in codes.items():
-        wanted = code + {"lower": -1, "code": 0, "upper": 1}[step]
-        if each != wanted:
-            raise MeasureError(f"the {step} record at {temperature} C runs code {each}, not {wanted}")
-    drift = {code + offset: abs(means[(85, step)] - means[(0, step)])
-             for offset, step in ((-1, "lower"), (0, "code"), (1, "upper"))}
+        codes[(temperature, offset)] = trim_code(waves, valid_time)
+        means[(temperature, offset)] = settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2,
+                                                    holds_before=2)
+    code = codes[(27, 0)]
+    for (temperature, offset), each in codes.items():
+        if each != code + offset:
+            raise MeasureError(f"the record at {temperature} C with offset {offset} runs code {each}, "
+                               f"not {code + offset}")
+    drift = {code + offset: abs(means[(85, offset)] - means[(0, offset)]) for offset in (-1, 0, 1)}
     return {
-        "vref_27_v": means[(27, "code")],
-        "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, "code")] for t in TC_TEMPERATURES]),
+        "vref_27_v": means[(27, 0)],
+        "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, 0)] for t in TC_TEMPERATURES]),
         "code_margin_mv": code_margin_mv(drift, code),
     }
 

@@ -27,3 +27,8 @@ def test_a_log_without_bench_lines_fails(tmp_path):
     log.write_text("nothing here\n")
     assert ct.main(["crossings_table.py", str(log)]) == 1
     assert ct.main(["crossings_table.py"]) == 2
+
+
+def test_a_repeated_figure_keeps_its_least_value():
+    found = ct.parse("ota_loop sf: a0_fast_db=74.7, a0_slow_db=85.3, pm_deg=79.1, pm_deg=61.2, pm_deg=70\n")
+    assert found[("ota_loop", "sf", "")]["pm_deg"] == "61.2"

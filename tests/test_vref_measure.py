@@ -413,10 +413,10 @@ def synthetic_tc(folder, code, bow, drifts):
     """VREF bows by `bow` volts, peaking at 56 C; drifts maps lower/code/upper to their 0-to-85 C drift."""
     for temperature in vm.TC_TEMPERATURES:
         level = 0.600 + bow * (1 - ((temperature - 56) / 56) ** 2)
-        synthetic_tc_record(folder / f"top_tc_{temperature}c_code.txt", code, level + drifts["code"] * temperature / 85)
+        synthetic_tc_record(folder / f"top_tc_{temperature}c_0.txt", code, level + drifts["code"] * temperature / 85)
     for temperature in (0, 85):
         for step, offset in (("lower", -1), ("upper", 1)):
-            synthetic_tc_record(folder / f"top_tc_{temperature}c_{step}.txt", code + offset,
+            synthetic_tc_record(folder / f"top_tc_{temperature}c_{offset}.txt", code + offset,
                                 0.6 + drifts[step] * temperature / 85)
 
 
@@ -439,9 +439,9 @@ def test_top_tc_margin_is_negative_when_a_neighbour_drifts_less(tmp_path):
 
 def test_top_tc_fails_on_a_wrong_neighbour_or_a_missing_record(tmp_path):
     synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
-    synthetic_tc_record(tmp_path / "top_tc_85c_upper.txt", 9, 0.6)
+    synthetic_tc_record(tmp_path / "top_tc_85c_1.txt", 9, 0.6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_tc(str(tmp_path))
-    (tmp_path / "top_tc_85c_upper.txt").unlink()
+    (tmp_path / "top_tc_85c_1.txt").unlink()
     with pytest.raises(vm.MeasureError):
         vm.measure_top_tc(str(tmp_path))
