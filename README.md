@@ -21,38 +21,45 @@ One diode-connected npn13G2 is fed 8 µA in phase 1 and 1 µA in phase 2 by nine
 
 ## Results
 
-The table is spec/table.md of the `signoff run` that `.ci/run` made in a fresh clone of commit 6b28666 on 2026-12-22 (CI time 479 s). Every figure comes from the schematic, with estimated wire loads; nothing is drawn or extracted yet, and the model does not exist yet. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from four fixed-seed samples at tt. The verdict of that run was SIGNOFF OPEN: what it missed stands in signoff/pending.
+The table is spec/table.md of the `signoff run` that `.ci/run` made in a fresh clone of commit 05ecfdb on 2026-12-23 (CI time 1514 s). The capacitor array is drawn and extracted, and every other block is schematic with estimated wire loads; the model does not exist yet. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from four fixed-seed samples at tt. The verdict was SIGNOFF OPEN, and what it missed stands in signoff/pending. The same run gave SIGNOFF PASS for signoff/cap_array.toml (DRC, LVS, extraction and the ratio row of the array alone).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59613 | V | slow_cold | 0.59613 | 0.59927 | met on the schematic |
-| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 10.154 | ppm/C | tt | 5.5112 | 10.154 | met on the schematic |
-| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.3345 | mV | fast_hot | 0.47323 | 1.3345 | met on the schematic |
+| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59465 | V | slow_cold | 0.59465 | 0.5971 | met on the schematic |
+| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 15.127 | ppm/C | slow_cold | 12.2 | 15.127 | met on the schematic |
+| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.3818 | mV | slow_cold | 0.35991 | 1.3818 | met on the schematic |
 | Enable to valid, fast mode, supply settled | at most 5 | 2.6371 | us | slow_cold | 2.5971 | 2.6371 | met on the schematic |
-| VREF against its final value when valid rises | at most 1 | 0.41159 | mV | fast_hot | 0.15353 | 0.41159 | met on the schematic |
-| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.7238 | mV/V | slow_cold | 1.8089 | 2.7238 | met on the schematic |
-| Analog supply current, fast mode | at most 200 | 87.793 | uA | tt | 87.793 | 87.793 | met on the schematic |
-| Analog supply current, slow mode | at most 30 | 23.796 | uA | tt | 23.796 | 23.796 | met on the schematic |
-| Sampled output noise, an estimate from .noise | at most 1 | 4.0389 | mV rms | tt | 3.051 | 4.0389 | missed on the schematic (stretch) |
+| VREF against its final value when valid rises | at most 1 | 0.76191 | mV | fast_hot | 0.42323 | 0.76191 | met on the schematic |
+| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.9903 | mV/V | fast_hot | 2.809 | 2.9903 | met on the schematic |
+| Analog supply current, fast mode | at most 200 | 86.936 | uA | tt | 86.936 | 86.936 | met on the schematic |
+| Analog supply current, slow mode | at most 30 | 23.585 | uA | tt | 23.585 | 23.585 | met on the schematic |
+| Sampled output noise, an estimate from .noise | at most 1 | 3.7852 | mV rms | slow_cold | 1.6456 | 3.7852 | missed on the schematic (stretch) |
 | Best trim code over the fixed-seed mismatch run | at least 2, at most 13 |  |  |  |  |  | not measured (stretch) |
-| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59927 | V | tt | 0.59927 | 0.59927 | met on the schematic |
-| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.59618 | V | slow_cold | 0.59618 | 0.59927 | met on the schematic |
-| Box temperature coefficient under mismatch | at most 60 | 23.329 | ppm/C | tt sample 2 | 6.5599 | 23.329 | met on the schematic |
-| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59782 | V | tt sample 3 | 0.59782 | 0.60081 | met on the schematic |
-| OTA phase margin in every feedback configuration | at least 45 | 60.742 | deg | fast_hot | 60.742 | 79.057 | met on the schematic |
+| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59556 | V | tt | 0.59556 | 0.59556 | met on the schematic |
+| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.5944 | V | slow_cold | 0.5944 | 0.59713 | met on the schematic |
+| Box temperature coefficient under mismatch | at most 60 | 15.55 | ppm/C | tt sample 1 | 5.4356 | 15.55 | met on the schematic |
+| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59451 | V | tt sample 3 | 0.59451 | 0.59544 | met on the schematic |
+| OTA phase margin in every feedback configuration | at least 45 | 60.956 | deg | fast_hot | 60.956 | 81.054 | met on the schematic |
 | Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | 0.80001 | 1.4235 | met on the schematic |
-| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | -0.24898 | mV | tt | -0.24898 | 0.43408 | missed on the schematic |
+| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | -0.76427 | mV | slow_cold | -0.76427 | -0.12016 | missed on the schematic |
 | Model mean VREF against the transistors | at most 2 |  | mV |  |  |  | not measured |
 | Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Least dead time between the phases | at least 2 | 2 | clocks | tt | 2 | 2 | met |
 | Sequencer setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| OTA open-loop DC gain | at least 70 | 70.099 | dB | fast_hot | 70.099 | 82.076 | met on the schematic |
+| OTA open-loop DC gain | at least 70 | 72.396 | dB | fast_hot | 72.396 | 87.974 | met on the schematic |
+| OTA open-loop DC gain at both ends of the supply and temperature ranges | at least 70 | 71.594 | dB | fast_hot temp=85 vdd=1.08 | 71.594 | 88.257 | met on the schematic |
+| OTA phase margin at both ends of the supply and temperature ranges | at least 45 | 59.646 | deg | fast_hot temp=85 vdd=1.08 | 59.646 | 83.599 | met on the schematic |
 | Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.1371 | us | slow_cold | 2.0971 | 2.1371 | met on the schematic |
-| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.45657 | mV | slow_cold | 0.29097 | 0.45657 | met on the schematic |
+| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.76534 | mV | fast_hot | 0.29922 | 0.76534 | met on the schematic |
+| Enable to valid with the held OTA input starting at 0 V and at vdd, fast mode, the worse | at most 5 | 2.6371 | us | slow_cold | 2.5971 | 2.6371 | met on the schematic |
+| VREF against its final value when valid rises, the held OTA input starting at 0 V and at vdd, the worse | at most 1 | 0.75723 | mV | fast_hot | 0.42339 | 0.75723 | met on the schematic |
+| VREF ripple peak to peak in steady state, the worse of fast and slow mode | at most 0.3 | 1.8122 | mV | fast_hot | 1.4227 | 1.8122 | missed on the schematic |
+| Box temperature coefficient in slow mode at the code found, 0, 27 and 85 C | at most 60 | 7.2997 | ppm/C | fast_hot | 5.2673 | 7.2997 | met on the schematic |
+| Line sensitivity in slow mode at the code found, 1.08 and 1.32 V | at most 5 | 3.5771 | mV/V | fast_hot | 2.5413 | 3.5771 | met on the schematic |
 
-The last three rows are the project's own. The noise row is a stretch row, and the estimate misses it by a factor of four because of the noise on vcm (doc/notes/top_noise.md).
+The figures of the rows vref_27c, box_tc, mode_delta and function are taken on the extracted array. The README's earlier plot below is from the first cut and is kept until the datasheet replaces it.
 
 ![vref, vbe and the phases at tt](doc/img/top_run_tt.png)
 
