@@ -368,7 +368,7 @@ def measure_top_line(folder):
     return {"line_mv_per_v": line_mv_per_v(supplies, values)}
 
 
-def start_figures(time, enable, valid, vref, starts, half, rise, stop):
+def start_figures(time, valid, vref, starts, half, rise, stop):
     """Time from a rise of enable to valid, in us, and VREF's distance from its final value then, in mV."""
     valid_time = first_crossing(time, valid, half, after=rise)
     if valid_time >= stop:
@@ -392,7 +392,7 @@ def enable_starts(folder, filename, first=0):
     for rise in rises[first:]:
         later = falls[falls > rise]
         stop = later[0] if len(later) else time[-1]
-        found.append(start_figures(time, enable, column(waves, "v(valid)"), column(waves, "v(vref)"),
+        found.append(start_figures(time, column(waves, "v(valid)"), column(waves, "v(vref)"),
                                    starts, half, rise, stop))
     return found
 
