@@ -4,9 +4,6 @@ vref top_line: VREF at analog supplies of 1.08, 1.2 and 1.32 V in one run, fast 
 .include $ROOT/spice/vref_load.spice
 .include $ROOT/spice/vref_top.spice
 
-* capacitor units of the array, for the charge equation
-.csparam ca_units=12
-.csparam cb0_units=62
 .param code=8
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'

@@ -4,9 +4,6 @@ vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two
 .include $ROOT/spice/vref_load.spice
 .include $ROOT/spice/vref_top.spice
 
-* capacitor units of the array, for the charge equation
-.csparam ca_units=12
-.csparam cb0_units=62
 .param code=8
 .func bit(value, k) {floor(value/pow(2,k)) - 2*floor(value/pow(2,k+1))}
 

@@ -5,6 +5,7 @@ Run as a bench's post script: `python3 scripts/vref_measure.py BENCH`. It reads 
 left in $SIGNOFF_DIR and prints `name = number` lines. Any missing file, column or edge is an error.
 """
 
+import json
 import os
 import sys
 
@@ -285,7 +286,26 @@ def measure_top_tc(folder):
         "vref_27_v": means[(27, 0)],
         "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, 0)] for t in TC_TEMPERATURES]),
         "code_margin_mv": code_margin_mv(drift, code),
+        "model_error_mv": model_error_mv(folder, code, {t: means[(t, 0)] for t in TC_TEMPERATURES}),
     }
+
+
+def model_error_mv(folder, code, means):
+    """The model's mean VREF at the corner's temperature against the transistors', in mV."""
+    path = os.path.join(folder, "model_prediction.json")
+    try:
+        with open(path) as handle:
+            prediction = json.load(handle)
+        temperature = float(prediction["corner_temp_c"])
+        predicted = float(prediction["model_vref_v"])
+        model_code = int(prediction["code"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"no usable model prediction in {path}: {error}") from error
+    if model_code != code:
+        raise MeasureError(f"the model chose code {model_code}, but the records run code {code}")
+    if temperature not in means:
+        raise MeasureError(f"the corner's temperature {temperature:g} C is not among the records'")
+    return abs(predicted - means[temperature]) * 1e3
 
 
 def measure_top_modes(folder):

@@ -66,8 +66,8 @@ def test_trim_units_are_binary():
 DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if ".csparam" in path.read_text())
 
 
-def test_decks_with_a_charge_equation_exist():
-    assert {path.name for path in DECKS} >= {"top_run.sp", "top_tc.sp", "top_modes.sp", "top_line.sp"}
+def test_the_noise_deck_has_a_charge_equation():
+    assert {path.name for path in DECKS} >= {"top_noise.sp"}
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)

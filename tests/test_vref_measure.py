@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -409,8 +410,14 @@ def synthetic_tc_record(path, code, level):
                [time, np.full_like(time, 1.2), enable, valid, p1, hold, np.full_like(time, level), *pins])
 
 
+def synthetic_prediction(folder, code, vref, temperature=27):
+    (folder / "model_prediction.json").write_text(json.dumps(
+        {"code": code, "corner_temp_c": temperature, "model_vref_v": vref}))
+
+
 def synthetic_tc(folder, code, bow, drifts):
     """VREF bows by `bow` volts, peaking at 56 C; drifts maps lower/code/upper to their 0-to-85 C drift."""
+    synthetic_prediction(folder, code, 0.6015)
     for temperature in vm.TC_TEMPERATURES:
         level = 0.600 + bow * (1 - ((temperature - 56) / 56) ** 2)
         synthetic_tc_record(folder / f"top_tc_{temperature}c_0.txt", code, level + drifts["code"] * temperature / 85)
@@ -430,6 +437,30 @@ def test_top_tc_known_answer_and_worse_neighbour_either_order(tmp_path, lower, u
     assert figures["vref_27_v"] == pytest.approx(levels[2], abs=1e-6)
     code_drift = 1e-3 * (1 - ((85 - 56) / 56) ** 2)
     assert figures["code_margin_mv"] == pytest.approx((1e-3 - code_drift) * 1e3, abs=1e-3)
+    assert figures["model_error_mv"] == pytest.approx(abs(0.6015 - levels[2]) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("temperature, vref", [(0, 0.5990), (85, 0.6030)])
+def test_top_tc_model_error_at_the_corner_temperature(tmp_path, temperature, vref):
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_prediction(tmp_path, 7, vref, temperature)
+    assert vm.measure_top_tc(str(tmp_path))["model_error_mv"] == pytest.approx(abs(vref - 0.6) * 1e3, abs=1e-3)
+
+
+def test_top_tc_fails_without_the_model_or_on_another_code(tmp_path):
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_prediction(tmp_path, 8, 0.6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
+    synthetic_prediction(tmp_path, 7, 0.6, temperature=30)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
+    (tmp_path / "model_prediction.json").write_text("{garbled")
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
+    (tmp_path / "model_prediction.json").unlink()
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
 
 
 def test_top_tc_margin_is_negative_when_a_neighbour_drifts_less(tmp_path):

@@ -1,0 +1,308 @@
+"""Block simulations that give the model its parameters, at one corner and one mismatch draw.
+
+Each deck is the corner's own header and cell netlist plus a short body of ours, run in
+ngspice in the caller's folder. The figures come back as "model NAME TEMP VALUE" lines.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TEMPERATURES = [0, 14, 27, 42, 56, 70, 85]
+SC_TEMPERATURES = [0, 42, 85]
+PLATES = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "y"]
+NGSPICE_STEPS = 5000
+TIMEOUT_S = 600
+
+OPTIONS = ".option reltol=1e-4 method=gear"
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def core_line(name):
+    """One device line of vref_core.spice, CH or a wire estimate, as the decks instantiate it."""
+    text = (ROOT / "spice" / "vref_core.spice").read_text()
+    match = re.search(rf"^{name}\s+.*$", text, re.MULTILINE)
+    if not match:
+        raise BlockError(f"vref_core.spice has no line {name}")
+    return match.group(0)
+
+
+def drivers(p1, p1e, p1y, p2, hold, fast="vdd", trims=("0", "0", "0", "0")):
+    """phase_drivers with its inputs on the given nodes, and every output under its own name."""
+    return (f"XDRV vdd 0 vdd {fast} {' '.join(trims)} {p1} {p1e} {p1y} {p2} {hold} i8_in i1_in\n"
+            "+ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b\n"
+            "+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers\n")
+
+
+def emitter_deck():
+    """VBE at eight units and at the centre unit, vcm, and the OTA's DC gain, at each temperature.
+
+    The OTA sits in its phase-2 state with out held 0.2 V above x by a choke, the point at
+    which ota_loop takes a0_db, with x grounded for AC and the signal on its + input.
+    """
+    temps = " ".join(str(t) for t in TEMPERATURES)
+    return f"""
+.param i8_on=1 i1_on=0
+VDD vdd 0 {{vdd}}
+VI8 i8_in 0 {{vdd*i8_on}}
+VI1 i1_in 0 {{vdd*i1_on}}
+{drivers('0', '0', '0', 'vdd', '0')}
+XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
+XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
+
+XOTA vdd 0 y x out ib en enb p1 p1b ota
+VY y vcm dc 0 ac 1
+LDC out xl 1e9
+VOFS xl x 0.2
+CAC x 0 1
+
+.control
+set num_threads=1
+foreach temperature {temps}
+  alterparam i8_on=1
+  alterparam i1_on=0
+  reset
+  option temp=$temperature
+  op
+  let vbe8 = v(vbe)
+  let vcm = v(vcm)
+  echo "model vbe8 $temperature $&vbe8"
+  echo "model vcm $temperature $&vcm"
+  ac lin 1 1 1
+  let gain = db(v(out))
+  let a0 = mean(gain)
+  echo "model a0_db $temperature $&a0"
+  alterparam i8_on=0
+  alterparam i1_on=1
+  reset
+  option temp=$temperature
+  op
+  let vbe1 = v(vbe)
+  echo "model vbe1 $temperature $&vbe1"
+end
+.endc
+"""
+
+
+def capacitor_deck():
+    """Capacitance from x to each plate net of the array, and the total on vref, at 1 MHz.
+
+    x is held at AC ground by a zero-volt source, and each plate net is driven in turn.
+    """
+    sources = "\n".join(f"V{p.upper()} {p}_n 0 dc 0 ac 0" for p in PLATES)
+    plates = " ".join(f"{p}_n" for p in ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"])
+    loop = "\n".join(
+        f"alter v{p} acmag=1\nac lin 1 1meg 1meg\nlet c = abs(imag(i(vx)))/(2*pi*1e6)\n"
+        f"echo \"model c_{p} 0 $&c\"\nalter v{p} acmag=0" for p in PLATES)
+    wire = core_line("XWX").replace(" x vss", " xw 0")
+    ch = core_line("XCH").replace(" vref vss", " vref 0")
+    return f"""
+.include {ROOT}/spice/vref_load.spice
+VDD vld 0 {{vdd}}
+VX x 0 dc 0 ac 0
+{sources}
+XCAP x y_n {plates.split()[0]} {' '.join(plates.split()[1:])} 0 cap_array
+VXW xw 0 dc 0 ac 1
+{wire}
+VREF vref 0 dc 0.6 ac 0
+{ch}
+XLOAD vld 0 vref vref_load
+
+.control
+set num_threads=1
+{loop}
+alter vx acmag=1
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vx)))/(2*pi*1e6)
+echo "model c_total 0 $&c"
+alter vx acmag=0
+alter vref acmag=1
+ac lin 1 1meg 1meg
+let c = abs(imag(i(vref)))/(2*pi*1e6)
+echo "model c_vref 0 $&c"
+let c = abs(imag(i(vxw)))/(2*pi*1e6)
+echo "model c_wire_x 0 $&c"
+.endc
+"""
+
+
+def sc_deck(levels, vref_start):
+    """Two fast-mode frames of the switched-capacitor core, with vbe an ideal source.
+
+    The phases follow the sequencer's short-hold frame: p1 0 to 230 ns, p1e to 220 ns, p1y to
+    120 ns, p2 250 to 480 ns, hold 430 to 470 ns. vbe steps between VBE8 and VBE1 at 240 ns, as
+    i8 and i1 swap in the dead time. The second frame is measured, so that the OTA enters it
+    from a real phase 2. CH starts near its held value, and the trim code is 8.
+    """
+    steps = []
+    for temperature in SC_TEMPERATURES:
+        vbe8, vbe1 = levels[temperature]
+        steps.append(f"""alterparam vbe8_level={vbe8:.6f}
+alterparam vbe1_level={vbe1:.6f}
+reset
+option temp={temperature}
+tran 0.2n 1000n 0 1n
+meas tran y_p1y find v(y) at=619n
+meas tran y_1 find v(y) at=719n
+meas tran x_1 find v(x) at=719n
+meas tran x_1s find v(x) at=728n
+meas tran vbe_1 find v(vbe) at=719n
+meas tran y_2 find v(y) at=969n
+meas tran x_2 find v(x) at=969n
+meas tran vbe_2 find v(vbe) at=969n
+meas tran out_2 find v(out) at=970n
+meas tran vref_2 find v(vref) at=985n
+meas tran y_s7 find v(y) at=640n
+let dy_s7 = y_s7 - y_p1y
+echo "model sc_dy_s7 {temperature} $&dy_s7"
+echo "model sc_y1 {temperature} $&y_1"
+echo "model sc_x1 {temperature} $&x_1"
+echo "model sc_x1s {temperature} $&x_1s"
+echo "model sc_y2 {temperature} $&y_2"
+echo "model sc_x2 {temperature} $&x_2"
+echo "model sc_vbe8 {temperature} $&vbe_1"
+echo "model sc_vbe1 {temperature} $&vbe_2"
+echo "model sc_out {temperature} $&out_2"
+echo "model sc_vref {temperature} $&vref_2"
+""")
+    wires = "\n".join(core_line(name) for name in ("XWX", "XWY", "XWOUT", "XWVCM"))
+    return f"""
+.include {ROOT}/spice/vref_load.spice
+.param vbe8_level=0.72 vbe1_level=0.67
+VDD vdd 0 {{vdd}}
+VP1 p1_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 230n 500n)
+VP1E p1e_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 220n 500n)
+VP1Y p1y_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 120n 500n)
+VP2 p2_in 0 pulse(0 {{vdd}} 250n 0.1n 0.1n 230n 500n)
+VHOLD hold_in 0 pulse(0 {{vdd}} 430n 0.1n 0.1n 40n 500n)
+VI8 i8_in 0 0
+VI1 i1_in 0 0
+{drivers('p1_in', 'p1e_in', 'p1y_in', 'p2_in', 'hold_in', trims=('0', '0', '0', 'vdd'))}
+VVBE vbe 0 pulse({{vbe8_level}} {{vbe1_level}} 240n 20n 20n 230n 500n)
+XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
+XOTA vdd 0 y x out ib en enb p1 p1b ota
+XSW vdd 0 vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
+XCAP x y vbe ca cf tp0 tp1 tp2 tp3 0 cap_array
+{core_line("XCH").replace(" vref vss", " vref 0")}
+{wires.replace(" vss ", " 0 ")}
+XLOAD vdd 0 vref vref_load
+.ic v(vref)={vref_start:.6f}
+
+.control
+set num_threads=1
+{''.join(steps)}
+.endc
+"""
+
+
+def header_text(header_path):
+    """The corner's header: models, seed, temperature and parameters, and nothing after them."""
+    lines = []
+    for line in Path(header_path).read_text().splitlines():
+        if line.lower().startswith(".include") and line.rstrip().endswith("cells.spice"):
+            break
+        lines.append(line)
+    if not any(line.lower().startswith(".lib") for line in lines):
+        raise BlockError(f"{header_path} has no model libraries")
+    return "\n".join(lines)
+
+
+def run_deck(name, body, header, netlist, folder):
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise BlockError("SPICE_USERINIT_DIR is not set: signoff's init file loads the kit's OSDI models")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"model block {name}\n{header}\n{OPTIONS}\n.include {netlist}\n{body}\n.end\n")
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise BlockError(f"{name}: ngspice did not finish") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    return parse_figures(result.stdout, name)
+
+
+def parse_figures(text, name):
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("model "):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise BlockError(f"{name}: unreadable line '{line}'")
+        try:
+            temperature, value = float(fields[2]), float(fields[3])
+        except ValueError as error:
+            raise BlockError(f"{name}: unreadable line '{line}'") from error
+        if not math.isfinite(value):
+            raise BlockError(f"{name}: {fields[1]} is {value}")
+        figures.setdefault(fields[1], {})[temperature] = value
+    if not figures:
+        raise BlockError(f"{name}: no figures in the log")
+    return figures
+
+
+def by_temperature(figures, name, what):
+    values = figures.get(name, {})
+    missing = [t for t in TEMPERATURES if float(t) not in values]
+    if missing:
+        raise BlockError(f"{what}: {name} missing at {missing} C")
+    return [values[float(t)] for t in TEMPERATURES]
+
+
+SC_FIGURES = ["dy_s7", "y1", "x1", "x1s", "y2", "x2", "vbe8", "vbe1", "out", "vref"]
+
+
+def simulate(header_path, netlist_path, folder):
+    """Run the block decks and return the model's parameters as a dict."""
+    header = header_text(header_path)
+    netlist = Path(netlist_path).resolve()
+    emitter = run_deck("emitter", emitter_deck(), header, netlist, folder)
+    capacitors = run_deck("capacitors", capacitor_deck(), header, netlist, folder)
+    caps = {}
+    for plate in PLATES + ["total", "vref", "wire_x"]:
+        values = capacitors.get(f"c_{plate}", {})
+        if 0.0 not in values:
+            raise BlockError(f"capacitors: c_{plate} missing")
+        caps[plate] = values[0.0]
+
+    vbe8 = dict(zip(TEMPERATURES, by_temperature(emitter, "vbe8", "emitter")))
+    vbe1 = dict(zip(TEMPERATURES, by_temperature(emitter, "vbe1", "emitter")))
+    levels = {t: (vbe8[t], vbe1[t]) for t in SC_TEMPERATURES}
+    middle = SC_TEMPERATURES[len(SC_TEMPERATURES) // 2]
+    cb = caps["vbe"] + caps["tp3"]
+    start = (caps["ca"] * vbe8[middle] + cb * (vbe8[middle] - vbe1[middle])) / caps["cf"] + 1e-3
+    core = run_deck("sc_core", sc_deck(levels, start), header, netlist, folder)
+
+    parameters = {
+        "temperatures_c": TEMPERATURES,
+        "vbe8_v": by_temperature(emitter, "vbe8", "emitter"),
+        "vbe1_v": by_temperature(emitter, "vbe1", "emitter"),
+        "vcm_v": by_temperature(emitter, "vcm", "emitter"),
+        "a0_db": by_temperature(emitter, "a0_db", "emitter"),
+        "sc_code": 8,
+        "sc_temperatures_c": SC_TEMPERATURES,
+        "capacitance_f": caps,
+    }
+    for name in SC_FIGURES:
+        parameters[f"sc_{name}_v"] = [core.get(f"sc_{name}", {}).get(float(t)) for t in SC_TEMPERATURES]
+        if None in parameters[f"sc_{name}_v"]:
+            raise BlockError(f"sc_core: sc_{name} missing")
+    return parameters
+
+
+def write_parameters(parameters, path):
+    Path(path).write_text(json.dumps(parameters, indent=1) + "\n")

@@ -1,0 +1,259 @@
+"""Error and noise model of vref: the held output against temperature and trim code.
+
+The charge on x at p1e fall equals the charge at hold fall, which gives
+
+    CF·out = CA·VBE8 + CB·ΔVBE + Ctot·(x2 − x1) − q3
+
+with x2 − x1 = (y − out)/A from the OTA's finite gain and q3 the charge that S3 leaves on x.
+vref then takes out plus the step that S6 leaves on CH. Every parameter comes from the block
+simulations of model/blocks.py at one corner.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_C = 273.15
+REFERENCE_K = 300.15
+
+CODES = range(16)
+TRIM_PLATES = ("tp0", "tp1", "tp2", "tp3")
+CAPACITORS = ("vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "total", "vref", "wire_x")
+CURVES = ("vbe8_v", "vbe1_v", "vcm_v", "a0_db")
+SC_CURVES = ("sc_dy_s7_v", "sc_y1_v", "sc_x1_v", "sc_x1s_v", "sc_y2_v", "sc_x2_v", "sc_vbe8_v", "sc_vbe1_v",
+             "sc_out_v", "sc_vref_v")
+
+
+class ModelInputError(ValueError):
+    pass
+
+
+# parameters
+
+def load_parameters(path):
+    """The block simulations' figures, checked for every curve and capacitor the model uses."""
+    try:
+        parameters = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelInputError(f"can't read the model's parameters from {path}: {error}") from error
+    return check_parameters(parameters)
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelInputError(f"{what} is not a finite number: {value!r}")
+    return float(value)
+
+
+def check_parameters(parameters):
+    if not isinstance(parameters, dict):
+        raise ModelInputError("the parameters are not a table")
+    temperatures = parameters.get("temperatures_c")
+    if not isinstance(temperatures, list) or len(temperatures) < 3:
+        raise ModelInputError("temperatures_c needs three or more temperatures")
+    temperatures = [finite(t, "a temperature") for t in temperatures]
+    if sorted(set(temperatures)) != temperatures:
+        raise ModelInputError("temperatures_c must rise")
+    checked = {"temperatures_c": temperatures}
+    sc_temperatures = parameters.get("sc_temperatures_c")
+    if not isinstance(sc_temperatures, list) or len(sc_temperatures) < 3:
+        raise ModelInputError("sc_temperatures_c needs three or more temperatures")
+    checked["sc_temperatures_c"] = [finite(t, "a temperature") for t in sc_temperatures]
+    code = parameters.get("sc_code")
+    if not isinstance(code, int) or isinstance(code, bool) or code not in CODES:
+        raise ModelInputError(f"sc_code is not a trim code: {code!r}")
+    checked["sc_code"] = code
+    for names, points in ((CURVES, temperatures), (SC_CURVES, checked["sc_temperatures_c"])):
+        for name in names:
+            values = parameters.get(name)
+            if not isinstance(values, list) or len(values) != len(points):
+                raise ModelInputError(f"{name} needs one value for each of the {len(points)} temperatures")
+            checked[name] = [finite(v, name) for v in values]
+    capacitors = parameters.get("capacitance_f")
+    if not isinstance(capacitors, dict):
+        raise ModelInputError("capacitance_f is missing")
+    checked["capacitance_f"] = {}
+    for name in CAPACITORS:
+        value = finite(capacitors.get(name), f"capacitance_f.{name}")
+        if value < 0 or (name in ("ca", "cf", "vbe", "total", "vref") and value <= 0):
+            raise ModelInputError(f"capacitance_f.{name} is {value}")
+        checked["capacitance_f"][name] = value
+    if checked["a0_db"] and min(checked["a0_db"]) <= 0:
+        raise ModelInputError("a0_db must be above 0 dB")
+    return checked
+
+
+# terms
+
+def vbe_form(temperature_k, bandgap_v, vbe_reference_v, eta):
+    """VBE of a junction at a current that goes as a power of temperature (the usual curvature form)."""
+    thermal = BOLTZMANN * temperature_k / CHARGE
+    return (bandgap_v - (bandgap_v - vbe_reference_v) * temperature_k / REFERENCE_K
+            - eta * thermal * np.log(temperature_k / REFERENCE_K))
+
+
+def vbe_fit(temperatures_c, vbe_v):
+    """Fitted VBE against temperature in C: the extrapolated bandgap, VBE at 27 C and the curvature."""
+    kelvin = np.asarray(temperatures_c, dtype=float) + ZERO_C
+    values = np.asarray(vbe_v, dtype=float)
+    start = (1.2, float(np.interp(REFERENCE_K, kelvin, values)), 3.0)
+    (bandgap, reference, eta), _ = curve_fit(vbe_form, kelvin, values, p0=start)
+    return lambda t: vbe_form(np.asarray(t, dtype=float) + ZERO_C, bandgap, reference, eta)
+
+
+def smooth(temperatures_c, values):
+    """A quadratic through a term that drifts slowly with temperature."""
+    return np.poly1d(np.polyfit(temperatures_c, values, 2))
+
+
+def plate_capacitances(capacitors, code):
+    """CA, CB at the code, CF and the whole of x's capacitance."""
+    cb = capacitors["vbe"] + sum(capacitors[plate] for bit, plate in enumerate(TRIM_PLATES) if code >> bit & 1)
+    total = capacitors["total"] + capacitors["wire_x"]
+    return capacitors["ca"], cb, capacitors["cf"], total
+
+
+def charge_sum(vbe8, vbe1, ca, cb, cf):
+    """The ideal output: CA·VBE8 + CB·ΔVBE over CF."""
+    return (ca * vbe8 + cb * (vbe8 - vbe1)) / cf
+
+
+def finite_gain(ideal, y, a0_db, beta):
+    """What the OTA's DC gain A takes off the output: its input moves by (y − out)/A between the samples."""
+    loop = beta * 10 ** (np.asarray(a0_db) / 20)
+    return (y - ideal) / loop
+
+
+def core_steps(parameters):
+    """The switched-capacitor core's own errors at its bench temperatures, each in volts at vref.
+
+    From the charge on x: out = ideal + (x2 − x1s)/β, split into S3's step on x when p1e falls,
+    the held input's move between the samples, and the move of the OTA's input difference, which
+    holds the finite-gain term and the charge that the input pair's own capacitances carry. hold
+    is the step from out to what CH keeps, S6's injection and what a short hold pulse leaves.
+    """
+    capacitors = parameters["capacitance_f"]
+    beta = capacitors["cf"] / (capacitors["total"] + capacitors["wire_x"])
+    get = lambda name: np.asarray(parameters[name])
+    difference_1 = get("sc_x1_v") - get("sc_y1_v")
+    difference_2 = get("sc_x2_v") - get("sc_y2_v")
+    return {
+        "s3": -(get("sc_x1s_v") - get("sc_x1_v")) / beta,
+        "held_input": (get("sc_y2_v") - get("sc_y1_v")) / beta,
+        "input_difference": (difference_2 - difference_1) / beta,
+        "hold": get("sc_vref_v") - get("sc_out_v"),
+    }
+
+
+def ktc_noise_v(temperature_c, total, cf, ch):
+    """Sampled noise on vref: kT/C of x at p1e fall through CF and of CH at hold fall.
+
+    y's kT/C is in both samples of the difference and cancels, and the OTA's wideband noise is
+    left to the .noise estimate of top_noise.
+    """
+    kt = BOLTZMANN * (temperature_c + ZERO_C)
+    return math.sqrt(kt * total / cf ** 2 + kt / ch)
+
+
+def box_tc_ppm(temperatures_c, values):
+    values = np.asarray(values, dtype=float)
+    span = max(temperatures_c) - min(temperatures_c)
+    return float((values.max() - values.min()) / (values.mean() * span) * 1e6)
+
+
+# the whole reference
+
+class Reference:
+    """vref against temperature and code, from one corner's parameters.
+
+    measured, if given, holds VBE8 and VBE1 that a whole-circuit run saw at some temperatures;
+    the fits are then moved onto them, linearly in temperature between the points.
+    """
+
+    def __init__(self, parameters, measured=None):
+        self.parameters = check_parameters(parameters)
+        temperatures = self.parameters["temperatures_c"]
+        sc_temperatures = self.parameters["sc_temperatures_c"]
+        self.vbe8 = vbe_fit(temperatures, self.parameters["vbe8_v"])
+        self.vbe1 = vbe_fit(temperatures, self.parameters["vbe1_v"])
+        self.a0_db = smooth(temperatures, self.parameters["a0_db"])
+        self.y = smooth(sc_temperatures, self.parameters["sc_y2_v"])
+        capacitors = self.parameters["capacitance_f"]
+        self.beta = capacitors["cf"] / (capacitors["total"] + capacitors["wire_x"])
+        steps = core_steps(self.parameters)
+        gain_at_bench = finite_gain(np.asarray(self.parameters["sc_out_v"]), np.asarray(self.parameters["sc_y2_v"]),
+                                    self.a0_db(sc_temperatures), self.beta)
+        self.steps = {
+            "s3": smooth(sc_temperatures, steps["s3"]),
+            "held_input": smooth(sc_temperatures, steps["held_input"]),
+            "input_coupling": smooth(sc_temperatures, steps["input_difference"] - gain_at_bench),
+            "hold": smooth(sc_temperatures, steps["hold"]),
+        }
+        self.offsets = {"vbe8": lambda t: 0.0, "vbe1": lambda t: 0.0}
+        if measured:
+            self.offsets = {name: self.offset(measured, name) for name in ("vbe8", "vbe1")}
+
+    def offset(self, measured, name):
+        points = sorted(measured[name].items())
+        if len(points) < 1:
+            raise ModelInputError(f"no measured {name}")
+        temperatures = np.array([t for t, _ in points], dtype=float)
+        fitted = getattr(self, name)(temperatures)
+        differences = np.array([v for _, v in points], dtype=float) - fitted
+        return lambda t: np.interp(t, temperatures, differences)
+
+    def emitter(self, temperature_c):
+        return (self.vbe8(temperature_c) + self.offsets["vbe8"](temperature_c),
+                self.vbe1(temperature_c) + self.offsets["vbe1"](temperature_c))
+
+    def terms(self, temperature_c, code):
+        """Each term's share of vref at one temperature and code, in volts."""
+        ca, cb, cf, _ = plate_capacitances(self.parameters["capacitance_f"], code)
+        vbe8, vbe1 = self.emitter(temperature_c)
+        ideal = float(charge_sum(vbe8, vbe1, ca, cb, cf))
+        terms = {"ideal": ideal,
+                 "gain": float(finite_gain(ideal, self.y(temperature_c), self.a0_db(temperature_c), self.beta))}
+        terms.update({name: float(step(temperature_c)) for name, step in self.steps.items()})
+        return terms
+
+    def vref(self, temperature_c, code):
+        return sum(self.terms(temperature_c, code).values())
+
+    def curve(self, code, temperatures_c):
+        return np.array([self.vref(t, code) for t in temperatures_c])
+
+    def noise_v(self, temperature_c, code):
+        _, _, cf, total = plate_capacitances(self.parameters["capacitance_f"], code)
+        return ktc_noise_v(temperature_c, total, cf, self.parameters["capacitance_f"]["vref"])
+
+
+def best_code(box_by_code):
+    """The code of least box TC; of two equal, the lower."""
+    if not box_by_code:
+        raise ModelInputError("no codes to choose from")
+    return min(sorted(box_by_code), key=lambda code: box_by_code[code])
+
+
+def predict(reference, corner_temperature_c, codes=CODES, low=0.0, high=85.0, points=86):
+    """The code that minimises box TC over the range, and what the model says of vref there."""
+    grid = np.linspace(low, high, points)
+    box = {code: box_tc_ppm(grid, reference.curve(code, grid)) for code in codes}
+    code = best_code(box)
+    terms = reference.terms(corner_temperature_c, code)
+    return {
+        "best_code": code,
+        "model_vref_v": sum(terms.values()),
+        "model_box_tc_ppm": box[code],
+        "model_gain_mv": terms["gain"] * 1e3,
+        "model_s3_mv": terms["s3"] * 1e3,
+        "model_held_input_mv": terms["held_input"] * 1e3,
+        "model_input_coupling_mv": terms["input_coupling"] * 1e3,
+        "model_hold_mv": terms["hold"] * 1e3,
+        "model_ktc_noise_mv": reference.noise_v(high, code) * 1e3,
+        "box_tc_by_code": box,
+    }

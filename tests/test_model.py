@@ -1,0 +1,226 @@
+"""The error model's terms against known answers, and its parameter checks."""
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import vref_model as vm
+
+TEMPERATURES = [0, 14, 27, 42, 56, 70, 85]
+SC_TEMPERATURES = [0, 42, 85]
+UNIT = 8e-15
+
+
+def ideal_parameters(eta=3.5):
+    """A reference whose SC core is perfect: steps of zero and a very large gain."""
+    kelvin = np.array(TEMPERATURES) + vm.ZERO_C
+    vbe8 = vm.vbe_form(kelvin, 1.17, 0.80, eta)
+    dvbe = vm.BOLTZMANN * kelvin / vm.CHARGE * math.log(8)
+    flat = lambda value: [value] * len(SC_TEMPERATURES)
+    capacitors = {"vbe": 62 * UNIT, "ca": 10 * UNIT, "cf": 21 * UNIT, "tp0": UNIT, "tp1": 2 * UNIT,
+                  "tp2": 4 * UNIT, "tp3": 8 * UNIT, "total": 110 * UNIT, "vref": 1.5e-12, "wire_x": 0.0}
+    return {
+        "temperatures_c": TEMPERATURES,
+        "vbe8_v": list(vbe8),
+        "vbe1_v": list(vbe8 - dvbe),
+        "vcm_v": [0.4] * len(TEMPERATURES),
+        "a0_db": [300.0] * len(TEMPERATURES),
+        "sc_code": 8,
+        "sc_temperatures_c": SC_TEMPERATURES,
+        "sc_dy_s7_v": flat(0.0), "sc_y1_v": flat(0.4), "sc_x1_v": flat(0.4), "sc_x1s_v": flat(0.4),
+        "sc_y2_v": flat(0.4), "sc_x2_v": flat(0.4), "sc_vbe8_v": flat(0.7), "sc_vbe1_v": flat(0.65),
+        "sc_out_v": flat(0.6), "sc_vref_v": flat(0.6),
+        "capacitance_f": capacitors,
+    }
+
+
+def drift_zero_code(parameters):
+    """The CB, in units, at which CA·VBE8 + CB·ΔVBE has equal values at 0 and 85 C."""
+    vbe8 = np.array(parameters["vbe8_v"])
+    dvbe = vbe8 - np.array(parameters["vbe1_v"])
+    capacitors = parameters["capacitance_f"]
+    ca, cb0 = capacitors["ca"] / UNIT, capacitors["vbe"] / UNIT
+    return ca * (vbe8[0] - vbe8[-1]) / (dvbe[-1] - dvbe[0]) - cb0
+
+
+# terms
+
+def test_vbe_fit_recovers_a_known_curve():
+    kelvin = np.array(TEMPERATURES) + vm.ZERO_C
+    values = vm.vbe_form(kelvin, 1.17, 0.72, 3.5)
+    fit = vm.vbe_fit(TEMPERATURES, values)
+    assert fit(27) == pytest.approx(0.72, abs=1e-9)
+    assert fit(63.5) == pytest.approx(vm.vbe_form(63.5 + vm.ZERO_C, 1.17, 0.72, 3.5), abs=1e-9)
+
+
+def test_vbe_fit_sees_the_curvature_sign():
+    kelvin = np.array(TEMPERATURES) + vm.ZERO_C
+    bowed = vm.vbe_fit(TEMPERATURES, vm.vbe_form(kelvin, 1.17, 0.72, 3.5))
+    straight = vm.vbe_fit(TEMPERATURES, vm.vbe_form(kelvin, 1.17, 0.72, 0.0))
+    # a positive eta bows VBE above its chord in the middle of the range
+    chord = (bowed(0) + bowed(85)) / 2
+    assert bowed(42.5) > chord + 1e-4
+    assert straight(42.5) == pytest.approx((straight(0) + straight(85)) / 2, abs=2e-5)
+
+
+def test_charge_sum_known_answer():
+    assert vm.charge_sum(0.7, 0.65, 1.0, 2.0, 4.0) == pytest.approx((0.7 + 2 * 0.05) / 4)
+    # CB carries the difference of the two VBEs, not VBE1 itself
+    assert vm.charge_sum(0.7, 0.75, 1.0, 2.0, 4.0) == pytest.approx((0.7 - 2 * 0.05) / 4)
+
+
+def test_finite_gain_known_answer_and_sign():
+    # beta 0.2 and 60 dB: a loop gain of 200, and out above y pulls the output down
+    assert vm.finite_gain(0.6, 0.4, 60.0, 0.2) == pytest.approx(-1e-3)
+    assert vm.finite_gain(0.4, 0.6, 60.0, 0.2) == pytest.approx(1e-3)
+    assert vm.finite_gain(0.6, 0.4, 66.0206, 0.2) == pytest.approx(-0.5e-3, rel=1e-4)
+
+
+def test_plate_capacitances_follow_the_code_bits():
+    capacitors = ideal_parameters()["capacitance_f"]
+    ca, cb, cf, total = vm.plate_capacitances(capacitors, 5)
+    assert cb == pytest.approx(67 * UNIT)
+    assert (ca, cf, total) == (10 * UNIT, 21 * UNIT, 110 * UNIT)
+    assert vm.plate_capacitances(capacitors, 10)[1] == pytest.approx(72 * UNIT)
+
+
+def test_core_steps_known_answer():
+    parameters = ideal_parameters()
+    beta = 21 / 110
+    parameters["sc_x1s_v"] = [0.4 + 50e-6] * 3
+    parameters["sc_y2_v"] = [0.4 - 20e-6] * 3
+    parameters["sc_x2_v"] = [0.4 - 20e-6 + 10e-6] * 3
+    parameters["sc_vref_v"] = [0.6 + 0.4e-3] * 3
+    steps = vm.core_steps(vm.check_parameters(parameters))
+    assert steps["s3"][0] == pytest.approx(-50e-6 / beta)
+    assert steps["held_input"][0] == pytest.approx(-20e-6 / beta)
+    assert steps["input_difference"][0] == pytest.approx(10e-6 / beta)
+    assert steps["hold"][0] == pytest.approx(0.4e-3)
+
+
+def test_the_steps_add_up_to_the_charge_on_x():
+    parameters = ideal_parameters()
+    parameters["sc_x1s_v"] = [0.4 + 30e-6] * 3
+    parameters["sc_y2_v"] = [0.4 - 50e-6] * 3
+    parameters["sc_x2_v"] = [0.4 - 70e-6] * 3
+    steps = vm.core_steps(vm.check_parameters(parameters))
+    total = steps["s3"] + steps["held_input"] + steps["input_difference"]
+    assert total[0] == pytest.approx((-70e-6 - 30e-6) * 110 / 21)
+
+
+def test_ktc_noise_known_answer():
+    kt = vm.BOLTZMANN * 300.15
+    expected = math.sqrt(kt * 1e-12 / (0.2e-12) ** 2 + kt / 1e-12)
+    assert vm.ktc_noise_v(27.0, 1e-12, 0.2e-12, 1e-12) == pytest.approx(expected)
+    assert vm.ktc_noise_v(27.0, 1e-12, 0.2e-12, 1e-12) == pytest.approx(0.331e-3, rel=1e-2)
+
+
+def test_box_tc_known_answer():
+    assert vm.box_tc_ppm([0, 85], [0.6, 0.6 + 0.6 * 85e-6]) == pytest.approx(1 / (1 + 42.5e-6), rel=1e-6)
+
+
+# choosing a code
+
+@pytest.mark.parametrize("box, expected", [({3: 1.0, 4: 2.0}, 3), ({3: 2.0, 4: 1.0}, 4),
+                                           ({4: 2.0, 3: 1.0}, 3), ({9: 5.0, 2: 5.0}, 2)])
+def test_best_code_takes_the_least_in_either_order(box, expected):
+    assert vm.best_code(box) == expected
+
+
+def test_best_code_needs_codes():
+    with pytest.raises(vm.ModelInputError):
+        vm.best_code({})
+
+
+@pytest.mark.parametrize("shift_units", [-3, 2])
+def test_predict_finds_the_drift_zero_code(shift_units):
+    parameters = ideal_parameters(eta=0.0)
+    parameters["capacitance_f"]["vbe"] += shift_units * UNIT
+    reference = vm.Reference(parameters)
+    expected = round(drift_zero_code(ideal_parameters(eta=0.0)) - shift_units)
+    figures = vm.predict(reference, 27.0)
+    assert figures["best_code"] == expected
+    assert figures["box_tc_by_code"][expected] < min(figures["box_tc_by_code"][expected - 1],
+                                                     figures["box_tc_by_code"][expected + 1])
+
+
+def test_predict_stays_within_the_codes_it_is_given():
+    reference = vm.Reference(ideal_parameters(eta=0.0))
+    code = vm.predict(reference, 27.0)["best_code"]
+    assert vm.predict(reference, 27.0, codes=range(code + 2, 16))["best_code"] == code + 2
+
+
+def test_predicted_vref_is_the_charge_sum_when_the_core_is_perfect():
+    parameters = ideal_parameters()
+    reference = vm.Reference(parameters)
+    figures = vm.predict(reference, 27.0)
+    code = figures["best_code"]
+    vbe8, vbe1 = reference.emitter(27.0)
+    ca, cb, cf, _ = vm.plate_capacitances(parameters["capacitance_f"], code)
+    assert figures["model_vref_v"] == pytest.approx(vm.charge_sum(vbe8, vbe1, ca, cb, cf), abs=1e-9)
+
+
+def test_measured_vbe_moves_the_fit():
+    parameters = ideal_parameters()
+    plain = vm.Reference(parameters)
+    measured = {"vbe8": {0.0: plain.vbe8(0) + 1e-3, 85.0: plain.vbe8(85) + 1e-3},
+                "vbe1": {0.0: plain.vbe1(0) + 1e-3, 85.0: plain.vbe1(85) + 1e-3}}
+    moved = vm.Reference(parameters, measured)
+    # VBE8 up 1 mV and delta VBE unchanged: vref moves by CA/CF of it
+    assert moved.vref(42, 8) - plain.vref(42, 8) == pytest.approx(10 / 21 * 1e-3, rel=1e-6)
+
+
+def test_gain_term_known_answer():
+    parameters = ideal_parameters()
+    parameters["a0_db"] = [60.0] * len(TEMPERATURES)
+    terms = vm.Reference(parameters).terms(27, 8)
+    beta = 21 / 110
+    assert terms["gain"] == pytest.approx((0.4 - terms["ideal"]) / (beta * 1000), rel=1e-6)
+    # the bench saw no input move, so the coupling term carries the rest
+    assert terms["input_coupling"] == pytest.approx(-(0.4 - 0.6) / (beta * 1000), rel=1e-6)
+
+
+def test_an_input_move_on_the_bench_lowers_vref():
+    parameters = ideal_parameters()
+    before = vm.Reference(parameters).vref(27, 8)
+    parameters["sc_x2_v"] = [0.4 - 0.2e-3] * 3
+    after = vm.Reference(parameters).vref(27, 8)
+    assert after - before == pytest.approx(-0.2e-3 * 110 / 21, rel=1e-6)
+
+
+# parameter files
+
+def test_load_parameters_reads_a_good_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(ideal_parameters()))
+    assert vm.load_parameters(path)["sc_code"] == 8
+
+
+def test_load_parameters_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(vm.ModelInputError):
+        vm.load_parameters(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"temperatures_c": [0, 42')
+    with pytest.raises(vm.ModelInputError):
+        vm.load_parameters(garbled)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("vbe8_v"),
+    lambda p: p.pop("capacitance_f"),
+    lambda p: p["capacitance_f"].pop("cf"),
+    lambda p: p["vbe1_v"].pop(),
+    lambda p: p["a0_db"].__setitem__(2, float("nan")),
+    lambda p: p["sc_out_v"].__setitem__(0, "0.6"),
+    lambda p: p.__setitem__("sc_code", 16),
+    lambda p: p.__setitem__("temperatures_c", [85, 0, 27, 14, 42, 56, 70]),
+    lambda p: p["capacitance_f"].__setitem__("ca", 0.0),
+])
+def test_check_parameters_rejects_a_bad_set(change):
+    parameters = copy.deepcopy(ideal_parameters())
+    change(parameters)
+    with pytest.raises(vm.ModelInputError):
+        vm.check_parameters(parameters)
