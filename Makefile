@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
 
-.PHONY: all deps rtl gmid layout demo test pytest signoff crossings clean
+.PHONY: all deps rtl gmid layout demo flow test pytest signoff crossings clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ layout: deps
 demo: deps rtl layout
 	signoff sim signoff/vref.toml top_run --corner tt
 	$(PYTHON) scripts/demo.py $(BUILD)/signoff/vref.sim.top_run/spec/top_run/tt $(BUILD)/demo/vref_tt.png
+
+# the sequencer through the kit's OpenROAD flow, routed, and timed at the slow and fast corners (build/flow)
+flow:
+	$(PYTHON) scripts/seq_flow.py
 
 # the blocks' short benches and the whole circuit at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs,sf,fs
