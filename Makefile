@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
 
-.PHONY: all deps rtl gmid layout demo test pytest signoff crossings clean
+.PHONY: all deps rtl gmid layout demo test pytest signoff crossings datasheet clean
 
 all: rtl
 
@@ -46,6 +46,12 @@ CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_bcs,ff_
 crossings: deps rtl layout
 	signoff sim crossings/vref_crossings.toml unit_row ota_loop core_start top_run top_modes top_tc \
 		--corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
+
+# datasheet curves under doc/img and its results table, from the output folder of one sign-off run
+SIGNOFF_RUN ?= $(BUILD)/signoff/vref
+
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) doc/img --table $(BUILD)/datasheet/results.md
 
 pytest: deps rtl
 	$(PYTHON) -m pytest -q tests
