@@ -1,0 +1,92 @@
+# vref datasheet
+
+vref is a 0.600 V switched-capacitor bandgap reference for an IHP SG13G2 microcontroller. It feeds the chip's 1.2 V ADC and its brown-out comparator, runs from one analog supply of 1.08 to 1.32 V and works from 0 to 85 °C.
+
+## Design
+
+A single diode-connected npn13G2 makes both base-emitter voltages. A row of nine sg13_lv PMOS unit sources feeds it 8 µA in phase 1 (the eight outer units) and 1 µA in phase 2 (the centre unit). The units are switched at their gates, which go to the bias line when on and to vdd when off, so no switch carries the emitter current. ΔVBE = (kT/q)·ln 8 therefore comes from one device and depends only on the ratio of the unit currents.
+
+Capacitor ratios weight VBE and ΔVBE. In phase 1 CA and CB both sit on the emitter node at 8 µA. In phase 2 CA is switched to ground and the node falls by ΔVBE under CB, which stays connected. The charge that both move onto x lands on CF, so the OTA forms
+
+CF·vout = CA·VBE8 + CB·ΔVBE
+
+CA is 12 units and CF is 21 units. CB is CB0 (62 units) plus a 4-bit binary trim of 1, 2, 4 and 8 units, so the trim code sets CB between 62 and 77 units. All of them are the same 2.3 µm square MIM units in one common-centroid array with a ring of dummies, shown below with the bottom net of every unit.
+
+![MIM unit array, bottom net of every unit](img/cap_array.png)
+
+The OTA is a two-stage Miller amplifier with a PMOS input pair, and it is auto-zeroed. In phase 1 it sits in unity feedback through S3, so its offset is stored on x together with the sampled VBE. S3 opens on p1e, which falls one clock before p1 (bottom-plate sampling). The OTA's + input is the held node y. S7 samples the common-mode voltage vcm onto CY (110 units, as many as hang on x) in the first half of phase 1 only, so y is frozen well before p1e falls. Whatever vcm does before that is present in both samples and cancels. In phase 2 CF closes the loop and out settles to the reference value.
+
+Late in phase 2 the hold pulse closes S6 and copies out onto CH, a 1 pF MIM capacitor on the vref pin. CH holds VREF until the next hold pulse, so the vref pin must drive gates only. A self-biased PTAT core (bias_core) biases the unit row and the OTA, makes vcm, and reports with bias_ok that its current flows.
+
+A SystemVerilog sequencer (vref_seq) on dvdd makes every control from a 100 MHz clock, and every one of its outputs leaves a flop. A frame is a phase-1 slot followed by a phase-2 slot. Each phase is high for the whole slot except its last two clocks, which are dead time, and the unit enables change only in those dead clocks, make before break.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | analog supply, 1.08 to 1.32 V |
+| dvdd | supply | supply of the sequencer and its output buffers |
+| vss | supply | ground |
+| rst_n | in | asynchronous reset of the sequencer, active low |
+| enable | in | high starts the reference, low powers the analog core down |
+| fast_mode | in | 1 for fast mode, 0 for slow mode, taken at the next frame start |
+| trim_in3 to trim_in0 | in | trim code, binary with trim_in0 as the least significant bit, taken at the next frame start |
+| vref | out | the reference, held on CH, for gate loads only |
+| valid | out | high once VREF has been updated four times since the start |
+
+## Modes
+
+| Mode | fast_mode | Slot | Frame | OTA and bias current |
+|---|---|---|---|---|
+| fast | 1 | 25 clocks (250 ns) | 500 ns | full |
+| slow | 0 | 500 clocks (5 µs) | 10 µs | about a tenth |
+
+We start in fast mode and change to slow mode once valid is high. valid stays high through the change, and the row "Fast-mode mean VREF against slow-mode mean VREF" judges how far VREF moves. In slow mode CH is refreshed once every 10 µs frame.
+
+## Timing
+
+When enable rises, the bias core starts and the sequencer waits for a fresh rising edge of bias_ok, which it synchronises in two flops. Frames then start. The first three hold pulses after a start run from the middle of phase 2, so that CH charges quickly from where it was, and every later one covers only the last quarter of phase 2, after the emitter node and out have settled. valid rises at the end of the fourth hold pulse.
+
+A frame that takes a new trim code or mode carries no hold pulse. The reset clears the registered code to 0 and the mode to slow, so the first start after a reset in fast mode, or with a code other than 0, takes one frame more than a later restart with the same pins.
+
+valid falls within one clock of enable falling, and enable low powers the core down. If bias_ok falls while enable is high, the frames stop and valid falls too. In both cases the frames start again on the next rising edge of bias_ok with enable high, and valid waits for four fresh updates.
+
+A change of trim code or mode is taken at the next frame start. It restarts the three long hold pulses. While valid is low the change also restarts the count of four, and once valid is high it stays high through the change. VREF then moves to its new value over the next hold pulses. In fast mode each held value carries about a tenth of the error of the one before, with the opposite sign, so the benches take VREF as settled from the third hold pulse after a change.
+
+The plot of the start at the typical corner is under Curves.
+
+## Trim
+
+The code sets CB, and with it the weight of ΔVBE against VBE8. The right code cancels the drift of CA·VBE8 + CB·ΔVBE from 0 to 85 °C. How the code is chosen for each part comes with the model, which is not built yet. Until then every whole-circuit bench finds its own code within its own run, from VBE at 0 and 85 °C and the charge equation, as the project's README describes in its section "How the trim code is found".
+
+## Results
+
+> **Final run.** The results table of the final sign-off run goes here. `make datasheet SIGNOFF_RUN=<run folder>` writes it to build/datasheet/results.md, and its first line names the run folder and its commit.
+
+Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C, worst-case resistor, capacitor and HBT models) and fast_hot (ff, 1.32 V, 85 °C, best-case models) unless it names fewer corners. The mismatch rows come from four fixed-seed samples at tt, and "Where" then names the sample. "Worst" is the value nearest to or furthest past the specification's limit.
+
+| Figure from | Meaning |
+|---|---|
+| extracted | a bench of the whole circuit or of the OTA loop, with the capacitor array drawn and extracted and every other block schematic with estimated wire loads |
+| schematic | a block bench on the schematic |
+| model | the trim model |
+| RTL | the sequencer's RTL testbench |
+| layout flow | the sequencer's layout flow |
+
+A row is open when it is missed or not measured and stands among the project's open items, or when it is a stretch row that is not met.
+
+## Curves
+
+> **Final run.** The three plots below are redrawn from the final run by the same command. Each one names its run and commit at its foot, and each comes from the extracted capacitor array with every other block schematic.
+
+![Settled VREF against temperature](img/vref_temperature.png)
+
+Settled VREF in fast mode at 0, 14, 27, 42, 56, 70 and 85 °C, at each corner's own process and supply and at the code its run found (top_tc). The legend gives the code and the box temperature coefficient.
+
+![Settled VREF against the analog supply](img/vref_supply.png)
+
+Settled VREF in fast mode with vdd at 1.08, 1.2 and 1.32 V in one run, at each corner's process and temperature (top_line). The legend gives the line sensitivity.
+
+![Enable to valid at the typical corner](img/enable_to_valid.png)
+
+The whole circuit at tt in fast mode from the rise of enable (top_run). The middle plot shows VREF against its final value, with the band of ±1 mV shaded, and the dashed line marks the rise of valid.
