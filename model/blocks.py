@@ -134,21 +134,17 @@ echo "model c_wire_x 0 $&c"
 """
 
 
-def sc_deck(levels, vref_start):
-    """Two fast-mode frames of the switched-capacitor core, with vbe an ideal source.
+def sc_deck(vref_start):
+    """Two fast-mode frames of vref_core's blocks, driven by ideal phases.
 
     The phases follow the sequencer's short-hold frame: p1 0 to 230 ns, p1e to 220 ns, p1y to
-    120 ns, p2 250 to 480 ns, hold 430 to 470 ns. vbe steps between VBE8 and VBE1 at 240 ns, as
-    i8 and i1 swap in the dead time. The second frame is measured, so that the OTA enters it
+    120 ns, p2 250 to 480 ns, hold 430 to 470 ns, and i8 and i1 swap in the dead clocks, make
+    before break. The second frame is measured, so that the OTA and the emitter stage enter it
     from a real phase 2. CH starts near its held value, and the trim code is 8.
     """
     steps = []
     for temperature in SC_TEMPERATURES:
-        vbe8, vbe1 = levels[temperature]
-        steps.append(f"""alterparam vbe8_level={vbe8:.6f}
-alterparam vbe1_level={vbe1:.6f}
-reset
-option temp={temperature}
+        steps.append(f"""option temp={temperature}
 tran 0.2n 1000n 0 1n
 meas tran y_p1y find v(y) at=619n
 meas tran y_1 find v(y) at=719n
@@ -173,21 +169,20 @@ echo "model sc_vbe1 {temperature} $&vbe_2"
 echo "model sc_out {temperature} $&out_2"
 echo "model sc_vref {temperature} $&vref_2"
 """)
-    wires = "\n".join(core_line(name) for name in ("XWX", "XWY", "XWOUT", "XWVCM"))
+    wires = "\n".join(core_line(name) for name in ("XWX", "XWY", "XWVBE", "XWOUT", "XWVB", "XWVCM"))
     return f"""
 .include {ROOT}/spice/vref_load.spice
-.param vbe8_level=0.72 vbe1_level=0.67
 VDD vdd 0 {{vdd}}
 VP1 p1_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 230n 500n)
 VP1E p1e_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 220n 500n)
 VP1Y p1y_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 120n 500n)
 VP2 p2_in 0 pulse(0 {{vdd}} 250n 0.1n 0.1n 230n 500n)
 VHOLD hold_in 0 pulse(0 {{vdd}} 430n 0.1n 0.1n 40n 500n)
-VI8 i8_in 0 0
-VI1 i1_in 0 0
+VI8 i8_in 0 pulse({{vdd}} 0 240n 0.1n 0.1n 240n 500n)
+VI1 i1_in 0 pulse(0 {{vdd}} 230n 0.1n 0.1n 260n 500n)
 {drivers('p1_in', 'p1e_in', 'p1y_in', 'p2_in', 'hold_in', trims=('0', '0', '0', 'vdd'))}
-VVBE vbe 0 pulse({{vbe8_level}} {{vbe1_level}} 240n 20n 20n 230n 500n)
 XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
+XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
 XOTA vdd 0 y x out ib en enb p1 p1b ota
 XSW vdd 0 vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
 + p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
@@ -281,11 +276,10 @@ def simulate(header_path, netlist_path, folder):
 
     vbe8 = dict(zip(TEMPERATURES, by_temperature(emitter, "vbe8", "emitter")))
     vbe1 = dict(zip(TEMPERATURES, by_temperature(emitter, "vbe1", "emitter")))
-    levels = {t: (vbe8[t], vbe1[t]) for t in SC_TEMPERATURES}
     middle = SC_TEMPERATURES[len(SC_TEMPERATURES) // 2]
     cb = caps["vbe"] + caps["tp3"]
     start = (caps["ca"] * vbe8[middle] + cb * (vbe8[middle] - vbe1[middle])) / caps["cf"] + 1e-3
-    core = run_deck("sc_core", sc_deck(levels, start), header, netlist, folder)
+    core = run_deck("sc_core", sc_deck(start), header, netlist, folder)
 
     parameters = {
         "temperatures_c": TEMPERATURES,

@@ -171,8 +171,9 @@ def box_tc_ppm(temperatures_c, values):
 class Reference:
     """vref against temperature and code, from one corner's parameters.
 
-    measured, if given, holds VBE8 and VBE1 that a whole-circuit run saw at some temperatures;
-    the fits are then moved onto them, linearly in temperature between the points.
+    The VBE fits come from operating points, and are moved onto the VBE8 and VBE1 seen in the
+    frames of a transient, linearly in temperature between the points: those of the sc_core bench,
+    or, if measured is given, those that a whole-circuit run saw with its own mismatch draw.
     """
 
     def __init__(self, parameters, measured=None):
@@ -194,13 +195,14 @@ class Reference:
             "input_coupling": smooth(sc_temperatures, steps["input_difference"] - gain_at_bench),
             "hold": smooth(sc_temperatures, steps["hold"]),
         }
-        self.offsets = {"vbe8": lambda t: 0.0, "vbe1": lambda t: 0.0}
-        if measured:
-            self.offsets = {name: self.offset(measured, name) for name in ("vbe8", "vbe1")}
+        if measured is None:
+            measured = {"vbe8": dict(zip(sc_temperatures, self.parameters["sc_vbe8_v"])),
+                        "vbe1": dict(zip(sc_temperatures, self.parameters["sc_vbe1_v"]))}
+        self.offsets = {name: self.offset(measured, name) for name in ("vbe8", "vbe1")}
 
     def offset(self, measured, name):
-        points = sorted(measured[name].items())
-        if len(points) < 1:
+        points = sorted(measured.get(name, {}).items())
+        if not points:
             raise ModelInputError(f"no measured {name}")
         temperatures = np.array([t for t, _ in points], dtype=float)
         fitted = getattr(self, name)(temperatures)

@@ -20,6 +20,7 @@ def ideal_parameters(eta=3.5):
     vbe8 = vm.vbe_form(kelvin, 1.17, 0.80, eta)
     dvbe = vm.BOLTZMANN * kelvin / vm.CHARGE * math.log(8)
     flat = lambda value: [value] * len(SC_TEMPERATURES)
+    at_bench = lambda values: list(np.interp(SC_TEMPERATURES, TEMPERATURES, values))
     capacitors = {"vbe": 62 * UNIT, "ca": 10 * UNIT, "cf": 21 * UNIT, "tp0": UNIT, "tp1": 2 * UNIT,
                   "tp2": 4 * UNIT, "tp3": 8 * UNIT, "total": 110 * UNIT, "vref": 1.5e-12, "wire_x": 0.0}
     return {
@@ -31,7 +32,7 @@ def ideal_parameters(eta=3.5):
         "sc_code": 8,
         "sc_temperatures_c": SC_TEMPERATURES,
         "sc_dy_s7_v": flat(0.0), "sc_y1_v": flat(0.4), "sc_x1_v": flat(0.4), "sc_x1s_v": flat(0.4),
-        "sc_y2_v": flat(0.4), "sc_x2_v": flat(0.4), "sc_vbe8_v": flat(0.7), "sc_vbe1_v": flat(0.65),
+        "sc_y2_v": flat(0.4), "sc_x2_v": flat(0.4), "sc_vbe8_v": at_bench(vbe8), "sc_vbe1_v": at_bench(vbe8 - dvbe),
         "sc_out_v": flat(0.6), "sc_vref_v": flat(0.6),
         "capacitance_f": capacitors,
     }
@@ -161,6 +162,16 @@ def test_predicted_vref_is_the_charge_sum_when_the_core_is_perfect():
     vbe8, vbe1 = reference.emitter(27.0)
     ca, cb, cf, _ = vm.plate_capacitances(parameters["capacitance_f"], code)
     assert figures["model_vref_v"] == pytest.approx(vm.charge_sum(vbe8, vbe1, ca, cb, cf), abs=1e-9)
+
+
+def test_the_bench_frames_move_the_fit():
+    parameters = ideal_parameters()
+    plain = vm.Reference(parameters)
+    parameters["sc_vbe1_v"] = [value + 0.2e-3 for value in parameters["sc_vbe1_v"]]
+    moved = vm.Reference(parameters)
+    # VBE1 up 0.2 mV at every bench temperature: delta VBE falls by as much under CB
+    _, cb, cf, _ = vm.plate_capacitances(parameters["capacitance_f"], 8)
+    assert moved.vref(27, 8) - plain.vref(27, 8) == pytest.approx(-cb / cf * 0.2e-3, rel=1e-6)
 
 
 def test_measured_vbe_moves_the_fit():

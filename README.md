@@ -159,7 +159,17 @@ The CPU times are for one run of each deck at tt on one core of this machine (`t
 
 ## How the trim code is found
 
-Until the model exists, every whole-circuit deck finds its own code within its own ngspice run, so that the code and the circuit it is judged on share one netlist and one mismatch draw. Two 3.4 µs transients at 0 and 85 °C give VBE at eight units (when p1e falls) and at one unit (when hold falls), both in the last frame. The first hold pulses charge CH from 0 V and kick vbe through x and CB, so a VBE taken in the second frame read up to 1.3 mV low. The charge equation with the array's unit counts then gives the CB that zeroes the drift of CA·VBE8 + CB·ΔVBE, and the deck rounds it to a code, sets the trim pins with alterparam and runs at the corner's temperature.
+The trim code comes from the error model in model/, which predicts VREF against temperature at every code and takes the code with the least box TC from 0 to 85 °C. Its parameters come from three short block decks that run on the corner's own header and cell netlist, the extracted array included (model/blocks.py):
+
+| Deck | What it gives | Temperatures |
+|---|---|---|
+| emitter | VBE at eight units and at the centre unit (operating points of bias_core and unit_row), vcm, and the OTA's DC gain at the point where ota_loop takes a0_db | 0, 14, 27, 42, 56, 70, 85 °C |
+| capacitors | the capacitance from x to each plate net of the array, to vref, and in all on x, from an AC run at 1 MHz | one |
+| sc_core | two fast-mode frames of bias_core, OTA, switches, array, CH and load, with vbe an ideal source: the moves of x and y between the two samples, out at hold fall and what CH keeps | 0, 42 and 85 °C |
+
+The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form, takes CA, CF and CB at each code from the capacitances, and adds the switched-capacitor core's own errors: the OTA's finite gain, S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and the step from out to what CH keeps (S6's injection and the short hold pulse). `trim_model` runs this at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms.
+
+Every whole-circuit deck takes its code the same way within its own ngspice run, so that the code and the circuit it is judged on share one netlist and one mismatch draw. Two 3.4 µs transients at 0 and 85 °C give VBE at eight units (when p1e falls) and at one unit (when hold falls), both in the last frame, since the first hold pulses kick vbe through x and CB. benches/include/trim_search.ngs passes them to model/deck_code.py, which runs the block decks in the deck's own folder and moves the VBE fits onto them. The deck then sets the trim pins with alterparam. top_tc also compares the model's VREF at the corner's temperature with the transistors' (model_error_mv).
 
 ## The sequencer inside ngspice
 

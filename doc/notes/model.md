@@ -1,0 +1,24 @@
+# Error model
+
+The model in model/ predicts the held VREF at any temperature and trim code from three block decks run on the corner's own header and cells (README, "How the trim code is found"). We judge it against the transistors in top_tc, which prints the model's VREF at the corner's temperature against the settled VREF of the whole circuit (model_error_mv), and checks that the model's code drifts less from 0 to 85 °C than both neighbours (code_margin_mv).
+
+At tt the terms add up as follows at code 7 and 27 °C, with the model run on the header and cells of top_tc at tt from the fresh-clone sign-off run of 05ecfdb (extracted array):
+
+| Term | mV at vref |
+|---|---|
+| finite OTA gain, 75.7 dB at β = 0.164 | −0.19 |
+| S3's step on x when p1e falls | −0.29 |
+| y's move between the two samples | −0.50 |
+| the rest of the OTA's input move | −0.02 |
+| out to what CH keeps (S6 and the 40 ns hold pulse) | +0.60 |
+
+Against that run's top_tc records at code 8, the model agreed within 0.03 mV at all seven temperatures, and within 0.23 mV at the neighbours at 0 and 85 °C. With the VBE fits moved onto the search transients of the whole-circuit run, as the decks do, it read 0.17 to 0.28 mV low at code 8, because those transients end before CH has settled and the last frame's ΔVBE still reads about 60 µV low at 0 °C.
+
+## Design failures met
+
+- **Injection from an ideal out.** The first model took S3's and S6's injection from a bench of the switches alone, with out an ideal source, and the gain term from a0_db. At tt it read 1.3 to 1.8 mV above the transistors, and its drift from 0 to 85 °C was 0.66 mV short, so it kept code 8 where code 7 drifts less. In the whole circuit x rose by 44 µV when S3 opened, not fell by 75 µV as on the bench, and y fell by 68 µV between p1e fall and hold fall (79 µV at 0 °C, 41 µV at 85 °C), which the loop carries onto out through 1/β. Both come from the OTA's input pair, whose gate charge follows its tail and drain nodes from phase 1 to phase 2, and neither exists without the OTA. The switched-capacitor terms now come from sc_core, two frames of the real blocks with ideal phases, and the charge on x splits them into terms.
+- **VBE from operating points.** The operating points of the emitter stage gave ΔVBE 0.16 mV higher than the frames of the whole circuit at 27 °C, which is 0.5 mV at vref through CB/CF. The VBE fits are now moved onto the VBE8 and VBE1 that sc_core sees in its second frame, and in the whole-circuit decks onto the run's own search transients.
+
+## Limits
+
+The model takes the capacitors' drawn and extracted values but not their mismatch draw, which the block decks do not share with a whole-circuit run (0.16 % sigma on CA/CF, about 0.5 mV at vref). Leakage on x and y in slow mode is not modelled, so the model is a fast-mode model, and top_modes judges the step to slow mode. Its noise figure is the kT/C part of the sampled noise only, and top_noise estimates the whole.
