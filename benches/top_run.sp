@@ -42,6 +42,7 @@ set wr_vecnames
 * trim code from this run's own emitter stage
 set code_low = 0
 set code_high = 15
+set root = "$ROOT"
 source $ROOT/benches/include/trim_search.ngs
 
 * the run itself, at the corner's temperature

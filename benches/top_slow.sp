@@ -46,6 +46,7 @@ set wr_vecnames
 * trim code from this run's own emitter stage
 set code_low = 0
 set code_high = 15
+set root = "$ROOT"
 source $ROOT/benches/include/trim_search.ngs
 
 * each slow leg starts from fast-mode valid

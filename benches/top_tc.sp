@@ -45,6 +45,7 @@ set wr_vecnames
 * both neighbours must exist
 set code_low = 1
 set code_high = 14
+set root = "$ROOT"
 source $ROOT/benches/include/trim_search.ngs
 echo "code = $code"
 

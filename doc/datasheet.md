@@ -57,7 +57,9 @@ The plot of the start at the typical corner is under Curves.
 
 ## Trim
 
-The code sets CB, and with it the weight of ΔVBE against VBE8. The right code cancels the drift of CA·VBE8 + CB·ΔVBE from 0 to 85 °C. How the code is chosen for each part comes with the model, which is not built yet. Until then every whole-circuit bench finds its own code within its own run, from VBE at 0 and 85 °C and the charge equation, as the project's README describes in its section "How the trim code is found".
+The code sets CB, and with it the weight of ΔVBE against VBE8. One code step moves VREF by about 2.3 mV and its drift from 0 to 85 °C by about 0.85 mV, so the right code is the one whose drift is least. The code must be chosen for each part, because the best code moves with process and mismatch (TRIM_SPREAD).
+
+In simulation the code comes from the error model (model/, and the project's README, "How the trim code is found"). It predicts VREF against temperature at every code from short block simulations at the part's corner, and takes the code of least box TC from 0 to 85 °C. Every whole-circuit bench runs the model within its own run and then judges the circuit at that code. In the run below the model's VREF at the corner's temperature was within MODEL_ERROR of the transistors', and its code drifted less than both neighbours at every corner (TRIM_MARGIN).
 
 ## Results
 
