@@ -66,16 +66,21 @@ Plan review
      - medium
      - Block decks and the whole-circuit deck draw different mismatch for the same seed, so a code taken from
        block decks is about 1.6 LSB from the sample's own best.
-     - Every whole-circuit deck computes its code within its own ngspice run, from the emitter stage of that
-       netlist at 0 and 85 °C and the charge equation, then runs with it (alterparam and reset).
-     - top_tc with four mismatch samples at tt, box TC 6.6 to 23.3 ppm/°C (run). trim_code is
-       still missed: the charge-equation code is not always the best of the three (listed).
+     - Every whole-circuit deck computes its code within its own ngspice run: the error model, with its VBE
+       fits moved onto that run's emitter stage at 0 and 85 °C, then the deck runs with it (alterparam and
+       reset). The model's other terms come from block decks on the same header and cells (doc/notes/model.md).
+     - top_tc at the corners and on four mismatch samples at tt (run): the model's code drifts less than both
+       neighbours everywhere (code margin 0.12 to 0.76 mV), and box TC is 0.4 to 11.0 ppm/°C. The model is
+       within 0.78 mV of the transistors at the corners, and within 2.0 mV on the samples, whose capacitor
+       draw it does not share.
    * - R7
      - medium
      - A planted fault "OTA pair of minimum length" moves vref by about 1.7 mV and the model follows it, so no
        row turns from pass to fail.
      - ota_loop prints a0_db, and the project adds its own row a0_db of at least 70 dB at every corner.
-     - The a0_db row (run, tt). The fault aimed at it comes with the model (not yet run; listed as model_fault).
+     - The a0_db row (run). The fault patch (the pair at 0.13 µm) takes a0_db to 57.7 dB in fast mode at tt,
+       and the sign-off's fault check catches it on that row (run). The model's gain term comes from the same
+       OTA, so it moves with the fault.
    * - R8
      - medium
      - A transistor trim search in every bench would cost hundreds of CPU minutes, a 4 µs top_run can't see
@@ -139,49 +144,49 @@ last column and are schematic unless they say "extracted".
      - The + input is the held node y. S7, a replica of S3 with its dummies, samples vcm onto CY (110 units)
        while p1y is high, the first half of phase 1.
      - top_run prints y_shift_mv and x_shift_mv between p1e fall and hold fall; top_modes mode_delta_mv
-       (RESULT_R9).
+       (run: y moved by −0.03 to −0.06 mV and x by −0.03 to +0.001 mV between the samples; mode_delta 0.34 to 1.24 mV).
    * - R10
      - high
      - Slow mode's box TC and line sensitivity were never measured, while gate leakage into x integrates for
        5 µs in slow mode.
      - top_slow, a bench of its own at the code the run finds, with the project's rows slow_box_tc (60 ppm/°C)
        and slow_line_sensitivity (5 mV/V).
-     - top_slow at tt, slow_cold and fast_hot (RESULT_R10).
+     - top_slow at tt, slow_cold and fast_hot (run: slow_box_tc 10.0 to 15.5 ppm/°C, slow_line_sensitivity 2.5 to 3.6 mV/V, both met).
    * - R11
      - high
      - VREF rippled 0.82 mV peak to peak every frame at tt in fast mode: hold closed while out was short of
        final, and S6 added +0.30 mV when it opened.
      - The hold pulse moved to the last quarter of phase 2 (H1 to H5 below), and S6 was resized. The project's
        row ripple (0.3 mV) judges the worse of the two modes in top_modes.
-     - top_run ripple_mv, top_modes ripple_fast_mv and ripple_slow_mv (RESULT_R11).
+     - top_run ripple_mv, top_modes ripple_fast_mv and ripple_slow_mv (run: 1.42 to 1.80 mV, missed and listed, doc/notes/held_input.md).
    * - R12
      - high
      - The noise estimate took one sample, while the held value is the difference of two samples Δ apart.
      - top_noise takes each generator through its phase-1 and phase-2 transfers and combines them with Δ
        (doc/notes/top_noise.md).
-     - top_noise at every corner, both modes, and at 85 °C (RESULT_R12).
+     - top_noise at every corner, both modes, and at 85 °C (run: 1.6 to 3.8 mV rms, the stretch row missed and listed).
    * - R13
      - high
      - Box TC from 0, 27 and 85 °C read 25 % low when the bow of a trimmed reference peaks between them.
      - top_tc runs the code at 0, 14, 27, 42, 56, 70 and 85 °C, and the neighbours at 0 and 85 °C.
-     - The measurement's test with a bow that peaks at 56 °C (run, passes); top_tc (RESULT_R13).
+     - The measurement's test with a bow that peaks at 56 °C (run, passes); top_tc (run: box TC 0.4 to 11.0 ppm/°C at the corners, 4.2 to 8.7 ppm/°C on the samples).
    * - R14
      - high
      - core_start held en low until the supply ramp had ended, so the core never started during a ramp.
      - core_start also raises en with the supply through the pin's 1 kΩ, for both ramps.
-     - core_start unit_current_ua for both cases at every corner (RESULT_R14).
+     - core_start unit_current_ua for both cases at every corner (run: 0.80 to 1.42 µA in every case).
    * - R15
      - medium
      - The OTA's gain had no margin: 69.4 dB at ss and ff, 85 °C, 1.08 V, and the mirror and the vcm sink had
        no headroom in slow mode at slow_cold.
      - Longer pair, cascodes, second stage and PMOS mirror, cascode bias moved into a density step, and the
        vcm sink without its cascode (doc/notes/ota.md, doc/notes/bias_core.md).
-     - ota_loop a0_db at the corners and at the crossings (RESULT_R15).
+     - ota_loop a0_db at the corners and at the crossings (run: at least 72.4 dB at the corners and 71.6 dB at the crossings).
    * - R16
      - medium
      - ota_loop's phase-2 loop was not the circuit's: S6 and the vref wire differed, CB went to ground.
      - ota_loop instantiates vref_core's blocks with the load on vref.
-     - ota_loop pm_deg (RESULT_R16).
+     - ota_loop pm_deg (run: at least 61.0° at the corners and 59.6° at the crossings).
    * - R17
      - high
      - With S7 on p1e, y froze at the same instant as x while x still lagged y, 0.4 to 0.6 mV at vref in fast
@@ -193,7 +198,7 @@ last column and are schematic unless they say "extracted".
      - medium
      - The noise budget missed the OTA's two different loops and would have dropped the vcm term.
      - As R12, printed at every corner and at 85 °C, both modes.
-     - top_noise (RESULT_R12).
+     - top_noise (run: 1.6 to 3.8 mV rms, the stretch row missed and listed).
    * - R19
      - medium
      - Box TC and line in both modes at seven temperatures did not fit the CPU budget.
@@ -223,7 +228,7 @@ on its own, by hand calculation, before it was built.
      - At position 43 out is still 0.4 to 1.8 mV short if the emitter node settles with τ of 35 to 50 ns, so
        the dip when S6 closes exceeds the 0.3 mV ripple budget.
      - The array's wiring on vbe was cut from 355 to 177 fF (extracted). No further fix.
-     - top_modes ripple_fast_mv (RESULT_H1).
+     - top_modes ripple_fast_mv (run: 1.42 to 1.80 mV, missed as R11).
    * - H2
      - high
      - Four 40 ns pulses may not charge CH from 0 V before valid rises at slow_cold, which would miss VREF
@@ -231,23 +236,23 @@ on its own, by hand calculation, before it was built.
      - S6 widened to 2 µm NMOS and 4 µm PMOS. A 1 µm TG left CH 8 mV short after seven frames at slow_cold
        (run-folder check). The 2 µm TG still left VREF 1.07 mV from final at valid at slow_cold, so the
        first three hold pulses after a start or a change are long again (V1 below).
-     - top_run valid_error_mv and top_restart ystart_valid_error_mv at every corner (RESULT_H2).
+     - top_run valid_error_mv and top_restart ystart_valid_error_mv at every corner (run: 0.41 to 0.75 mV and 0.41 to 0.75 mV).
    * - H3
      - high
      - With τ of 50 ns on the emitter node, out is 0.8 mV short at hold fall in fast mode and settled in slow
        mode, which takes the mode delta past its budget.
      - As H1; the OTA's Miller capacitor was cut to 13 µm square for a faster phase-2 loop.
-     - top_modes mode_delta_mv at every corner (RESULT_H3).
+     - top_modes mode_delta_mv at every corner (run: 0.34 to 1.24 mV).
    * - H4
      - low
      - The gap between hold pulses in slow mode grows from 7.5 to 8.8 µs, and the droop with it.
      - None needed if the slow-mode ripple holds.
-     - top_modes ripple_slow_mv (RESULT_H4).
+     - top_modes ripple_slow_mv (run: 1.42 to 1.78 mV, missed as R11).
    * - H5
      - low
      - After a trim step with valid high, the first short pulse leaves part of the step on CH.
      - None; the fast-mode benches judge the frames after the second hold pulse that follows a change.
-     - top_tc's settled check, frame means within 20 µV (RESULT_H5).
+     - top_tc's settled check, frame means within 20 µV (run: every record of every corner and sample settles).
 
 Review of the hold window that depends on the start
 ---------------------------------------------------
@@ -275,7 +280,7 @@ every change of trim or mode, so that V4 is covered by the same rule.
        is the one that raises valid.
      - seq_sim compares every hold pulse with its reference model, which carries the same rule (run, 0
        failures; a copy with the rule moved by one pulse gave 525 failures). top_run valid_error_mv
-       (RESULT_V1).
+       (run: 0.41 to 0.75 mV).
    * - V2
      - high
      - A trim change taken in frame 4 before valid would let valid rise on the old code.
@@ -292,15 +297,15 @@ every change of trim or mode, so that V4 is covered by the same rule.
        slow_cold, so VREF stays over 1 mV off for about 1.5 µs with valid high.
      - Every change of trim or mode restarts the three long pulses. valid stays high through a change, as the
        plan states.
-     - seq_sim (run, 0 failures); top_tc's code steps, judged after the third hold pulse (RESULT_V4).
+     - seq_sim (run, 0 failures); top_tc's code steps, judged after the third hold pulse (run: every record settles).
    * - V5
      - low
      - The first short pulse after valid moves VREF inside the ripple window of top_run.
      - None; the ripple row is not met for another reason (edge spikes, doc/notes/held_input.md).
-     - top_run ripple_mv (RESULT_V5).
+     - top_run ripple_mv (run: 1.42 to 1.79 mV, missed as R11).
    * - V6
      - medium
      - The short window itself leaves 0.6 to 1.1 mV between the fast-mode held value and settled out, which
        the slow mode does not have, so the mode delta budget is tight.
      - None beyond the cut of the vbe wiring (H1).
-     - top_modes mode_delta_mv at every corner (RESULT_V6).
+     - top_modes mode_delta_mv at every corner (run: 0.34 to 1.24 mV).

@@ -40,6 +40,12 @@ SOURCES = {
     "seq_flow": "layout flow",
 }
 
+# rows that hold the model against the transistors
+ROW_SOURCES = {
+    "trim_code": "model against extracted",
+    "model_agreement": "model against extracted",
+}
+
 SOURCE_NOTES = {
     "model": "the model",
     "extracted": "capacitor array extracted, other blocks schematic",
@@ -284,7 +290,7 @@ def results(run):
             "unit": row.get("unit", ""),
             "where": worst["where"] if worst else "",
             "status": row_status(row, item, values),
-            "source": SOURCES[bench],
+            "source": ROW_SOURCES.get(name, SOURCES[bench]),
         })
     return table
 

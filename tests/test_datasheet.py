@@ -171,6 +171,8 @@ def make_run(root):
             os.makedirs(path)
             if bench == "top_tc":
                 write(path, base, code)
+                with open(os.path.join(path, "model_prediction.json"), "w") as handle:
+                    json.dump({"code": code, "corner_temp_c": 27, "model_vref_v": vref_at(base, 27)}, handle)
             else:
                 write(path, base)
         tc = vm.measure_top_tc(os.path.join(folder, "spec", "top_tc", corner))

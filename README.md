@@ -21,49 +21,45 @@ One diode-connected npn13G2 is fed 8 µA in phase 1 and 1 µA in phase 2 by nine
 
 ## Results
 
-The table is spec/table.md of the `signoff run` that `.ci/run` made in a fresh clone of commit 05ecfdb on 2026-12-23 (CI time 1514 s). The capacitor array is drawn and extracted, and every other block is schematic with estimated wire loads; the model does not exist yet. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from four fixed-seed samples at tt. The verdict was SIGNOFF OPEN, and what it missed stands in signoff/pending. The same run gave SIGNOFF PASS for signoff/cap_array.toml (DRC, LVS, extraction and the ratio row of the array alone).
+The table comes from `signoff run signoff/vref.toml` in the working copy, on the sources of commit 22c397f except for the order of the project's own rows, before a fresh-clone run. The capacitor array is drawn and extracted, every other block is schematic with estimated wire loads, and the trim code of every whole-circuit bench is the model's. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from fixed-seed samples at tt. That run's verdict was SIGNOFF FAIL only because two pending rows had nothing left under them; they are removed. The ripple row is missed and stands in signoff/pending with the stretch row of noise.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59465 | V | slow_cold | 0.59465 | 0.5971 | met on the schematic |
-| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 15.127 | ppm/C | slow_cold | 12.2 | 15.127 | met on the schematic |
-| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.3818 | mV | slow_cold | 0.35991 | 1.3818 | met on the schematic |
-| Enable to valid, fast mode, supply settled | at most 5 | 2.6371 | us | slow_cold | 2.5971 | 2.6371 | met on the schematic |
-| VREF against its final value when valid rises | at most 1 | 0.76191 | mV | fast_hot | 0.42323 | 0.76191 | met on the schematic |
-| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.9903 | mV/V | fast_hot | 2.809 | 2.9903 | met on the schematic |
-| Analog supply current, fast mode | at most 200 | 86.936 | uA | tt | 86.936 | 86.936 | met on the schematic |
-| Analog supply current, slow mode | at most 30 | 23.585 | uA | tt | 23.585 | 23.585 | met on the schematic |
-| Sampled output noise, an estimate from .noise | at most 1 | 3.7852 | mV rms | slow_cold | 1.6456 | 3.7852 | missed on the schematic (stretch) |
-| Best trim code over the fixed-seed mismatch run | at least 2, at most 13 |  |  |  |  |  | not measured (stretch) |
-| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59556 | V | tt | 0.59556 | 0.59556 | met on the schematic |
-| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.5944 | V | slow_cold | 0.5944 | 0.59713 | met on the schematic |
-| Box temperature coefficient under mismatch | at most 60 | 15.55 | ppm/C | tt sample 1 | 5.4356 | 15.55 | met on the schematic |
-| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59451 | V | tt sample 3 | 0.59451 | 0.59544 | met on the schematic |
-| OTA phase margin in every feedback configuration | at least 45 | 60.956 | deg | fast_hot | 60.956 | 81.054 | met on the schematic |
-| Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | 0.80001 | 1.4235 | met on the schematic |
-| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | -0.76427 | mV | slow_cold | -0.76427 | -0.12016 | missed on the schematic |
-| Model mean VREF against the transistors | at most 2 |  | mV |  |  |  | not measured |
-| Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Least dead time between the phases | at least 2 | 2 | clocks | tt | 2 | 2 | met |
-| Sequencer setup slack, slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| OTA open-loop DC gain | at least 70 | 72.396 | dB | fast_hot | 72.396 | 87.974 | met on the schematic |
-| OTA open-loop DC gain at both ends of the supply and temperature ranges | at least 70 | 71.594 | dB | fast_hot temp=85 vdd=1.08 | 71.594 | 88.257 | met on the schematic |
-| OTA phase margin at both ends of the supply and temperature ranges | at least 45 | 59.646 | deg | fast_hot temp=85 vdd=1.08 | 59.646 | 83.599 | met on the schematic |
-| Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.1371 | us | slow_cold | 2.0971 | 2.1371 | met on the schematic |
-| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.76534 | mV | fast_hot | 0.29922 | 0.76534 | met on the schematic |
-| Enable to valid with the held OTA input starting at 0 V and at vdd, fast mode, the worse | at most 5 | 2.6371 | us | slow_cold | 2.5971 | 2.6371 | met on the schematic |
-| VREF against its final value when valid rises, the held OTA input starting at 0 V and at vdd, the worse | at most 1 | 0.75723 | mV | fast_hot | 0.42339 | 0.75723 | met on the schematic |
-| VREF ripple peak to peak in steady state, the worse of fast and slow mode | at most 0.3 | 1.8122 | mV | fast_hot | 1.4227 | 1.8122 | missed on the schematic |
-| Box temperature coefficient in slow mode at the code found, 0, 27 and 85 C | at most 60 | 7.2997 | ppm/C | fast_hot | 5.2673 | 7.2997 | met on the schematic |
-| Line sensitivity in slow mode at the code found, 1.08 and 1.32 V | at most 5 | 3.5771 | mV/V | fast_hot | 2.5413 | 3.5771 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Status | Figure from |
+|---|---|---|---|---|---|---|
+| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59218 | V | slow_cold | pass | extracted |
+| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 11.002 | ppm/C | fast_hot | pass | extracted |
+| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.2367 | mV | slow_cold | pass | extracted |
+| Enable to valid, fast mode, supply settled | at most 5 | 2.6371 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises | at most 1 | 0.74865 | mV | fast_hot | pass | extracted |
+| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.9366 | mV/V | fast_hot | pass | extracted |
+| Analog supply current, fast mode | at most 200 | 86.936 | uA | tt | pass | extracted |
+| Analog supply current, slow mode | at most 30 | 23.585 | uA | tt | pass | extracted |
+| Sampled output noise, an estimate from .noise | at most 1 | 3.7852 | mV rms | slow_cold | open (stretch) | extracted |
+| Best trim code over the fixed-seed mismatch run | at least 2, at most 13 | 9 |  | tt sample 15 | pass (stretch) | model |
+| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59313 | V | tt | pass | extracted |
+| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.59216 | V | slow_cold | pass | extracted |
+| Box temperature coefficient under mismatch | at most 60 | 8.7153 | ppm/C | tt sample 3 | pass | extracted |
+| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59283 | V | tt sample 1 | pass | extracted |
+| OTA phase margin in every feedback configuration | at least 45 | 60.956 | deg | fast_hot | pass | extracted |
+| Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | pass | schematic |
+| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | 0.12016 | mV | fast_hot | pass | extracted |
+| Model mean VREF against the transistors | at most 2 | 0.77703 | mV | slow_cold | pass | extracted |
+| Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | pass | RTL |
+| Least dead time between the phases | at least 2 | 2 | clocks | tt | pass | RTL |
+| Sequencer setup slack, slow corner, 5 % derate | at least 0 | 3.6803 | ns | tt | pass | layout flow |
+| Sequencer hold slack, fast corner, 5 % derate | at least 0 | 0.1059 | ns | tt | pass | layout flow |
+| Sequencer routing violations | at most 0 | 0 |  | tt | pass | layout flow |
+| Box temperature coefficient in slow mode at the code found, 0, 27 and 85 C | at most 60 | 15.543 | ppm/C | fast_hot | pass | extracted |
+| Line sensitivity in slow mode at the code found, 1.08 and 1.32 V | at most 5 | 3.5549 | mV/V | fast_hot | pass | extracted |
+| Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.1371 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.75762 | mV | fast_hot | pass | extracted |
+| Enable to valid with the held OTA input starting at 0 V and at vdd, fast mode, the worse | at most 5 | 2.6371 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises, the held OTA input starting at 0 V and at vdd, the worse | at most 1 | 0.7542 | mV | fast_hot | pass | extracted |
+| OTA open-loop DC gain | at least 70 | 72.396 | dB | fast_hot | pass | extracted |
+| OTA open-loop DC gain at both ends of the supply and temperature ranges | at least 70 | 71.594 | dB | fast_hot temp=85 vdd=1.08 | pass | extracted |
+| OTA phase margin at both ends of the supply and temperature ranges | at least 45 | 59.646 | deg | fast_hot temp=85 vdd=1.08 | pass | extracted |
+| VREF ripple peak to peak in steady state, the worse of fast and slow mode | at most 0.3 | 1.7973 | mV | fast_hot | open | extracted |
 
-The figures of the rows vref_27c, box_tc, mode_delta and function are taken on the extracted array. The README's earlier plot below is from the first cut and is kept until the datasheet replaces it.
-
-![vref, vbe and the phases at tt](doc/img/top_run_tt.png)
-
-The plot is the top_run record of the same run at tt (schematic), drawn by scripts/demo.py, the script behind `make demo`. VREF settles at 0.5993 V, valid rises 2.61 µs after enable with VREF 0.28 mV from its final value, and the analog supply draws 87.8 µA in fast mode.
+doc/datasheet.md has the same table with the curves of the same run: VREF against temperature and supply at each corner, and the start from enable with the phases.
 
 ## Getting started
 
@@ -145,20 +141,23 @@ vref_seq runs from a 100 MHz clock on dvdd. Every output leaves a flop.
 
 ## Benches
 
-The CPU times are for one run of each deck at tt on one core of this machine (`time signoff sim signoff/vref.toml BENCH --corner tt`), including the code search where the deck has one.
+The times are the wall time of one run at tt in the sign-off run named under Results, with eight runs at a time on eight cores and one thread each, so they are close to the CPU time of a run. The whole-circuit decks include the model's code (two 3.4 µs transients and about 25 s of block decks).
 
-| Bench | What it does | Figures | CPU, one tt run |
+| Bench | What it does | Figures | Time, one tt run |
 |---|---|---|---|
-| top_run | the whole circuit from enable in fast mode, 6.5 µs, at the code it finds itself | vref_mean_v, valid_time_us, valid_error_mv | 72 s |
-| top_tc | VREF at 0, 27 and 85 °C at the code and at both neighbours, 10.1 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv | about 250 s |
-| top_modes | fast-mode valid, then three slow frames after the change, 35.5 µs | mode_delta_mv, idd_fast_ua, idd_slow_ua | 99 s |
-| top_line | fast mode with vdd at 1.08, 1.2 and 1.32 V in one 9.5 µs run | line_mv_per_v | 91 s |
-| top_restart | enable off for 50 ns and for 1 µs after valid, 12 µs | restart_valid_time_us, restart_valid_error_mv | 142 s |
-| top_noise | vref_core held in phase 2, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 14 s |
-| core_start | supply ramps of 1 and 100 µs from en = 0, bias core and unit row | unit_current_ua, bias_ok_us | 13 s (both ramps) |
-| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, with the switches and loads | pm_deg, a0_db | 3.5 s |
-| unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
-| seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | under 1 s |
+| top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
+| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 653 s |
+| top_modes | fast-mode valid, then slow frames after the change, 45.5 µs | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv | 196 s |
+| top_slow | slow mode at the code at 0, 27 and 85 °C and at 1.08 and 1.32 V | slow_box_tc_ppm, slow_line_mv_per_v | 664 s |
+| top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 185 s |
+| top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 303 s |
+| top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 90 s |
+| trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 22 s |
+| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row | unit_current_ua, bias_ok_us | 26 s (both ramps) |
+| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, with vref_core's blocks and the load | pm_deg, a0_db | 15 s |
+| unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand; no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
+| seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s |
+| seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 133 s |
 
 ## How the trim code is found
 
