@@ -204,7 +204,7 @@ last column and are schematic unless they say "extracted".
      - Box TC and line in both modes at seven temperatures did not fit the CPU budget.
      - Slow mode runs at the found code only, at 0, 27 and 85 °C and at both supply ends, at the three
        corners and not on the mismatch samples.
-     - CI time printed by .ci/run (RESULT_R19).
+     - CI time printed by .ci/run (run: 1392 s in the fresh clone of e95823b).
 
 Review of the shorter hold pulse
 --------------------------------

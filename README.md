@@ -21,7 +21,7 @@ One diode-connected npn13G2 is fed 8 µA in phase 1 and 1 µA in phase 2 by nine
 
 ## Results
 
-The table comes from `signoff run signoff/vref.toml` in the working copy, on the sources of commit 22c397f except for the order of the project's own rows, before a fresh-clone run. The capacitor array is drawn and extracted, every other block is schematic with estimated wire loads, and the trim code of every whole-circuit bench is the model's. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from fixed-seed samples at tt. That run's verdict was SIGNOFF FAIL only because two pending rows had nothing left under them; they are removed. The ripple row is missed and stands in signoff/pending with the stretch row of noise.
+The table comes from the `signoff run signoff/vref.toml` that `.ci/run` made in a fresh clone of commit e95823b on 2026-12-23 (CI time 1392 s, exit 0), and was written by `make datasheet` from that run. The capacitor array is drawn and extracted, every other block is schematic with estimated wire loads, and the trim code of every whole-circuit bench is the model's. Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C) and fast_hot (ff, 1.32 V, 85 °C) unless it names fewer corners, and the mismatch rows come from fixed-seed samples at tt. The verdict was SIGNOFF OPEN: the ripple row is missed and stands in signoff/pending, and the stretch row of noise is missed. The same run gave SIGNOFF PASS for signoff/cap_array.toml (DRC, LVS, extraction and the ratio row of the array alone), and all three planted faults of vref.toml were caught.
 
 | Row | Limit | Worst | Unit | Where | Status | Figure from |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ The table comes from `signoff run signoff/vref.toml` in the working copy, on the
 | Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59283 | V | tt sample 1 | pass | extracted |
 | OTA phase margin in every feedback configuration | at least 45 | 60.956 | deg | fast_hot | pass | extracted |
 | Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | pass | schematic |
-| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | 0.12016 | mV | fast_hot | pass | extracted |
-| Model mean VREF against the transistors | at most 2 | 0.77703 | mV | slow_cold | pass | extracted |
+| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | 0.12016 | mV | fast_hot | pass | model against extracted |
+| Model mean VREF against the transistors | at most 2 | 0.77703 | mV | slow_cold | pass | model against extracted |
 | Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | pass | RTL |
 | Least dead time between the phases | at least 2 | 2 | clocks | tt | pass | RTL |
 | Sequencer setup slack, slow corner, 5 % derate | at least 0 | 3.6803 | ns | tt | pass | layout flow |
@@ -146,18 +146,18 @@ The times are the wall time of one run at tt in the sign-off run named under Res
 | Bench | What it does | Figures | Time, one tt run |
 |---|---|---|---|
 | top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
-| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 653 s |
-| top_modes | fast-mode valid, then slow frames after the change, 45.5 µs | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv | 196 s |
-| top_slow | slow mode at the code at 0, 27 and 85 °C and at 1.08 and 1.32 V | slow_box_tc_ppm, slow_line_mv_per_v | 664 s |
-| top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 185 s |
-| top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 303 s |
-| top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 90 s |
-| trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 22 s |
-| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row | unit_current_ua, bias_ok_us | 26 s (both ramps) |
-| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, with vref_core's blocks and the load | pm_deg, a0_db | 15 s |
+| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 616 s |
+| top_modes | fast-mode valid, then slow frames after the change, 45.5 µs | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv | 189 s |
+| top_slow | slow mode at the code at 0, 27 and 85 °C and at 1.08 and 1.32 V | slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
+| top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 177 s |
+| top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
+| top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 84 s |
+| trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 23 s |
+| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row | unit_current_ua, bias_ok_us | 25 s (both ramps) |
+| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, with vref_core's blocks and the load | pm_deg, a0_db | 13 s |
 | unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand; no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
 | seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s |
-| seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 133 s |
+| seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 122 s |
 
 ## How the trim code is found
 

@@ -63,15 +63,52 @@ In simulation the code comes from the error model (model/, and the project's REA
 
 ## Results
 
-> **Final run.** The results table of the final sign-off run goes here. `make datasheet SIGNOFF_RUN=<run folder>` writes it to build/datasheet/results.md, and its first line names the run folder and its commit.
+The table below is from the `signoff run signoff/vref.toml` that CI made in a fresh clone of commit e95823b (verdict SIGNOFF OPEN), written by `make datasheet`.
 
-Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C, worst-case resistor, capacitor and HBT models) and fast_hot (ff, 1.32 V, 85 °C, best-case models) unless it names fewer corners. The mismatch rows come from four fixed-seed samples at tt, and "Where" then names the sample. "Worst" is the value nearest to or furthest past the specification's limit.
+| Row | Limit | Worst | Unit | Where | Status | Figure from |
+|---|---|---|---|---|---|---|
+| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59218 | V | slow_cold | pass | extracted |
+| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 11.002 | ppm/C | fast_hot | pass | extracted |
+| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.2367 | mV | slow_cold | pass | extracted |
+| Enable to valid, fast mode, supply settled | at most 5 | 2.6371 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises | at most 1 | 0.74865 | mV | fast_hot | pass | extracted |
+| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.9366 | mV/V | fast_hot | pass | extracted |
+| Analog supply current, fast mode | at most 200 | 86.936 | uA | tt | pass | extracted |
+| Analog supply current, slow mode | at most 30 | 23.585 | uA | tt | pass | extracted |
+| Sampled output noise, an estimate from .noise | at most 1 | 3.7852 | mV rms | slow_cold | open (stretch) | extracted |
+| Best trim code over the fixed-seed mismatch run | at least 2, at most 13 | 9 |  | tt sample 15 | pass (stretch) | model |
+| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59313 | V | tt | pass | extracted |
+| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.59216 | V | slow_cold | pass | extracted |
+| Box temperature coefficient under mismatch | at most 60 | 8.7153 | ppm/C | tt sample 3 | pass | extracted |
+| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59283 | V | tt sample 1 | pass | extracted |
+| OTA phase margin in every feedback configuration | at least 45 | 60.956 | deg | fast_hot | pass | extracted |
+| Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | pass | schematic |
+| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | 0.12016 | mV | fast_hot | pass | model against extracted |
+| Model mean VREF against the transistors | at most 2 | 0.77703 | mV | slow_cold | pass | model against extracted |
+| Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | pass | RTL |
+| Least dead time between the phases | at least 2 | 2 | clocks | tt | pass | RTL |
+| Sequencer setup slack, slow corner, 5 % derate | at least 0 | 3.6803 | ns | tt | pass | layout flow |
+| Sequencer hold slack, fast corner, 5 % derate | at least 0 | 0.1059 | ns | tt | pass | layout flow |
+| Sequencer routing violations | at most 0 | 0 |  | tt | pass | layout flow |
+| Box temperature coefficient in slow mode at the code found, 0, 27 and 85 C | at most 60 | 15.543 | ppm/C | fast_hot | pass | extracted |
+| Line sensitivity in slow mode at the code found, 1.08 and 1.32 V | at most 5 | 3.5549 | mV/V | fast_hot | pass | extracted |
+| Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.1371 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.75762 | mV | fast_hot | pass | extracted |
+| Enable to valid with the held OTA input starting at 0 V and at vdd, fast mode, the worse | at most 5 | 2.6371 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises, the held OTA input starting at 0 V and at vdd, the worse | at most 1 | 0.7542 | mV | fast_hot | pass | extracted |
+| OTA open-loop DC gain | at least 70 | 72.396 | dB | fast_hot | pass | extracted |
+| OTA open-loop DC gain at both ends of the supply and temperature ranges | at least 70 | 71.594 | dB | fast_hot temp=85 vdd=1.08 | pass | extracted |
+| OTA phase margin at both ends of the supply and temperature ranges | at least 45 | 59.646 | deg | fast_hot temp=85 vdd=1.08 | pass | extracted |
+| VREF ripple peak to peak in steady state, the worse of fast and slow mode | at most 0.3 | 1.7973 | mV | fast_hot | open | extracted |
+
+Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C, worst-case resistor, capacitor and HBT models) and fast_hot (ff, 1.32 V, 85 °C, best-case models) unless it names fewer corners. The mismatch rows come from four fixed-seed samples at tt (twenty for the best trim code), and "Where" then names the sample. "Worst" is the value nearest to or furthest past the specification's limit.
 
 | Figure from | Meaning |
 |---|---|
 | extracted | a bench of the whole circuit or of the OTA loop, with the capacitor array drawn and extracted and every other block schematic with estimated wire loads |
 | schematic | a block bench on the schematic |
 | model | the trim model |
+| model against extracted | the model's code or VREF, judged against the whole circuit on the extracted array |
 | RTL | the sequencer's RTL testbench |
 | layout flow | the sequencer's layout flow |
 
@@ -79,7 +116,7 @@ A row is open when it is missed or not measured and stands among the project's o
 
 ## Curves
 
-> **Final run.** The three plots below are redrawn from the final run by the same command. Each one names its run and commit at its foot, and each comes from the extracted capacitor array with every other block schematic.
+The three plots come from the records of the same run, drawn by the same command. Each one names its run and commit at its foot, and each comes from the extracted capacitor array with every other block schematic.
 
 ![Settled VREF against temperature](img/vref_temperature.png)
 
