@@ -235,3 +235,29 @@ def test_check_parameters_rejects_a_bad_set(change):
     change(parameters)
     with pytest.raises(vm.ModelInputError):
         vm.check_parameters(parameters)
+
+
+# the decks' entry
+
+def test_deck_code_reads_measured_points_and_the_corner_temperature(tmp_path):
+    from model import deck_code
+    measured = deck_code.measured_points(["0:0.751:0.701", "85:0.655:0.5887"])
+    assert measured == {"vbe8": {0.0: 0.751, 85.0: 0.655}, "vbe1": {0.0: 0.701, 85.0: 0.5887}}
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.option seed=1\n.temp 85\n.param vdd=1.32\n")
+    assert deck_code.corner_temperature(deck) == 85.0
+
+
+@pytest.mark.parametrize("arguments", [[], ["0:0.751"], ["0:0.751:x"], ["85;0.655;0.5887"]])
+def test_deck_code_rejects_unreadable_points(arguments):
+    from model import deck_code
+    with pytest.raises(vm.ModelInputError):
+        deck_code.measured_points(arguments)
+
+
+def test_deck_code_needs_a_temperature_line(tmp_path):
+    from model import deck_code
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.param vdd=1.2\n")
+    with pytest.raises(vm.ModelInputError):
+        deck_code.corner_temperature(deck)
