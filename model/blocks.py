@@ -11,12 +11,13 @@ import re
 import subprocess
 from pathlib import Path
 
+from model.vref_model import load_parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 
 TEMPERATURES = [0, 14, 27, 42, 56, 70, 85]
 SC_TEMPERATURES = [0, 42, 85]
 PLATES = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "y"]
-NGSPICE_STEPS = 5000
 TIMEOUT_S = 600
 
 OPTIONS = ".option reltol=1e-4 method=gear"
@@ -109,7 +110,7 @@ def capacitor_deck():
 VDD vld 0 {{vdd}}
 VX x 0 dc 0 ac 0
 {sources}
-XCAP x y_n {plates.split()[0]} {' '.join(plates.split()[1:])} 0 cap_array
+XCAP x y_n {plates} 0 cap_array
 VXW xw 0 dc 0 ac 1
 {wire}
 VREF vref 0 dc 0.6 ac 0
@@ -274,8 +275,9 @@ def simulate(header_path, netlist_path, folder):
             raise BlockError(f"capacitors: c_{plate} missing")
         caps[plate] = values[0.0]
 
-    vbe8 = dict(zip(TEMPERATURES, by_temperature(emitter, "vbe8", "emitter")))
-    vbe1 = dict(zip(TEMPERATURES, by_temperature(emitter, "vbe1", "emitter")))
+    vbe8_v = by_temperature(emitter, "vbe8", "emitter")
+    vbe1_v = by_temperature(emitter, "vbe1", "emitter")
+    vbe8, vbe1 = dict(zip(TEMPERATURES, vbe8_v)), dict(zip(TEMPERATURES, vbe1_v))
     middle = SC_TEMPERATURES[len(SC_TEMPERATURES) // 2]
     cb = caps["vbe"] + caps["tp3"]
     start = (caps["ca"] * vbe8[middle] + cb * (vbe8[middle] - vbe1[middle])) / caps["cf"] + 1e-3
@@ -283,8 +285,8 @@ def simulate(header_path, netlist_path, folder):
 
     parameters = {
         "temperatures_c": TEMPERATURES,
-        "vbe8_v": by_temperature(emitter, "vbe8", "emitter"),
-        "vbe1_v": by_temperature(emitter, "vbe1", "emitter"),
+        "vbe8_v": vbe8_v,
+        "vbe1_v": vbe1_v,
         "vcm_v": by_temperature(emitter, "vcm", "emitter"),
         "a0_db": by_temperature(emitter, "a0_db", "emitter"),
         "sc_code": 8,
@@ -300,3 +302,11 @@ def simulate(header_path, netlist_path, folder):
 
 def write_parameters(parameters, path):
     Path(path).write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+def parameters_for_run(header_path, netlist_path, folder):
+    """Simulate the blocks in folder/model_blocks, keep the parameters in folder, and read them back checked."""
+    folder = Path(folder)
+    path = folder / "model_parameters.json"
+    write_parameters(simulate(header_path, netlist_path, folder / "model_blocks"), path)
+    return load_parameters(path)

@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks  # noqa: E402
-from model.vref_model import ModelInputError, Reference, load_parameters, predict  # noqa: E402
+from model.vref_model import ModelInputError, Reference, predict  # noqa: E402
 
 
 def corner_temperature(deck):
@@ -44,10 +44,8 @@ def main(argv):
         raise ModelInputError("usage: deck_code.py LOW HIGH TEMP:VBE8:VBE1 ...")
     low, high = int(argv[0]), int(argv[1])
     folder = Path.cwd()
-    parameters = blocks.simulate(folder / "run.sp", folder / "cells.spice", folder / "model_blocks")
-    blocks.write_parameters(parameters, folder / "model_parameters.json")
     measured = measured_points(argv[2:])
-    reference = Reference(load_parameters(folder / "model_parameters.json"), measured)
+    reference = Reference(blocks.parameters_for_run(folder / "run.sp", folder / "cells.spice", folder), measured)
     temperature = corner_temperature(folder / "run.sp")
     figures = predict(reference, temperature, codes=range(low, high + 1))
     code = figures["best_code"]

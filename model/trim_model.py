@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks  # noqa: E402
-from model.vref_model import ModelInputError, Reference, load_parameters, predict  # noqa: E402
+from model.vref_model import ModelInputError, Reference, predict  # noqa: E402
 
 
 def environment(name):
@@ -24,10 +24,8 @@ def environment(name):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     temperature = float(environment("SIGNOFF_TEMP"))
-    parameters = blocks.simulate(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                                 folder / "model_blocks")
-    blocks.write_parameters(parameters, folder / "model_parameters.json")
-    reference = Reference(load_parameters(folder / "model_parameters.json"))
+    reference = Reference(blocks.parameters_for_run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                                                    folder))
     figures = predict(reference, temperature)
     for name in ("best_code", "model_vref_v", "model_box_tc_ppm", "model_gain_mv", "model_s3_mv",
                  "model_held_input_mv", "model_input_coupling_mv", "model_hold_mv", "model_ktc_noise_mv"):

@@ -394,34 +394,33 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
-def draw_temperature(run, temperature, path):
+def draw_lines(run, bench, lines, xlabel, title, path):
+    """One curve a corner, VREF in mV against xlabel, with the run named at the foot."""
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
-    for corner, (code, means) in temperature.items():
-        tc = vm.box_tc_ppm(vm.TC_TEMPERATURES, means)
-        axes.plot(vm.TC_TEMPERATURES, means * 1e3, marker="o", label=f"{corner}, code {code}, {tc:.1f} ppm/°C")
-    axes.set_xlabel("temperature (°C)")
+    for x, values, label in lines:
+        axes.plot(x, values * 1e3, marker="o", label=label)
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("Settled VREF against temperature, fast mode, at the code found")
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend(fontsize="small")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, run, "top_tc")
+    footer(figure, run, bench)
     save(figure, path)
+
+
+def draw_temperature(run, temperature, path):
+    lines = [(vm.TC_TEMPERATURES, means,
+              f"{corner}, code {code}, {vm.box_tc_ppm(vm.TC_TEMPERATURES, means):.1f} ppm/°C")
+             for corner, (code, means) in temperature.items()]
+    draw_lines(run, "top_tc", lines, "temperature (°C)",
+               "Settled VREF against temperature, fast mode, at the code found", path)
 
 
 def draw_supply(run, supply, path):
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
-    for corner, (supplies, values) in supply.items():
-        slope = vm.line_mv_per_v(supplies, values)
-        axes.plot(supplies, values * 1e3, marker="o", label=f"{corner}, {slope:.2f} mV/V")
-    axes.set_xlabel("vdd (V)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("Settled VREF against the analog supply, fast mode")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize="small")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(figure, run, "top_line")
-    save(figure, path)
+    lines = [(supplies, values, f"{corner}, {vm.line_mv_per_v(supplies, values):.2f} mV/V")
+             for corner, (supplies, values) in supply.items()]
+    draw_lines(run, "top_line", lines, "vdd (V)", "Settled VREF against the analog supply, fast mode", path)
 
 
 def draw_start(run, start, path):
