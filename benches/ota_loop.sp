@@ -1,76 +1,54 @@
 * ota_loop: OTA loop gain in its three feedback configurations, fast and slow mode
-.include $ROOT/spice/vref_load.spice
+.include $ROOT/spice/vref_core.spice
+.include $ROOT/benches/include/vref_load.spice
+.include $ROOT/benches/include/trim_bits.spice
 
-* Loop gain is found by Tian's method. Each loop is broken at the OTA output by a
-* zero-volt source (vz*) and driven once by it and once by a current (iz*) into
-* the same node, so the loads on the output stay in place.
+* Loop gain is found by Tian's method. Each configuration is vref_core's own netlist with its
+* loop opened between the OTA output (oa) and the node that the switches see (out) by a zero-volt
+* source (vz*), driven once by it and once by a current (iz*) into the same node, so the loads on
+* the output stay in place. The controls are static levels and vref drives its load.
 
-* One copy of vref_core's blocks, CH, wire loads and the load on vref, with the OTA
-* output brought out as oa apart from the node out that the switches see
-.subckt loop_core vdd vld vss fast_in p1_in p1e_in p2_in hold_in i8_in i1_in oa out x vref
-
-* controls
-XDRV vdd vss vdd fast_in vdd vss vss vdd p1_in p1e_in vss p2_in hold_in i8_in i1_in
-+ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
-+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers
-
-* bias and emitter stage
-XBIAS vdd vss en enb fast fastb vb ib vcm bias_ok bias_core
-XROW vdd vss vb vbe i8 i8b i1 i1b unit_row
-
-* amplifier and switched-capacitor network
-XOTA vdd vss y x oa ib en enb p1 p1b ota
-XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
-+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
-XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array
-
-* hold capacitor and the load on vref
-XCH vref vss cap_cmim w=25.8u l=25.8u
-XLOAD vld vss vref vref_load
-
-* estimated wire loads
-XWX x vss cparasitic c=20f
-XWY y vss cparasitic c=20f
-XWVBE vbe vss cparasitic c=40f
-XWOUT out vss cparasitic c=20f
-XWVB vb vss cparasitic c=30f
-XWCA ca vss cparasitic c=10f
-XWCF cf vss cparasitic c=10f
-XWVCM vcm vss cparasitic c=20f
-
-* DC paths for the held nodes, open above a few hertz
-* y holds what S7 sampled from vcm, and vref what S6 last took from out. Without
-* the second path the operating point fails at fast_hot.
-LY vcm y 1e9
-LV out vref 1e9
-.ends loop_core
-
-* supplies and mode
-.param fast_level={vdd}
+* supplies, mode and a mid-range trim code
+.param code=9 fast_level={vdd}
 vsupply vdd 0 {vdd}
 vload vld 0 {vdd}
 vfast fast_in 0 {fast_level}
-
-* trim code 9 (1001), mid-range, is wired in loop_core
+vt0 t0 0 {vdd*bit(code,0)}
+vt1 t1 0 {vdd*bit(code,1)}
+vt2 t2 0 {vdd*bit(code,2)}
+vt3 t3 0 {vdd*bit(code,3)}
 
 * phase 1: p1 and p1e high, S7 open, unity feedback through S3, eight units on vbe
-xcore1 vdd vld 0 fast_in vdd vdd 0 0 vdd 0 oa1 ob1 x1 vref1 loop_core
+xcore1 vdd 0 vdd fast_in t0 t1 t2 t3 vdd vdd 0 0 0 vdd 0 ok1 vref1 oa1 ob1 vref_core_open
+xload1 vld 0 vref1 vref_load
 vz1 ob1 oa1 dc 0 ac 0
 iz1 0 oa1 dc 0 ac 0
 
 * phase 2 late: CF through S5, CH and the load through S6, the centre unit on vbe
-xcore2 vdd vld 0 fast_in 0 0 vdd vdd 0 vdd oa2 ob2 x2 vref2 loop_core
+xcore2 vdd 0 vdd fast_in t0 t1 t2 t3 0 0 0 vdd vdd 0 vdd ok2 vref2 oa2 ob2 vref_core_open
+xload2 vld 0 vref2 vref_load
 vz2 ob2 oa2 dc 0 ac 0
 iz2 0 oa2 dc 0 ac 0
 ldc2 ob2 l2 1e9
-vofs2 l2 x2 0.2
+vofs2 l2 xcore2.x 0.2
 
 * phase 2 before hold
-xcore3 vdd vld 0 fast_in 0 0 vdd 0 0 vdd oa3 ob3 x3 vref3 loop_core
+xcore3 vdd 0 vdd fast_in t0 t1 t2 t3 0 0 0 vdd 0 0 vdd ok3 vref3 oa3 ob3 vref_core_open
+xload3 vld 0 vref3 vref_load
 vz3 ob3 oa3 dc 0 ac 0
 iz3 0 oa3 dc 0 ac 0
 ldc3 ob3 l3 1e9
-vofs3 l3 x3 0.2
+vofs3 l3 xcore3.x 0.2
+
+* DC paths for the held nodes, open above a few hertz
+* y holds what S7 sampled from vcm, and vref what S6 last took from out. Without
+* the second path the operating point fails at fast_hot.
+ly1 xcore1.vcm xcore1.y 1e9
+ly2 xcore2.vcm xcore2.y 1e9
+ly3 xcore3.vcm xcore3.y 1e9
+lv1 ob1 vref1 1e9
+lv2 ob2 vref2 1e9
+lv3 ob3 vref3 1e9
 
 .control
 set num_threads=1

@@ -1,42 +1,11 @@
 vref top_modes: fast-mode valid, then the slow leg from there, at the trim code found in this run
-.include $ROOT/spice/vref_core.spice
-.include $ROOT/benches/include/sequencer.spice
-.include $ROOT/spice/vref_load.spice
-.include $ROOT/spice/vref_top.spice
+.include $ROOT/benches/include/stimulus.spice
 
-.param code=8
-.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
-.param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
-
-* fast mode until 4.7 us, then slow; two settled slow frames follow the one that takes the change
-.param tslow=4.7u
-
-* supplies, ramped and settled before enable
-VDD vdd_src 0 PWL(0 0 100n {vdd})
-RVDD vdd_src vdd 1
-VDVDD dvdd 0 PWL(0 0 100n {dvdd})
-VLD vld 0 PWL(0 0 100n {vdd})
-RH1 dvdd half 100k
-RH2 half 0 100k
-
-* firmware pins through 1 kOhm, 1 ns edges
-VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
-VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd})
-VFAST fast_src 0 PWL(0 {dvdd} {tslow} {dvdd} {tslow+1n} 0)
-VT0 t0_src 0 {dvdd*bit0}
-VT1 t1_src 0 {dvdd*bit1}
-VT2 t2_src 0 {dvdd*bit2}
-VT3 t3_src 0 {dvdd*bit3}
-RRST rst_src rst_n 1k
-REN enable_src enable 1k
-RFAST fast_src fast_mode 1k
-RT0 t0_src trim_in0 1k
-RT1 t1_src trim_in1 1k
-RT2 t2_src trim_in2 1k
-RT3 t3_src trim_in3 1k
-
-XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
-+ p1 p1e p2 hold bias_ok vref_top
+* fast mode until 4.2 us, then slow
+* The change is taken at the frame start near 4.4 us. A quiet slow frame and three with long hold
+* pulses follow, so the first short hold pulse falls near 54.4 us and the run ends after the two
+* frames that it and the next one hold.
+.param tslow=4.2u
 
 .control
 set wr_singlescale
@@ -52,7 +21,7 @@ source $ROOT/benches/include/trim_search.ngs
 alterparam code=$code
 reset
 option temp=$corner_temp
-tran 1n 45.5u 0 2n
-wrdata top_modes.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(p1) v(hold) v(vref) i(vdd)
+tran 1n 75u 0 9n
+wrdata top_modes.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
 .endc
 .end

@@ -1,39 +1,5 @@
 vref top_run: whole circuit from enable, fast mode, at the trim code found in this run
-.include $ROOT/spice/vref_core.spice
-.include $ROOT/benches/include/sequencer.spice
-.include $ROOT/spice/vref_load.spice
-.include $ROOT/spice/vref_top.spice
-
-.param code=8
-.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
-.param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
-
-* supplies, ramped and settled before enable
-VDD vdd_src 0 PWL(0 0 100n {vdd})
-RVDD vdd_src vdd 1
-VDVDD dvdd 0 PWL(0 0 100n {dvdd})
-VLD vld 0 PWL(0 0 100n {vdd})
-RH1 dvdd half 100k
-RH2 half 0 100k
-
-* firmware pins through 1 kOhm, 1 ns edges
-VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
-VEN enable_src 0 PWL(0 0 300n 0 301n {dvdd})
-VFAST fast_src 0 {dvdd}
-VT0 t0_src 0 {dvdd*bit0}
-VT1 t1_src 0 {dvdd*bit1}
-VT2 t2_src 0 {dvdd*bit2}
-VT3 t3_src 0 {dvdd*bit3}
-RRST rst_src rst_n 1k
-REN enable_src enable 1k
-RFAST fast_src fast_mode 1k
-RT0 t0_src trim_in0 1k
-RT1 t1_src trim_in1 1k
-RT2 t2_src trim_in2 1k
-RT3 t3_src trim_in3 1k
-
-XTOP vdd dvdd vld 0 rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
-+ p1 p1e p2 hold bias_ok vref_top
+.include $ROOT/benches/include/stimulus.spice
 
 .control
 set wr_singlescale
@@ -49,8 +15,8 @@ source $ROOT/benches/include/trim_search.ngs
 alterparam code=$code
 reset
 option temp=$corner_temp
-tran 1n 6.5u 0 2n
-wrdata top_run.txt v(dvdd) v(enable) v(valid) v(p1) v(p1e) v(p2) v(hold) v(vref) v(xtop.xcore.vbe)
-+ v(xtop.xcore.x) v(xtop.xcore.y) i(vdd)
+tran 1n 6.5u 0 9n
+wrdata top_run.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.p1e) v(xtop.p2) v(xtop.hold) v(vref)
++ v(xtop.xcore.xbody.vbe) v(xtop.xcore.xbody.x) v(xtop.xcore.xbody.y) i(vdd)
 .endc
 .end

@@ -106,7 +106,7 @@ def capacitor_deck():
     wire = core_line("XWX").replace(" x vss", " xw 0")
     ch = core_line("XCH").replace(" vref vss", " vref 0")
     return f"""
-.include {ROOT}/spice/vref_load.spice
+.include {ROOT}/benches/include/vref_load.spice
 VDD vld 0 {{vdd}}
 VX x 0 dc 0 ac 0
 {sources}
@@ -172,7 +172,7 @@ echo "model sc_vref {temperature} $&vref_2"
 """)
     wires = "\n".join(core_line(name) for name in ("XWX", "XWY", "XWVBE", "XWOUT", "XWVB", "XWVCM"))
     return f"""
-.include {ROOT}/spice/vref_load.spice
+.include {ROOT}/benches/include/vref_load.spice
 VDD vdd 0 {{vdd}}
 VP1 p1_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 230n 500n)
 VP1E p1e_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 220n 500n)

@@ -440,7 +440,7 @@ def draw_start(run, start, path):
     axes[1].set_ylim(-5, 5)
     axes[1].set_ylabel("vref − final (mV)")
 
-    names = ("v(enable)", "v(p1)", "v(p2)", "v(hold)", "v(valid)")
+    names = ("v(enable)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.hold)", "v(valid)")
     for offset, name in enumerate(names):
         axes[2].plot(micro, vm.column(waves, name) / (2 * half) + 1.3 * offset, lw=0.8)
     axes[2].set_yticks([1.3 * offset + 0.5 for offset in range(len(names))], [name[2:-1] for name in names])

@@ -26,7 +26,7 @@ def main(folder, picture):
     figures = vm.measure_top_run(folder)
     time = vm.column(waves, "time")
     half = vm.logic_level(waves, "v(dvdd)")
-    starts = vm.crossings(time, vm.column(waves, "v(p1)"), half)
+    starts = vm.crossings(time, vm.column(waves, "v(xtop.p1)"), half)
     valid_at = figures["valid_time_us"] * 1e-6 + vm.first_crossing(time, vm.column(waves, "v(enable)"), half)
     current = vm.frame_mean(time, supply_current(waves), starts, valid_at, time[-1], frames=2)
 
@@ -41,10 +41,10 @@ def main(folder, picture):
     axes[0].axhline(figures["vref_mean_v"], color="grey", lw=0.5)
     axes[0].set_ylabel("V")
     axes[0].legend(loc="lower right")
-    axes[1].plot(micro, vm.column(waves, "v(xtop.xcore.vbe)"), label="vbe")
+    axes[1].plot(micro, vm.column(waves, "v(xtop.xcore.xbody.vbe)"), label="vbe")
     axes[1].set_ylabel("V")
     axes[1].legend(loc="lower right")
-    for offset, name in enumerate(("v(p1)", "v(p2)", "v(hold)", "v(valid)")):
+    for offset, name in enumerate(("v(xtop.p1)", "v(xtop.p2)", "v(xtop.hold)", "v(valid)")):
         axes[2].plot(micro, vm.column(waves, name) / (2 * half) + 1.2 * offset, label=name[2:-1])
     axes[2].set_yticks([])
     axes[2].legend(loc="upper left", ncol=4, fontsize="small")

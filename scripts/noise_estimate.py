@@ -201,17 +201,17 @@ def leaves(names):
 def block(name):
     """Block of one generator: ota, bias, emitter, x_switch, hold_switch or rest."""
     parts = name.split(".")
-    if len(parts) > 2 and parts[1] == "xcore":
-        if parts[2] == "xota":
+    if len(parts) > 3 and parts[1:3] == ["xcore", "xbody"]:
+        if parts[3] == "xota":
             return "ota"
-        if parts[2] == "xbias":
+        if parts[3] == "xbias":
             return "bias"
-        if parts[2] == "xrow":
+        if parts[3] == "xrow":
             return "emitter"
-        if parts[2] == "xsw" and len(parts) > 3:
-            if parts[3] in ("xs3n", "xs3p", "xd3n", "xd3p"):
+        if parts[3] == "xsw" and len(parts) > 4:
+            if parts[4] in ("xs3n", "xs3p", "xd3n", "xd3p"):
                 return "x_switch"
-            if parts[3] in ("xs6n", "xs6p"):
+            if parts[4] in ("xs6n", "xs6p"):
                 return "hold_switch"
     return "rest"
 
@@ -239,11 +239,64 @@ def read_meta(path):
                 meta.setdefault(fields[0], {})[fields[1]] = [float(value) for value in fields[2:]]
             except ValueError:
                 raise RecordError(f"{path}: garbled line '{line}'") from None
+        elif len(fields) == 2 and fields[0] == "vref_work":
+            try:
+                meta["vref_work"] = float(fields[1])
+            except ValueError:
+                raise RecordError(f"{path}: garbled line '{line}'") from None
+    if "vref_work" not in meta:
+        raise RecordError(f"{path} has no vref_work")
     for mode in MODES:
-        for key in ("temp", "c_x", "c_f", "c_h"):
+        for key in ("temp", "c_x", "c_f", "c_h", "op1", "op2"):
             if key not in meta.get(mode, {}):
                 raise RecordError(f"{path} has no {key} for {mode}")
+        for key in ("op1", "op2"):
+            if len(meta[mode][key]) != 5:
+                raise RecordError(f"{path}: {mode} {key} needs x, y, out, vcm and vref")
     return meta
+
+
+# Working levels of the operating points, in volts. x sits on y plus the OTA's own offset, which
+# auto-zero cancels, so x - y is only held to the size of an offset. Outside these the spectra
+# belong to some other circuit, and the estimate is refused.
+LEVELS = {
+    "y on vcm": 2e-3,
+    "x on y": 30e-3,
+    "x, phase 1 to phase 2": 5e-3,
+    "out on x in phase 1": 2e-3,
+    "out at vref in phase 2": 5e-3,
+    "vref held": 5e-3,
+}
+
+
+def check_levels(meta, mode):
+    """Refuse an operating point away from the working levels; return the worst distance from each."""
+    work = meta["vref_work"]
+    names = ("x", "y", "out", "vcm", "vref")
+    first = dict(zip(names, meta[mode]["op1"]))
+    second = dict(zip(names, meta[mode]["op2"]))
+    distances = {
+        "y on vcm": max(abs(first["y"] - first["vcm"]), abs(second["y"] - second["vcm"])),
+        "x on y": max(abs(first["x"] - first["y"]), abs(second["x"] - second["y"])),
+        "x, phase 1 to phase 2": abs(second["x"] - first["x"]),
+        "out on x in phase 1": abs(first["out"] - first["x"]),
+        "out at vref in phase 2": abs(second["out"] - work),
+        "vref held": max(abs(first["vref"] - work), abs(second["vref"] - work)),
+    }
+    for name, distance in distances.items():
+        if not math.isfinite(distance) or distance > LEVELS[name]:
+            raise RecordError(f"{mode}: operating point off its working level, {name} by {distance * 1e3:.3g} mV "
+                              f"(op1 {meta[mode]['op1']}, op2 {meta[mode]['op2']})")
+    return distances
+
+
+def check_log(path):
+    """The deck's log must show no operating point that ngspice reached through its transient fallback."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    if "transient op started" in path.read_text(errors="replace").lower():
+        raise RecordError(f"{path}: an operating point converged only through the transient fallback")
 
 
 def transfer(folder, phase, injection, mode, output):
@@ -253,13 +306,14 @@ def transfer(folder, phase, injection, mode, output):
     frequency = column(names, data, "frequency", path).real
     response = column(names, data, output, path)
     if injection == "iny":
-        response = response / column(names, data, "v(xcore.y)", path)
+        response = response / column(names, data, "v(xcore.xbody.y)", path)
     return frequency, response
 
 
 def estimate(folder, mode, delay, meta):
     """Figures of one mode, in mV rms (and µV rms for the resistor checks)."""
     folder = Path(folder)
+    levels = check_levels(meta, mode)
     first_names, first = read_raw(folder / f"noise_p1_{mode}.raw")
     second_names, second = read_raw(folder / f"noise_p2_{mode}.raw")
     if first_names != second_names:
@@ -290,7 +344,7 @@ def estimate(folder, mode, delay, meta):
     # poly resistors must make noise
     resistors = {}
     for label, device in (("core", "xbias.xrc"), ("zero", "xota.xrz")):
-        name = f"onoise_n.xcore.{device}.nr1_body thermal noise"
+        name = f"onoise_n.xcore.xbody.{device}.nr1_body thermal noise"
         density = column(second_names, second, name)
         resistors[label] = 1e6 * math.sqrt(max(spectral_integral(frequency, density**2).real, 0.0))
         if not resistors[label] > 0:
@@ -333,6 +387,7 @@ def estimate(folder, mode, delay, meta):
     figures[f"y_residual_gain_{mode}"] = y_residual
     for label in checks:
         figures[f"phase_check_{label}_{mode}"] = checks[label]
+    figures[f"op_out_error_{mode}_mv"] = 1e3 * levels["out at vref in phase 2"]
     figures[f"rppd_core_{mode}_uv_rms"] = resistors["core"]
     figures[f"rppd_zero_{mode}_uv_rms"] = resistors["zero"]
     total = sum(parts[part] for part in ("ota", "bias", "emitter", "rest")) + ktc_x**2 + ktc_ch**2 + (y_residual * y_sigma) ** 2
@@ -348,6 +403,7 @@ def main():
     rtl = (ROOT / "rtl" / "vref_seq.sv").read_text()
     clock = clock_frequency((ROOT / "benches" / "include" / "sequencer.spice").read_text())
     delays = sample_interval(rtl, clock)
+    check_log(folder / "run.log")
     meta = read_meta(folder / "noise_meta.txt")
 
     print(f"sample_interval_fast_ns = {delays['fast'] * 1e9:.6g}")

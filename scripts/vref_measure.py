@@ -138,7 +138,37 @@ def settled_mean(time, signal, frame_starts, hold_falls, start, stop, frames, ho
     The means of the first and the last of those frames must agree within SETTLED_V, so that a window
     that is still moving fails rather than giving a figure.
     """
-    first, last = settled_window(frame_starts, hold_falls, start, stop, frames, holds_before)
+    window = settled_window(frame_starts, hold_falls, start, stop, frames, holds_before)
+    return window_mean(time, signal, frame_starts, window)
+
+
+def steady_window(frame_starts, hold_rises, hold_falls, start, stop, frames):
+    """Bounds of whole frames held by the short hold pulses that follow the long ones after start.
+
+    The first hold pulses after a start or a change are long (from the middle of phase 2) and later
+    ones short (the last quarter). The window begins at the first frame start after the first pulse
+    that is shorter than three quarters of the longest one after start, so it judges the steady
+    hold pulse. Without a long pulse and a short one after start it fails.
+    """
+    rises = np.asarray(hold_rises)
+    falls = np.asarray(hold_falls)
+    pulses = []
+    for rise in rises[(rises > start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if len(later):
+            pulses.append((rise, later[0]))
+    if not pulses:
+        raise MeasureError(f"no hold pulse between {start:g} and {stop:g} s")
+    widths = np.array([fall - rise for rise, fall in pulses])
+    short = np.nonzero(widths < 0.75 * widths.max())[0]
+    if len(short) == 0 or short[0] == 0:
+        raise MeasureError(f"no short hold pulse after a long one between {start:g} and {stop:g} s")
+    return frame_window(frame_starts, pulses[short[0]][1], stop, frames)
+
+
+def window_mean(time, signal, frame_starts, window):
+    """Mean over a window of whole frames, whose first and last frame means agree within SETTLED_V."""
+    first, last = window
     starts = np.asarray(frame_starts)
     inside = starts[(starts >= first) & (starts <= last)]
     early = time_average(time, signal, inside[0], inside[1])
@@ -208,8 +238,8 @@ def sample_shifts(waves, time, half, stop):
     Both are signed. x and y should move together, because the OTA's offset and vcm cancel only if
     y is the same at both samples.
     """
-    p1e_falls = crossings(time, column(waves, "v(p1e)"), half, rising=False)
-    hold_falls = crossings(time, column(waves, "v(hold)"), half, rising=False)
+    p1e_falls = crossings(time, column(waves, "v(xtop.p1e)"), half, rising=False)
+    hold_falls = crossings(time, column(waves, "v(xtop.hold)"), half, rising=False)
     pairs = [(fall, hold_falls[hold_falls > fall][0]) for fall in p1e_falls
              if np.any(hold_falls > fall) and hold_falls[hold_falls > fall][0] <= stop]
     if not pairs:
@@ -217,7 +247,7 @@ def sample_shifts(waves, time, half, stop):
     first, second = pairs[-1]
     shifts = {}
     for name in ("y", "x"):
-        node = column(waves, f"v(xtop.xcore.{name})")
+        node = column(waves, f"v(xtop.xcore.xbody.{name})")
         shifts[f"{name}_shift_mv"] = (float(np.interp(second, time, node)) - float(np.interp(first, time, node))) * 1e3
     return shifts
 
@@ -225,7 +255,7 @@ def sample_shifts(waves, time, half, stop):
 def measure_top_run(folder):
     waves, time, half, enable_time, valid_time = open_record(folder, "top_run.txt")
     vref = column(waves, "v(vref)")
-    starts = crossings(time, column(waves, "v(p1)"), half)
+    starts = crossings(time, column(waves, "v(xtop.p1)"), half)
     window = frame_window(starts, valid_time, time[-1], frames=2)
     final = time_average(time, vref, *window)
     at_valid = float(np.interp(valid_time, time, vref))
@@ -239,10 +269,17 @@ def measure_top_run(folder):
 
 
 def edges(waves):
+    """Rises of p1 (the frame starts) and falls of hold."""
+    return hold_edges(waves)[::2]
+
+
+def hold_edges(waves):
+    """Rises of p1, rises of hold and falls of hold."""
     half = logic_level(waves, "v(dvdd)")
     time = column(waves, "time")
-    return (crossings(time, column(waves, "v(p1)"), half),
-            crossings(time, column(waves, "v(hold)"), half, rising=False))
+    hold = column(waves, "v(xtop.hold)")
+    return (crossings(time, column(waves, "v(xtop.p1)"), half), crossings(time, hold, half),
+            crossings(time, hold, half, rising=False))
 
 
 def trim_code(waves, time_point):
@@ -262,20 +299,20 @@ TC_TEMPERATURES = (0, 14, 27, 42, 56, 70, 85)
 def measure_top_tc(folder):
     """Box TC of the code over seven temperatures, and the drift of the code and its neighbours from 0 to 85 C.
 
-    Each record runs one code from enable. Its mean is taken over the frames after the second hold pulse
-    that follows valid.
+    Each record runs one code from enable. Its mean is taken over the two frames after the fifth hold
+    pulse, the second short one, which are held by short pulses alone.
     """
     means = {}
     codes = {}
     names = [(temperature, 0) for temperature in TC_TEMPERATURES]
     names += [(temperature, offset) for temperature in (0, 85) for offset in (-1, 1)]
     for temperature, offset in names:
-        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
+        waves, time, _, enable_time, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
         codes[(temperature, offset)] = trim_code(waves, valid_time)
-        means[(temperature, offset)] = settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2,
-                                                    holds_before=2)
+        means[(temperature, offset)] = settled_mean(time, vref, starts, holds, enable_time, time[-1], frames=2,
+                                                    holds_before=5)
     code = codes[(27, 0)]
     for (temperature, offset), each in codes.items():
         if each != code + offset:
@@ -309,20 +346,24 @@ def model_error_mv(folder, code, means):
 
 
 def measure_top_modes(folder):
+    """Fast mode after valid against slow mode once its hold pulses are short, supply current and ripple in each."""
     waves, time, half, _, valid_time = open_record(folder, "top_modes.txt")
     vref = column(waves, "v(vref)")
     supply = -column(waves, "i(vdd)")
     change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
-    starts, holds = edges(waves)
+    starts, hold_rises, hold_falls = hold_edges(waves)
 
+    # the frame running at the change ends in fast mode, hold pulse and all
     fast = frame_window(starts, valid_time, change, frames=2)
-    slow = settled_window(starts, holds, change, time[-1], frames=2)
+    later = starts[starts > change]
+    if len(later) == 0:
+        raise MeasureError(f"no frame starts after the change at {change:g} s")
+    slow = steady_window(starts, hold_rises, hold_falls, later[0], time[-1], frames=2)
     fast_frame = (fast[1] - fast[0]) / 2
     if slow[1] - slow[0] < 20 * fast_frame:
         raise MeasureError(f"a {(slow[1] - slow[0]) / 2:g} s frame after the change is not a slow-mode frame")
-    slow_mean = settled_mean(time, vref, starts, holds, change, time[-1], frames=2)
     figures = {
-        "mode_delta_mv": abs(time_average(time, vref, *fast) - slow_mean) * 1e3,
+        "mode_delta_mv": abs(time_average(time, vref, *fast) - window_mean(time, vref, starts, slow)) * 1e3,
         "idd_fast_ua": time_average(time, supply, *fast) * 1e6,
         "idd_slow_ua": time_average(time, supply, *slow) * 1e6,
         "ripple_fast_mv": peak_to_peak(time, vref, *fast) * 1e3,
@@ -333,16 +374,14 @@ def measure_top_modes(folder):
 
 
 def slow_leg_mean(folder, filename):
-    """Mean VREF over the last two settled slow-mode frames of a record that starts in fast mode."""
-    waves, time, half, _, valid_time = open_record(folder, filename)
-    change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
-    starts, holds = edges(waves)
-    window = settled_window(starts, holds, change, time[-1], frames=2)
+    """Mean VREF and ripple over two steady frames of a record that runs in slow mode from enable."""
+    waves, time, _, enable_time, _ = open_record(folder, filename)
+    starts, hold_rises, hold_falls = hold_edges(waves)
+    window = steady_window(starts, hold_rises, hold_falls, enable_time, time[-1], frames=2)
     if window[1] - window[0] < 2 * 5e-6:
         raise MeasureError(f"{filename}: a {(window[1] - window[0]) / 2:g} s frame is not a slow-mode frame")
     vref = column(waves, "v(vref)")
-    mean = settled_mean(time, vref, starts, holds, change, time[-1], frames=2)
-    return mean, peak_to_peak(time, vref, *window)
+    return window_mean(time, vref, starts, window), peak_to_peak(time, vref, *window)
 
 
 SLOW_TEMPERATURES = (0, 27, 85)
@@ -407,7 +446,7 @@ def enable_starts(folder, filename, first=0):
     falls = crossings(time, enable, half, rising=False)
     if len(rises) <= first:
         raise MeasureError(f"{filename}: enable rose {len(rises)} times, {first + 1} or more needed")
-    starts = crossings(time, column(waves, "v(p1)"), half)
+    starts = crossings(time, column(waves, "v(xtop.p1)"), half)
     found = []
     for rise in rises[first:]:
         later = falls[falls > rise]

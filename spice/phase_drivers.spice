@@ -12,27 +12,26 @@ X1 a qb vdd vss phase_inv
 X2 qb q vdd vss phase_inv
 .ends phase_pair
 
-.subckt phase_drivers vdd vss en_in fast_in trim_in0 trim_in1 trim_in2 trim_in3
-+ p1_in p1e_in p1y_in p2_in hold_in i8_in i1_in
-+ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
-+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b
+.subckt phase_drivers vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1
++ en_d enb_d fast_d fastb_d trim0_d trim0b_d trim1_d trim1b_d trim2_d trim2b_d trim3_d trim3b_d
++ p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d i8_d i8b_d i1_d i1b_d
 
 * mode and trim
-XEN en_in en enb vdd vss phase_pair
-XFAST fast_in fast fastb vdd vss phase_pair
-XT0 trim_in0 t0 t0b vdd vss phase_pair
-XT1 trim_in1 t1 t1b vdd vss phase_pair
-XT2 trim_in2 t2 t2b vdd vss phase_pair
-XT3 trim_in3 t3 t3b vdd vss phase_pair
+XEN en en_d enb_d vdd vss phase_pair
+XFAST fast fast_d fastb_d vdd vss phase_pair
+XT0 trim0 trim0_d trim0b_d vdd vss phase_pair
+XT1 trim1 trim1_d trim1b_d vdd vss phase_pair
+XT2 trim2 trim2_d trim2b_d vdd vss phase_pair
+XT3 trim3 trim3_d trim3b_d vdd vss phase_pair
 
 * phases
-XP1 p1_in p1 p1b vdd vss phase_pair
-XP1E p1e_in p1e p1eb vdd vss phase_pair
-XP1Y p1y_in p1y p1yb vdd vss phase_pair
-XP2 p2_in p2 p2b vdd vss phase_pair
-XHOLD hold_in hold holdb vdd vss phase_pair
+XP1 p1 p1_d p1b_d vdd vss phase_pair
+XP1E p1e p1e_d p1eb_d vdd vss phase_pair
+XP1Y p1y p1y_d p1yb_d vdd vss phase_pair
+XP2 p2 p2_d p2b_d vdd vss phase_pair
+XHOLD hold hold_d holdb_d vdd vss phase_pair
 
 * unit gate enables
-XI8 i8_in i8 i8b vdd vss phase_pair
-XI1 i1_in i1 i1b vdd vss phase_pair
+XI8 i8 i8_d i8b_d vdd vss phase_pair
+XI1 i1 i1_d i1b_d vdd vss phase_pair
 .ends phase_drivers

@@ -1,10 +1,17 @@
 * vref_core: the analog core with CH and the estimated wire loads
 
 .subckt vref_core vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref
+XBODY vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref out out vref_core_open
+.ends vref_core
+
+* the core with the OTA output (oa) apart from the node that the switches and CF see (out)
+* vref_core ties the two. ota_loop opens the loop between them with its probe, so that the loop it
+* judges is this netlist and no copy of it.
+.subckt vref_core_open vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref oa out
 
 * controls
 XDRV vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1
-+ en_d enb_d fast_d fastb_d t0 t0b t1 t1b t2 t2b t3 t3b
++ en_d enb_d fast_d fastb_d trim0_d trim0b_d trim1_d trim1b_d trim2_d trim2b_d trim3_d trim3b_d
 + p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d i8_d i8b_d i1_d i1b_d phase_drivers
 
 * bias and emitter stage
@@ -12,9 +19,10 @@ XBIAS vdd vss en_d enb_d fast_d fastb_d vb ib vcm bias_ok bias_core
 XROW vdd vss vb vbe i8_d i8b_d i1_d i1b_d unit_row
 
 * amplifier and switched-capacitor network
-XOTA vdd vss y x out ib en_d enb_d p1_d p1b_d ota
+XOTA vdd vss y x oa ib en_d enb_d p1_d p1b_d ota
 XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
-+ p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
++ p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d
++ trim0_d trim0b_d trim1_d trim1b_d trim2_d trim2b_d trim3_d trim3b_d sc_switches
 XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array
 
 * hold capacitor, 1 pF MIM; a MOS capacitor would leak through its 2 nm oxide when hot
@@ -28,4 +36,4 @@ XWVBE vbe vss cparasitic c=40f
 XWOUT out vss cparasitic c=20f
 XWVB vb vss cparasitic c=30f
 XWVCM vcm vss cparasitic c=20f
-.ends vref_core
+.ends vref_core_open

@@ -1,14 +1,11 @@
-* vref_top: sequencer, analog core and the load on vref, as placed on the chip
+* vref_top: the sequencer and the analog core, as placed on the chip
 
-.subckt vref_top vdd dvdd vld vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
-+ p1 p1e p2 hold bias_ok
+.subckt vref_top vdd dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
 
 XSEQ dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 bias_ok
-+ en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 valid seq_digital
++ en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 valid vref_seq
 
 XCORE vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
-
-XLOAD vld vss vref vref_load
 
 * routes from the sequencer's buffers to the core
 XWEN en vss cparasitic c=10f

@@ -63,16 +63,7 @@ def test_trim_units_are_binary():
     assert [counts[f"tp{bit}"] for bit in range(4)] == [1, 2, 4, 8]
 
 
-DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if ".csparam" in path.read_text())
-
-
-def test_the_noise_deck_has_a_charge_equation():
-    assert {path.name for path in DECKS} >= {"top_noise.sp"}
-
-
-@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.name)
-def test_deck_units_match_the_array(deck):
-    counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
-    units = deck_units(deck.read_text())
-    assert units.get("ca_units") == counts["ca"]
-    assert units.get("cb0_units") == counts["vbe"]
+def test_no_deck_states_the_unit_counts():
+    # the decks measure the array, wiring included, rather than count its units
+    for deck in sorted((ROOT / "benches").rglob("*.sp*")):
+        assert not deck_units(deck.read_text()), deck.name

@@ -116,10 +116,10 @@ def frames(time, stop=None):
         "v(dvdd)": np.full_like(time, high),
         "v(enable)": np.where(time >= 0.3e-6, high, 0.0),
         "v(valid)": np.where(time >= 4.45e-6, high, 0.0),
-        "v(p1)": np.where(running & (offset < 0.45e-6), high, 0.0),
-        "v(p1e)": np.where(running & (offset < 0.4e-6), high, 0.0),
-        "v(p2)": np.where(running & (offset >= 0.5e-6) & (offset < 0.95e-6), high, 0.0),
-        "v(hold)": np.where(running & (offset >= 0.8e-6) & (offset < 0.9e-6), high, 0.0),
+        "v(xtop.p1)": np.where(running & (offset < 0.45e-6), high, 0.0),
+        "v(xtop.p1e)": np.where(running & (offset < 0.4e-6), high, 0.0),
+        "v(xtop.p2)": np.where(running & (offset >= 0.5e-6) & (offset < 0.95e-6), high, 0.0),
+        "v(xtop.hold)": np.where(running & (offset >= 0.8e-6) & (offset < 0.9e-6), high, 0.0),
     }
 
 
@@ -154,9 +154,9 @@ def write_top_run(folder, base):
     time = timeline(7.6e-6)
     columns = {"time": time, **frames(time)}
     columns["v(vref)"] = vref_at(base, 27) * (1 - np.exp(-np.clip(time - 1.4e-6, 0, None) / 0.5e-6))
-    columns["v(xtop.xcore.vbe)"] = np.full_like(time, 0.72)
-    columns["v(xtop.xcore.x)"] = np.full_like(time, 0.401)
-    columns["v(xtop.xcore.y)"] = np.full_like(time, 0.4)
+    columns["v(xtop.xcore.xbody.vbe)"] = np.full_like(time, 0.72)
+    columns["v(xtop.xcore.xbody.x)"] = np.full_like(time, 0.401)
+    columns["v(xtop.xcore.xbody.y)"] = np.full_like(time, 0.4)
     columns["i(vdd)"] = np.full_like(time, -87e-6)
     write_wave(os.path.join(folder, "top_run.txt"), columns)
 

@@ -178,13 +178,13 @@ def test_leaves_skip_totals_and_keep_repeated_names():
     names = [
         "frequency",
         "onoise_spectrum",
-        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos",
-        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_flicker",
-        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_flicker",
-        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_idid",
-        "onoise_q.xcore.xrow.xq.qnpn13g2",
-        "onoise_q.xcore.xrow.xq.qnpn13g2_ic",
-        "onoise_n.xcore.xsw.xs3n.nsg13_lv_nmos_idid",
+        "onoise_n.xcore.xbody.xota.xm1.nsg13_lv_pmos",
+        "onoise_n.xcore.xbody.xota.xm1.nsg13_lv_pmos_flicker",
+        "onoise_n.xcore.xbody.xota.xm1.nsg13_lv_pmos_flicker",
+        "onoise_n.xcore.xbody.xota.xm1.nsg13_lv_pmos_idid",
+        "onoise_q.xcore.xbody.xrow.xq.qnpn13g2",
+        "onoise_q.xcore.xbody.xrow.xq.qnpn13g2_ic",
+        "onoise_n.xcore.xbody.xsw.xs3n.nsg13_lv_nmos_idid",
     ]
     assert estimate.leaves(names) == [3, 4, 5, 7, 8]
     assert [estimate.block(names[index]) for index in (3, 7, 8)] == ["ota", "emitter", "x_switch"]
@@ -198,12 +198,29 @@ def test_generators_that_do_not_add_up_fail():
         estimate.check_sum(names, np.array([[1.0, 10.0, 3.0, 4.0]]), "bad")
 
 
+# operating points: x, y, out, vcm and vref at the working levels of phase 1 and phase 2
+WORKING = {"op1": [0.405, 0.404, 0.405, 0.404, 0.600], "op2": [0.405, 0.404, 0.600, 0.404, 0.600]}
+
+
+def working_meta(**changes):
+    points = {key: list(values) for key, values in WORKING.items()}
+    for key, (index, value) in changes.items():
+        points[key][index] = value
+    return {"vref_work": 0.6, "fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12], **points}}
+
+
 def test_meta_must_be_complete(tmp_path):
     meta = tmp_path / "noise_meta.txt"
-    lines = [f"{mode} {key} {value}" for mode in estimate.MODES for key, value in (("temp", 27), ("c_x", 1e-12), ("c_f", 2e-13), ("c_h", 1e-12))]
+    keys = (("temp", "27"), ("c_x", "1e-12"), ("c_f", "2e-13"), ("c_h", "1e-12"),
+            ("op1", " ".join(map(str, WORKING["op1"]))), ("op2", " ".join(map(str, WORKING["op2"]))))
+    lines = ["vref_work 0.6"] + [f"{mode} {key} {value}" for mode in estimate.MODES for key, value in keys]
     meta.write_text("\n".join(lines + ["done"]) + "\n")
     assert estimate.read_meta(meta)["slow_85c"]["c_x"] == [1e-12]
+    assert estimate.read_meta(meta)["fast"]["op2"] == WORKING["op2"]
     meta.write_text("\n".join(lines) + "\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.read_meta(meta)
+    meta.write_text("\n".join(lines[2:] + ["done"]) + "\n")
     with pytest.raises(estimate.RecordError):
         estimate.read_meta(meta)
     meta.write_text("\n".join(lines[1:] + ["done"]) + "\n")
@@ -212,6 +229,47 @@ def test_meta_must_be_complete(tmp_path):
     meta.write_text("\n".join(lines + ["fast c_x one", "done"]) + "\n")
     with pytest.raises(estimate.RecordError):
         estimate.read_meta(meta)
+    meta.write_text("\n".join(lines + ["fast op2 0.405 0.404 0.6", "done"]) + "\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.read_meta(meta)
+
+
+def test_working_levels_pass():
+    distances = estimate.check_levels(working_meta(), "fast")
+    assert distances["out at vref in phase 2"] == pytest.approx(0.0, abs=1e-12)
+    assert distances["x on y"] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("key, index, value", [
+    ("op2", 2, 0.037),      # out left near vss in phase 2, as a transient operating point once did
+    ("op2", 2, 1.2),        # out at the other rail
+    ("op1", 1, 0.114),      # y 0.29 V below vcm
+    ("op2", 1, 0.694),      # y above vcm
+    ("op2", 0, 0.700),      # x off y in phase 2
+    ("op1", 2, 0.420),      # out away from x with S3 closed
+    ("op1", 4, 0.300),      # vref not held
+])
+def test_levels_off_their_working_point_fail(key, index, value):
+    with pytest.raises(estimate.RecordError):
+        estimate.check_levels(working_meta(**{key: (index, value)}), "fast")
+
+
+def test_a_log_with_the_transient_fallback_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1\n")
+    estimate.check_log(log)
+    log.write_text("Warning: singular matrix\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(estimate.RecordError):
+        estimate.check_log(log)
+    with pytest.raises(estimate.RecordError):
+        estimate.check_log(tmp_path / "absent.log")
+
+
+def test_an_operating_point_off_its_level_stops_the_estimate(tmp_path):
+    frequency = np.linspace(1e3, 1e8, 11)
+    synthetic_records(tmp_path, "fast", frequency, 2e-8, 1e-8, 5e-8, (-5.0, 4.9))
+    with pytest.raises(estimate.RecordError):
+        estimate.estimate(tmp_path, "fast", 250e-9, working_meta(op2=(2, 0.037)))
 
 
 # one mode from end to end
@@ -222,16 +280,16 @@ def synthetic_records(folder, mode, frequency, ota, resistor, y_density, y_gains
         "frequency",
         "inoise_spectrum",
         "onoise_spectrum",
-        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos",
-        "onoise_n.xcore.xota.xm1.nsg13_lv_pmos_idid",
-        "onoise_n.xcore.xbias.xrc.nr1",
-        "onoise_n.xcore.xbias.xrc.nr1_body thermal noise",
-        "onoise_n.xcore.xota.xrz.nr1",
-        "onoise_n.xcore.xota.xrz.nr1_body thermal noise",
-        "onoise_q.xcore.xrow.xq.qnpn13g2_ic",
-        "onoise_n.xcore.xsw.xs1n.nsg13_lv_nmos_idid",
-        "onoise_n.xcore.xsw.xs3n.nsg13_lv_nmos_idid",
-        "onoise_n.xcore.xsw.xs6p.nsg13_lv_pmos_idid",
+        "onoise_n.xcore.xbody.xota.xm1.nsg13_lv_pmos",
+        "onoise_n.xcore.xbody.xota.xm1.nsg13_lv_pmos_idid",
+        "onoise_n.xcore.xbody.xbias.xrc.nr1",
+        "onoise_n.xcore.xbody.xbias.xrc.nr1_body thermal noise",
+        "onoise_n.xcore.xbody.xota.xrz.nr1",
+        "onoise_n.xcore.xbody.xota.xrz.nr1_body thermal noise",
+        "onoise_q.xcore.xbody.xrow.xq.qnpn13g2_ic",
+        "onoise_n.xcore.xbody.xsw.xs1n.nsg13_lv_nmos_idid",
+        "onoise_n.xcore.xbody.xsw.xs3n.nsg13_lv_nmos_idid",
+        "onoise_n.xcore.xbody.xsw.xs6p.nsg13_lv_pmos_idid",
     ]
     flat = np.ones_like(frequency)
     spectrum = math.sqrt(ota**2 + 2 * resistor**2)
@@ -246,7 +304,7 @@ def synthetic_records(folder, mode, frequency, ota, resistor, y_density, y_gains
         first, second = y_gains if injection == "iny" else (1.0, -1.0)
         for phase, output, gain in (("p1", "v(p1probe)", first), ("p2", "v(vref)", second)):
             rows = np.column_stack([frequency, gain * flat, flat]).astype(complex)
-            write_raw(folder / f"ac_{phase}_{injection}_{mode}.raw", ["frequency", output, "v(xcore.y)"], rows, complex_values=True)
+            write_raw(folder / f"ac_{phase}_{injection}_{mode}.raw", ["frequency", output, "v(xcore.xbody.y)"], rows, complex_values=True)
 
 
 def test_one_mode_adds_up(tmp_path):
@@ -254,7 +312,7 @@ def test_one_mode_adds_up(tmp_path):
     frequency = np.linspace(low, high, 4001)
     ota, resistor, y_density = 2e-8, 1e-8, 5e-8
     synthetic_records(tmp_path, "fast", frequency, ota, resistor, y_density, (-5.0, 4.9))
-    meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
+    meta = working_meta()
 
     def difference(level):
         band = high - low
@@ -279,7 +337,7 @@ def test_one_mode_adds_up(tmp_path):
 def test_a_silent_poly_resistor_fails(tmp_path):
     frequency = np.linspace(1e3, 1e8, 11)
     synthetic_records(tmp_path, "fast", frequency, 2e-8, 0.0, 5e-8, (-5.0, 4.9))
-    meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
+    meta = working_meta()
     with pytest.raises(estimate.RecordError):
         estimate.estimate(tmp_path, "fast", 250e-9, meta)
 
@@ -287,7 +345,7 @@ def test_a_silent_poly_resistor_fails(tmp_path):
 def test_a_missing_block_fails(tmp_path):
     frequency = np.linspace(1e3, 1e8, 11)
     synthetic_records(tmp_path, "fast", frequency, 2e-8, 1e-8, 5e-8, (-5.0, 4.9), with_emitter=False)
-    meta = {"fast": {"temp": [27.0], "c_x": [1.2e-12], "c_f": [2e-13], "c_h": [1e-12]}}
+    meta = working_meta()
     with pytest.raises(estimate.RecordError):
         estimate.estimate(tmp_path, "fast", 250e-9, meta)
 

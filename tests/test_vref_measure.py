@@ -143,8 +143,8 @@ def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0):
     vref = vref - ripple * (hold > 0.6)
     y = 0.4 + y_step * (running & (offset > 0.25e-6))
     x = 0.401 + 2 * y_step * (running & (offset > 0.25e-6))
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(p1e)", "v(hold)", "v(vref)",
-                      "v(xtop.xcore.x)", "v(xtop.xcore.y)"],
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.p1e)", "v(xtop.hold)", "v(vref)",
+                      "v(xtop.xcore.xbody.x)", "v(xtop.xcore.xbody.y)"],
                [time, dvdd, enable, valid, p1, p1e, hold, vref, x, y])
 
 
@@ -176,7 +176,7 @@ def test_peak_to_peak_needs_its_window_inside():
 def test_top_run_fails_without_a_valid_edge(tmp_path):
     time = np.linspace(0, 6e-6, 601)
     zeros = np.zeros_like(time)
-    write_wave(tmp_path / "top_run.txt", ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(vref)"],
+    write_wave(tmp_path / "top_run.txt", ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(vref)"],
                [time, zeros + 1.2, zeros + 1.2 * (time > 1e-7), zeros, zeros, zeros + 0.6])
     with pytest.raises(vm.MeasureError):
         vm.measure_top_run(str(tmp_path))
@@ -213,8 +213,11 @@ def test_command_line_exit_codes(tmp_path, monkeypatch):
 
 # top_modes and top_line figures from synthetic records
 
-def frame_signals(time, starts, hold_frames):
-    """p1 high for the first 46 % of each frame, hold late in phase 2 of the frames listed."""
+def frame_signals(time, starts, hold_frames, long_frames=()):
+    """p1 high for the first 46 % of each frame, hold late in phase 2 of the frames listed.
+
+    Hold covers the last quarter of the frame's phase 2, or from its middle in the long frames.
+    """
     p1 = np.zeros_like(time)
     hold = np.zeros_like(time)
     for index, (start, stop) in enumerate(zip(starts[:-1], starts[1:])):
@@ -223,26 +226,34 @@ def frame_signals(time, starts, hold_frames):
         inside = (offset >= 0) & (offset < length)
         p1[inside & (offset < 0.46 * length)] = 1.2
         if index in hold_frames:
-            hold[inside & (offset > 0.75 * length) & (offset < 0.96 * length)] = 1.2
+            begin = 0.75 if index not in long_frames else 0.5
+            hold[inside & (offset > begin * length) & (offset < 0.96 * length)] = 1.2
     return p1, hold
 
 
-def synthetic_modes(path, slow_shift, stop=50e-6, slow_ripple=0.0):
+def synthetic_modes(path, slow_shift, stop=76e-6, slow_ripple=0.0, fast_ripple=0.0):
+    """Fast frames from 1 us, the change taken at 5 us: a quiet slow frame, three with long hold pulses, then short ones.
+
+    VREF takes the slow level once the short pulses hold it, at 54.6 us, and each ripple rides on
+    its mode's steady hold pulses.
+    """
     time = np.linspace(0, stop, int(stop / 1e-9) + 1)
     fast_starts = list(np.arange(1.0e-6, 5.1e-6, 0.5e-6))
     slow_starts = list(np.arange(15.0e-6, stop + 10e-6, 10e-6))
     starts = np.array(fast_starts + slow_starts)
     first_slow = len(fast_starts) - 1
     holds = [index for index in range(len(starts)) if index != first_slow]
-    p1, hold = frame_signals(time, starts, holds)
+    p1, hold = frame_signals(time, starts, holds, long_frames=range(first_slow + 1, first_slow + 4))
     dvdd = np.full_like(time, 1.2)
     enable = np.where(time > 0.3e-6, 1.2, 0.0)
     valid = np.where(time > 3.0e-6, 1.2, 0.0)
     fast_mode = np.where(time < 4.7e-6, 1.2, 0.0)
-    vref = np.where(time < 24.6e-6, 0.600, 0.600 + slow_shift)
-    vref = vref + slow_ripple * ((time > 24.6e-6) & (hold > 0.6))
+    vref = np.where(time < 24.6e-6, 0.600, 0.600 + 0.5 * slow_shift)
+    vref = np.where(time < 54.6e-6, vref, 0.600 + slow_shift)
+    vref = vref + slow_ripple * ((time > 54.6e-6) & (hold > 0.6))
+    vref = vref + fast_ripple * ((time < 4.7e-6) & (hold > 0.6))
     supply = np.where(time < 5.0e-6, -100e-6, -20e-6)
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(p1)", "v(hold)", "v(vref)",
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)",
                       "i(vdd)"],
                [time, dvdd, enable, valid, fast_mode, p1, hold, vref, supply])
 
@@ -256,6 +267,13 @@ def test_top_modes_known_answer_either_sign(tmp_path, shift):
     assert figures["idd_slow_ua"] == pytest.approx(20, abs=0.1)
 
 
+def test_top_modes_judges_the_short_slow_hold_pulses(tmp_path):
+    # the long pulses hold half the shift; a window on them would read 0.75 mV
+    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3, stop=66e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_modes(str(tmp_path))
+
+
 def test_top_modes_ripple_in_the_slow_frames_only(tmp_path):
     synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=0.2e-3)
     figures = vm.measure_top_modes(str(tmp_path))
@@ -264,9 +282,13 @@ def test_top_modes_ripple_in_the_slow_frames_only(tmp_path):
     assert figures["ripple_mv"] == pytest.approx(0.2, abs=1e-3)
 
 
-def test_top_modes_ripple_takes_the_worse_mode(tmp_path):
-    synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=-0.3e-3)
-    assert vm.measure_top_modes(str(tmp_path))["ripple_mv"] == pytest.approx(0.3, abs=1e-3)
+@pytest.mark.parametrize("fast, slow", [(0.3e-3, -0.1e-3), (0.1e-3, -0.3e-3)])
+def test_top_modes_ripple_takes_the_worse_mode_in_either_order(tmp_path, fast, slow):
+    synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=slow, fast_ripple=fast)
+    figures = vm.measure_top_modes(str(tmp_path))
+    assert figures["ripple_fast_mv"] == pytest.approx(abs(fast) * 1e3, abs=1e-3)
+    assert figures["ripple_slow_mv"] == pytest.approx(abs(slow) * 1e3, abs=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_top_modes_fails_without_a_settled_slow_frame(tmp_path):
@@ -277,8 +299,19 @@ def test_top_modes_fails_without_a_settled_slow_frame(tmp_path):
 
 # top_slow figures from synthetic slow legs
 
-def write_slow_leg(path, level, ripple=0.0):
-    synthetic_modes(path, level - 0.6, slow_ripple=ripple)
+def write_slow_leg(path, level, ripple=0.0, stop=61e-6):
+    """Slow mode from enable at 0.3 us: frames from 0.45 us, the first three with long hold pulses.
+
+    VREF sits 1 mV off while the long pulses hold it and at its level once the short ones do, from 40.4 us.
+    """
+    time = np.linspace(0, stop, int(stop / 1e-9) + 1)
+    starts = np.arange(0.45e-6, stop + 10e-6, 10e-6)
+    p1, hold = frame_signals(time, starts, range(len(starts)), long_frames=range(3))
+    enable = np.where(time > 0.3e-6, 1.2, 0.0)
+    valid = np.where(time > 40.4e-6, 1.2, 0.0)
+    vref = np.where(time < 40.4e-6, level + 1e-3, level) + ripple * ((time > 40.4e-6) & (hold > 0.6))
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
+               [time, np.full_like(time, 1.2), enable, valid, np.zeros_like(time), p1, hold, vref])
 
 
 def slow_records(folder, by_temperature, by_supply, ripple=0.0):
@@ -304,6 +337,13 @@ def test_top_slow_fails_on_a_missing_leg(tmp_path):
         vm.measure_top_slow(str(tmp_path))
 
 
+def test_top_slow_fails_on_a_leg_that_ends_on_the_long_pulses(tmp_path):
+    slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
+    write_slow_leg(tmp_path / "top_slow_27c.txt", 0.6, stop=45e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_slow(str(tmp_path))
+
+
 def synthetic_line(path, slope, steps=True):
     time = np.linspace(0, 11.5e-6, 11501)
     starts = np.arange(1.0e-6, 12e-6, 0.5e-6)
@@ -316,7 +356,7 @@ def synthetic_line(path, slope, steps=True):
     enable = np.where(time > 0.3e-6, 1.2, 0.0)
     valid = np.where(time > 3.0e-6, 1.2, 0.0)
     vref = 0.6 + slope * (vdd - 1.2)
-    write_wave(path, ["time", "v(dvdd)", "v(vdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)"],
+    write_wave(path, ["time", "v(dvdd)", "v(vdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
                [time, dvdd, vdd, enable, valid, p1, hold, vref])
 
 
@@ -352,7 +392,7 @@ def synthetic_restart(path, errors, valid_delays, second_valid=True):
             valid[(time > back + delay) & (time < end)] = 1.2
         settling = (time > back) & (time < end)
         vref[settling] += error * np.exp(-(time[settling] - back - delay) / 0.1e-6)
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)"],
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
                [time, dvdd, enable, valid, p1, hold, vref])
 
 
@@ -365,7 +405,7 @@ def synthetic_start(path, error, delay):
     valid = np.where(time > 0.3e-6 + delay, 1.2, 0.0)
     vref = 0.6 + error * np.exp(-(time - 0.3e-6 - delay) / 0.1e-6)
     vref = np.where(time > 0.3e-6 + delay, vref, 0.6 + error)
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)"],
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
                [time, np.full_like(time, 1.2), enable, valid, p1, hold, vref])
 
 
@@ -399,13 +439,13 @@ def test_top_restart_fails_without_the_y_starts(tmp_path):
 # top_tc figures from synthetic records, one code each from enable
 
 def synthetic_tc_record(path, code, level):
-    time = np.linspace(0, 5.6e-6, 5601)
+    time = np.linspace(0, 4.6e-6, 4601)
     starts = np.arange(0.43e-6, 6e-6, 0.5e-6)
     p1, hold = frame_signals(time, starts, range(len(starts)))
     enable = np.where(time > 0.3e-6, 1.2, 0.0)
     valid = np.where(time > 2.9e-6, 1.2, 0.0)
     pins = [np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(4)]
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(p1)", "v(hold)", "v(vref)",
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)",
                       "v(trim_in0)", "v(trim_in1)", "v(trim_in2)", "v(trim_in3)"],
                [time, np.full_like(time, 1.2), enable, valid, p1, hold, np.full_like(time, level), *pins])
 
