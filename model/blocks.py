@@ -11,6 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from model import array_capacitors
 from model.vref_model import load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,16 +94,20 @@ end
 """
 
 
-def capacitor_deck():
+def capacitor_deck(units=()):
     """Capacitance from x to each plate net of the array, and the total on vref, at 1 MHz.
 
-    x is held at AC ground by a zero-volt source, and each plate net is driven in turn.
+    x is held at AC ground by a zero-volt source, and each plate net is driven in turn. Each MIM
+    unit of the array is printed too, as this deck drew it, so that a whole-circuit run can put
+    its own draw in its place.
     """
     sources = "\n".join(f"V{p.upper()} {p}_n 0 dc 0 ac 0" for p in PLATES)
     plates = " ".join(f"{p}_n" for p in ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"])
     loop = "\n".join(
         f"alter v{p} acmag=1\nac lin 1 1meg 1meg\nlet c = abs(imag(i(vx)))/(2*pi*1e6)\n"
         f"echo \"model c_{p} 0 $&c\"\nalter v{p} acmag=0" for p in PLATES)
+    unit_lines = "\n".join(f"let c = @c.xcap.{path}.c1[capacitance]\necho \"model unit_{path} 0 $&c\""
+                           for path, _, _ in units)
     wire = core_line("XWX").replace(" x vss", " xw 0")
     ch = core_line("XCH").replace(" vref vss", " vref 0")
     return f"""
@@ -131,6 +136,7 @@ let c = abs(imag(i(vref)))/(2*pi*1e6)
 echo "model c_vref 0 $&c"
 let c = abs(imag(i(vxw)))/(2*pi*1e6)
 echo "model c_wire_x 0 $&c"
+{unit_lines}
 .endc
 """
 
@@ -267,13 +273,24 @@ def simulate(header_path, netlist_path, folder):
     header = header_text(header_path)
     netlist = Path(netlist_path).resolve()
     emitter = run_deck("emitter", emitter_deck(), header, netlist, folder)
-    capacitors = run_deck("capacitors", capacitor_deck(), header, netlist, folder)
+    try:
+        units = array_capacitors.array_units(netlist.read_text())
+    except array_capacitors.ArrayError as error:
+        raise BlockError(f"capacitors: {error}") from error
+    capacitors = run_deck("capacitors", capacitor_deck(units), header, netlist, folder)
     caps = {}
     for plate in PLATES + ["total", "vref", "wire_x"]:
         values = capacitors.get(f"c_{plate}", {})
         if 0.0 not in values:
             raise BlockError(f"capacitors: c_{plate} missing")
         caps[plate] = values[0.0]
+    drawn = {path: capacitors.get(f"unit_{path}", {}).get(0.0) for path, _, _ in units}
+    if None in drawn.values():
+        raise BlockError("capacitors: a MIM unit of the array is missing")
+    try:
+        mim = array_capacitors.group_sums(units, drawn)
+    except array_capacitors.ArrayError as error:
+        raise BlockError(f"capacitors: {error}") from error
 
     vbe8_v = by_temperature(emitter, "vbe8", "emitter")
     vbe1_v = by_temperature(emitter, "vbe1", "emitter")
@@ -292,6 +309,7 @@ def simulate(header_path, netlist_path, folder):
         "sc_code": 8,
         "sc_temperatures_c": SC_TEMPERATURES,
         "capacitance_f": caps,
+        "mim_f": mim,
     }
     for name in SC_FIGURES:
         parameters[f"sc_{name}_v"] = [core.get(f"sc_{name}", {}).get(float(t)) for t in SC_TEMPERATURES]

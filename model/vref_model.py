@@ -24,6 +24,7 @@ REFERENCE_K = 300.15
 CODES = range(16)
 TRIM_PLATES = ("tp0", "tp1", "tp2", "tp3")
 CAPACITORS = ("vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "total", "vref", "wire_x")
+MIM_GROUPS = ("vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "total")
 CURVES = ("vbe8_v", "vbe1_v", "vcm_v", "a0_db")
 SC_CURVES = ("sc_dy_s7_v", "sc_y1_v", "sc_x1_v", "sc_x1s_v", "sc_y2_v", "sc_x2_v", "sc_vbe8_v", "sc_vbe1_v",
              "sc_out_v", "sc_vref_v")
@@ -85,7 +86,36 @@ def check_parameters(parameters):
         checked["capacitance_f"][name] = value
     if checked["a0_db"] and min(checked["a0_db"]) <= 0:
         raise ModelInputError("a0_db must be above 0 dB")
+    if "mim_f" in parameters:
+        checked["mim_f"] = check_mim(parameters["mim_f"], "mim_f")
     return checked
+
+
+def check_mim(groups, what):
+    """MIM capacitance of each group of the array, all positive."""
+    if not isinstance(groups, dict):
+        raise ModelInputError(f"{what} is not a table")
+    return {name: positive(groups.get(name), f"{what}.{name}") for name in MIM_GROUPS}
+
+
+def positive(value, what):
+    value = finite(value, what)
+    if value <= 0:
+        raise ModelInputError(f"{what} is {value}")
+    return value
+
+
+def with_drawn_units(capacitors, block_mim, run_mim):
+    """The block deck's capacitances with its own draw of MIM units replaced by a run's.
+
+    The wiring and every other part stay as the block deck measured them.
+    """
+    moved = dict(capacitors)
+    for name in MIM_GROUPS:
+        moved[name] = capacitors[name] - block_mim[name] + run_mim[name]
+        if moved[name] <= 0:
+            raise ModelInputError(f"{name} is {moved[name]} F with the run's units")
+    return moved
 
 
 # terms
@@ -173,11 +203,18 @@ class Reference:
 
     The VBE fits come from operating points, and are moved onto the VBE8 and VBE1 seen in the
     frames of a transient, linearly in temperature between the points: those of the sc_core bench,
-    or, if measured is given, those that a whole-circuit run saw with its own mismatch draw.
+    or, if measured is given, those that a whole-circuit run saw with its own mismatch draw. If
+    drawn is given, the MIM units of the array are those that the run drew (group sums, as
+    array_capacitors gives them) in place of the block deck's.
     """
 
-    def __init__(self, parameters, measured=None):
+    def __init__(self, parameters, measured=None, drawn=None):
         self.parameters = check_parameters(parameters)
+        if drawn is not None:
+            if "mim_f" not in self.parameters:
+                raise ModelInputError("the parameters carry no MIM units to replace")
+            self.parameters["capacitance_f"] = with_drawn_units(self.parameters["capacitance_f"],
+                                                                self.parameters["mim_f"], check_mim(drawn, "drawn"))
         temperatures = self.parameters["temperatures_c"]
         sc_temperatures = self.parameters["sc_temperatures_c"]
         self.vbe8 = vbe_fit(temperatures, self.parameters["vbe8_v"])
@@ -252,6 +289,7 @@ def predict(reference, corner_temperature_c, codes=CODES, low=0.0, high=85.0, po
         "model_vref_v": sum(terms.values()),
         "model_box_tc_ppm": box[code],
         "model_gain_mv": terms["gain"] * 1e3,
+        "model_gain_error_mv": abs(terms["gain"]) * 1e3,
         "model_s3_mv": terms["s3"] * 1e3,
         "model_held_input_mv": terms["held_input"] * 1e3,
         "model_input_coupling_mv": terms["input_coupling"] * 1e3,
