@@ -19,14 +19,19 @@ $(BUILD)/.deps: requirements.txt
 # Icarus' libvvp runs once per process, and the whole-circuit decks run several transients.
 # vlnggen names its output after a .v source and finds none here, so the library comes out as .so.
 COSIM := $(BUILD)/rtl/vref_seq_pins.so
+TIMING := $(BUILD)/seq_timing.spice
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(TIMING)
 
 $(COSIM): rtl/vref_seq.sv rtl/vref_seq_pins.sv
 	rm -rf $(BUILD)/rtl/cosim && mkdir -p $(BUILD)/rtl/cosim
 	cd $(BUILD)/rtl/cosim && ngspice vlnggen -- --top-module vref_seq_pins \
 		$(CURDIR)/rtl/vref_seq_pins.sv $(CURDIR)/rtl/vref_seq.sv
 	mv $(BUILD)/rtl/cosim/.so $@
+
+# the sequencer's edges as .params, for unit_row's own i8 and i1 sources
+$(TIMING): rtl/vref_seq.sv tb/vref_seq_timing.sv model/seq_timing.py benches/include/sequencer.spice
+	$(PYTHON) -m model.seq_timing $@
 
 gmid: deps
 	$(PYTHON) scripts/gmid_tables.py

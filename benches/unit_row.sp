@@ -10,10 +10,19 @@ XP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 VDD vdd 0 {vdd}
 
-* one fast-mode frame from phase 1: i1 rises and i8 falls before phase 2, then 250 ns later
-* i8 rises and i1 falls before the next phase 1, one 10 ns clock apart each time
-VI8 i8_in 0 dc 0 pwl(0 {vdd} 300n {vdd} 302n 0 550n 0 552n {vdd})
-VI1 i1_in 0 dc 0 pwl(0 0 290n 0 292n {vdd} 560n {vdd} 562n 0)
+* i8 and i1 of the sequencer's steady fast-mode frame, whose phase 1 starts at 60 ns here.
+* build/seq_timing.spice is written by `make rtl` from the RTL.
+.include $ROOT/build/seq_timing.spice
+.param t_frame = 60n
+.param i8_fall = {t_frame + seq_fast_steady_i8_fall}
+.param i8_rise = {t_frame + seq_fast_steady_i8_rise}
+.param i1_rise = {t_frame + seq_fast_steady_i1_rise}
+.param i1_fall = {t_frame + seq_fast_steady_i1_fall}
+VI8 i8_in 0 dc 0 pwl(0 {vdd} {i8_fall} {vdd} {i8_fall + 2n} 0 {i8_rise} 0 {i8_rise + 2n} {vdd})
+VI1 i1_in 0 dc 0 pwl(0 0 {i1_rise} 0 {i1_rise + 2n} {vdd} {i1_fall} {vdd} {i1_fall + 2n} 0)
+
+* from the attach of the eight units to the next fall of p1e
+.csparam t_to_p1e = {seq_fast_frame - seq_fast_steady_i8_rise + seq_fast_steady_p1e_fall}
 XDI8 i8_in i8 i8b vdd 0 drive_pair
 XDI1 i1_in i1 i1b vdd 0 drive_pair
 XDEN vdd en enb vdd 0 drive_pair
@@ -43,7 +52,7 @@ let isum = @n.xrow.xu1.nsg13_lv_pmos[ids] + @n.xrow.xu2.nsg13_lv_pmos[ids]
 + + @n.xrow.xu6.nsg13_lv_pmos[ids] + @n.xrow.xu7.nsg13_lv_pmos[ids]
 + + @n.xrow.xu8.nsg13_lv_pmos[ids] + @n.xrow.xu9.nsg13_lv_pmos[ids]
 meas tran t_attach when v(i8)=vhalf rise=1
-let t_sample = t_attach + 220n
+let t_sample = t_attach + t_to_p1e
 meas tran i_sample find isum at=$&t_sample
 meas tran i_settled find isum at=2.4u
 let unit_error_pct = 100 * abs(i_sample - i_settled) / abs(i_settled)

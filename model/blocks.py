@@ -11,6 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from model import seq_timing
 from model.vref_model import load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,30 +136,77 @@ echo "model c_wire_x 0 $&c"
 """
 
 
-def sc_deck(vref_start):
+# sequencer outputs that phase_drivers takes, as ideal sources in sc_core
+SC_PHASES = ("p1", "p1e", "p1y", "p2", "hold", "i8", "i1")
+
+# sc_core's sampling instants in its second frame: (measure, node, output, edge, offset in ns)
+SC_MEASURES = [
+    ("y_p1y", "y", "p1y", "fall", -1),
+    ("y_1", "y", "p1e", "fall", -1),
+    ("x_1", "x", "p1e", "fall", -1),
+    ("x_1s", "x", "p1", "fall", -2),
+    ("vbe_1", "vbe", "p1e", "fall", -1),
+    ("y_2", "y", "hold", "fall", -1),
+    ("x_2", "x", "hold", "fall", -1),
+    ("vbe_2", "vbe", "hold", "fall", -1),
+    ("out_2", "out", "hold", "fall", 0),
+    ("vref_2", "vref", "hold", "fall", 15),
+    ("y_s7", "y", "p1y", "fall", 20),
+]
+
+
+def nanoseconds(seconds):
+    return f"{round(seconds * 1e9, 6):g}n"
+
+
+def phase_sources(timing):
+    """A PULSE source for each phase input, repeating the steady fast-mode frame."""
+    frame = timing.frame("fast", "steady")
+    period = nanoseconds(timing.seconds(frame.clocks))
+    lines = []
+    for name in SC_PHASES:
+        rise, fall = frame.rise(name), frame.fall(name)
+        if rise < fall:
+            # A phase that is high from the first clock rises just before zero, so that it is high at zero.
+            delay = "-0.1n" if rise == 0 else nanoseconds(timing.seconds(rise))
+            levels, width = "0 {vdd}", timing.seconds(fall - rise)
+        else:
+            delay, levels, width = nanoseconds(timing.seconds(fall)), "{vdd} 0", timing.seconds(rise - fall)
+        lines.append(f"V{name.upper()} {name}_in 0 pulse({levels} {delay} 0.1n 0.1n {nanoseconds(width)} {period})")
+    return "\n".join(lines)
+
+
+def sc_measures(timing):
+    """The meas lines of sc_core's samples, in its second frame."""
+    frame = timing.frame("fast", "steady")
+    length = timing.seconds(frame.clocks)
+    lines = []
+    for measure, node, output, edge, offset in SC_MEASURES:
+        position = frame.rise(output) if edge == "rise" else frame.fall(output)
+        at = nanoseconds(length + timing.seconds(position) + offset * 1e-9)
+        lines.append(f"meas tran {measure} find v({node}) at={at}\n")
+    return "".join(lines)
+
+
+def sc_deck(vref_start, rtl=seq_timing.RTL):
     """Two fast-mode frames of vref_core's blocks, driven by ideal phases.
 
-    The phases follow the sequencer's short-hold frame: p1 0 to 230 ns, p1e to 220 ns, p1y to
-    120 ns, p2 250 to 480 ns, hold 430 to 470 ns, and i8 and i1 swap in the dead clocks, make
-    before break. The second frame is measured, so that the OTA and the emitter stage enter it
-    from a real phase 2. CH starts near its held value, and the trim code is 8.
+    The phases repeat the sequencer's steady fast-mode frame as the RTL gives it, with its short
+    hold pulse, and the samples are taken at its edges. The second frame is measured, so that the
+    OTA and the emitter stage enter it from a real phase 2. CH starts near its held value, and the
+    trim code is 8.
     """
+    try:
+        timing = seq_timing.read_timing(rtl)
+        sources, measures = phase_sources(timing), sc_measures(timing)
+        length = timing.seconds(timing.frame("fast", "steady").clocks)
+    except seq_timing.TimingError as error:
+        raise BlockError(f"sc_core: {error}") from error
     steps = []
     for temperature in SC_TEMPERATURES:
         steps.append(f"""option temp={temperature}
-tran 0.2n 1000n 0 1n
-meas tran y_p1y find v(y) at=619n
-meas tran y_1 find v(y) at=719n
-meas tran x_1 find v(x) at=719n
-meas tran x_1s find v(x) at=728n
-meas tran vbe_1 find v(vbe) at=719n
-meas tran y_2 find v(y) at=969n
-meas tran x_2 find v(x) at=969n
-meas tran vbe_2 find v(vbe) at=969n
-meas tran out_2 find v(out) at=970n
-meas tran vref_2 find v(vref) at=985n
-meas tran y_s7 find v(y) at=640n
-let dy_s7 = y_s7 - y_p1y
+tran 0.2n {nanoseconds(2 * length)} 0 1n
+{measures}let dy_s7 = y_s7 - y_p1y
 echo "model sc_dy_s7 {temperature} $&dy_s7"
 echo "model sc_y1 {temperature} $&y_1"
 echo "model sc_x1 {temperature} $&x_1"
@@ -174,13 +222,7 @@ echo "model sc_vref {temperature} $&vref_2"
     return f"""
 .include {ROOT}/spice/vref_load.spice
 VDD vdd 0 {{vdd}}
-VP1 p1_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 230n 500n)
-VP1E p1e_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 220n 500n)
-VP1Y p1y_in 0 pulse(0 {{vdd}} -0.1n 0.1n 0.1n 120n 500n)
-VP2 p2_in 0 pulse(0 {{vdd}} 250n 0.1n 0.1n 230n 500n)
-VHOLD hold_in 0 pulse(0 {{vdd}} 430n 0.1n 0.1n 40n 500n)
-VI8 i8_in 0 pulse({{vdd}} 0 240n 0.1n 0.1n 240n 500n)
-VI1 i1_in 0 pulse(0 {{vdd}} 230n 0.1n 0.1n 260n 500n)
+{sources}
 {drivers('p1_in', 'p1e_in', 'p1y_in', 'p2_in', 'hold_in', trims=('0', '0', '0', 'vdd'))}
 XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
 XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row

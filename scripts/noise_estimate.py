@@ -3,13 +3,16 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import seq_timing  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 MODES = ("fast", "slow", "fast_85c", "slow_85c")
 
@@ -161,29 +164,13 @@ def worst(figures):
 # timing from the sequencer
 
 
-def sample_interval(rtl_text, clock_hz):
-    """Seconds from p1e fall to hold fall in fast and in slow mode, from the sequencer's decode."""
-    slots = {}
-    for mode in ("FAST", "SLOW"):
-        found = re.search(rf"localparam\s+int\s+{mode}_SLOT\s*=\s*(\d+)\s*;", rtl_text)
-        if not found:
-            raise RecordError(f"the sequencer has no {mode}_SLOT")
-        slots[mode.lower()] = int(found[1])
-    p1e = re.search(r"p1e_next\s*=\s*position_next\s*<\s*slot_next\s*-\s*(\d+)\s*;", rtl_text)
-    hold = re.search(r"hold_next\s*=[^;]*?position_next\s*<\s*2\s*\*\s*slot_next\s*-\s*(\d+)\s*;", rtl_text, re.S)
-    if not p1e or not hold:
-        raise RecordError("the sequencer's p1e or hold decode is not in the expected form")
-    if clock_hz <= 0:
-        raise RecordError("the clock frequency must be positive")
-    # p1e falls at position S − a of phase 1, hold at position 2S − b of phase 2
-    return {mode: ((2 * slot - int(hold[1])) - (slot - int(p1e[1]))) / clock_hz for mode, slot in slots.items()}
-
-
-def clock_frequency(text):
-    found = re.search(r"freq_array\s*=\s*\[\s*([0-9.]+)\s*meg\s+([0-9.]+)\s*meg\s*\]", text, re.I)
-    if not found or found[1] != found[2]:
-        raise RecordError("the sequencer's clock frequency is not found")
-    return float(found[1]) * 1e6
+def sample_interval(timing):
+    """Seconds from p1e fall to hold fall in the steady frame of each mode."""
+    delays = {}
+    for mode in seq_timing.MODES:
+        frame = timing.frame(mode, "steady")
+        delays[mode] = timing.seconds(frame.fall("hold") - frame.fall("p1e"))
+    return delays
 
 
 # generators
@@ -345,9 +332,7 @@ def estimate(folder, mode, delay, meta):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    rtl = (ROOT / "rtl" / "vref_seq.sv").read_text()
-    clock = clock_frequency((ROOT / "benches" / "include" / "sequencer.spice").read_text())
-    delays = sample_interval(rtl, clock)
+    delays = sample_interval(seq_timing.read_timing())
     meta = read_meta(folder / "noise_meta.txt")
 
     print(f"sample_interval_fast_ns = {delays['fast'] * 1e9:.6g}")
@@ -367,6 +352,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, OSError) as error:
+    except (RecordError, seq_timing.TimingError, OSError) as error:
         print(f"noise_estimate: {error}", file=sys.stderr)
         sys.exit(1)

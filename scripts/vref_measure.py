@@ -8,8 +8,13 @@ left in $SIGNOFF_DIR and prints `name = number` lines. Any missing file, column 
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import seq_timing  # noqa: E402
 
 
 class MeasureError(Exception):
@@ -308,6 +313,15 @@ def model_error_mv(folder, code, means):
     return abs(predicted - means[temperature]) * 1e3
 
 
+def sequencer_slots():
+    """The sequencer's slot lengths in clocks by mode, and its clock period."""
+    try:
+        timing = seq_timing.read_timing()
+    except seq_timing.TimingError as error:
+        raise MeasureError(f"sequencer timing: {error}") from error
+    return {mode: timing.slot(mode) for mode in seq_timing.MODES}, timing.clock_s
+
+
 def measure_top_modes(folder):
     waves, time, half, _, valid_time = open_record(folder, "top_modes.txt")
     vref = column(waves, "v(vref)")
@@ -317,8 +331,9 @@ def measure_top_modes(folder):
 
     fast = frame_window(starts, valid_time, change, frames=2)
     slow = settled_window(starts, holds, change, time[-1], frames=2)
-    fast_frame = (fast[1] - fast[0]) / 2
-    if slow[1] - slow[0] < 20 * fast_frame:
+    slots, _ = sequencer_slots()
+    slow_frame = (fast[1] - fast[0]) / 2 * slots["slow"] / slots["fast"]
+    if slow[1] - slow[0] < slow_frame:
         raise MeasureError(f"a {(slow[1] - slow[0]) / 2:g} s frame after the change is not a slow-mode frame")
     slow_mean = settled_mean(time, vref, starts, holds, change, time[-1], frames=2)
     figures = {
@@ -332,13 +347,13 @@ def measure_top_modes(folder):
     return figures
 
 
-def slow_leg_mean(folder, filename):
+def slow_leg_mean(folder, filename, slow_frame):
     """Mean VREF over the last two settled slow-mode frames of a record that starts in fast mode."""
     waves, time, half, _, valid_time = open_record(folder, filename)
     change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
     starts, holds = edges(waves)
     window = settled_window(starts, holds, change, time[-1], frames=2)
-    if window[1] - window[0] < 2 * 5e-6:
+    if window[1] - window[0] < slow_frame:
         raise MeasureError(f"{filename}: a {(window[1] - window[0]) / 2:g} s frame is not a slow-mode frame")
     vref = column(waves, "v(vref)")
     mean = settled_mean(time, vref, starts, holds, change, time[-1], frames=2)
@@ -355,8 +370,10 @@ def slow_supply_record(supply):
 
 def measure_top_slow(folder):
     """Slow mode at the code found in the run: box TC at the corner's supply, line at its temperature."""
-    by_temperature = [slow_leg_mean(folder, f"top_slow_{t}c.txt") for t in SLOW_TEMPERATURES]
-    by_supply = [slow_leg_mean(folder, slow_supply_record(v)) for v in SLOW_SUPPLIES]
+    slots, clock = sequencer_slots()
+    slow_frame = 2 * slots["slow"] * clock
+    by_temperature = [slow_leg_mean(folder, f"top_slow_{t}c.txt", slow_frame) for t in SLOW_TEMPERATURES]
+    by_supply = [slow_leg_mean(folder, slow_supply_record(v), slow_frame) for v in SLOW_SUPPLIES]
     ripples = [ripple for _, ripple in by_temperature + by_supply]
     return {
         "slow_box_tc_ppm": box_tc_ppm(SLOW_TEMPERATURES, [mean for mean, _ in by_temperature]),

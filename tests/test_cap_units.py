@@ -63,7 +63,9 @@ def test_trim_units_are_binary():
     assert [counts[f"tp{bit}"] for bit in range(4)] == [1, 2, 4, 8]
 
 
-DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if ".csparam" in path.read_text())
+# decks with a charge equation, which hand their unit counts to the control section
+DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp")
+               if re.search(r"^\.csparam\s+\w+_units\b", path.read_text(), re.M))
 
 
 def test_the_noise_deck_has_a_charge_equation():

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import noise_estimate as estimate  # noqa: E402
+from model import seq_timing  # noqa: E402
 
 
 def one_pole(frequency, level, corner):
@@ -118,30 +119,32 @@ def test_worst_fails_on_a_missing_or_garbled_figure():
 
 
 def test_sample_interval_from_the_sequencer():
-    rtl = (ROOT / "rtl" / "vref_seq.sv").read_text()
-    clock = estimate.clock_frequency((ROOT / "benches" / "include" / "sequencer.spice").read_text())
-    assert clock == 100e6
-    delays = estimate.sample_interval(rtl, clock)
+    delays = estimate.sample_interval(seq_timing.read_timing())
     assert delays["fast"] == pytest.approx(250e-9)
     assert delays["slow"] == pytest.approx(5e-6)
 
 
-def test_sample_interval_follows_the_decode():
-    rtl = (
-        "localparam int FAST_SLOT = 20;\nlocalparam int SLOW_SLOT = 400;\n"
-        "p1e_next  = position_next < slot_next - 4;\n"
-        "hold_next = !quiet_next && position_next >= slot_next\n    && position_next < 2 * slot_next - 2;\n"
-    )
-    delays = estimate.sample_interval(rtl, 100e6)
+def test_sample_interval_follows_the_decode(tmp_path):
+    text = (ROOT / "rtl" / "vref_seq.sv").read_text()
+    for old, new in (("FAST_SLOT = 25;", "FAST_SLOT = 20;"), ("SLOW_SLOT = 500;", "SLOW_SLOT = 400;"),
+                     ("p1e_next  = position_next < slot_next - 3;", "p1e_next  = position_next < slot_next - 4;"),
+                     ("&& position_next < 2 * slot_next - 3;", "&& position_next < 2 * slot_next - 2;")):
+        assert old in text
+        text = text.replace(old, new)
+    rtl = tmp_path / "vref_seq.sv"
+    rtl.write_text(text)
+    delays = estimate.sample_interval(seq_timing.read_timing(rtl))
     assert delays["fast"] == pytest.approx(22e-8)
     assert delays["slow"] == pytest.approx(402e-8)
 
 
-def test_sample_interval_fails_without_the_decode():
-    with pytest.raises(estimate.RecordError):
-        estimate.sample_interval("localparam int FAST_SLOT = 25;\n", 100e6)
-    with pytest.raises(estimate.RecordError):
-        estimate.clock_frequency("freq_array=[100meg 50meg]")
+def test_sample_interval_fails_without_the_sequencer(tmp_path):
+    rtl = tmp_path / "vref_seq.sv"
+    rtl.write_text("localparam int FAST_SLOT = 25;\n")
+    with pytest.raises(seq_timing.TimingError):
+        seq_timing.read_timing(rtl)
+    with pytest.raises(seq_timing.TimingError):
+        seq_timing.clock_frequency(".model clock100 d_osc cntl_array=[0 1] freq_array=[100meg 50meg]")
 
 
 # records

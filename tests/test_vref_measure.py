@@ -304,6 +304,32 @@ def test_top_slow_fails_on_a_missing_leg(tmp_path):
         vm.measure_top_slow(str(tmp_path))
 
 
+def sequencer_with_slots(fast, slow):
+    frames = {(mode, "steady"): vm.seq_timing.Frame(mode=mode, clocks=2 * slot, rises={}, falls={})
+              for mode, slot in (("fast", fast), ("slow", slow))}
+    return vm.seq_timing.Timing(clock_s=10e-9, frames=frames)
+
+
+def test_a_slow_frame_is_judged_by_the_sequencer_slots(tmp_path, monkeypatch):
+    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3)
+    slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
+    monkeypatch.setattr(vm.seq_timing, "read_timing", lambda: sequencer_with_slots(25, 1200))
+    with pytest.raises(vm.MeasureError, match="not a slow-mode frame"):
+        vm.measure_top_modes(str(tmp_path))
+    with pytest.raises(vm.MeasureError, match="not a slow-mode frame"):
+        vm.measure_top_slow(str(tmp_path))
+
+
+def test_an_unreadable_sequencer_fails(tmp_path, monkeypatch):
+    def unreadable():
+        raise vm.seq_timing.TimingError("iverilog not found")
+
+    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3)
+    monkeypatch.setattr(vm.seq_timing, "read_timing", unreadable)
+    with pytest.raises(vm.MeasureError, match="iverilog not found"):
+        vm.measure_top_modes(str(tmp_path))
+
+
 def synthetic_line(path, slope, steps=True):
     time = np.linspace(0, 11.5e-6, 11501)
     starts = np.arange(1.0e-6, 12e-6, 0.5e-6)

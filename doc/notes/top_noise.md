@@ -18,7 +18,7 @@ Here x1 and vbe1 are taken when p1e falls, and x2, vbe2 and vout when hold falls
 
 p1probe is a chain of E sources that adds each plate's voltage with its capacitance. The charge on x counts the MIM plates (CA, CB0, the trim units and CF), the 20 fF wire, the switch parasitics of S3 and its dummies (8 fF) and the gate of the OTA's input device, which is read from the operating point with its charge towards tail and d1. The gate is large (260 fF in fast mode, 140 fF in slow mode at tt), so Cx is 1.21 pF in fast mode against 0.93 pF of MIM and wire. Leaving the gate out would put the tail's common-mode noise into the phase-1 sample, although it reaches y through the matched device in the same way.
 
-Δ comes from rtl/vref_seq.sv. p1e falls at position S − 3 of phase 1 and hold at position 2S − 3, so the two samples are exactly one slot apart, 25 clocks (250 ns) in fast mode and 500 clocks (5 µs) in slow mode. The script reads the slot lengths and both decodes from the RTL and the 100 MHz clock from the sequencer's wrapper, and it fails if either is not in the form it expects.
+Δ comes from rtl/vref_seq.sv. p1e falls at position S − 3 of phase 1 and hold at position 2S − 3, so the two samples are exactly one slot apart, 25 clocks (250 ns) in fast mode and 500 clocks (5 µs) in slow mode. The script takes both edges of the steady frame from model/seq_timing.py, which runs the RTL in Icarus, and the 100 MHz clock from the sequencer's d_cosim netlist, and it fails if either cannot be read.
 
 For one generator with phase-1 density A1 and phase-2 density A2 at vref, the held value has the density
 
