@@ -31,7 +31,7 @@ def array_units(text):
 
 
 def deck_units(text):
-    found = dict(re.findall(r"^\.csparam\s+(\w+)\s*=\s*(\d+)\s*$", text, re.M))
+    found = dict(re.findall(r"^\.csparam\s+(\w+_units)\s*=\s*(\d+)\s*$", text, re.M))
     return {name: int(value) for name, value in found.items()}
 
 
