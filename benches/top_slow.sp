@@ -12,22 +12,23 @@ set root = "$ROOT"
 source $ROOT/benches/include/trim_search.ngs
 
 * each slow leg runs in slow mode from enable
-* Three frames with long hold pulses follow the start, so the first short hold pulse falls near
-* 40.4 us and each leg ends after the two frames that it and the next one hold. Box TC is taken at
+* The first frame takes the trim code and has no hold pulse, and three frames with long hold pulses
+* follow, so the first short hold pulse falls near 50.4 us and each leg ends after the two frames
+* that it and the next one hold. Box TC is taken at
 * the corner's supply, line sensitivity at the corner's temperature.
 alterparam code=$code
 alterparam tslow=10n
 reset
 foreach temperature 0 27 85
   option temp=$temperature
-  tran 1n 61u 0 9n
+  tran 1n 71u 0 9n
   wrdata top_slow_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
 end
 foreach supply 1.08 1.32
   alterparam supply1=$supply
   reset
   option temp=$corner_temp
-  tran 1n 61u 0 9n
+  tran 1n 71u 0 9n
   wrdata top_slow_vdd{$supply}.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
 end
 .endc

@@ -1,13 +1,5 @@
 * unit_row: VBE and delta VBE over temperature, and the eight-unit current after the gates attach
 
-* local inverter pair, the complement after one stage and the true level after two
-.subckt drive_pair a q qb vdd vss
-XN1 qb a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP1 qb a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-.ends drive_pair
-
 VDD vdd 0 {vdd}
 
 * i8 and i1 of the sequencer's steady fast-mode frame, whose phase 1 starts at 60 ns here.
@@ -23,10 +15,11 @@ VI1 i1_in 0 dc 0 pwl(0 0 {i1_rise} 0 {i1_rise + 2n} {vdd} {i1_fall} {vdd} {i1_fa
 
 * from the attach of the eight units to the next fall of p1e
 .csparam t_to_p1e = {seq_fast_frame - seq_fast_steady_i8_rise + seq_fast_steady_p1e_fall}
-XDI8 i8_in i8 i8b vdd 0 drive_pair
-XDI1 i1_in i1 i1b vdd 0 drive_pair
-XDEN vdd en enb vdd 0 drive_pair
-XDFAST vdd fast fastb vdd 0 drive_pair
+
+* the core's own drivers, enabled in fast mode with the phases idle
+XDRV vdd 0 vdd vdd 0 0 0 0 0 0 0 0 0 i8_in i1_in
++ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers
 
 * blocks
 XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core

@@ -299,17 +299,17 @@ def test_top_modes_fails_without_a_settled_slow_frame(tmp_path):
 
 # top_slow figures from synthetic slow legs
 
-def write_slow_leg(path, level, ripple=0.0, stop=61e-6):
-    """Slow mode from enable at 0.3 us: frames from 0.45 us, the first three with long hold pulses.
+def write_slow_leg(path, level, ripple=0.0, stop=71e-6):
+    """Slow mode from enable at 0.3 us: frames from 0.45 us, a quiet one, then three with long hold pulses.
 
-    VREF sits 1 mV off while the long pulses hold it and at its level once the short ones do, from 40.4 us.
+    VREF sits 1 mV off while the long pulses hold it and at its level once the short ones do, from 50.4 us.
     """
     time = np.linspace(0, stop, int(stop / 1e-9) + 1)
     starts = np.arange(0.45e-6, stop + 10e-6, 10e-6)
-    p1, hold = frame_signals(time, starts, range(len(starts)), long_frames=range(3))
+    p1, hold = frame_signals(time, starts, range(1, len(starts)), long_frames=range(1, 4))
     enable = np.where(time > 0.3e-6, 1.2, 0.0)
     valid = np.where(time > 40.4e-6, 1.2, 0.0)
-    vref = np.where(time < 40.4e-6, level + 1e-3, level) + ripple * ((time > 40.4e-6) & (hold > 0.6))
+    vref = np.where(time < 50.4e-6, level + 1e-3, level) + ripple * ((time > 50.4e-6) & (hold > 0.6))
     write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
                [time, np.full_like(time, 1.2), enable, valid, np.zeros_like(time), p1, hold, vref])
 
@@ -339,7 +339,7 @@ def test_top_slow_fails_on_a_missing_leg(tmp_path):
 
 def test_top_slow_fails_on_a_leg_that_ends_on_the_long_pulses(tmp_path):
     slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
-    write_slow_leg(tmp_path / "top_slow_27c.txt", 0.6, stop=45e-6)
+    write_slow_leg(tmp_path / "top_slow_27c.txt", 0.6, stop=55e-6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_slow(str(tmp_path))
 
