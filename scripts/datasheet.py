@@ -23,28 +23,15 @@ import vref_measure as vm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# where the figures of each bench come from
-SOURCES = {
+# benches whose figures come from something other than a transistor netlist
+KINDS = {
     "trim_model": "model",
-    "top_run": "extracted",
-    "top_tc": "extracted",
-    "top_modes": "extracted",
-    "top_line": "extracted",
-    "top_slow": "extracted",
-    "top_restart": "extracted",
-    "top_noise": "extracted",
-    "ota_loop": "extracted",
-    "core_start": "schematic",
-    "unit_row": "schematic",
     "seq_sim": "RTL",
     "seq_flow": "layout flow",
 }
 
 # rows that hold the model against the transistors
-ROW_SOURCES = {
-    "trim_code": "model against extracted",
-    "model_agreement": "model against extracted",
-}
+AGAINST_MODEL = ("trim_code", "model_agreement", "trim_code_mismatch", "model_agreement_mismatch")
 
 SOURCE_NOTES = {
     "model": "the model",
@@ -225,6 +212,19 @@ class Run:
         rows = {row["name"] for row in self.rows if row["figure"] == figure}
         return [each["value"] for each in self.values if each["row"] in rows and each["where"] == where]
 
+    def netlist_of(self, bench):
+        """extracted or schematic: what the bench's run at the typical corner simulated of the array."""
+        path = os.path.join(self.bench_folder(bench, TYPICAL), "cells.spice")
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error}") from error
+        body = re.search(r"^\.subckt cap_array\b.*?^\.ends", text, re.S | re.M | re.I)
+        if body and re.search(r"^C\S*\s", body.group(0), re.M | re.I):
+            return "extracted"
+        return "schematic"
+
     def bench_folder(self, bench, corner):
         path = os.path.join(self.folder, "spec", bench, corner)
         if not os.path.isdir(path):
@@ -264,8 +264,9 @@ def results(run):
         if name not in items and name not in stretch:
             raise DatasheetError(f"report.json says nothing of row {name}")
         bench = bench_of(row)
-        if bench not in SOURCES:
-            raise DatasheetError(f"row {name}: no source for bench {bench} in SOURCES")
+        source = KINDS.get(bench) or run.netlist_of(bench)
+        if name in AGAINST_MODEL:
+            source = f"model against {source}"
         item = items.get(name)
         stated = re.search(r"\(((?:at least|at most)[^)]*)\)", item["text"]) if item else None
         if stated and stated.group(1) != limit_text(row):
@@ -290,7 +291,7 @@ def results(run):
             "unit": row.get("unit", ""),
             "where": worst["where"] if worst else "",
             "status": row_status(row, item, values),
-            "source": ROW_SOURCES.get(name, SOURCES[bench]),
+            "source": source,
         })
     return table
 
@@ -385,7 +386,8 @@ def curves(run):
 # plots
 
 def footer(figure, run, bench):
-    figure.text(0.01, 0.01, f"signoff run {run.label}; {SOURCE_NOTES[SOURCES[bench]]}", fontsize=7, color="0.3")
+    source = KINDS.get(bench) or run.netlist_of(bench)
+    figure.text(0.01, 0.01, f"signoff run {run.label}; {SOURCE_NOTES[source]}", fontsize=7, color="0.3")
 
 
 def save(figure, path):

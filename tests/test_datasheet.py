@@ -161,6 +161,17 @@ def write_top_run(folder, base):
     write_wave(os.path.join(folder, "top_run.txt"), columns)
 
 
+EXTRACTED_ARRAY = ".subckt cap_array x y vbe ca cf tp0 tp1 tp2 tp3 vss\nX0 x ca cap_cmim l=2.3u w=2.3u\nC1 x vss 1.2f\n.ends\n"
+SCHEMATIC_ARRAY = ".subckt cap_array x y vbe ca cf tp0 tp1 tp2 tp3 vss\nXA1 x ca cap_quad\n.ends cap_array\n"
+
+
+def write_cells(folder, bench, text=EXTRACTED_ARRAY):
+    path = os.path.join(folder, "spec", bench, "tt")
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, "cells.spice"), "w") as handle:
+        handle.write(text)
+
+
 def make_run(root):
     """A run folder with the records of every corner, and its values and report as signoff writes them."""
     folder = os.path.join(root, "run")
@@ -187,6 +198,8 @@ def make_run(root):
     values += [("a0_db", "tt", 75.7), ("a0_db", "tt", 84.7), ("a0_db", "slow_cold", 76.8),
                ("a0_db", "fast_hot", 72.8), ("a0_db", "fast_hot", 72.4)]
     values += [("box_tc_mismatch", f"tt sample {n}", ppm) for n, ppm in ((1, 15.5), (2, 5.4), (3, 8.7))]
+    for bench in ("top_tc", "top_line", "top_run", "top_modes", "ota_loop"):
+        write_cells(folder, bench)
     with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
         handle.write("row,where,value,unit,netlist\n")
         handle.writelines(f"{row},{where},{value:.6g},,schematic\n" for row, where, value in values)
@@ -387,7 +400,18 @@ def test_unknown_bench_fails(built, tmp_path, capsys):
     changed = tmp_path / "vref.toml"
     changed.write_text(open_text(config).replace("ota_loop.a0_db", "ota_new.a0_db"))
     assert run_main(folder, str(changed), str(tmp_path / "img")) == 1
-    assert "no source for bench ota_new" in capsys.readouterr().err
+    assert "the run has no ota_new" in capsys.readouterr().err
+
+
+def test_figure_from_follows_the_netlist_that_ran(tmp_path):
+    folder, config = make_run(str(tmp_path))
+    run = ds.Run(folder, config, commit="abc1234")
+    assert run.netlist_of("top_run") == "extracted"
+    write_cells(folder, "top_run", SCHEMATIC_ARRAY)
+    assert run.netlist_of("top_run") == "schematic"
+    os.remove(os.path.join(folder, "spec", "top_run", "tt", "cells.spice"))
+    with pytest.raises(ds.DatasheetError):
+        run.netlist_of("top_run")
 
 
 def test_changed_limit_fails(built, tmp_path, capsys):

@@ -1,8 +1,15 @@
 # Whole-circuit decks
 
-The whole-circuit decks (top_run, top_tc, top_modes, top_line) run vref_seq inside ngspice through d_cosim, clocked by an XSPICE digital oscillator at 100 MHz, with kit buffers on dvdd between the sequencer and vref_core. Each deck first finds its own trim code (benches/include/trim_search.ngs) from two short transients at 0 and 85 °C, then runs at the corner's temperature with that code.
+The whole-circuit decks (top_run, top_tc, top_modes, top_slow, top_line, top_restart) instantiate vref_top, the block as it is placed on the chip, and load vref with vref_load. They all include benches/include/stimulus.spice, which holds the supplies, the firmware pins through 1 kΩ with 1 ns edges, the trim-bit decoder, vref_top and the load. A deck changes only the defaults it needs (a supply step, an enable-off window, the time of the change to slow mode) with `.param` lines or alterparam. The sequencer's simulation model (benches/include/sequencer.spice) runs vref_seq inside ngspice through d_cosim, clocked by an XSPICE digital oscillator at 100 MHz, with kit buffers on dvdd for its outputs. Each deck first finds its own trim code (benches/include/trim_search.ngs) from two short transients at 0 and 85 °C, then runs at the corner's temperature with that code.
+
+## Time step
+
+Between switching edges the decks take 9 ns steps, and every sequencer output leaves d_cosim 9.5 ns after its clock edge, so the delay still covers the longest step. In fast mode most time points fall in bursts of picosecond steps at the edges themselves (66 to 113 points an edge), so the longer step saves only about 12 %. In slow mode the quiet stretches dominate, and the step took top_modes from 559 to 173 time points per µs of slow mode (`signoff sim signoff/vref.toml top_modes --corner tt`, 187 against 147 CPU-s with the old slow leg). Its figures moved by at most 20 µV (mode_delta_mv 0.550 against 0.530 mV). A looser trtol or slower bridge edges did not change the step count.
 
 ## Design failures met
+
+- The trim search took the last p1e and hold falls of a 3.4 µs transient, which at tt are those of the fifth frame and of the fourth hold pulse. A shorter transient would have moved them silently to an earlier frame, so the search now names them (p1e fall 5, hold fall 4) and runs 3.3 µs. Taking VBE8 from the fourth frame instead read 0.16 mV lower at tt and 0 °C, because that frame follows a long hold pulse.
+- The slow legs of top_modes and top_slow ended at 45.5 µs, so they judged only the long hold pulses after the change (R29). They now run past the first short slow-mode hold pulse and judge the two frames after it (scripts/vref_measure.py, steady_window), which tells the short pulses from the long ones by their width. The first frame after a start or a change takes the new code or mode and has no hold pulse, so the first short pulse falls in the fifth slow frame: near 54.4 µs after a change at 4.2 µs, and near 50.4 µs from enable.
 
 - The first top_run stopped in its operating point with every node of the core at NaN. With the supplies present at t = 0 and the core disabled, the solver found no DC solution (gmin and source stepping both failed). The supplies now ramp from 0 V in 100 ns, the reset is released at 200 ns and enable rises at 300 ns, so the starting point is the trivial one at 0 V and the supply is settled long before enable.
 - With Icarus behind d_cosim, the shim stopped with "time reversal" errors near clock edges. d_cosim had run the Verilog past the end of an analog step and then shortened that step, because the sequencer's outputs changed less than the output delay before the step's end. The output delay is now 2.5 ns and every deck limits its time step to 2 ns, so the delay always covers the step and d_cosim never cuts one back.
