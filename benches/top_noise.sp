@@ -7,10 +7,10 @@ vref top_noise: held-value noise as the difference of two samples, an estimate f
 * over the time from p1e fall to hold fall.
 
 * capacitor units on x, as placed in cap_array
-.csparam ca_units=12
-.csparam cb0_units=62
+.csparam ca_units=11
+.csparam cb0_units=57
 .csparam trim_units=15
-.csparam cf_units=21
+.csparam cf_units=19
 .param code=8
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'

@@ -34,18 +34,19 @@ BUS_WIDTH = 300
 DUMMY_GAP = 5000            # row centre to dummy row centre: strip ends clear the dummy TopMetal1 by 1.64 um
 STRIP_END = PLATE // 2 + 600
 
-COLUMNS, ROWS = 20, 11
+COLUMNS, ROWS = 12, 17
 BOTTOM_NETS = ["ca", "cf", "vbe", "tp0", "tp1", "tp2", "tp3"]
 BUS_ORDER = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"]        # from the array down
 TRUNK_ORDER = ["tp3", "ca", "vbe", "cf", "tp2", "tp0", "tp1"]      # centre, then alternately left and right
-COUNTS = {"ca": 12, "cf": 21, "vbe": 62, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
+COUNTS = {"ca": 11, "cf": 19, "vbe": 57, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
 
 # Columns whose top plates are x; the others are y (CY). The set is mapped onto y by a half turn
-# (c -> 19 - c) and has its mean at the array's centre, so x and y share one centroid and y is
+# (c -> 11 - c) and has its mean at the array's centre, so x and y share one centroid and y is
 # routed as x turned by 180 degrees.
-X_COLUMNS = [0, 2, 4, 7, 10, 11, 13, 14, 16, 18]
+X_COLUMNS = [0, 2, 6, 7, 8, 10]
 
-SEED = 7
+# Seed 7 put six bottom nets into one column, one more than the trunk tracks under a plate.
+SEED = 1
 STEPS = 200000
 
 
@@ -53,7 +54,7 @@ def check_columns():
     y_columns = [c for c in range(COLUMNS) if c not in X_COLUMNS]
     assert sorted(COLUMNS - 1 - c for c in X_COLUMNS) == y_columns
     assert sum(X_COLUMNS) * 2 == (COLUMNS - 1) * len(X_COLUMNS)
-    assert len(X_COLUMNS) * ROWS == sum(COUNTS.values()) == 110
+    assert len(X_COLUMNS) * ROWS == sum(COUNTS.values()) == 102
 
 
 # common-centroid assignment of the x slots
@@ -209,6 +210,8 @@ def draw(owner):
     trunks = {}
     for c in X_COLUMNS:
         nets = [net for net in TRUNK_ORDER if any(owner[(c, r)] == net for r in range(ROWS))]
+        if len(nets) > 1 + 2 * (TRACK // TRACK_PITCH):
+            sys.exit(f"column {c} holds {len(nets)} bottom nets, more than its trunk tracks")
         trunks[(c, nets[0])] = column_x(c)
         for index, net in enumerate(nets[1:]):
             side = -1 if index % 2 == 0 else 1
@@ -280,7 +283,7 @@ def plot(owner, path):
     import matplotlib.pyplot as plt
     from matplotlib.patches import Patch, Rectangle
 
-    figure, axes = plt.subplots(figsize=(9, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 6.6), dpi=100)
     for c in range(-1, COLUMNS + 1):
         for r in range(-1, ROWS + 1):
             dummy = c in (-1, COLUMNS) or r in (-1, ROWS)
@@ -300,7 +303,7 @@ def plot(owner, path):
     names = {"ca": "CA (ca)", "cf": "CF (cf)", "vbe": "CB0 (vbe)", "tp0": "tp0", "tp1": "tp1", "tp2": "tp2",
              "tp3": "tp3", "cy": "CY (y, vss)", "dummy": "dummy (vss)"}
     axes.legend(handles=[Patch(color=COLOURS[key], label=label) for key, label in names.items()],
-                loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=9, fontsize=7, frameon=False)
+                loc="upper center", bbox_to_anchor=(0.5, -0.1), ncol=5, fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -8,7 +8,7 @@ import os
 import sys
 
 # units in spice/cap_array.spice (tests/test_cap_ratio.py checks them against it)
-CA_UNITS, CF_UNITS, CB0_UNITS = 12, 21, 62
+CA_UNITS, CF_UNITS, CB0_UNITS = 11, 19, 57
 NAMES = ("ca", "cf", "cb0", "cx", "cy")
 
 
@@ -55,7 +55,7 @@ def read_capacitances(path):
 
 
 def ratio_errors(caps):
-    """Errors in percent (magnitudes) of CA/CF, CB0/CF and CY/Cx from 12/21, 62/21 and 1."""
+    """Errors in percent (magnitudes) of CA/CF, CB0/CF and CY/Cx from 11/19, 57/19 and 1."""
     return {
         "ca_cf_error_pct": abs(caps["ca"] / caps["cf"] * CF_UNITS / CA_UNITS - 1) * 100,
         "cb0_cf_error_pct": abs(caps["cb0"] / caps["cf"] * CF_UNITS / CB0_UNITS - 1) * 100,

@@ -15,20 +15,24 @@ XU4 top bottom cap_unit
 
 .subckt cap_array x y vbe ca cf tp0 tp1 tp2 tp3 vss
 
-* CA, 12 u; CA/CF = 0.571 takes V0 = 1.043 V to 0.596 V
+* CA, 11 u; CA/CF = 0.579 takes the extracted array's V0 of 1.038 V to 0.601 V
 XA1 x ca cap_quad
 XA2 x ca cap_quad
-XA3 x ca cap_quad
+XA3 x ca cap_unit
+XA4 x ca cap_unit
+XA5 x ca cap_unit
 
-* CF, 21 u
+* CF, 19 u
 XF1 x cf cap_quad
 XF2 x cf cap_quad
 XF3 x cf cap_quad
 XF4 x cf cap_quad
-XF5 x cf cap_quad
+XF5 x cf cap_unit
 XF6 x cf cap_unit
+XF7 x cf cap_unit
 
-* CB0, 62 u, always on vbe; the unit_row sweep puts the zero-TC CB/CA near 5.8
+* CB0, 57 u, always on vbe; the zero-TC CB/CA of 5.75 to 5.92 (63 to 65 u) then falls at codes 6 to 8,
+* in the middle of the trim range
 XB1 x vbe cap_quad
 XB2 x vbe cap_quad
 XB3 x vbe cap_quad
@@ -43,9 +47,7 @@ XB11 x vbe cap_quad
 XB12 x vbe cap_quad
 XB13 x vbe cap_quad
 XB14 x vbe cap_quad
-XB15 x vbe cap_quad
-XB16 x vbe cap_unit
-XB17 x vbe cap_unit
+XB15 x vbe cap_unit
 
 * trim units 1, 2, 4, 8 u
 XT0 x tp0 cap_unit
@@ -55,7 +57,7 @@ XT2 x tp2 cap_quad
 XT3A x tp3 cap_quad
 XT3B x tp3 cap_quad
 
-* CY, 110 u on y, as many as hang on x at every code, so both inputs of the OTA see the same
+* CY, 102 u on y, as many as hang on x at every code, so both inputs of the OTA see the same
 * capacitance and the same top-plate parasitics
 XY1 y vss cap_quad
 XY2 y vss cap_quad
@@ -82,8 +84,6 @@ XY22 y vss cap_quad
 XY23 y vss cap_quad
 XY24 y vss cap_quad
 XY25 y vss cap_quad
-XY26 y vss cap_quad
-XY27 y vss cap_quad
-XY28 y vss cap_unit
-XY29 y vss cap_unit
+XY26 y vss cap_unit
+XY27 y vss cap_unit
 .ends cap_array

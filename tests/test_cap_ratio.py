@@ -22,7 +22,7 @@ def write_caps(path, caps, imaginary=0.0):
 
 
 def exact():
-    return {"ca": 12 * UNIT, "cf": 21 * UNIT, "cb0": 62 * UNIT, "cx": 110 * UNIT, "cy": 110 * UNIT}
+    return {"ca": 11 * UNIT, "cf": 19 * UNIT, "cb0": 57 * UNIT, "cx": 102 * UNIT, "cy": 102 * UNIT}
 
 
 def test_unit_counts_match_the_schematic():
@@ -65,7 +65,7 @@ def test_printed_figures(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "cap_ratio.py")], capture_output=True,
                             text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, check=True)
     lines = dict(line.split(" = ") for line in result.stdout.splitlines() if "ratio_error_pct" not in line)
-    assert float(lines["ca_ff"]) == pytest.approx(12 * UNIT * 1e15, rel=1e-5)
+    assert float(lines["ca_ff"]) == pytest.approx(11 * UNIT * 1e15, rel=1e-5)
     assert float(lines["cy_cx_error_pct"]) == pytest.approx(0.0999, rel=1e-2)
     worst = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("ratio_error_pct")]
     assert len(worst) == 3 and max(worst) == pytest.approx(0.0999, rel=1e-2)

@@ -55,7 +55,7 @@ def test_parser_counts_cy_apart():
 def test_cy_matches_the_total_on_x():
     counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
     on_x = sum(units for port, units in counts.items() if port != "cy")
-    assert counts["cy"] == on_x == 110
+    assert counts["cy"] == on_x == 102
 
 
 def test_trim_units_are_binary():
@@ -76,3 +76,5 @@ def test_deck_units_match_the_array(deck):
     units = deck_units(deck.read_text())
     assert units.get("ca_units") == counts["ca"]
     assert units.get("cb0_units") == counts["vbe"]
+    assert units.get("cf_units") == counts["cf"]
+    assert units.get("trim_units") == sum(counts[f"tp{bit}"] for bit in range(4))
