@@ -7,7 +7,8 @@ vref top_noise: held-value noise as the difference of two samples, an estimate f
 * static configurations and scripts/noise_estimate.py combines the phase-1 and phase-2 ones
 * over the time from p1e fall to hold fall.
 
-.param code=8
+* the trim code that top_tc finds at tt
+.param code=6
 
 * working levels: vref and out in phase 2 at the nominal VREF, x on y, y on vcm
 .param vref_work=0.6

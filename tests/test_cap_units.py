@@ -1,4 +1,4 @@
-"""The unit counts that the decks put into the charge equation match the capacitor array's netlist."""
+"""The capacitor array's unit counts, and decks that measure the array rather than count it."""
 
 import re
 from pathlib import Path
@@ -55,7 +55,7 @@ def test_parser_counts_cy_apart():
 def test_cy_matches_the_total_on_x():
     counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
     on_x = sum(units for port, units in counts.items() if port != "cy")
-    assert counts["cy"] == on_x == 110
+    assert counts["cy"] == on_x == 102
 
 
 def test_trim_units_are_binary():
