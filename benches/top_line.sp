@@ -23,7 +23,7 @@ alterparam supply2=1.2
 alterparam supply3=1.32
 reset
 option temp=$corner_temp
-tran 1n 11.5u 0 9n
+tran 1n 11.5u 0 2n
 wrdata top_line.txt v(dvdd) v(vdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref)
 .endc
 .end

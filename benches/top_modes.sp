@@ -1,27 +1,43 @@
-vref top_modes: fast-mode valid, then the slow leg from there, at the trim code found in this run
+vref top_modes: fast mode, then slow mode at 0, 27 and 85 C and at 1.08 and 1.32 V, each from enable, at the trim code found in this run
 .include $ROOT/benches/include/stimulus.spice
-
-* fast mode until 4.2 us, then slow
-* The change is taken at the frame start near 4.4 us. A quiet slow frame and three with long hold
-* pulses follow, so the first short hold pulse falls near 54.4 us and the run ends after the two
-* frames that it and the next one hold.
-.param tslow=4.2u
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* trim code from this run's own emitter stage
+* trim code from this run's own emitter stage, in fast mode
 set code_low = 0
 set code_high = 15
 set root = "$ROOT"
 source $ROOT/benches/include/trim_search.ngs
 
-* the run itself, at the corner's temperature
+* fast mode at the corner's temperature, two frames past valid
 alterparam code=$code
 reset
 option temp=$corner_temp
-tran 1n 75u 0 9n
-wrdata top_modes.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
+tran 1n 4.6u 0 2n
+wrdata top_modes_fast.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
+
+* slow mode from enable
+* The first frame takes the trim code and has no hold pulse, and three frames with long hold pulses
+* follow, so the first short hold pulse falls near 50.4 us and each leg ends after the two frames
+* that it and the next one hold. Box TC is taken at the corner's supply, line sensitivity at the
+* corner's temperature, and the leg at both is the one that fast mode is judged against. Slow
+* frames are quiet between their edges, where 9 ns steps cost a third of the time points of 2 ns
+* and move VREF by a few microvolts; in fast mode they moved it by up to 0.17 mV.
+alterparam tslow=10n
+reset
+foreach temperature 0 27 85
+  option temp=$temperature
+  tran 1n 71u 0 9n
+  wrdata top_modes_slow_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
+end
+foreach supply 1.08 1.32
+  alterparam supply1=$supply
+  reset
+  option temp=$corner_temp
+  tran 1n 71u 0 9n
+  wrdata top_modes_slow_vdd{$supply}.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
+end
 .endc
 .end

@@ -25,17 +25,17 @@ source $ROOT/benches/include/trim_search.ngs
 alterparam code=$code
 reset
 option temp=$corner_temp
-tran 1n 12u 0 9n
+tran 1n 12u 0 2n
 wrdata top_restart.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.p2) v(xtop.hold) v(vref)
 
 * one start each with y at 0 V, as after a long enable-off, and at vdd, with no restart
 alterparam restarts=0
 reset
-tran 1n 5u 0 9n
+tran 1n 5u 0 2n
 wrdata top_restart_ylow.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
 alterparam yhigh=1
 reset
-tran 1n 5u 0 9n
+tran 1n 5u 0 2n
 wrdata top_restart_yhigh.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
 .endc
 .end

@@ -24,7 +24,7 @@ foreach temperature 0 85
     alterparam code=$&each
     reset
     option temp=$temperature
-    tran 1n 4.6u 0 9n
+    tran 1n 4.6u 0 2n
     wrdata top_tc_{$temperature}c_{$offset}.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
   end
 end
@@ -32,7 +32,7 @@ end
 * the code alone in between, where the bow of a trimmed reference peaks
 foreach temperature 14 27 42 56 70
   option temp=$temperature
-  tran 1n 4.6u 0 9n
+  tran 1n 4.6u 0 2n
   wrdata top_tc_{$temperature}c_0.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
 end
 .endc

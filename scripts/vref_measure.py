@@ -359,66 +359,80 @@ def sequencer_slots():
     return {mode: timing.slot(mode) for mode in seq_timing.MODES}, timing.clock_s
 
 
-def measure_top_modes(folder):
-    """Fast mode after valid against slow mode once its hold pulses are short, supply current and ripple in each."""
-    waves, time, half, _, valid_time = open_record(folder, "top_modes.txt")
-    vref = column(waves, "v(vref)")
-    supply = -column(waves, "i(vdd)")
-    change = first_crossing(time, column(waves, "v(fast_mode)"), half, rising=False, after=valid_time)
-    starts, hold_rises, hold_falls = hold_edges(waves)
+def slow_leg(folder, filename, slow_frame):
+    """Mean VREF, ripple and supply current over two steady frames of a record in slow mode from enable.
 
-    # the frame running at the change ends in fast mode, hold pulse and all
-    fast = frame_window(starts, valid_time, change, frames=2)
-    later = starts[starts > change]
-    if len(later) == 0:
-        raise MeasureError(f"no frame starts after the change at {change:g} s")
-    slow = steady_window(starts, hold_rises, hold_falls, later[0], time[-1], frames=2)
-    slots, _ = sequencer_slots()
-    slow_frame = (fast[1] - fast[0]) / 2 * slots["slow"] / slots["fast"]
-    if slow[1] - slow[0] < slow_frame:
-        raise MeasureError(f"a {(slow[1] - slow[0]) / 2:g} s frame after the change is not a slow-mode frame")
-    figures = {
-        "mode_delta_mv": abs(time_average(time, vref, *fast) - window_mean(time, vref, starts, slow)) * 1e3,
-        "idd_fast_ua": time_average(time, supply, *fast) * 1e6,
-        "idd_slow_ua": time_average(time, supply, *slow) * 1e6,
-        "ripple_fast_mv": peak_to_peak(time, vref, *fast) * 1e3,
-        "ripple_slow_mv": peak_to_peak(time, vref, *slow) * 1e3,
-    }
-    figures["ripple_mv"] = max(figures["ripple_fast_mv"], figures["ripple_slow_mv"])
-    return figures
-
-
-def slow_leg_mean(folder, filename, slow_frame):
-    """Mean VREF and ripple over two steady frames of a record that runs in slow mode from enable."""
+    The supply current is None where the record carries none.
+    """
     waves, time, _, enable_time, _ = open_record(folder, filename)
     starts, hold_rises, hold_falls = hold_edges(waves)
     window = steady_window(starts, hold_rises, hold_falls, enable_time, time[-1], frames=2)
     if window[1] - window[0] < slow_frame:
         raise MeasureError(f"{filename}: a {(window[1] - window[0]) / 2:g} s frame is not a slow-mode frame")
     vref = column(waves, "v(vref)")
-    return window_mean(time, vref, starts, window), peak_to_peak(time, vref, *window)
+    supply = time_average(time, -waves["i(vdd)"], *window) if "i(vdd)" in waves else None
+    return window_mean(time, vref, starts, window), peak_to_peak(time, vref, *window), supply
 
 
 SLOW_TEMPERATURES = (0, 27, 85)
 SLOW_SUPPLIES = (1.08, 1.32)
 
 
+def slow_temperature_record(temperature):
+    return f"top_modes_slow_{temperature}c.txt"
+
+
 def slow_supply_record(supply):
-    return f"top_slow_vdd{supply:.2f}.txt"
+    return f"top_modes_slow_vdd{supply:.2f}.txt"
 
 
-def measure_top_slow(folder):
-    """Slow mode at the code found in the run: box TC at the corner's supply, line at its temperature."""
+def corner_temperature(folder):
+    """The corner's temperature, as the run's model entry recorded it."""
+    path = os.path.join(folder, "model_prediction.json")
+    try:
+        with open(path) as handle:
+            return float(json.load(handle)["corner_temp_c"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"no corner temperature in {path}: {error}") from error
+
+
+def measure_top_modes(folder):
+    """Fast mode after valid against slow mode on its short hold pulses, and slow mode's box TC and line.
+
+    Each mode runs from enable. Fast mode is judged on the two frames after valid, slow mode on the
+    two after its first short hold pulse, at the corner's temperature and supply for the mode delta.
+    """
     slots, clock = sequencer_slots()
     slow_frame = 2 * slots["slow"] * clock
-    by_temperature = [slow_leg_mean(folder, f"top_slow_{t}c.txt", slow_frame) for t in SLOW_TEMPERATURES]
-    by_supply = [slow_leg_mean(folder, slow_supply_record(v), slow_frame) for v in SLOW_SUPPLIES]
-    ripples = [ripple for _, ripple in by_temperature + by_supply]
-    return {
-        "slow_box_tc_ppm": box_tc_ppm(SLOW_TEMPERATURES, [mean for mean, _ in by_temperature]),
-        "slow_line_mv_per_v": line_mv_per_v(SLOW_SUPPLIES, [mean for mean, _ in by_supply]),
-        "slow_ripple_mv": max(ripples) * 1e3,
+
+    waves, time, _, _, valid_time = open_record(folder, "top_modes_fast.txt")
+    vref = column(waves, "v(vref)")
+    starts, _ = edges(waves)
+    fast = frame_window(starts, valid_time, time[-1], frames=2)
+    if fast[1] - fast[0] >= slow_frame:
+        raise MeasureError(f"a {(fast[1] - fast[0]) / 2:g} s frame of the fast record is not a fast-mode frame")
+
+    temperature = corner_temperature(folder)
+    if temperature not in SLOW_TEMPERATURES:
+        raise MeasureError(f"the corner's temperature {temperature:g} C has no slow leg")
+    legs = {t: slow_leg(folder, slow_temperature_record(t), slow_frame) for t in SLOW_TEMPERATURES}
+    by_supply = [slow_leg(folder, slow_supply_record(v), slow_frame) for v in SLOW_SUPPLIES]
+    slow_mean, slow_ripple, slow_supply = legs[temperature]
+    if slow_supply is None:
+        raise MeasureError(f"{slow_temperature_record(temperature)} has no supply current")
+
+    figures = {
+        "mode_delta_mv": abs(time_average(time, vref, *fast) - slow_mean) * 1e3,
+        "idd_fast_ua": time_average(time, -column(waves, "i(vdd)"), *fast) * 1e6,
+        "idd_slow_ua": slow_supply * 1e6,
+        "ripple_fast_mv": peak_to_peak(time, vref, *fast) * 1e3,
+        "ripple_slow_mv": slow_ripple * 1e3,
+        "slow_box_tc_ppm": box_tc_ppm(SLOW_TEMPERATURES, [legs[t][0] for t in SLOW_TEMPERATURES]),
+        "slow_line_mv_per_v": line_mv_per_v(SLOW_SUPPLIES, [mean for mean, _, _ in by_supply]),
+        "slow_ripple_all_mv": max(ripple for _, ripple, _ in list(legs.values()) + by_supply) * 1e3,
     }
+    figures["ripple_mv"] = max(figures["ripple_fast_mv"], figures["ripple_slow_mv"])
+    return figures
 
 
 def measure_top_line(folder):
@@ -495,7 +509,6 @@ def main(argv):
         "top_tc": measure_top_tc,
         "top_modes": measure_top_modes,
         "top_line": measure_top_line,
-        "top_slow": measure_top_slow,
         "top_restart": measure_top_restart,
     }
     if len(argv) != 2 or argv[1] not in benches:

@@ -231,117 +231,101 @@ def frame_signals(time, starts, hold_frames, long_frames=()):
     return p1, hold
 
 
-def synthetic_modes(path, slow_shift, stop=76e-6, slow_ripple=0.0, fast_ripple=0.0):
-    """Fast frames from 1 us, the change taken at 5 us: a quiet slow frame, three with long hold pulses, then short ones.
-
-    VREF takes the slow level once the short pulses hold it, at 54.6 us, and each ripple rides on
-    its mode's steady hold pulses.
-    """
+def write_fast_record(path, level, ripple=0.0, stop=4.6e-6):
+    """Fast mode from enable at 0.3 us: frames from 0.45 us, a quiet one, three with long hold pulses, valid at 2.9 us."""
     time = np.linspace(0, stop, int(stop / 1e-9) + 1)
-    fast_starts = list(np.arange(1.0e-6, 5.1e-6, 0.5e-6))
-    slow_starts = list(np.arange(15.0e-6, stop + 10e-6, 10e-6))
-    starts = np.array(fast_starts + slow_starts)
-    first_slow = len(fast_starts) - 1
-    holds = [index for index in range(len(starts)) if index != first_slow]
-    p1, hold = frame_signals(time, starts, holds, long_frames=range(first_slow + 1, first_slow + 4))
-    dvdd = np.full_like(time, 1.2)
+    starts = np.arange(0.45e-6, stop + 0.5e-6, 0.5e-6)
+    p1, hold = frame_signals(time, starts, range(1, len(starts)), long_frames=range(1, 4))
     enable = np.where(time > 0.3e-6, 1.2, 0.0)
-    valid = np.where(time > 3.0e-6, 1.2, 0.0)
-    fast_mode = np.where(time < 4.7e-6, 1.2, 0.0)
-    vref = np.where(time < 24.6e-6, 0.600, 0.600 + 0.5 * slow_shift)
-    vref = np.where(time < 54.6e-6, vref, 0.600 + slow_shift)
-    vref = vref + slow_ripple * ((time > 54.6e-6) & (hold > 0.6))
-    vref = vref + fast_ripple * ((time < 4.7e-6) & (hold > 0.6))
-    supply = np.where(time < 5.0e-6, -100e-6, -20e-6)
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)",
-                      "i(vdd)"],
-               [time, dvdd, enable, valid, fast_mode, p1, hold, vref, supply])
+    valid = np.where(time > 2.9e-6, 1.2, 0.0)
+    vref = np.where(time < 2.9e-6, level + 2e-3, level) + ripple * ((time > 2.9e-6) & (hold > 0.6))
+    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)", "i(vdd)"],
+               [time, np.full_like(time, 1.2), enable, valid, p1, hold, vref, np.full_like(time, -100e-6)])
+
+
+def write_slow_leg(path, level, ripple=0.0, stop=71e-6, supply=True):
+    """Slow mode from enable at 0.3 us: frames from 0.45 us, a quiet one, then three with long hold pulses.
+
+    VREF sits 1 mV off while the long pulses hold it and at its level once the short ones do, from 50.4 us.
+    """
+    time = np.linspace(0, stop, int(stop / 5e-9) + 1)
+    starts = np.arange(0.45e-6, stop + 10e-6, 10e-6)
+    p1, hold = frame_signals(time, starts, range(1, len(starts)), long_frames=range(1, 4))
+    enable = np.where(time > 0.3e-6, 1.2, 0.0)
+    valid = np.where(time > 40.4e-6, 1.2, 0.0)
+    vref = np.where(time < 50.4e-6, level + 1e-3, level) + ripple * ((time > 50.4e-6) & (hold > 0.6))
+    names = ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"]
+    columns = [time, np.full_like(time, 1.2), enable, valid, np.zeros_like(time), p1, hold, vref]
+    if supply:
+        names.append("i(vdd)")
+        columns.append(np.full_like(time, -20e-6))
+    write_wave(path, names, columns)
+
+
+def modes_records(folder, fast=0.600, by_temperature=(0.600, 0.600, 0.600), by_supply=(0.600, 0.600),
+                  fast_ripple=0.0, slow_ripple=0.0, corner=27):
+    write_fast_record(folder / "top_modes_fast.txt", fast, fast_ripple)
+    for temperature, level in zip(vm.SLOW_TEMPERATURES, by_temperature):
+        write_slow_leg(folder / vm.slow_temperature_record(temperature), level, slow_ripple)
+    for supply, level in zip(vm.SLOW_SUPPLIES, by_supply):
+        write_slow_leg(folder / vm.slow_supply_record(supply), level, slow_ripple, supply=False)
+    (folder / "model_prediction.json").write_text(json.dumps({"corner_temp_c": corner}))
 
 
 @pytest.mark.parametrize("shift", [1.5e-3, -1.5e-3])
 def test_top_modes_known_answer_either_sign(tmp_path, shift):
-    synthetic_modes(tmp_path / "top_modes.txt", shift)
+    modes_records(tmp_path, by_temperature=(0.6 - shift, 0.6 + shift, 0.6 - shift))
     figures = vm.measure_top_modes(str(tmp_path))
     assert figures["mode_delta_mv"] == pytest.approx(1.5, abs=1e-3)
     assert figures["idd_fast_ua"] == pytest.approx(100, abs=0.1)
     assert figures["idd_slow_ua"] == pytest.approx(20, abs=0.1)
 
 
-def test_top_modes_judges_the_short_slow_hold_pulses(tmp_path):
-    # the long pulses hold half the shift; a window on them would read 0.75 mV
-    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3, stop=66e-6)
+@pytest.mark.parametrize("corner, delta", [(0, 0.4), (85, 0.9)])
+def test_top_modes_judges_the_slow_leg_at_the_corner_temperature(tmp_path, corner, delta):
+    modes_records(tmp_path, by_temperature=(0.6004, 0.6002, 0.6009), corner=corner)
+    assert vm.measure_top_modes(str(tmp_path))["mode_delta_mv"] == pytest.approx(delta, abs=1e-3)
+
+
+def test_top_modes_fails_at_a_temperature_with_no_slow_leg(tmp_path):
+    modes_records(tmp_path, corner=30)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_modes(str(tmp_path))
 
 
-def test_top_modes_ripple_in_the_slow_frames_only(tmp_path):
-    synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=0.2e-3)
-    figures = vm.measure_top_modes(str(tmp_path))
-    assert figures["ripple_fast_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["ripple_slow_mv"] == pytest.approx(0.2, abs=1e-3)
-    assert figures["ripple_mv"] == pytest.approx(0.2, abs=1e-3)
+def test_top_modes_judges_the_short_slow_hold_pulses(tmp_path):
+    # a leg that ends on its long pulses, which hold VREF 1 mV off, must not give a figure
+    modes_records(tmp_path)
+    write_slow_leg(tmp_path / vm.slow_temperature_record(27), 0.6, stop=55e-6)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_modes(str(tmp_path))
 
 
 @pytest.mark.parametrize("fast, slow", [(0.3e-3, -0.1e-3), (0.1e-3, -0.3e-3)])
 def test_top_modes_ripple_takes_the_worse_mode_in_either_order(tmp_path, fast, slow):
-    synthetic_modes(tmp_path / "top_modes.txt", 1e-3, slow_ripple=slow, fast_ripple=fast)
+    modes_records(tmp_path, fast_ripple=fast, slow_ripple=slow)
     figures = vm.measure_top_modes(str(tmp_path))
     assert figures["ripple_fast_mv"] == pytest.approx(abs(fast) * 1e3, abs=1e-3)
     assert figures["ripple_slow_mv"] == pytest.approx(abs(slow) * 1e3, abs=1e-3)
     assert figures["ripple_mv"] == pytest.approx(0.3, abs=1e-3)
 
 
-def test_top_modes_fails_without_a_settled_slow_frame(tmp_path):
-    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3, stop=40e-6)
-    with pytest.raises(vm.MeasureError):
-        vm.measure_top_modes(str(tmp_path))
-
-
-# top_slow figures from synthetic slow legs
-
-def write_slow_leg(path, level, ripple=0.0, stop=71e-6):
-    """Slow mode from enable at 0.3 us: frames from 0.45 us, a quiet one, then three with long hold pulses.
-
-    VREF sits 1 mV off while the long pulses hold it and at its level once the short ones do, from 50.4 us.
-    """
-    time = np.linspace(0, stop, int(stop / 1e-9) + 1)
-    starts = np.arange(0.45e-6, stop + 10e-6, 10e-6)
-    p1, hold = frame_signals(time, starts, range(1, len(starts)), long_frames=range(1, 4))
-    enable = np.where(time > 0.3e-6, 1.2, 0.0)
-    valid = np.where(time > 40.4e-6, 1.2, 0.0)
-    vref = np.where(time < 50.4e-6, level + 1e-3, level) + ripple * ((time > 50.4e-6) & (hold > 0.6))
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(fast_mode)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
-               [time, np.full_like(time, 1.2), enable, valid, np.zeros_like(time), p1, hold, vref])
-
-
-def slow_records(folder, by_temperature, by_supply, ripple=0.0):
-    for temperature, level in zip(vm.SLOW_TEMPERATURES, by_temperature):
-        write_slow_leg(folder / f"top_slow_{temperature}c.txt", level, ripple)
-    for supply, level in zip(vm.SLOW_SUPPLIES, by_supply):
-        write_slow_leg(folder / vm.slow_supply_record(supply), level, ripple)
-
-
 @pytest.mark.parametrize("levels", [(0.600, 0.6012, 0.6004), (0.6004, 0.6012, 0.600)])
-def test_top_slow_known_answer_either_order(tmp_path, levels):
-    slow_records(tmp_path, levels, (0.600, 0.6006), ripple=0.1e-3)
-    figures = vm.measure_top_slow(str(tmp_path))
+def test_slow_box_tc_and_line_known_answer_either_order(tmp_path, levels):
+    modes_records(tmp_path, by_temperature=levels, by_supply=(0.600, 0.6006), slow_ripple=0.1e-3)
+    figures = vm.measure_top_modes(str(tmp_path))
     assert figures["slow_box_tc_ppm"] == pytest.approx(1.2e-3 / (np.mean(levels) * 85) * 1e6, rel=1e-3)
     assert figures["slow_line_mv_per_v"] == pytest.approx(2.5, abs=1e-3)
-    assert figures["slow_ripple_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["slow_ripple_all_mv"] == pytest.approx(0.1, abs=1e-3)
 
 
-def test_top_slow_fails_on_a_missing_leg(tmp_path):
-    slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
-    (tmp_path / "top_slow_85c.txt").unlink()
+@pytest.mark.parametrize("record", ["top_modes_fast.txt", "top_modes_slow_85c.txt", "top_modes_slow_vdd1.32.txt",
+                                    "model_prediction.json"])
+def test_top_modes_fails_on_a_missing_record(tmp_path, record):
+    modes_records(tmp_path)
+    (tmp_path / record).unlink()
     with pytest.raises(vm.MeasureError):
-        vm.measure_top_slow(str(tmp_path))
-
-
-def test_top_slow_fails_on_a_leg_that_ends_on_the_long_pulses(tmp_path):
-    slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
-    write_slow_leg(tmp_path / "top_slow_27c.txt", 0.6, stop=55e-6)
-    with pytest.raises(vm.MeasureError):
-        vm.measure_top_slow(str(tmp_path))
+        vm.measure_top_modes(str(tmp_path))
 
 
 def sequencer_with_slots(fast, slow):
@@ -351,20 +335,17 @@ def sequencer_with_slots(fast, slow):
 
 
 def test_a_slow_frame_is_judged_by_the_sequencer_slots(tmp_path, monkeypatch):
-    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3)
-    slow_records(tmp_path, (0.6, 0.6, 0.6), (0.6, 0.6))
+    modes_records(tmp_path)
     monkeypatch.setattr(vm.seq_timing, "read_timing", lambda: sequencer_with_slots(25, 1200))
     with pytest.raises(vm.MeasureError, match="not a slow-mode frame"):
         vm.measure_top_modes(str(tmp_path))
-    with pytest.raises(vm.MeasureError, match="not a slow-mode frame"):
-        vm.measure_top_slow(str(tmp_path))
 
 
 def test_an_unreadable_sequencer_fails(tmp_path, monkeypatch):
     def unreadable():
         raise vm.seq_timing.TimingError("iverilog not found")
 
-    synthetic_modes(tmp_path / "top_modes.txt", 1.5e-3)
+    modes_records(tmp_path)
     monkeypatch.setattr(vm.seq_timing, "read_timing", unreadable)
     with pytest.raises(vm.MeasureError, match="iverilog not found"):
         vm.measure_top_modes(str(tmp_path))

@@ -1,35 +1,0 @@
-vref top_slow: slow-mode VREF at 0, 27 and 85 C and at 1.08 and 1.32 V, at the trim code found in this run
-.include $ROOT/benches/include/stimulus.spice
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* trim code from this run's own emitter stage, in fast mode
-set code_low = 0
-set code_high = 15
-set root = "$ROOT"
-source $ROOT/benches/include/trim_search.ngs
-
-* each slow leg runs in slow mode from enable
-* The first frame takes the trim code and has no hold pulse, and three frames with long hold pulses
-* follow, so the first short hold pulse falls near 50.4 us and each leg ends after the two frames
-* that it and the next one hold. Box TC is taken at
-* the corner's supply, line sensitivity at the corner's temperature.
-alterparam code=$code
-alterparam tslow=10n
-reset
-foreach temperature 0 27 85
-  option temp=$temperature
-  tran 1n 71u 0 9n
-  wrdata top_slow_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
-end
-foreach supply 1.08 1.32
-  alterparam supply1=$supply
-  reset
-  option temp=$corner_temp
-  tran 1n 71u 0 9n
-  wrdata top_slow_vdd{$supply}.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
-end
-.endc
-.end

@@ -1,6 +1,6 @@
 # Held + input and the phase-2 settling
 
-The OTA's + input is the held node y. S7, a replica of S3 with its half-size dummies, samples vcm onto CY (110 units, the same count as hangs on x) while p1y is high, which is the first half of phase 1. y therefore freezes ten clocks before p1e falls in fast mode and 247 clocks before in slow mode, and x settles onto the frozen y through the phase-1 unity loop before S3 opens. Whatever vcm does before p1y falls (its noise, the kick of the OTA tail, S7's injection and CY's kT/C) is then present in both samples and cancels in the charge equation.
+The OTA's + input is the held node y. S7, a replica of S3 with its half-size dummies, samples vcm onto CY (as many units as hang on x, 102 since the array was re-centred) while p1y is high, which is the first half of phase 1. y therefore freezes ten clocks before p1e falls in fast mode and 247 clocks before in slow mode, and x settles onto the frozen y through the phase-1 unity loop before S3 opens. Whatever vcm does before p1y falls (its noise, the kick of the OTA tail, S7's injection and CY's kT/C) is then present in both samples and cancels in the charge equation.
 
 top_run prints the change of y and of x from the last p1e fall to the hold fall after it (y_shift_mv, x_shift_mv), so that the cancellation can be seen. At tt, on the schematic before the array was drawn, y moved by −0.089 mV and x by 0.000 mV between the two samples (`signoff sim signoff/vref.toml top_run --corner tt`).
 
