@@ -176,7 +176,7 @@ Every whole-circuit deck takes its code the same way within its own ngspice run.
 
 ## The sequencer inside ngspice
 
-The decks load a Verilator build of rtl/vref_seq.sv through d_cosim, clocked by an XSPICE digital oscillator. Its outputs pass through sg13g2_buf_1 cells on dvdd, so every edge that reaches vref_core is a real one. Icarus would serve the same purpose, but its simulation library runs once per ngspice process and each deck runs three transients. The Icarus testbench (`scripts/seq_sim.py`) remains the reference for the sequencer's timing. The sequencer's outputs leave d_cosim 9.5 ns after the clock edge and the decks limit their time step to 9 ns, because d_cosim must never cut back a time step that the Verilog has already run past (doc/notes/whole_circuit_decks.md, Time step).
+The decks load a Verilator build of rtl/vref_seq.sv through d_cosim, clocked by an XSPICE digital oscillator. Its outputs pass through sg13g2_buf_1 cells on dvdd, so every edge that reaches vref_core is a real one. Icarus would serve the same purpose, but its simulation library runs once per ngspice process and each deck runs three transients. The Icarus testbench (`scripts/seq_sim.py`) remains the reference for the sequencer's timing. The sequencer's outputs leave d_cosim 9.5 ns after the clock edge and the decks limit their time step to 2 ns in fast mode and 9 ns in slow mode, because d_cosim must never cut back a time step that the Verilog has already run past (doc/notes/whole_circuit_decks.md, Time step).
 
 ## The sequencer's timing outside the RTL
 

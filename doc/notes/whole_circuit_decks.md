@@ -4,7 +4,7 @@ The whole-circuit decks (top_run, top_tc, top_modes, top_slow, top_line, top_res
 
 ## Time step
 
-Between switching edges the decks take 9 ns steps, and every sequencer output leaves d_cosim 9.5 ns after its clock edge, so the delay still covers the longest step. In fast mode most time points fall in bursts of picosecond steps at the edges themselves (66 to 113 points an edge), so the longer step saves only about 12 %. In slow mode the quiet stretches dominate, and the step took top_modes from 559 to 173 time points per µs of slow mode (`signoff sim signoff/vref.toml top_modes --corner tt`, 187 against 147 CPU-s with the old slow leg). Its figures moved by at most 20 µV (mode_delta_mv 0.550 against 0.530 mV). A looser trtol or slower bridge edges did not change the step count.
+Every sequencer output leaves d_cosim 9.5 ns after its clock edge, so the delay covers any step up to 9 ns. Fast-mode transients step at most 2 ns and slow-mode legs at most 9 ns. In fast mode most time points fall in bursts of picosecond steps at the switching edges themselves (66 to 113 points an edge), so a longer step saves little there, and it costs accuracy: at slow_cold, 85 °C and code 6, the settled fast-mode VREF read 602.197 mV with 9 ns steps, 602.098 mV with 5 ns and 602.025 mV with 2 ns, for 38 to 41 CPU-s each (single transients from the header and cells of a top_tc run, schematic blocks with the extracted array). The output delay itself made no difference (602.024 mV with 2.5 ns and 2 ns steps). In slow mode the quiet stretches between edges dominate, and 9 ns steps cut the time points from 559 to 173 per µs (top_modes at tt) while the settled slow-mode VREF moved by 9 µV (602.917 mV at 9 ns, 602.921 mV at 5 ns and 602.926 mV at 2 ns, for 48, 61 and 107 CPU-s, slow_cold, 85 °C, code 6, same header and cells). A looser trtol or slower bridge edges did not change the step count.
 
 ## Design failures met
 
