@@ -309,3 +309,117 @@ every change of trim or mode, so that V4 is covered by the same rule.
        the slow mode does not have, so the mode delta budget is tight.
      - None beyond the cut of the vbe wiring (H1).
      - top_modes mode_delta_mv at every corner (run: 0.34 to 1.24 mV).
+
+Third review, after the array, the model and the flow landed
+-------------------------------------------------------------
+
+The landing was read again with the sign-off run's waveforms, netlists, measurement code and documents, and
+single benches were run. The rows below are those that the repairs before the output stage cover. The output
+stage and hold mode of the same review (R20 to R23, R26, R30 to R34) are later work and stand in
+signoff/pending. Figures are extracted (the array) with the other blocks schematic, from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R24
+     - medium
+     - Mean VREF was centred 1.2 % low (0.5931 V at tt), because CA:CF = 12:21 aimed at 0.596 V and the
+       effective V0 on the extracted array is 1.038 V.
+     - CA:CF = 11:19 with CY equal to the total on x, on a new 12 by 17 array (doc/notes/cap_array.md). With
+       whole units the zero-drift CB then fell near half a unit at every corner, so CB0 is 56 units and a
+       half-size unit (R24a below).
+     - top_tc vref_27_v and cap_ratio (see R24a for the runs).
+   * - R24a
+     - high
+     - Found while centring: with CB0 = 57 whole units the zero-drift code fell at 6.54, 5.42 and 7.55 at tt,
+       slow_cold and fast_hot, where the two nearest codes drift almost alike and the model's drift error of
+       0.16 to 0.24 mV picked the worse one. trim_code read −0.08 to −0.13 mV at the three corners.
+     - CB0 takes a half-size unit beside 56 whole ones, and CY likewise, so the zero-drift code lies near a
+       whole step at every corner.
+     - top_tc code_margin_mv at the three corners (see the README's results).
+   * - R25
+     - high
+     - The noise figure (3.79 mV at slow_cold) came from an operating point that fell back to a transient one,
+       with out at 37 mV and y 0.29 V below vcm, and the probe left out the array's wiring on x.
+     - Chokes hold y on vcm, vref at 0.600 V and, in phase 2, out at 0.600 V while the OTA keeps x on y. The
+       script refuses the estimate when an operating point is off its working level, or when the log shows the
+       transient fallback. A second array instance in the deck gives every capacitance on x, wiring included.
+     - tests/test_noise_estimate.py feeds it operating points off their levels (out at 37 mV, y 0.29 V below
+       vcm, among others) and a log with the fallback, and each fails (run). top_noise at the three corners
+       (run: 1.31 to 2.21 mV rms, out within 0.042 mV of its level, doc/notes/top_noise.md). The stretch row is
+       missed and listed.
+   * - R27
+     - medium
+     - ota_loop rebuilt vref_core by hand and had drifted from it.
+     - vref_core ties the OTA output to the node that the switches see through vref_core_open, and ota_loop
+       instantiates vref_core_open three times with its probe between the two nodes.
+     - ota_loop at tt (run: a0_db 75.7 and 84.7 dB, worst PM 68.0°, against 69.7° from the copy), and at
+       ss, 1.08 V, 0 °C with bcs passives, where the copy's operating point failed (run: 74.2 dB, PM 69.5°).
+   * - R28
+     - medium
+     - The sequencer's timing was written in five places, so the model kept old timing silently if the RTL
+       changed.
+     - model/seq_timing.py runs the RTL in Icarus and gives the slot lengths and every edge. sc_core,
+       unit_row, the noise estimate and the measurement code take their timing from it. The testbench keeps
+       its own reference model.
+     - tests/test_seq_timing.py moves FAST_SLOT in a copy of the RTL and sees sc_core's phases and sample times
+       follow, and fails on a missing output or a garbled file (run).
+   * - R29
+     - high
+     - The slow legs ended at 45.5 µs, so they judged the long hold pulses after the change only.
+     - The slow legs run from enable for 71 µs, past the first short slow-mode hold pulse near 50.4 µs, and are
+       judged on the two frames after it, found by the pulses' widths. top_slow's legs joined top_modes.
+     - tests/test_vref_measure.py: a leg that ends on its long pulses fails (run). top_modes at tt (see the
+       README's results).
+   * - V1
+     - high
+     - signoff/pending gave wrong causes for the ripple and the noise.
+     - Both rows now say what the runs show (held_input and top_noise notes).
+     - signoff/pending (read).
+   * - V2
+     - medium
+     - The worse of fast- and slow-mode ripple was tested in one order only.
+     - A test with the fast mode worse and one with the slow mode worse.
+     - tests/test_vref_measure.py (run, both pass).
+   * - V3
+     - medium
+     - No run showed a figure of the model moving under the OTA-pair fault.
+     - trim_model prints model_gain_error_mv, the project's row model_gain holds it to 0.5 mV, and the fault
+       has a second entry aimed at that row.
+     - trim_model at tt with the fault's patch applied (run: 1.51 mV, the row fails; 0.18 to 0.19 mV without
+       it). The fault check in the sign-off run (see the README).
+   * - V4
+     - medium
+     - doc/crossings.md said that nothing had changed since its run.
+     - The crossings configuration now runs the extracted array, as CI does, and doc/crossings.md names the
+       run of each figure.
+     - doc/crossings.md (read).
+   * - V5
+     - low
+     - Stale or false statements, and a datasheet column written by hand.
+     - The README says what sc_core drives vbe with and what the model shares with a run. R8's figures are
+       those of today's decks. The datasheet's "Figure from" comes from the netlist that each bench ran. The
+       model's block decks have tests. The gm/ID tables are a design aid that no bench reads, which the README
+       now says.
+     - tests/test_blocks.py, tests/test_datasheet.py (run).
+   * - S1
+     - medium
+     - The top decks repeated their supplies, pins and top instance six times, with two trim-bit decoders and
+       two drive pairs, and vref_top carried the bench's load and probe ports. trim_in0 named the raw pin and
+       the registered code.
+     - benches/include/stimulus.spice holds the supplies, pins, decoder, vref_top and load. vref_top is the
+       sequencer and the core, the decks probe its inner nets by name, and the sequencer's simulation model is
+       the bench's. unit_row and core_start drive their blocks through phase_drivers. The sequencer's nets keep
+       their names into phase_drivers, whose outputs carry a _d suffix.
+     - Every whole-circuit deck at tt (run).
+   * - S2
+     - low
+     - Documents pointed to a plan outside the repository, and the unit row's sizes had no reasons.
+     - Documents stand alone, and unit_row.spice gives the reasons beside its devices.
+     - The documents and unit_row.spice (read).

@@ -44,7 +44,7 @@ Node s is held high while en is low. When en rises, the start-up device XST pull
 
 ## Line sensitivity
 
-From 1.08 to 1.32 V at tt the vb current rises by 1.85 %. Most of it comes from the PMOS mirror, whose output device sees the supply on its drain, and the vb copy is taken from that branch. Together with the unit row this moves VBE8 by 3.6 mV/V, which is about 2.0 mV/V at vref. That matches the 2 mV/V that the plan gives to the unit sources and the core, with no margin. A cascode on XP4 does not fit at 1.08 V and slow_cold, because g1c already sits at 0.61 V there.
+From 1.08 to 1.32 V at tt the vb current rises by 1.85 %. Most of it comes from the PMOS mirror, whose output device sees the supply on its drain, and the vb copy is taken from that branch. Together with the unit row this moves VBE8 by 3.6 mV/V, which is about 2.0 mV/V at vref. That takes up the whole budget of 2 mV/V that we give the unit sources and the core. A cascode on XP4 does not fit at 1.08 V and slow_cold, because g1c already sits at 0.61 V there.
 
 ## Design failures met
 

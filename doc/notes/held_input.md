@@ -12,4 +12,4 @@ top_restart also starts the circuit twice with y set by `.ic` before the supply 
 - **S6 and its dummies.** When hold opened, S6 (1 µm NMOS, 2 µm PMOS) left +0.31 to +0.36 mV on CH at tt in both modes. Half-size dummies on vref, driven in antiphase, took that to +0.07 mV, but hold and holdb switch one inverter delay apart and the dummies doubled the spikes on vref at each edge (1.7 mV peak to peak over 0.1 ns). With the 40 ns hold pulse, a 1 µm TG left CH 8 mV short of final after seven frames at slow_cold, because both devices are weak at mid-supply at 1.08 V and 0 °C. S6 is now a 2 µm NMOS and a 4 µm PMOS without dummies. Its edges still put about 1.4 to 1.8 mV of spikes on vref, so the ripple row is not met.
 - **Trim search disturbed by the first hold pulses.** With the 40 ns pulse, the first hold pulses charge CH from 0 V, and each closing kicks x by about 6 mV and, through CB, vbe. At tt and 85 °C the one-unit VBE that the search took in the second frame read 1.3 mV low, which moved the code from 8 to 2 and VREF to 0.580 V. The search now takes VBE in the last frame of a 3.4 µs transient, where it reads within 0.1 mV of the settled value.
 - **Held values that ring after a change.** In fast mode each value held after a trim change or a supply step carries about a tenth of the error of the one before, with the sign reversed (597.874, 597.481, 597.513, 597.512 mV at tt, 0 °C). The fast-mode windows of top_tc and top_line now start after the third hold pulse, and every settled window must agree frame to frame within 20 µV.
-- **What the ripple is made of.** In a 4.2 µs rerun of top_tc's deck at tt from the fresh-clone sign-off run of 05ecfdb, at code 8 and 27 °C with out saved, CH held 1.0 mV above out after hold fell. Each 40 ns hold pulse pulled vref 0.65 mV towards out before S6 opened and left it 0.65 mV higher again (594.98 and 595.63 mV, out at 594.63 mV), and the edge spikes came on top of that. A fix must therefore remove S6's net step as well as the spikes at its edges, for example dummies against the net step with a series resistor between CH and the pin against the spikes. That changes the output stage, so it needs a review of the plan first.
+- **What the ripple is made of.** In a 4.2 µs rerun of top_tc's deck at tt from the fresh-clone sign-off run of 05ecfdb, at code 8 and 27 °C with out saved, CH held 1.0 mV above out after hold fell. Each 40 ns hold pulse pulled vref 0.65 mV towards out before S6 opened and left it 0.65 mV higher again (594.98 and 595.63 mV, out at 594.63 mV), and the edge spikes came on top of that. A fix must therefore remove S6's net step as well as the spikes at its edges, for example dummies against the net step with a series resistor between CH and the pin against the spikes. That changes the output stage, so it needs a design review of its own first.
