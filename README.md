@@ -147,15 +147,14 @@ The times are the wall time of one run at tt in the sign-off run named under Res
 | Bench | What it does | Figures | Time, one tt run |
 |---|---|---|---|
 | top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
-| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 616 s |
-| top_modes | fast-mode valid, then slow frames after the change, 45.5 µs | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv | 189 s |
-| top_slow | slow mode at the code at 0, 27 and 85 °C and at 1.08 and 1.32 V | slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
+| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 4.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 616 s |
+| top_modes | fast mode from enable to two frames past valid (4.6 µs), then slow mode from enable (71 µs each) at 0, 27 and 85 °C and at 1.08 and 1.32 V, judged past the first short slow-mode hold pulse | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv, slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
 | top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 177 s |
 | top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
 | top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 84 s |
 | trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 23 s |
-| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row | unit_current_ua, bias_ok_us | 25 s (both ramps) |
-| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, with vref_core's blocks and the load | pm_deg, a0_db | 13 s |
+| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row driven by phase_drivers | unit_current_ua, bias_ok_us | 25 s (both ramps) |
+| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, on vref_core's own netlist opened at the OTA output, with the load | pm_deg, a0_db | 13 s |
 | unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand; no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
 | seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s |
 | seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 122 s |
