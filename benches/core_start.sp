@@ -66,6 +66,23 @@ meas tran i_ramp find @n.xramp.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
 let unit_ramp = abs(i_ramp)*1e6
 let ok_ramp = t_ok_ramp*1e6
 
+* supply at the last rise of bias_ok through half the supply, against the supply at
+* which the centre unit reaches half its final current
+* Only the last rise counts: the sequencer clears its count at every fall of bias_ok,
+* and below about 0.5 V every node of the logic floats near half the supply. The
+* first two points are set low, because meas finds no rise between them and a
+* bias_ok that is high from the start must still show its rise.
+let over = v(bias_ok_ramp) - 0.5*v(vddr)
+let over[0] = -1
+let over[1] = -1
+meas tran t_ok_edge when over=0 rise=last
+let unit_now = abs(@n.xramp.xrow.xu5.nsg13_lv_pmos[ids])
+let unit_half = unit_now[last]/2
+meas tran t_unit_half when unit_now=$&unit_half rise=1
+meas tran vdd_ok find v(vddr) at=t_ok_edge
+meas tran vdd_unit_half find v(vddr) at=t_unit_half
+let ok_supply = 100*vdd_ok/vdd_unit_half
+
 * the row's figure once for each case, and each case under its own name
 echo "unit_current_ua = $&unit_late"
 echo "unit_current_ua = $&unit_ramp"
@@ -73,6 +90,7 @@ echo "unit_current_late_ua = $&unit_late"
 echo "unit_current_ramp_ua = $&unit_ramp"
 echo "bias_ok_us = $&ok_late"
 echo "bias_ok_ramp_us = $&ok_ramp"
+echo "ok_vdd_vs_unit_half_pct = $&ok_supply"
 .endc
 
 .end

@@ -19,7 +19,7 @@ XBIAS vdd vss en enb fast fastb vb ib vcm bias_ok bias_core
 XROW vdd vss vb vbe i8 i8b i1 i1b unit_row
 
 * amplifier and switched-capacitor network
-XOTA vdd vss y x oa ib en enb p1 p1b ota
+XOTA vdd vss y x oa ib en enb fast p1 p1b ota
 XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
 + p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
 XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array

@@ -59,7 +59,7 @@ VI1 i1_in 0 {{vdd*i1_on}}
 XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
 XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
 
-XOTA vdd 0 y x out ib en enb p1 p1b ota
+XOTA vdd 0 y x out ib en enb fast p1 p1b ota
 VY y vcm dc 0 ac 1
 LDC out xl 1e9
 VOFS xl x 0.2
@@ -184,7 +184,7 @@ VI1 i1_in 0 pulse(0 {{vdd}} 230n 0.1n 0.1n 260n 500n)
 {drivers('p1_in', 'p1e_in', 'p1y_in', 'p2_in', 'hold_in', trims=('0', '0', '0', 'vdd'))}
 XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
 XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
-XOTA vdd 0 y x out ib en enb p1 p1b ota
+XOTA vdd 0 y x out ib en enb fast p1 p1b ota
 XSW vdd 0 vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
 + p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
 XCAP x y vbe ca cf tp0 tp1 tp2 tp3 0 cap_array

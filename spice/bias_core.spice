@@ -62,13 +62,37 @@ XCVCM vcm vss cap_cmim w=26u l=26u
 XAOFF na enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XVCOFF vcm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* bias_ok = en and not s
+* unit replica for bias_ok
+* On a slow supply ramp the centre unit of the row gets room for its current 0.1 to
+* 0.2 V of supply after the core current flows. XUR copies a quarter of the core
+* current into a diode-connected npn13G2 through XRR, which puts its drain 0.14 to
+* 0.19 V above the unit's, so the replica runs out of room first. XRR also makes up
+* for the npn running at a quarter of the unit's current density.
+XUR replica g3 vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+XRR replica replica_base vss rhigh w=0.5u l=240u
+XQR replica_base replica_base vss vss npn13G2 Nx=1 selft=0
+
+* flow: high once the replica carries 0.6 of its full current
+* The replica current is mirrored up, so only current pulls flow high. XNF sinks
+* 0.6 of the replica's copy, from g1. XNL holds flow low against leakage
+* while the core is off. The mirror stays at 1/1 um, because at 2/2 um bias_ok
+* came 60 ns later after en at slow_cold.
+XQM mirror replica_base vss vss npn13G2 Nx=1 selft=0
+XPM mirror mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XPF flow mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XNF flow g1 vss vss sg13_lv_nmos w=1u l=5u ng=1
+XNL flow vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XFLOWOFF flow enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* bias_ok = en and not s and flow
 XOKP1 q1 s okp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOKP2 okp enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOKN1 q1 s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOKN2 q1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOKIP q2 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XOKIN q2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOKFP q2 flow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOKIN q2 q1 okn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOKFN okn flow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOKOP bias_ok q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOKON bias_ok q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 

@@ -1,5 +1,5 @@
 * ota: two-stage Miller OTA with PMOS input pair and switched compensation
-.subckt ota vdd vss inp inn out ib en enb p1 p1b
+.subckt ota vdd vss inp inn out ib en enb fast p1 p1b
 
 * bias mirror from the ib diode (4 uA fast, 0.4 uA slow)
 * All four share 0.17 uA/um at L = 1 um, near gm/ID 19. L = 1 um doubles the
@@ -34,9 +34,13 @@ xmcb1 vc vc sc vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmcb2 sc vc vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * second stage
-* VGS is 0.42 V at tt in fast mode. A smaller W/L would give the mirror more room
-* in slow mode, but would take it from xm2 in fast mode at ff, 85 C.
-xm6 out o1 vss vss sg13_lv_nmos w=18u l=3u ng=3
+* VGS is 0.42 V at tt in fast mode, and a smaller W/L there would take room from xm2
+* at ff, 85 C. In slow mode only xm6 conducts, because that VGS is all the room that
+* xm4 and xm4c share. xm6f is 13 rather than 12 um wide, which makes up for the drop
+* and body effect of its source switch.
+xm6 out o1 vss vss sg13_lv_nmos w=6u l=3u ng=1
+xm6f out o1 s6 vss sg13_lv_nmos w=13u l=3u ng=2
+xm6s s6 fast vss vss sg13_lv_nmos w=20u l=0.13u ng=1
 
 * Miller compensation
 * rz is about 1.6/gm of xm6 in fast mode, so the zero sits in the left half-plane
@@ -44,7 +48,12 @@ xm6 out o1 vss vss sg13_lv_nmos w=18u l=3u ng=3
 * for a crossover near 8 MHz, and its switch resistance adds to rz there.
 * Outside p1 ccp is shorted to out rather than left floating, so it holds no stale
 * charge.
-xrz o1 m vss rppd w=0.5e-6 l=7e-6
+* xrzs adds about 10 kOhm in slow mode, where gm of xm6 is about ten times lower. xrzf
+* shorts it in fast mode, and its own resistance there adds to rz, which gains
+* phase-1 margin at every corner.
+xrzs o1 mz vss rppd w=0.5e-6 l=20e-6
+xrzf o1 fast mz vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrz mz m vss rppd w=0.5e-6 l=7e-6
 xcc m out cap_cmim w=13e-6 l=13e-6
 xsn m p1 mp vss sg13_lv_nmos w=4u l=0.13u ng=1
 xsp m p1b mp vdd sg13_lv_pmos w=4u l=0.13u ng=1

@@ -12,7 +12,7 @@ XBIAS vdd vss en_d enb_d fast_d fastb_d vb ib vcm bias_ok bias_core
 XROW vdd vss vb vbe i8_d i8b_d i1_d i1b_d unit_row
 
 * amplifier and switched-capacitor network
-XOTA vdd vss y x out ib en_d enb_d p1_d p1b_d ota
+XOTA vdd vss y x out ib en_d enb_d fast_d p1_d p1b_d ota
 XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
 + p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
 XCAP x y vbe ca cf tp0 tp1 tp2 tp3 vss cap_array
