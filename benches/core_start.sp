@@ -4,21 +4,13 @@
 .param ten={ramp_us*1u + 0.2u}
 .param tstop={ramp_us*1u + 6u}
 
-* local inverter pair, the complement after one stage and the true level after two
-.subckt drive_pair a q qb vdd vss
-XN1 qb a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP1 qb a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XN2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-.ends drive_pair
-
 * bias core, unit row and their loads: CA, CB and CF plates on vbe, the OTA bias diode
 * on ib, its input gate on vcm, and a logic input on bias_ok
+* The core's own drivers take en and i1 from en_in, in fast mode with the phases idle.
 .subckt start_case vdd vss en_in bias_ok
-XDEN en_in en enb vdd vss drive_pair
-XDI1 en_in i1 i1b vdd vss drive_pair
-XDFAST vdd fast fastb vdd vss drive_pair
-XDI8 vss i8 i8b vdd vss drive_pair
+XDRV vdd vss en_in vdd vss vss vss vss vss vss vss vss vss vss en_in
++ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
++ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers
 XBIAS vdd vss en enb fast fastb vb ib vcm bias_ok bias_core
 XROW vdd vss vb vbe i8 i8b i1 i1b unit_row
 XCVBE vbe vss cap_cmim w=24.5u l=24.5u
@@ -66,6 +58,23 @@ meas tran i_ramp find @n.xramp.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
 let unit_ramp = abs(i_ramp)*1e6
 let ok_ramp = t_ok_ramp*1e6
 
+* supply at the last rise of bias_ok through half the supply, against the supply at
+* which the centre unit reaches half its final current
+* Only the last rise counts: the sequencer clears its count at every fall of bias_ok,
+* and below about 0.5 V every node of the logic floats near half the supply. The
+* first two points are set low, because meas finds no rise between them and a
+* bias_ok that is high from the start must still show its rise.
+let over = v(bias_ok_ramp) - 0.5*v(vddr)
+let over[0] = -1
+let over[1] = -1
+meas tran t_ok_edge when over=0 rise=last
+let unit_now = abs(@n.xramp.xrow.xu5.nsg13_lv_pmos[ids])
+let unit_half = unit_now[last]/2
+meas tran t_unit_half when unit_now=$&unit_half rise=1
+meas tran vdd_ok find v(vddr) at=t_ok_edge
+meas tran vdd_unit_half find v(vddr) at=t_unit_half
+let ok_supply = 100*vdd_ok/vdd_unit_half
+
 * the row's figure once for each case, and each case under its own name
 echo "unit_current_ua = $&unit_late"
 echo "unit_current_ua = $&unit_ramp"
@@ -73,6 +82,7 @@ echo "unit_current_late_ua = $&unit_late"
 echo "unit_current_ramp_ua = $&unit_ramp"
 echo "bias_ok_us = $&ok_late"
 echo "bias_ok_ramp_us = $&ok_ramp"
+echo "ok_vdd_vs_unit_half_pct = $&ok_supply"
 .endc
 
 .end

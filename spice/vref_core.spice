@@ -19,7 +19,7 @@ XBIAS vdd vss en_d enb_d fast_d fastb_d vb ib vcm bias_ok bias_core
 XROW vdd vss vb vbe i8_d i8b_d i1_d i1b_d unit_row
 
 * amplifier and switched-capacitor network
-XOTA vdd vss y x oa ib en_d enb_d p1_d p1b_d ota
+XOTA vdd vss y x oa ib en_d enb_d fast_d p1_d p1b_d ota
 XSW vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
 + p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d
 + trim0_d trim0b_d trim1_d trim1b_d trim2_d trim2b_d trim3_d trim3b_d sc_switches
