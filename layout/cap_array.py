@@ -19,6 +19,7 @@ PIN, TEXT = 2, 25
 
 # Lengths are integer nanometres until written.
 UNIT = 2300                 # MIM side, the schematic's w = l = 2.3u
+HALF = 1150                 # half unit's l: MIM.a is 1.14 um, and MIM.d wants 0.36 um around the Vmim
 PLATE = UNIT + 2 * 600      # Metal5 bottom plate, MIM.c
 STRIP = 2000                # TopMetal1 and TopMetal2 top-plate strips, room for a TopVia2
 SHIELD = 1640               # vss TopMetal1 between the columns, TM1.a
@@ -38,15 +39,21 @@ COLUMNS, ROWS = 12, 17
 BOTTOM_NETS = ["ca", "cf", "vbe", "tp0", "tp1", "tp2", "tp3"]
 BUS_ORDER = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"]        # from the array down
 TRUNK_ORDER = ["tp3", "ca", "vbe", "cf", "tp2", "tp0", "tp1"]      # centre, then alternately left and right
-COUNTS = {"ca": 11, "cf": 19, "vbe": 57, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
+COUNTS = {"ca": 11, "cf": 19, "vbe": 56, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
+
+# vbe's half unit sits at the centre site and CY's at its half-turn image. The half unit puts the
+# zero-drift trim code near a whole step at every corner.
+HALF_SITE = (6, 8)
 
 # Columns whose top plates are x; the others are y (CY). The set is mapped onto y by a half turn
 # (c -> 11 - c) and has its mean at the array's centre, so x and y share one centroid and y is
 # routed as x turned by 180 degrees.
 X_COLUMNS = [0, 2, 6, 7, 8, 10]
 
-# Seed 7 put six bottom nets into one column, one more than the trunk tracks under a plate.
-SEED = 1
+# Seeds 1 and 7 put six bottom nets into one column, one more than the trunk tracks under a plate.
+# Of the seeds up to 24 that reach the least centroid offsets with at most five nets a column, seed 19
+# gives the fewest trunks and the least wiring.
+SEED = 19
 STEPS = 200000
 
 
@@ -54,7 +61,17 @@ def check_columns():
     y_columns = [c for c in range(COLUMNS) if c not in X_COLUMNS]
     assert sorted(COLUMNS - 1 - c for c in X_COLUMNS) == y_columns
     assert sum(X_COLUMNS) * 2 == (COLUMNS - 1) * len(X_COLUMNS)
-    assert len(X_COLUMNS) * ROWS == sum(COUNTS.values()) == 102
+    assert HALF_SITE[0] in X_COLUMNS
+    assert len(X_COLUMNS) * ROWS == sum(COUNTS.values()) + 1 == 102
+
+
+def half_sites():
+    column, row = HALF_SITE
+    return {HALF_SITE, (COLUMNS - 1 - column, ROWS - 1 - row)}
+
+
+def weight(net):
+    return COUNTS[net] + (0.5 if net == "vbe" else 0)
 
 
 # common-centroid assignment of the x slots
@@ -63,13 +80,15 @@ def assign_groups():
     """Bottom net of every x slot, {(column, row): net}, by annealing from a fixed seed.
 
     The cost is each group's centroid offset, weighted by its size, plus a small term that keeps each
-    group's spread (second moments) equal to that of all slots, so that no group clusters.
+    group's spread (second moments) equal to that of all slots, so that no group clusters. The half
+    unit stays at its site and counts as half a unit of vbe.
     """
-    slots = [(c, r) for c in X_COLUMNS for r in range(ROWS)]
+    sites = [(c, r) for c in X_COLUMNS for r in range(ROWS)]
     centre_x, centre_y = (COLUMNS - 1) / 2, (ROWS - 1) / 2
-    offsets = {slot: (slot[0] - centre_x, slot[1] - centre_y) for slot in slots}
-    spread_x = sum(dx * dx for dx, _ in offsets.values()) / len(slots)
-    spread_y = sum(dy * dy for _, dy in offsets.values()) / len(slots)
+    offsets = {site: (site[0] - centre_x, site[1] - centre_y) for site in sites}
+    spread_x = sum(dx * dx for dx, _ in offsets.values()) / len(sites)
+    spread_y = sum(dy * dy for _, dy in offsets.values()) / len(sites)
+    slots = [site for site in sites if site != HALF_SITE]
 
     rng = random.Random(SEED)
     nets = [net for net in BOTTOM_NETS for _ in range(COUNTS[net])]
@@ -77,13 +96,15 @@ def assign_groups():
     owner = dict(zip(slots, nets))
 
     sums = {net: [0.0, 0.0, 0.0, 0.0] for net in BOTTOM_NETS}
+    half_x, half_y = offsets[HALF_SITE]
+    sums["vbe"] = [0.5 * half_x, 0.5 * half_y, 0.5 * half_x * half_x, 0.5 * half_y * half_y]
     for slot, net in owner.items():
         dx, dy = offsets[slot]
         for index, value in enumerate((dx, dy, dx * dx, dy * dy)):
             sums[net][index] += value
 
     def group_cost(net, moments):
-        count = COUNTS[net]
+        count = weight(net)
         sx, sy, qx, qy = moments
         centroid = (sx * sx + sy * sy) / count
         spread = ((qx / count - spread_x) ** 2 + (qy / count - spread_y) ** 2) * count
@@ -107,6 +128,7 @@ def assign_groups():
             owner[first], owner[second] = net_b, net_a
             sums[net_a], sums[net_b] = new_a, new_b
         temperature *= cooling
+    owner[HALF_SITE] = "vbe"
     return owner
 
 
@@ -150,13 +172,17 @@ def draw(owner):
     edge_bottom, edge_top = y_bus[0] - 1000, x_bus[1] + 1000
     net_bus = {net: bottom_row - PLATE // 2 - 1500 - BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
 
-    # unit sites: every unit, dummies included, has the same MIM and the same single Vmim
+    # unit sites: every unit, dummies included, has the same single Vmim. The two half units are
+    # centred in their sites and keep a full plate, strip and vias, so their neighbours see no change.
     real = [(c, r) for c in range(COLUMNS) for r in range(ROWS)]
     dummy_sites = ([(column_x(c), row_y(r)) for c in (-1, COLUMNS) for r in range(ROWS)]
                    + [(column_x(c), y) for c in range(-1, COLUMNS + 1) for y in (bottom_row, top_row)])
+    halves = half_sites()
     for c, r in real:
-        square(cell, MIM, column_x(c), row_y(r), UNIT)
-        square(cell, VMIM, column_x(c), row_y(r), 420)
+        x, y = column_x(c), row_y(r)
+        height = HALF if (c, r) in halves else UNIT
+        box(cell, MIM, x - UNIT // 2, y - height // 2, x + UNIT // 2, y + height // 2)
+        square(cell, VMIM, x, y, 420)
     for x, y in dummy_sites:
         square(cell, MIM, x, y, UNIT)
         square(cell, VMIM, x, y, 420)
@@ -284,12 +310,14 @@ def plot(owner, path):
     from matplotlib.patches import Patch, Rectangle
 
     figure, axes = plt.subplots(figsize=(7, 6.6), dpi=100)
+    halves = half_sites()
     for c in range(-1, COLUMNS + 1):
         for r in range(-1, ROWS + 1):
             dummy = c in (-1, COLUMNS) or r in (-1, ROWS)
             kind = "dummy" if dummy else owner.get((c, r), "cy")
             y = row_y(r) if 0 <= r < ROWS else (row_y(0) - DUMMY_GAP if r < 0 else row_y(ROWS - 1) + DUMMY_GAP)
-            axes.add_patch(Rectangle((um(column_x(c) - UNIT // 2), um(y - UNIT // 2)), um(UNIT), um(UNIT),
+            height = HALF if (c, r) in halves else UNIT
+            axes.add_patch(Rectangle((um(column_x(c) - UNIT // 2), um(y - height // 2)), um(UNIT), um(height),
                                      color=COLOURS[kind], linewidth=0))
     for c in range(COLUMNS):
         colour = "black" if c in X_COLUMNS else "white"
@@ -299,7 +327,8 @@ def plot(owner, path):
     axes.set_ylim(um(row_y(0) - DUMMY_GAP - PITCH_Y), um(row_y(ROWS - 1) + DUMMY_GAP + PITCH_Y))
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title("cap_array: bottom net of every unit (black line: top plate on x, white: on y)", fontsize=10)
+    axes.set_title("cap_array: bottom net of every unit (black line: top plate on x, white: on y)\n"
+                   "the two half units sit at the centre", fontsize=10)
     names = {"ca": "CA (ca)", "cf": "CF (cf)", "vbe": "CB0 (vbe)", "tp0": "tp0", "tp1": "tp1", "tp2": "tp2",
              "tp3": "tp3", "cy": "CY (y, vss)", "dummy": "dummy (vss)"}
     axes.legend(handles=[Patch(color=COLOURS[key], label=label) for key, label in names.items()],
@@ -314,11 +343,18 @@ def main():
         sys.exit("usage: cap_array.py GDS PNG")
     check_columns()
     owner = assign_groups()
-    for net in BOTTOM_NETS:
-        units = [slot for slot, owned in owner.items() if owned == net]
-        cx = sum(c for c, _ in units) / len(units) - (COLUMNS - 1) / 2
-        cy = sum(r for _, r in units) / len(units) - (ROWS - 1) / 2
-        print(f"{net:4s} {len(units):3d} units, centroid offset {cx:+.3f} {cy:+.3f} pitches")
+
+    # centroid offsets with the half units at half weight
+    halves = half_sites()
+    groups = {net: [site for site, owned in owner.items() if owned == net] for net in BOTTOM_NETS}
+    groups["x"] = list(owner)
+    groups["y"] = [(c, r) for c in range(COLUMNS) if c not in X_COLUMNS for r in range(ROWS)]
+    for name, sites in groups.items():
+        weights = [0.5 if site in halves else 1 for site in sites]
+        total = sum(weights)
+        cx = sum(w * c for w, (c, _) in zip(weights, sites)) / total - (COLUMNS - 1) / 2
+        cy = sum(w * r for w, (_, r) in zip(weights, sites)) / total - (ROWS - 1) / 2
+        print(f"{name:4s} {total:5.1f} units, centroid offset {cx:+.4f} {cy:+.4f} pitches")
     gds, png = Path(sys.argv[1]), Path(sys.argv[2])
     gds.parent.mkdir(parents=True, exist_ok=True)
     png.parent.mkdir(parents=True, exist_ok=True)

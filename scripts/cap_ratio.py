@@ -8,7 +8,10 @@ import os
 import sys
 
 # units in spice/cap_array.spice (tests/test_cap_ratio.py checks them against it)
-CA_UNITS, CF_UNITS, CB0_UNITS = 11, 19, 57
+# CB0's half unit is 2.3 x 1.15 um. The kit's perimeter term makes it 0.511 of a unit, and it keeps a
+# whole site's wiring to x, so CB0/CF reads about 0.07 % high on the extracted array. We keep 56.5 as
+# the target and let the row count that against its limit.
+CA_UNITS, CF_UNITS, CB0_UNITS = 11, 19, 56.5
 NAMES = ("ca", "cf", "cb0", "cx", "cy")
 
 
@@ -55,7 +58,7 @@ def read_capacitances(path):
 
 
 def ratio_errors(caps):
-    """Errors in percent (magnitudes) of CA/CF, CB0/CF and CY/Cx from 11/19, 57/19 and 1."""
+    """Errors in percent (magnitudes) of CA/CF, CB0/CF and CY/Cx from 11/19, 56.5/19 and 1."""
     return {
         "ca_cf_error_pct": abs(caps["ca"] / caps["cf"] * CF_UNITS / CA_UNITS - 1) * 100,
         "cb0_cf_error_pct": abs(caps["cb0"] / caps["cf"] * CF_UNITS / CB0_UNITS - 1) * 100,

@@ -31,8 +31,9 @@ XF5 x cf cap_unit
 XF6 x cf cap_unit
 XF7 x cf cap_unit
 
-* CB0, 57 u, always on vbe; the zero-TC CB/CA of 5.75 to 5.92 (63 to 65 u) then falls at codes 6 to 8,
-* in the middle of the trim range
+* CB0, 56.5 u, always on vbe. With whole units the zero-drift code fell near half a step at every
+* corner (6.54, 5.42 and 7.55 with 57 u), where two codes drift alike. The half unit moves it to
+* about 7.0, 5.9 and 8.0.
 XB1 x vbe cap_quad
 XB2 x vbe cap_quad
 XB3 x vbe cap_quad
@@ -47,7 +48,8 @@ XB11 x vbe cap_quad
 XB12 x vbe cap_quad
 XB13 x vbe cap_quad
 XB14 x vbe cap_quad
-XB15 x vbe cap_unit
+* half unit, 1.15 um (MIM.a allows 1.14 um, and the Vmim needs 0.36 um of MIM around it)
+XB15 x vbe cap_cmim w=2.3u l=1.15u
 
 * trim units 1, 2, 4, 8 u
 XT0 x tp0 cap_unit
@@ -57,8 +59,8 @@ XT2 x tp2 cap_quad
 XT3A x tp3 cap_quad
 XT3B x tp3 cap_quad
 
-* CY, 102 u on y, as many as hang on x at every code, so both inputs of the OTA see the same
-* capacitance and the same top-plate parasitics
+* CY, 101.5 u on y, as many as hang on x at every code, so both inputs of the OTA see the same
+* capacitance and the same top-plate parasitics. Its half unit sits at the image of CB0's.
 XY1 y vss cap_quad
 XY2 y vss cap_quad
 XY3 y vss cap_quad
@@ -85,5 +87,5 @@ XY23 y vss cap_quad
 XY24 y vss cap_quad
 XY25 y vss cap_quad
 XY26 y vss cap_unit
-XY27 y vss cap_unit
+XY27 y vss cap_cmim w=2.3u l=1.15u
 .ends cap_array

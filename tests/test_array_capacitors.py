@@ -47,6 +47,17 @@ def test_schematic_units_are_found_through_the_hierarchy():
     assert len(units) == 12
 
 
+def test_a_bare_half_unit_is_found_and_summed():
+    text = SCHEMATIC.replace("XB1 x vbe cap_unit", "XB1 x vbe cap_unit\nXB2 x vbe cap_cmim w=2.3u l=1.15u")
+    units = ac.array_units(text)
+    assert ("xb2", "x", "vbe") in units
+    assert "@c.xcap.xb2.c1[capacitance]" in ac.probe_script("xcap", units, "units.txt")
+    values = {path: UNIT * (0.5 if path == "xb2" else 1.0) for path, _, _ in units}
+    sums = ac.group_sums(units, values)
+    assert sums["vbe"] == pytest.approx(1.5 * UNIT)
+    assert sums["total"] == pytest.approx(10.5 * UNIT)
+
+
 def test_extracted_units_and_continuations():
     assert ac.array_units(EXTRACTED) == [("x0", "vss", "vss"), ("x1", "x", "ca"), ("x2", "x", "cf"),
                                         ("x3", "y", "vss")]

@@ -22,12 +22,23 @@ def write_caps(path, caps, imaginary=0.0):
 
 
 def exact():
-    return {"ca": 11 * UNIT, "cf": 19 * UNIT, "cb0": 57 * UNIT, "cx": 102 * UNIT, "cy": 102 * UNIT}
+    return {"ca": 11 * UNIT, "cf": 19 * UNIT, "cb0": 56.5 * UNIT, "cx": 101.5 * UNIT, "cy": 101.5 * UNIT}
 
 
 def test_unit_counts_match_the_schematic():
     counts = array_units((ROOT / "spice" / "cap_array.spice").read_text())
     assert (counts["ca"], counts["cf"], counts["vbe"]) == (cr.CA_UNITS, cr.CF_UNITS, cr.CB0_UNITS)
+
+
+def test_the_half_unit_s_edges_show_in_the_cb0_error():
+    # the kit's area and perimeter terms give the 2.3 x 1.15 um unit 0.511 of a 2.3 um square
+    def mim(width, length):
+        return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+
+    caps = exact()
+    caps["cb0"] = (56 + mim(2.3, 1.15) / mim(2.3, 2.3)) * UNIT
+    error = cr.ratio_errors(caps)["cb0_cf_error_pct"]
+    assert error == pytest.approx(0.0196, abs=5e-4)
 
 
 def test_exact_ratios_give_zero(tmp_path):

@@ -1,6 +1,6 @@
 # cap_array layout
 
-The MIM array is drawn by layout/cap_array.py (`make layout`), which writes build/gds/cap_array.gds and the plot below. It holds the 204 units of spice/cap_array.spice in 12 columns and 17 rows, at a pitch of 7.0 µm across and 4.1 µm down, inside a ring of 62 dummy units. The cell measures 98.5 × 97.1 µm.
+The MIM array is drawn by layout/cap_array.py (`make layout`), which writes build/gds/cap_array.gds and the plot below. It holds the 204 units of spice/cap_array.spice in 12 columns and 17 rows, at a pitch of 7.0 µm across and 4.1 µm down, inside a ring of 62 dummy units. Two of the units are half units, one in CB0 and one in CY. The cell measures 98.5 × 97.1 µm.
 
 ![bottom net of every unit](../img/cap_array.png)
 
@@ -10,47 +10,63 @@ The MIM array is drawn by layout/cap_array.py (`make layout`), which writes buil
 |---|---|---|---|
 | CA | ca | 11 | CA/CF = 11/19 = 0.579 takes the effective V0 of the extracted array (1.038 V) to 0.601 V |
 | CF | cf | 19 | |
-| CB0 | vbe | 57 | the zero-TC CB then falls at codes 5 to 7 (below) |
+| CB0 | vbe | 56.5 | 56 units and a half unit, so that zero drift falls near a whole code at every corner (below) |
 | trim | tp0 to tp3 | 1, 2, 4, 8 | |
-| CY | y | 102 | as many as hang on x at every code |
+| CY | y | 101.5 | as many as hang on x at every code, with its own half unit |
 
-The earlier 12:21 with CB0 = 62 aimed at 0.596 V and gave 0.5931 V at tt on the whole circuit, because V0 on the extracted array came out at 1.038 V instead of 1.043 V. The zero-TC CB/CA of 5.67 to 5.92 seen then puts the zero-TC CB at 62 to 65 units with CA = 11. We took CB0 = 57 rather than 56, because 56 makes 101 units on x, which no rectangle of whole columns holds. The model now puts the best code at 6 at tt and slow_cold and at 7 at fast_hot, and at 5 to 7 on the 20 fixed-seed mismatch samples at tt, so every code is at least three steps inside the limits of 2 and 13. These come from `signoff sim signoff/vref.toml trim_model` at each corner with `--samples 0`, and at tt without it, with the array extracted and the other blocks from their schematics.
+The earlier 12:21 with CB0 = 62 aimed at 0.596 V and gave 0.5931 V at tt on the whole circuit, because V0 on the extracted array came out at 1.038 V instead of 1.043 V. The zero-TC CB/CA of 5.67 to 5.92 seen then puts the zero-TC CB at 62 to 65 units with CA = 11.
 
-The whole circuit with this array, from `signoff sim signoff/vref.toml top_tc --corner CORNER --samples 0` on commit de99ce8 (array extracted, the other blocks from their schematics, the code from the model within each run):
+With CB0 at 57 whole units, VREF was centred (0.60005 V at tt), but the trim_code row missed at every corner. It asks that the model's code drift less from 0 to 85 °C than both of its neighbours. Interpolating the drift of top_tc's three codes put zero drift at code 6.54 at tt, 5.42 at slow_cold and 7.55 at fast_hot, which is CB = 63.54, 62.42 and 64.55 units. All three sit near half a step, because 11 times the zero-drift CB/CA ends near .5 and whole units of CB0 cannot move that. Two codes then drift alike to within about 0.1 mV, and the model's drift is only good to about 0.2 mV, so the model picked the wrong one. A CB0 of 56.5 units moves zero drift to about 7.04, 5.92 and 8.05, near a whole code at every corner. We draw the half unit in place of one whole unit, and CY loses half a unit too, so both OTA inputs still see the same capacitance and the grid and routing stay as they were.
 
-| Corner | Code | VREF at 27 °C (V) | Box TC (ppm/°C) | Code margin (mV) | Model error (mV) |
-|---|---|---|---|---|---|
-| tt | 6 | 0.60005 | 10.24 | −0.078 | 0.54 |
-| slow_cold | 6 | 0.60171 | 9.85 | −0.131 | 0.94 |
-| fast_hot | 7 | 0.60162 | 12.34 | −0.083 | 0.12 |
+The model now puts the best code at 7 at tt, 6 at slow_cold and 8 at fast_hot, which is at least three steps inside the limits of 2 and 13. These come from `signoff sim signoff/vref.toml trim_model --corner CORNER --samples 0` with the array extracted and the other blocks from their schematics. The fixed-seed mismatch samples were not run on this array.
 
-VREF is centred, but the trim_code row (code margin at least 0) is missed at all three corners. Interpolating each run's drift from 0 to 85 °C between the code and its neighbours puts zero drift at code 6.54 at tt, 5.42 at slow_cold and 7.55 at fast_hot. Zero drift falls near half a step at every corner, because 11 times the zero-drift CB/CA (5.78 at tt) ends near .5 and CB0 only moves it by whole units. The model's code then rests on a drift difference of about 0.1 mV between two codes, while the model's own drift, evaluated on the same runs' parameters, reads 0.16 mV low at slow_cold and 0.20 to 0.24 mV high at fast_hot. With CA = 12 the same ratios end near .3, .1 and .4, and the row held in the last sign-off run of the earlier array (least margin 0.12 mV at fast_hot). This is open.
+| Corner | Best code | Model VREF (V) | Model box TC (ppm/°C) |
+|---|---|---|---|
+| tt | 7 | 0.60166 | 4.86 |
+| slow_cold | 6 | 0.60018 | 3.51 |
+| fast_hot | 8 | 0.60340 | 8.41 |
+
+The whole circuit with this array, from `signoff sim signoff/vref.toml top_tc --corner CORNER --samples 0` on the script and schematic of this note (array extracted, the other blocks from their schematics, the code from the model within each run):
+
+| Corner | Code | VREF at 27 °C (V) | Box TC (ppm/°C) | Code margin (mV) | Model error (mV) | Zero drift at code |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.60179 | 4.77 | 0.857 | 0.43 | 7.02 |
+| slow_cold | 6 | 0.60059 | 4.02 | 0.456 | 0.70 | 5.76 |
+| fast_hot | 8 | 0.60349 | 8.31 | 0.793 | 0.19 | 8.04 |
+
+The trim_code row now holds at all three corners, with at least 0.46 mV of margin. The last column interpolates the drift of the code and its neighbours in the same runs. VREF at tt rose by 1.8 mV against the whole-unit array, because the code went up by one step (about 2.9 mV) while CB0 lost half a unit. Each run took about 8 minutes of one core (470 to 477 s of user time), and the runs printed no error in reading the array's units, the half units included (4.2435 fF each at tt).
 
 ## Unit
 
-Every unit is the same: a 2.3 × 2.3 µm MIM with one 0.42 µm Vmim at its centre, a 3.5 µm Metal5 bottom plate (0.6 µm past the MIM, MIM.c), four Via4 down to Metal4 at its centre, and a TopVia2 above the Vmim. All units face the same way. The dummies have the same MIM and Vmim, and both of their plates are on vss: the bottom plate is part of the vss Metal5 and the top plate is part of the vss TopMetal1.
+A whole unit is a 2.3 × 2.3 µm MIM with one 0.42 µm Vmim at its centre, a 3.5 µm Metal5 bottom plate (0.6 µm past the MIM, MIM.c), four Via4 down to Metal4 at its centre, and a TopVia2 above the Vmim. All units face the same way. The dummies have the same MIM and Vmim, and both of their plates are on vss. Their bottom plate is part of the vss Metal5 and their top plate is part of the vss TopMetal1.
+
+The half unit is a 2.3 × 1.15 µm MIM (w = 2.3u, l = 1.15u in the schematic), centred in its site with the short side down the column. The kit's rules ask for a MIM at least 1.14 µm wide (MIM.a) and 0.36 µm of MIM around the top via (MIM.d), which with the 0.42 µm Vmim also comes to 1.14 µm. 1.15 µm is therefore legal, with 0.365 µm of MIM above and below the Vmim. Everything else is a whole unit's: the Vmim, the TopVia2, the four Via4 and the full 3.5 µm plate, so the strip and the neighbouring units see the same Metal5 as anywhere else.
+
+The kit's cap_cmim has an area and a perimeter term (1.5 fF/µm² and 0.04 fF/µm at tt). A whole unit comes to 8.303 fF and the half unit to 4.2435 fF, which is 0.511 of a unit and not 0.5. The half unit also keeps a whole site's wiring to x, the strip's fringe onto the plate and the strip over the 1.15 µm of bare plate. In the cap_ratio run below it counts as about 0.54 of a unit, and CB0/CF reads 0.065 to 0.078 % above 56.5/19. The row keeps 56.5/19 as its target and its 0.2 % limit, so this offset is part of the figure it judges. The model needs no correction, because it takes the units that each run draws and the wiring from the extraction.
 
 ## Pattern
 
-Each column carries one top plate. The x columns are 0, 2, 6, 7, 8 and 10, and the other six carry y (CY, bottom plates on vss). This set is turned into the y set by a half turn about the centre (column c goes to 11 − c), and its mean column is the centre, so CY and the units on x share one centroid, and y can be routed as x turned by 180°. Among 12 columns no other set does this, apart from the y set itself (1, 3, 4, 5, 9 and 11). Three x columns touch (6, 7 and 8), and the shields below keep them apart electrically.
+Each column carries one top plate. The x columns are 0, 2, 6, 7, 8 and 10, and the other six carry y (CY, bottom plates on vss). This set is turned into the y set by a half turn about the centre (column c goes to 11 − c), and its mean column is the centre, so CY and the units on x share one centroid (up to the half units, below), and y can be routed as x turned by 180°. Among 12 columns no other set does this, apart from the y set itself (1, 3, 4, 5, 9 and 11). Three x columns touch (6, 7 and 8), and the shields below keep them apart electrically.
 
-We chose 6 x columns of 17 units because 102 = 6 × 17 gives a nearly square cell. The other grids of whole columns are 17 x columns of 6 units (a cell of about 250 × 52 µm) and 3 x columns of 34 (about 57 × 167 µm, with trunks twice as long).
+We chose 6 x columns of 17 sites because 102 = 6 × 17 gives a nearly square cell. The other grids of whole columns are 17 x columns of 6 units (a cell of about 250 × 52 µm) and 3 x columns of 34 (about 57 × 167 µm, with trunks twice as long).
 
-Within the 102 x sites the bottom nets are placed by a short annealing run with a fixed seed, which weighs each group's centroid offset by its size and keeps each group as spread out as the whole set. The offsets from the centre, in pitches:
+CB0's half unit sits at the centre site, column 6 and row 8, the x site nearest the centre. CY's half unit sits at its half-turn image, column 5 and row 8. Within the other 101 x sites the bottom nets are placed by a short annealing run with a fixed seed, which weighs each group's centroid offset by its size and keeps each group as spread out as the whole set. The half unit stays at its site and counts as half a unit of vbe. The offsets from the centre, in pitches, with the half units at half weight:
 
 | Group | Units | Across | Down |
 |---|---|---|---|
 | CA (ca) | 11 | −0.045 | 0 |
 | CF (cf) | 19 | +0.026 | 0 |
-| CB0 (vbe) | 57 | +0.009 | 0 |
-| tp0 | 1 | +0.5 | 0 |
+| CB0 (vbe) | 56.5 | +0.004 | −0.018 |
+| tp0 | 1 | +0.5 | +1 |
 | tp1 | 2 | −0.5 | 0 |
 | tp2 | 4 | 0 | 0 |
 | tp3 | 8 | 0 | 0 |
+| all on x | 101.5 | −0.0025 | 0 |
+| CY (y) | 101.5 | +0.0025 | 0 |
 
-The x columns sit at half-pitch offsets from the centre, because there is an even number of columns. A group with an odd number of units can therefore never balance exactly across, and CA, CF and CB0 sit at the least offset possible, half a pitch over their count. tp1's two units find no pair of x columns at equal distances on both sides. Down the array every group is balanced, since the 17 rows have a centre row.
+The x columns sit at half-pitch offsets from the centre, because there is an even number of columns. A group with an odd number of units can therefore never balance exactly across, and CA and CF sit at the least offset possible, half a pitch over their count. CB0's 56 whole units sum to a whole number of pitches across, so with the half unit at +0.5 the least offset is a quarter pitch over 56.5 (+0.004). tp1's two units find no pair of x columns at equal distances on both sides. tp0 can no longer take the centre site, and the row it takes (one above) leaves one row of imbalance, which the annealing gives to CB0 as the largest group (−1/56.5). The other groups are balanced down the array, since the 17 rows have a centre row. The half units put the centroids of x and y 0.005 pitches (35 nm) apart across, so a linear gradient of 1 % over the cell changes CY against x by less than 0.001 %.
 
-The seed is 1. With seed 7, the one the earlier array used, one column held six bottom nets, and the script now stops when a column holds more nets than its trunk tracks (see Design failures).
+The seed is 19. Of the seeds 1 to 24, the ten that reach the least offsets above with at most five bottom nets a column give the same offsets up to sign, and seed 19 has the fewest trunks (27) and the least wiring in all (720.4 fF, against 721.2 to 733.7 fF for the others, from `signoff extract` on each). The script stops when a column holds more nets than its trunk tracks (see Design failures).
 
 ## Routing
 
@@ -77,31 +93,31 @@ A top-plate strip sees its own plates below it, the vss shields 1.68 µm to each
 
 ## Sign-off
 
-`signoff run signoff/cap_array.toml` on the script of commit de99ce8 gives SIGNOFF PASS in about 8 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 204 devices and 10 ports, and the 62 dummies are dropped as shorted. The extraction (Magic, capacitance only) adds 727.7 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
+`signoff run signoff/cap_array.toml` on the script and schematic of this note gives SIGNOFF PASS in about 8 s. The kit's KLayout decks (main and maximal rules) find no error, and density and antenna rules are not run. LVS matches 204 devices and 10 ports, and the 62 dummies are dropped as shorted. The half units are extracted as cap_cmim with w = 2.3u and l = 1.15u, and netgen adds the area and perimeter of parallel units before it compares them. The extraction (Magic, capacitance only) adds 720.4 fF of wiring. The netlist is build/signoff/cap_array/netlists/cap_array.spice, with the schematic's ports.
 
 The row cap_ratio comes from benches/cap_ratio.sp on the extracted array. The bench drives one port with 1 V at 1 MHz with every other port grounded, and reads the current into x, or out of the driven x or y. scripts/cap_ratio.py turns the currents into capacitances and errors. Figures of that run, extracted:
 
 | Corner | CA (fF) | CF (fF) | CB0 (fF) | total on x (fF) | total on y (fF) | CA/CF error (%) | CB0/CF error (%) | CY/x error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 94.706 | 163.592 | 490.782 | 998.097 | 998.093 | 0.0058 | 0.0010 | 0.0004 |
-| slow_cold | 103.425 | 178.652 | 535.962 | 1078.94 | 1078.94 | 0.0053 | 0.0009 | 0.0004 |
-| fast_hot | 85.995 | 148.547 | 445.645 | 917.325 | 917.321 | 0.0064 | 0.0011 | 0.0004 |
+| tt | 94.731 | 163.598 | 486.832 | 994.164 | 994.145 | 0.0168 | 0.0704 | 0.0019 |
+| slow_cold | 103.450 | 178.658 | 531.615 | 1074.62 | 1074.60 | 0.0154 | 0.0645 | 0.0018 |
+| fast_hot | 86.020 | 148.552 | 442.091 | 913.788 | 913.769 | 0.0185 | 0.0776 | 0.0021 |
 
-The limit is 0.2 % for each. A unit of CA, CF or CB0 still comes to 8.61 fF at tt.
+The targets are 11/19, 56.5/19 and 1, and the limit is 0.2 % for each. A unit of CA or CF still comes to 8.61 fF at tt. The CB0/CF error is the half unit's (see Unit). The CA/CF error rose from 0.006 % on the whole-unit array to 0.017 %, with the new pattern's wiring.
 
 The wiring that the same extraction puts on each node, in fF. The units' own MIM capacitance is not included, and "other nets" are the other ports.
 
 | Node | to vss | to the substrate | to other nets | total |
 |---|---|---|---|---|
-| x | 93.2 | 7.8 | 50.2 | 151.2 |
-| y | 123.9 | 7.7 | 19.7 | 151.2 |
-| vbe | 65.3 | 28.2 | 62.3 | 155.9 |
-| ca | 17.4 | 12.8 | 41.3 | 71.4 |
-| cf | 24.3 | 13.7 | 66.6 | 104.5 |
+| x | 93.2 | 7.8 | 50.3 | 151.3 |
+| y | 124.0 | 7.7 | 19.6 | 151.3 |
+| vbe | 65.0 | 27.3 | 68.7 | 161.0 |
+| ca | 16.7 | 12.4 | 32.1 | 61.1 |
+| cf | 24.6 | 14.5 | 53.8 | 92.9 |
 
-Of x's share to other nets, 18.9 fF goes to y and 31.34 fF to the bottom nets (17.5 fF of it to vbe), nearly all of it the strip-to-plate fringe. y sees 0.8 fF of the bottom nets. The earlier 20 × 11 array had 178.8 fF on x and y and 177.4 fF on vbe.
+Of x's share to other nets, 18.9 fF goes to y and 31.46 fF to the bottom nets (17.6 fF of it to vbe), nearly all of it the strip-to-plate fringe. y sees 0.8 fF of the bottom nets. The whole-unit array of the same grid had 155.9 fF on vbe, 71.4 fF on ca and 104.5 fF on cf, and the earlier 20 × 11 array 178.8 fF on x and y and 177.4 fF on vbe.
 
-The architecture plan (Budgets) allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 155.9 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
+The architecture plan (Budgets) allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 161.0 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
 
 ## Where the wiring capacitance sits
 
@@ -111,11 +127,11 @@ The bars under the row gaps cost vbe about 31 fF (the plate edges' fringe onto t
 
 The coupling between the bottom nets sat mostly in parallel trunks 0.2 to 0.5 µm apart and in the Metal2 buses at a 1 µm pitch. With the trunks at the fixed positions above, vbe to cf fell from 50.6 to 12.2 fF and ca to cf from 31.9 to 19.7 fF. A 2 µm bus pitch saves 3.7 fF on vbe, 6.6 fF on ca and 5.1 fF on cf against a 1 µm pitch, for 6 µm of cell height.
 
-What is left on vbe is mostly the plates themselves. An estimate from the coefficients of the kit's Magic extraction rules (a model, not a run) gives each 3.5 µm plate about 1.2 fF of wiring even with nothing else near: the 0.31 fF strip fringe, and fringe and sidewall to the substrate, the shields and its neighbours. This is about 68 fF for CB0's 57 plates before any trunk or bus. By the same estimate a trunk costs about 60 fF/mm wherever it does not run under its own plates.
+What is left on vbe is mostly the plates themselves. An estimate from the coefficients of the kit's Magic extraction rules (a model, not a run) gives each 3.5 µm plate about 1.2 fF of wiring even with nothing else near: the 0.31 fF strip fringe, and fringe and sidewall to the substrate, the shields and its neighbours. This is about 68 fF for CB0's 57 plates (the half unit's plate is a whole one) before any trunk or bus. By the same estimate a trunk costs about 60 fF/mm wherever it does not run under its own plates.
 
 ## Planted fault
 
-tests/faults/cap_array_missing_via.patch leaves out the Vmim of the unit at the centre site, column 6 and row 8, which is tp0's in the new pattern too. LVS catches it: the layout has 11 nets against 10, and port x lacks one top plate.
+tests/faults/cap_array_missing_via.patch leaves out the Vmim of the unit at column 6 and row 9, just above the half unit, which is tp0's. The patch was redrawn for the half unit's pattern, because the centre site now holds the half unit and the MIM loop changed. LVS catches it: the layout has 11 nets against 10, and port x lacks one cap_cmim top plate.
 
 ## Design failures
 
@@ -127,3 +143,5 @@ tests/faults/cap_array_missing_via.patch leaves out the Vmim of the unit at the 
 - **Centre trunk seen by x.** With vbe's trunk at the column centre (and the side trunks then on a 0.6 µm grid), the wiring on vbe came to 172.5 fF, but the bottom nets' coupling to x rose from 33.687 to 33.698 fF. A trunk at the centre picks up about 0.02 fF more from x than one at the side, and no Metal4 pad or bar shape changed that. The centre now goes to tp3 (or the next group of the order in a column without tp3), which gave 33.681 fF for 8 fF more on vbe.
 - **Annealing order.** Reordering BOTTOM_NETS to put vbe's bus first also changed the list that the annealing shuffles, so the pattern moved. The buses and trunks now have their own orders and the pattern is the one above.
 - **Six nets in one column.** The first draw of the 12 × 17 array kept seed 7, which put six bottom nets into column 8 (tp3, vbe, cf, tp2, tp1 and ca). The trunk positions hold five under a plate (the centre and ±0.8 and ±1.6 µm), so the sixth trunk landed on the centre one and LVS found tp1 and tp3 shorted. Ten of the seeds 1 to 24 give at most five nets a column, all with the same centroid offsets up to sign. We took seed 1, and the script now stops with a message when a column holds more nets than its trunk tracks.
+- **Zero drift between two codes.** With CB0 at 57 whole units the trim_code row missed at every corner (code margin −0.078 mV at tt, −0.131 mV at slow_cold and −0.083 mV at fast_hot, top_tc on commit de99ce8, extracted). Zero drift sat at codes 6.54, 5.42 and 7.55, so the two nearest codes drifted alike and the model's 0.2 mV drift error chose the wrong one. CB0 is now 56 units and a half unit, which puts zero drift at 7.02, 5.76 and 8.04 in the runs above, and the row holds with at least 0.46 mV.
+- **Six nets in one column again.** With the half unit fixed at the centre site, seed 1 put six bottom nets into column 8, and the script stopped with its message. Seed 19 keeps to five (see Pattern).
