@@ -19,6 +19,14 @@ Against that run's top_tc records at code 8, the model agreed within 0.03 mV at 
 - **Injection from an ideal out.** The first model took S3's and S6's injection from a bench of the switches alone, with out an ideal source, and the gain term from a0_db. At tt it read 1.3 to 1.8 mV above the transistors, and its drift from 0 to 85 °C was 0.66 mV short, so it kept code 8 where code 7 drifts less. In the whole circuit x rose by 44 µV when S3 opened, not fell by 75 µV as on the bench, and y fell by 68 µV between p1e fall and hold fall (79 µV at 0 °C, 41 µV at 85 °C), which the loop carries onto out through 1/β. Both come from the OTA's input pair, whose gate charge follows its tail and drain nodes from phase 1 to phase 2, and neither exists without the OTA. The switched-capacitor terms now come from sc_core, two frames of the real blocks with ideal phases, and the charge on x splits them into terms.
 - **VBE from operating points.** The operating points of the emitter stage gave ΔVBE 0.16 mV higher than the frames of the whole circuit at 27 °C, which is 0.5 mV at vref through CB/CF. The VBE fits are now moved onto the VBE8 and VBE1 that sc_core sees in its second frame, and in the whole-circuit decks onto the run's own search transients.
 
+## The run's own capacitors
+
+Every cap_cmim unit carries its own mismatch draw, and a block deck draws differently from the whole-circuit run even with the same seed. The model used to take the block deck's draw, so on the fixed-seed samples it missed the transistors by up to 2.02 mV (sample 2, before the re-centring). Now each whole-circuit run reads every unit of its own array by name (@c.PATH.c1[capacitance]) right after its first operating point, model/array_capacitors.py sums them by the nets they join, and the model replaces the block deck's units by them, keeping the wiring that the block deck measured. On the four samples at tt (`signoff sim signoff/vref.toml top_tc --corner tt --samples 4` on commit fc061c7, extracted array with the half unit) the model is within 0.23 to 0.45 mV of the transistors.
+
+## Codes that sit between two steps
+
+The row trim_code asks that the model's code drift less from 0 to 85 °C than both neighbours. One code step changes the drift by about 0.87 mV, so where the zero-drift point falls half-way between two codes, both drift by about 0.43 mV and the model must be right to a few tens of µV to pick the better one. With CA = 11 units and CB0 = 57 whole units the zero-drift point fell at 6.54, 5.42 and 7.55 at tt, slow_cold and fast_hot, and the model's code was the worse neighbour at all three (code margin −0.08 to −0.13 mV, its drift 0.16 to 0.24 mV off). The half unit in CB0 (doc/notes/cap_array.md) moved the corners to 7.02, 5.76 and 8.04. On a mismatch sample the point falls where the draw puts it, and on sample 1 of the run above it fell at 6.54 again: the model's drift was 0.07 mV off and its code 6 drifted 0.07 mV more than code 7 (code margin −0.072 mV). On the other three samples the margin was 0.011, 0.43 and 0.56 mV. The model's drift error on the four samples was +0.07 to +0.29 mV.
+
 ## Limits
 
-The model takes the capacitors' drawn and extracted values but not their mismatch draw, which the block decks do not share with a whole-circuit run (0.16 % sigma on CA/CF, about 0.5 mV at vref). Leakage on x and y in slow mode is not modelled, so the model is a fast-mode model, and top_modes judges the step to slow mode. Its noise figure is the kT/C part of the sampled noise only, and top_noise estimates the whole.
+The block decks' OTA and switches keep their own mismatch draw, which the model does not share with a run. Leakage on x and y in slow mode is not modelled, so the model is a fast-mode model, and top_modes judges the step to slow mode. Its noise figure is the kT/C part of the sampled noise only, and top_noise estimates the whole.
