@@ -117,7 +117,7 @@ The wiring that the same extraction puts on each node, in fF. The units' own MIM
 
 Of x's share to other nets, 18.9 fF goes to y and 31.46 fF to the bottom nets (17.6 fF of it to vbe), nearly all of it the strip-to-plate fringe. y sees 0.8 fF of the bottom nets. The whole-unit array of the same grid had 155.9 fF on vbe, 71.4 fF on ca and 104.5 fF on cf, and the earlier 20 × 11 array 178.8 fF on x and y and 177.4 fF on vbe.
 
-The architecture plan (Budgets) allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 161.0 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
+Our budget allows 0.9 pF for CB and the node capacitance on vbe. CB0 with the trim units takes about 0.6 pF and the unit row and HBT about 0.2 pF, which leaves about 100 fF for the array's wiring on vbe. The 161.0 fF above is still over that. Note that vref_core's estimated wire loads (20 fF on x and y, 40 fF on vbe) are well below these figures too.
 
 ## Where the wiring capacitance sits
 
