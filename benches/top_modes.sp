@@ -1,6 +1,10 @@
 vref top_modes: fast mode, then slow mode at 0, 27 and 85 C and at 1.08 and 1.32 V, each from enable, at the trim code found in this run
 .include $ROOT/benches/include/stimulus.spice
 
+* slow legs end two frames after the first steady frame, which starts near 40 us from enable
+.include $ROOT/build/seq_timing.spice
+.csparam slow_leg = {(seq_slow_first_steady + 2)*seq_slow_frame + 1u}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,9 +23,9 @@ tran 1n 4.6u 0 2n
 wrdata top_modes_fast.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
 
 * slow mode from enable
-* The first frame takes the trim code and has no hold pulse, and three frames with long hold pulses
-* follow, so the first short hold pulse falls near 50.4 us and each leg ends after the two frames
-* that it and the next one hold. Box TC is taken at the corner's supply, line sensitivity at the
+* The first frame takes the trim code and has no hold pulse, and long hold pulses follow until the
+* first steady frame, so each leg ends after the two frames that its short hold pulse and the next
+* one hold. Box TC is taken at the corner's supply, line sensitivity at the
 * corner's temperature, and the leg at both is the one that fast mode is judged against. Slow
 * frames are quiet between their edges, where 9 ns steps cost a third of the time points of 2 ns
 * and move VREF by a few microvolts; in fast mode they moved it by up to 0.17 mV.
@@ -29,14 +33,14 @@ alterparam tslow=10n
 reset
 foreach temperature 0 27 85
   option temp=$temperature
-  tran 1n 71u 0 9n
+  tran 1n $&slow_leg 0 9n
   wrdata top_modes_slow_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
 end
 foreach supply 1.08 1.32
   alterparam supply1=$supply
   reset
   option temp=$corner_temp
-  tran 1n 71u 0 9n
+  tran 1n $&slow_leg 0 9n
   wrdata top_modes_slow_vdd{$supply}.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
 end
 .endc

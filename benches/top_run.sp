@@ -17,6 +17,6 @@ reset
 option temp=$corner_temp
 tran 1n 6.5u 0 2n
 wrdata top_run.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.p1e) v(xtop.p2) v(xtop.hold) v(vref)
-+ v(xtop.xcore.xbody.vbe) v(xtop.xcore.xbody.x) v(xtop.xcore.xbody.y) i(vdd)
++ v(xtop.xcore.xbody.vbe) v(xtop.xcore.xbody.x) v(xtop.xcore.xbody.y) v(xtop.bias_ok) i(vdd)
 .endc
 .end

@@ -4,6 +4,12 @@ vref top_tc: VREF from 0 to 85 C at the trim code found in this run, and its two
 * each code runs from enable on its own, since a code step leaves the held value ringing for
 * several frames of long and then short hold pulses
 
+* valid high long enough for the judged frames: two after the second short hold pulse, which
+* end four frames after the start of the frame whose hold pulse raises valid
+.include $ROOT/build/seq_timing.spice
+.csparam valid_to_end = {4*seq_fast_frame - seq_fast_steady_hold_fall + 50n}
+.csparam dvdd_level = {dvdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -24,16 +30,15 @@ foreach temperature 0 85
     alterparam code=$&each
     reset
     option temp=$temperature
-    tran 1n 4.6u 0 2n
-    wrdata top_tc_{$temperature}c_{$offset}.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+    source $ROOT/benches/include/tc_record.ngs
   end
 end
 
 * the code alone in between, where the bow of a trimmed reference peaks
 foreach temperature 14 27 42 56 70
+  set offset = 0
   option temp=$temperature
-  tran 1n 4.6u 0 2n
-  wrdata top_tc_{$temperature}c_0.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(trim_in0) v(trim_in1) v(trim_in2) v(trim_in3)
+  source $ROOT/benches/include/tc_record.ngs
 end
 .endc
 .end

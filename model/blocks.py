@@ -1,4 +1,4 @@
-"""Block simulations that give the model its parameters, at one corner and one mismatch draw.
+"""Block simulations that give the model its parameters at one corner.
 
 Each deck is the corner's own header and cell netlist plus a short body of ours, run in
 ngspice in the caller's folder. The figures come back as "model NAME TEMP VALUE" lines.
@@ -18,6 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TEMPERATURES = [0, 14, 27, 42, 56, 70, 85]
 SC_TEMPERATURES = [0, 42, 85]
+SC_CODE = 8
+EMITTER_CODES = [0, 15]
+SC_FRAMES = 3
+EMITTER_FRAMES = 2
 PLATES = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "y"]
 TIMEOUT_S = 600
 
@@ -37,30 +41,33 @@ def core_line(name):
     return match.group(0)
 
 
-def drivers(p1, p1e, p1y, p2, hold, fast="vdd", trims=("0", "0", "0", "0")):
-    """phase_drivers with its inputs on the given nodes, and every output under its own name."""
-    return (f"XDRV vdd 0 vdd {fast} {' '.join(trims)} {p1} {p1e} {p1y} {p2} {hold} i8_in i1_in\n"
-            "+ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b\n"
-            "+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers\n")
+FIXTURES = f"""
+.include {ROOT}/spice/vref_core.spice
+.include {ROOT}/benches/include/emitter_stage.spice
+.include {ROOT}/benches/include/trim_bits.spice
+"""
+
+TRIM_SOURCES = "\n".join(f"VT{bit} t{bit} 0 {{vdd*bit(code,{bit})}}" for bit in range(4))
 
 
 def emitter_deck():
     """VBE at eight units and at the centre unit, vcm, and the OTA's DC gain, at each temperature.
 
-    The OTA sits in its phase-2 state with out held 0.2 V above x by a choke, the point at
-    which ota_loop takes a0_db, with x grounded for AC and the signal on its + input.
+    The emitter stage is the benches' fixture with the phases idle. The OTA sits in its phase-2
+    state with out held 0.2 V above x by a choke, the point at which ota_loop takes a0_db, with x
+    grounded for AC and the signal on its + input.
     """
     temps = " ".join(str(t) for t in TEMPERATURES)
-    return f"""
-.param i8_on=1 i1_on=0
+    return f"""{FIXTURES}
+.param i8_on=1 i1_on=0 code={SC_CODE}
 VDD vdd 0 {{vdd}}
-VI8 i8_in 0 {{vdd*i8_on}}
-VI1 i1_in 0 {{vdd*i1_on}}
-{drivers('0', '0', '0', 'vdd', '0')}
-XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
-XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
+VI8 i8 0 {{vdd*i8_on}}
+VI1 i1 0 {{vdd*i1_on}}
+{TRIM_SOURCES}
+XSTAGE vdd 0 vdd vdd t0 t1 t2 t3 0 0 0 0 0 i8 i1 bias_ok vbe ib vcm xs emitter_stage
+EXS xs 0 vcm 0 1
 
-XOTA vdd 0 y x out ib en enb fast p1 p1b ota
+XOTA vdd 0 y x out ib vdd 0 vdd 0 vdd ota
 VY y vcm dc 0 ac 1
 LDC out xl 1e9
 VOFS xl x 0.2
@@ -141,23 +148,26 @@ echo "model c_wire_x 0 $&c"
 """
 
 
-# sequencer outputs that phase_drivers takes, as ideal sources in sc_core
-SC_PHASES = ("p1", "p1e", "p1y", "p2", "hold", "i8", "i1")
+# sequencer outputs that the core and the fixture take, as ideal sources in the clocked decks
+PHASES = ("p1", "p1e", "p1y", "p2", "hold", "i8", "i1")
 
-# sc_core's sampling instants in its second frame: (measure, node, output, edge, offset in ns)
+# the core deck's sampling instants in its last frame: (measure, node, output, offset in ns from its fall)
 SC_MEASURES = [
-    ("y_p1y", "y", "p1y", "fall", -1),
-    ("y_1", "y", "p1e", "fall", -1),
-    ("x_1", "x", "p1e", "fall", -1),
-    ("x_1s", "x", "p1", "fall", -2),
-    ("vbe_1", "vbe", "p1e", "fall", -1),
-    ("y_2", "y", "hold", "fall", -1),
-    ("x_2", "x", "hold", "fall", -1),
-    ("vbe_2", "vbe", "hold", "fall", -1),
-    ("out_2", "out", "hold", "fall", 0),
-    ("vref_2", "vref", "hold", "fall", 15),
-    ("y_s7", "y", "p1y", "fall", 20),
+    ("y_p1y", "xcore.xbody.y", "p1y", -1),
+    ("y_1", "xcore.xbody.y", "p1e", -1),
+    ("x_1", "xcore.xbody.x", "p1e", -1),
+    ("x_1s", "xcore.xbody.x", "p1", -2),
+    ("vbe_1", "xcore.xbody.vbe", "p1e", -1),
+    ("y_2", "xcore.xbody.y", "hold", -1),
+    ("x_2", "xcore.xbody.x", "hold", -1),
+    ("vbe_2", "xcore.xbody.vbe", "hold", -1),
+    ("out_2", "xcore.out", "hold", 0),
+    ("vref_2", "vref", "hold", 15),
+    ("y_s7", "xcore.xbody.y", "p1y", 20),
 ]
+
+# the emitter deck's: VBE at eight units as p1e falls and at the centre unit as hold falls
+EMITTER_MEASURES = [("vbe8", "vbe", "p1e", -1), ("vbe1", "vbe", "hold", -1)]
 
 
 def nanoseconds(seconds):
@@ -165,11 +175,11 @@ def nanoseconds(seconds):
 
 
 def phase_sources(timing):
-    """A PULSE source for each phase input, repeating the steady fast-mode frame."""
+    """A PULSE source on each of the sequencer's outputs, repeating the steady fast-mode frame."""
     frame = timing.frame("fast", "steady")
     period = nanoseconds(timing.seconds(frame.clocks))
     lines = []
-    for name in SC_PHASES:
+    for name in PHASES:
         rise, fall = frame.rise(name), frame.fall(name)
         if rise < fall:
             # A phase that is high from the first clock rises just before zero, so that it is high at zero.
@@ -177,41 +187,75 @@ def phase_sources(timing):
             levels, width = "0 {vdd}", timing.seconds(fall - rise)
         else:
             delay, levels, width = nanoseconds(timing.seconds(fall)), "{vdd} 0", timing.seconds(rise - fall)
-        lines.append(f"V{name.upper()} {name}_in 0 pulse({levels} {delay} 0.1n 0.1n {nanoseconds(width)} {period})")
+        lines.append(f"V{name.upper()} {name} 0 pulse({levels} {delay} 0.1n 0.1n {nanoseconds(width)} {period})")
     return "\n".join(lines)
 
 
-def sc_measures(timing):
-    """The meas lines of sc_core's samples, in its second frame."""
+def measures(timing, points, frames):
+    """meas lines at instants of the last of the steady frames, each a fixed offset from an output's fall."""
     frame = timing.frame("fast", "steady")
     length = timing.seconds(frame.clocks)
     lines = []
-    for measure, node, output, edge, offset in SC_MEASURES:
-        position = frame.rise(output) if edge == "rise" else frame.fall(output)
-        at = nanoseconds(length + timing.seconds(position) + offset * 1e-9)
+    for measure, node, output, offset in points:
+        at = nanoseconds((frames - 1) * length + timing.seconds(frame.fall(output)) + offset * 1e-9)
         lines.append(f"meas tran {measure} find v({node}) at={at}\n")
     return "".join(lines)
 
 
-def sc_deck(vref_start, rtl=seq_timing.RTL):
-    """Two fast-mode frames of vref_core's blocks, driven by ideal phases.
-
-    The phases repeat the sequencer's steady fast-mode frame as the RTL gives it, with its short
-    hold pulse, and the samples are taken at its edges. The second frame is measured, so that the
-    OTA and the emitter stage enter it from a real phase 2. CH starts near its held value, and the
-    trim code is 8.
-    """
+def clocked(rtl, frames):
+    """The timing, the phase sources and the length of the given number of frames, from the RTL."""
     try:
         timing = seq_timing.read_timing(rtl)
-        sources, measures = phase_sources(timing), sc_measures(timing)
-        length = timing.seconds(timing.frame("fast", "steady").clocks)
+        return timing, phase_sources(timing), timing.seconds(frames * timing.frame("fast", "steady").clocks)
     except seq_timing.TimingError as error:
-        raise BlockError(f"sc_core: {error}") from error
+        raise BlockError(f"sequencer timing: {error}") from error
+
+
+def clocked_emitter_deck(rtl=seq_timing.RTL):
+    """VBE at the sampling instants of steady fast-mode frames, on the fixture, at two codes.
+
+    The fixture carries the core's drivers, bias, unit row, switches and array, so that CA and CB
+    load vbe as in the core, with x held at vcm by an ideal buffer where the OTA's loop would hold it.
+    It starts from the operating point of phase 1 and is read in its last frame.
+    """
+    timing, sources, length = clocked(rtl, EMITTER_FRAMES)
+    steps = []
+    for code in EMITTER_CODES:
+        steps.append(f"alterparam code={code}\nreset\n")
+        for temperature in SC_TEMPERATURES:
+            steps.append(f"""option temp={temperature}
+tran 1n {nanoseconds(length)} 0 2n
+{measures(timing, EMITTER_MEASURES, EMITTER_FRAMES)}echo "model clock_vbe8_code{code} {temperature} $&vbe8"
+echo "model clock_vbe1_code{code} {temperature} $&vbe1"
+""")
+    return f"""{FIXTURES}
+.param code={EMITTER_CODES[0]}
+VDD vdd 0 {{vdd}}
+{TRIM_SOURCES}
+{sources}
+XSTAGE vdd 0 vdd vdd t0 t1 t2 t3 p1 p1e p1y p2 hold i8 i1 bias_ok vbe ib vcm xs emitter_stage
+EXS xs 0 vcm 0 1
+XOTA vdd 0 vcm vcm oa ib vdd 0 vdd 0 vdd ota
+
+.control
+set num_threads=1
+{''.join(steps)}.endc
+"""
+
+
+def sc_deck(vref_start, rtl=seq_timing.RTL):
+    """Steady fast-mode frames of vref_core itself, driven by ideal phases, for the core's step terms.
+
+    The phases repeat the sequencer's steady frame as the RTL gives it, with its short hold pulse,
+    and the samples are taken at its edges in the last frame. CH starts near its held value.
+    """
+    timing, sources, length = clocked(rtl, SC_FRAMES)
+    points = measures(timing, SC_MEASURES, SC_FRAMES)
     steps = []
     for temperature in SC_TEMPERATURES:
         steps.append(f"""option temp={temperature}
-tran 0.2n {nanoseconds(2 * length)} 0 1n
-{measures}let dy_s7 = y_s7 - y_p1y
+tran 0.2n {nanoseconds(length)} 0 1n
+{points}let dy_s7 = y_s7 - y_p1y
 echo "model sc_dy_s7 {temperature} $&dy_s7"
 echo "model sc_y1 {temperature} $&y_1"
 echo "model sc_x1 {temperature} $&x_1"
@@ -223,36 +267,42 @@ echo "model sc_vbe1 {temperature} $&vbe_2"
 echo "model sc_out {temperature} $&out_2"
 echo "model sc_vref {temperature} $&vref_2"
 """)
-    wires = "\n".join(core_line(name) for name in ("XWX", "XWY", "XWVBE", "XWOUT", "XWVB", "XWVCM"))
-    return f"""
+    return f"""{FIXTURES}
 .include {ROOT}/benches/include/vref_load.spice
+.param code={SC_CODE}
 VDD vdd 0 {{vdd}}
+{TRIM_SOURCES}
 {sources}
-{drivers('p1_in', 'p1e_in', 'p1y_in', 'p2_in', 'hold_in', trims=('0', '0', '0', 'vdd'))}
-XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
-XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
-XOTA vdd 0 y x out ib en enb fast p1 p1b ota
-XSW vdd 0 vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
-+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b sc_switches
-XCAP x y vbe ca cf tp0 tp1 tp2 tp3 0 cap_array
-{core_line("XCH").replace(" vref vss", " vref 0")}
-{wires.replace(" vss ", " 0 ")}
+XCORE vdd 0 vdd vdd t0 t1 t2 t3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 XLOAD vdd 0 vref vref_load
 .ic v(vref)={vref_start:.6f}
 
 .control
 set num_threads=1
-{''.join(steps)}
-.endc
+{''.join(steps)}.endc
 """
 
 
-def header_text(header_path):
-    """The corner's header: models, seed, temperature and parameters, and nothing after them."""
+MISMATCH = "_mismatch"
+
+
+def is_sample(header_path):
+    """Whether a header draws mismatch, as signoff's samples do through the kit's mismatch sections."""
+    return any(line.lower().startswith(".lib") and line.rstrip().lower().endswith(MISMATCH)
+               for line in header_text(header_path).splitlines())
+
+
+def header_text(header_path, mismatch=True):
+    """The corner's header: models, seed, temperature and parameters, and nothing after them.
+
+    With mismatch false, each library section that draws mismatch is replaced by the corner's own.
+    """
     lines = []
     for line in Path(header_path).read_text().splitlines():
         if line.lower().startswith(".include") and line.rstrip().endswith("cells.spice"):
             break
+        if not mismatch and line.lower().startswith(".lib") and line.rstrip().lower().endswith(MISMATCH):
+            line = line.rstrip()[:-len(MISMATCH)]
         lines.append(line)
     if not any(line.lower().startswith(".lib") for line in lines):
         raise BlockError(f"{header_path} has no model libraries")
@@ -309,11 +359,15 @@ def by_temperature(figures, name, what):
 SC_FIGURES = ["dy_s7", "y1", "x1", "x1s", "y2", "x2", "vbe8", "vbe1", "out", "vref"]
 
 
-def simulate(header_path, netlist_path, folder):
-    """Run the block decks and return the model's parameters as a dict."""
-    header = header_text(header_path)
+def simulate(header_path, netlist_path, folder, mismatch=True):
+    """Run the block decks and return the model's parameters as a dict.
+
+    With mismatch false the decks run on the corner's libraries whatever draw the header asks for.
+    """
+    header = header_text(header_path, mismatch)
     netlist = Path(netlist_path).resolve()
     emitter = run_deck("emitter", emitter_deck(), header, netlist, folder)
+    clock = run_deck("emitter_clocked", clocked_emitter_deck(), header, netlist, folder)
     try:
         units = array_capacitors.array_units(netlist.read_text())
     except array_capacitors.ArrayError as error:
@@ -347,8 +401,9 @@ def simulate(header_path, netlist_path, folder):
         "vbe1_v": vbe1_v,
         "vcm_v": by_temperature(emitter, "vcm", "emitter"),
         "a0_db": by_temperature(emitter, "a0_db", "emitter"),
-        "sc_code": 8,
+        "sc_code": SC_CODE,
         "sc_temperatures_c": SC_TEMPERATURES,
+        "emitter_codes": EMITTER_CODES,
         "capacitance_f": caps,
         "mim_f": mim,
     }
@@ -356,6 +411,11 @@ def simulate(header_path, netlist_path, folder):
         parameters[f"sc_{name}_v"] = [core.get(f"sc_{name}", {}).get(float(t)) for t in SC_TEMPERATURES]
         if None in parameters[f"sc_{name}_v"]:
             raise BlockError(f"sc_core: sc_{name} missing")
+    for name in ("vbe8", "vbe1"):
+        parameters[f"clock_{name}_v"] = [[clock.get(f"clock_{name}_code{code}", {}).get(float(t))
+                                          for t in SC_TEMPERATURES] for code in EMITTER_CODES]
+        if any(None in values for values in parameters[f"clock_{name}_v"]):
+            raise BlockError(f"emitter_clocked: clock_{name} missing")
     return parameters
 
 
@@ -363,9 +423,9 @@ def write_parameters(parameters, path):
     Path(path).write_text(json.dumps(parameters, indent=1) + "\n")
 
 
-def parameters_for_run(header_path, netlist_path, folder):
+def parameters_for_run(header_path, netlist_path, folder, mismatch=True):
     """Simulate the blocks in folder/model_blocks, keep the parameters in folder, and read them back checked."""
     folder = Path(folder)
     path = folder / "model_parameters.json"
-    write_parameters(simulate(header_path, netlist_path, folder / "model_blocks"), path)
+    write_parameters(simulate(header_path, netlist_path, folder / "model_blocks", mismatch), path)
     return load_parameters(path)

@@ -1,11 +1,11 @@
 """The model's trim code for a whole-circuit deck, called from its control block.
 
-The deck passes the VBE8 and VBE1 that its own transients saw, so the code follows the deck's
-netlist and mismatch draw. The blocks run on the deck's header and cells in its own folder.
-The array's MIM units come from array_units.txt, which the deck wrote from its own draw. This writes
-model_code.ngs, which the deck sources, and model_prediction.json for its post script.
+    deck_code.py LOW HIGH TEMP:RECORD [TEMP:RECORD ...]
 
-    deck_code.py LOW HIGH TEMP:VBE8:VBE1 [TEMP:VBE8:VBE1 ...]
+Each record is a trim-search transient that the deck wrote at one temperature. The blocks run on
+the corner's libraries in the deck's folder, and the array's MIM units come from array_units.txt,
+which the deck wrote from its own draw. This writes model_code.ngs, which the deck sources, and
+model_prediction.json for its post script.
 """
 
 import json
@@ -15,8 +15,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import array_capacitors, blocks  # noqa: E402
+from model import array_capacitors, blocks, records, seq_timing  # noqa: E402
 from model.vref_model import ModelInputError, Reference, predict  # noqa: E402
+
+# least fall of VBE8 from the coldest record to the hottest, to tell that the temperatures took
+LEAST_FALL_V = 0.05
 
 
 def corner_temperature(deck):
@@ -26,39 +29,71 @@ def corner_temperature(deck):
     return float(match.group(1))
 
 
-def measured_points(arguments):
-    measured = {"vbe8": {}, "vbe1": {}}
+def search_records(arguments):
+    """(temperature, path) of each TEMP:RECORD argument."""
+    found = []
     for argument in arguments:
+        temperature, _, path = argument.partition(":")
         try:
-            temperature, vbe8, vbe1 = (float(field) for field in argument.split(":"))
+            found.append((float(temperature), Path(path)))
         except ValueError as error:
-            raise ModelInputError(f"unreadable measured point '{argument}'") from error
+            raise ModelInputError(f"unreadable search record '{argument}'") from error
+        if not path:
+            raise ModelInputError(f"unreadable search record '{argument}'")
+    if len(found) < 2 or len({temperature for temperature, _ in found}) != len(found):
+        raise ModelInputError("the search needs records at two or more temperatures")
+    return found
+
+
+def measured_points(found, timing):
+    """VBE8 and VBE1 by temperature from the search records, and the code that they ran."""
+    measured = {"vbe8": {}, "vbe1": {}}
+    codes = set()
+    for temperature, path in found:
+        vbe8, vbe1, code = records.emitter_readings(path, timing)
         measured["vbe8"][temperature] = vbe8
         measured["vbe1"][temperature] = vbe1
-    if not measured["vbe8"]:
-        raise ModelInputError("no measured points")
-    return measured
+        codes.add(code)
+    if len(codes) != 1:
+        raise ModelInputError(f"the search records run codes {sorted(codes)}, not one")
+    vbe8 = [measured["vbe8"][temperature] for temperature in sorted(measured["vbe8"])]
+    if vbe8[-1] > vbe8[0] - LEAST_FALL_V:
+        raise ModelInputError(f"VBE8 is {vbe8[0]:.4f} V at the coldest record and {vbe8[-1]:.4f} V at the hottest")
+    return measured, codes.pop()
+
+
+def by_code(reference, codes, low=0.0, high=85.0):
+    return {str(code): reference.drift(code, low, high) * 1e3 for code in codes}
 
 
 def main(argv):
-    if len(argv) < 3:
-        raise ModelInputError("usage: deck_code.py LOW HIGH TEMP:VBE8:VBE1 ...")
+    if len(argv) < 4:
+        raise ModelInputError("usage: deck_code.py LOW HIGH TEMP:RECORD TEMP:RECORD ...")
     low, high = int(argv[0]), int(argv[1])
     folder = Path.cwd()
-    measured = measured_points(argv[2:])
+    timing = seq_timing.read_timing()
+    measured, search_code = measured_points(search_records(argv[2:]), timing)
     units = array_capacitors.array_units((folder / "cells.spice").read_text())
     drawn = array_capacitors.group_sums(units, array_capacitors.read_values(folder / "array_units.txt", units))
-    parameters = blocks.parameters_for_run(folder / "run.sp", folder / "cells.spice", folder)
-    reference = Reference(parameters, measured, drawn)
+    parameters = blocks.parameters_for_run(folder / "run.sp", folder / "cells.spice", folder, mismatch=False)
+
+    # the run's model chooses; the blocks' own model is judged at the corners
+    run = Reference(parameters, measured, drawn, search_code)
+    alone = Reference(parameters)
     temperature = corner_temperature(folder / "run.sp")
-    figures = predict(reference, temperature, codes=range(low, high + 1))
+    figures = predict(run, temperature, codes=range(low, high + 1))
     code = figures["best_code"]
+    neighbours = (code - 1, code, code + 1)
     prediction = {
         "code": code,
         "corner_temp_c": temperature,
+        "sample": blocks.is_sample(folder / "run.sp"),
         "model_vref_v": figures["model_vref_v"],
-        "model_vref_by_code_v": {str(each): reference.vref(temperature, each) for each in (code - 1, code, code + 1)},
+        "blocks_vref_v": alone.vref(temperature, code),
+        "model_drift_mv": by_code(run, neighbours),
+        "blocks_drift_mv": by_code(alone, neighbours),
         "model_box_tc_ppm": figures["model_box_tc_ppm"],
+        "search_code": search_code,
         "measured": {name: {str(t): v for t, v in points.items()} for name, points in measured.items()},
         "mim_run_f": drawn,
         "mim_blocks_f": parameters["mim_f"],
@@ -68,13 +103,15 @@ def main(argv):
         "*ng_script\n"
         f"let model_code = {code}\n"
         f"let model_vref = {figures['model_vref_v']:.7f}\n")
-    print(f"model: code {code}, vref {figures['model_vref_v']:.6f} V at {temperature:g} C")
+    print(f"model: code {code}, vref {figures['model_vref_v']:.6f} V at {temperature:g} C, "
+          f"drift {figures['model_drift_mv']:.4f} mV, box TC {figures['model_box_tc_ppm']:.2f} ppm/C")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (blocks.BlockError, ModelInputError, array_capacitors.ArrayError, OSError, ValueError) as error:
+    except (blocks.BlockError, ModelInputError, array_capacitors.ArrayError, records.RecordError,
+            seq_timing.TimingError, OSError, ValueError) as error:
         print(f"deck_code: {error}", file=sys.stderr)
         sys.exit(1)

@@ -57,9 +57,24 @@ class Frame:
 
 
 @dataclass(frozen=True)
+class Start:
+    """How the frames after a start or a change of mode begin, each frame counted from 1."""
+
+    first_held: int
+    long_holds: int
+    first_steady: int
+
+
+@dataclass(frozen=True)
 class Timing:
     clock_s: float
     frames: dict
+    starts: dict
+
+    def start(self, mode):
+        if mode not in self.starts:
+            raise TimingError(f"no {mode}-mode start")
+        return self.starts[mode]
 
     def frame(self, mode, kind):
         if (mode, kind) not in self.frames:
@@ -91,6 +106,20 @@ def settled(run):
 
 
 FRAME_KINDS = {"start": first_held, "steady": settled}
+
+
+def start_of(run):
+    """The number of the first frame with a hold pulse, of the long pulses from it, and of the first steady frame.
+
+    Every frame from the first held one to the first steady one must repeat the first held one, and
+    every frame after the first steady one must repeat it.
+    """
+    held, steady = first_held(run), settled(run)
+    first = run.index(held)
+    last = run.index(steady)
+    if any(frame != held for frame in run[first:last]) or any(frame != steady for frame in run[last:]):
+        raise TimingError(f"the {run[0].mode}-mode frames do not run long hold pulses and then steady ones")
+    return Start(first_held=first + 1, long_holds=last - first, first_steady=last + 1)
 
 
 # clock
@@ -245,7 +274,7 @@ def read_timing(rtl=RTL, sequencer=SEQUENCER, stimulus=STIMULUS):
     clocks = samples(simulate(rtl, stimulus), ("clk", MODE_FLAG) + OUTPUTS)
     runs = runs_of(frames_of(clocks))
     frames = {(mode, kind): pick(runs[mode]) for mode in MODES for kind, pick in FRAME_KINDS.items()}
-    return Timing(clock_s=clock_s, frames=frames)
+    return Timing(clock_s=clock_s, frames=frames, starts={mode: start_of(runs[mode]) for mode in MODES})
 
 
 # parameters for the decks
@@ -262,6 +291,10 @@ def spice_parameters(timing, rtl=RTL):
     for mode in MODES:
         lines.append(f".param seq_{mode}_slot = {timing.seconds(timing.slot(mode)):.12g}")
         lines.append(f".param seq_{mode}_frame = {timing.seconds(2 * timing.slot(mode)):.12g}")
+        start = timing.start(mode)
+        lines.append(f".param seq_{mode}_first_held = {start.first_held}")
+        lines.append(f".param seq_{mode}_long_holds = {start.long_holds}")
+        lines.append(f".param seq_{mode}_first_steady = {start.first_steady}")
     for (mode, kind), frame in timing.frames.items():
         for name, (rises, falls) in frame.edges().items():
             for what, positions in (("rise", rises), ("fall", falls)):

@@ -6,7 +6,7 @@ The charge on x at p1e fall equals the charge at hold fall, which gives
 
 with x2 − x1 = (y − out)/A from the OTA's finite gain and q3 the charge that S3 leaves on x.
 vref then takes out plus the step that S6 leaves on CH. Every parameter comes from the block
-simulations of model/blocks.py at one corner.
+simulations of model/blocks.py at one corner: VBE from the emitter stage, the steps from vref_core.
 """
 
 import json
@@ -28,6 +28,8 @@ MIM_GROUPS = ("vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "total")
 CURVES = ("vbe8_v", "vbe1_v", "vcm_v", "a0_db")
 SC_CURVES = ("sc_dy_s7_v", "sc_y1_v", "sc_x1_v", "sc_x1s_v", "sc_y2_v", "sc_x2_v", "sc_vbe8_v", "sc_vbe1_v",
              "sc_out_v", "sc_vref_v")
+CLOCK_CURVES = ("clock_vbe8_v", "clock_vbe1_v")
+TC_TEMPERATURES = (0, 14, 27, 42, 56, 70, 85)
 
 
 class ModelInputError(ValueError):
@@ -75,6 +77,20 @@ def check_parameters(parameters):
             if not isinstance(values, list) or len(values) != len(points):
                 raise ModelInputError(f"{name} needs one value for each of the {len(points)} temperatures")
             checked[name] = [finite(v, name) for v in values]
+    codes = parameters.get("emitter_codes")
+    if (not isinstance(codes, list) or len(codes) != 2 or len(set(codes)) != 2
+            or not all(isinstance(code, int) and not isinstance(code, bool) and code in CODES for code in codes)):
+        raise ModelInputError(f"emitter_codes needs two distinct trim codes: {codes!r}")
+    checked["emitter_codes"] = codes
+    for name in CLOCK_CURVES:
+        values = parameters.get(name)
+        if not isinstance(values, list) or len(values) != 2:
+            raise ModelInputError(f"{name} needs one curve for each emitter code")
+        checked[name] = []
+        for curve in values:
+            if not isinstance(curve, list) or len(curve) != len(checked["sc_temperatures_c"]):
+                raise ModelInputError(f"{name} needs one value for each of the sc temperatures")
+            checked[name].append([finite(v, name) for v in curve])
     capacitors = parameters.get("capacitance_f")
     if not isinstance(capacitors, dict):
         raise ModelInputError("capacitance_f is missing")
@@ -201,14 +217,15 @@ def box_tc_ppm(temperatures_c, values):
 class Reference:
     """vref against temperature and code, from one corner's parameters.
 
-    The VBE fits come from operating points, and are moved onto the VBE8 and VBE1 seen in the
-    frames of a transient, linearly in temperature between the points: those of the sc_core bench,
-    or, if measured is given, those that a whole-circuit run saw with its own mismatch draw. If
-    drawn is given, the MIM units of the array are those that the run drew (group sums, as
-    array_capacitors gives them) in place of the block deck's.
+    The VBE fits come from operating points and are moved onto VBE8 and VBE1 at the sampling
+    instants of steady frames, linearly in temperature between the points. Without measured, those
+    are the clocked emitter stage's, taken between its two codes in proportion to CB. With measured,
+    they are what a whole-circuit run saw at its search code, and the emitter stage only carries
+    them from that code to the others. If drawn is given, the MIM units of the array are those that
+    the run drew (group sums, as array_capacitors gives them) in place of the block deck's.
     """
 
-    def __init__(self, parameters, measured=None, drawn=None):
+    def __init__(self, parameters, measured=None, drawn=None, search_code=None):
         self.parameters = check_parameters(parameters)
         if drawn is not None:
             if "mim_f" not in self.parameters:
@@ -232,28 +249,51 @@ class Reference:
             "input_coupling": smooth(sc_temperatures, steps["input_difference"] - gain_at_bench),
             "hold": smooth(sc_temperatures, steps["hold"]),
         }
-        if measured is None:
-            measured = {"vbe8": dict(zip(sc_temperatures, self.parameters["sc_vbe8_v"])),
-                        "vbe1": dict(zip(sc_temperatures, self.parameters["sc_vbe1_v"]))}
-        self.offsets = {name: self.offset(measured, name) for name in ("vbe8", "vbe1")}
+        if measured is not None:
+            if search_code not in CODES:
+                raise ModelInputError(f"the run's VBE needs the code it was read at, not {search_code!r}")
+            self.measured = {name: self.points(measured, name) for name in ("vbe8", "vbe1")}
+        else:
+            self.measured = None
+        self.search_code = search_code
 
-    def offset(self, measured, name):
+    @staticmethod
+    def points(measured, name):
         points = sorted(measured.get(name, {}).items())
         if not points:
             raise ModelInputError(f"no measured {name}")
-        temperatures = np.array([t for t, _ in points], dtype=float)
-        fitted = getattr(self, name)(temperatures)
-        differences = np.array([v for _, v in points], dtype=float) - fitted
-        return lambda t: np.interp(t, temperatures, differences)
+        return (np.array([t for t, _ in points], dtype=float), np.array([v for _, v in points], dtype=float))
 
-    def emitter(self, temperature_c):
-        return (self.vbe8(temperature_c) + self.offsets["vbe8"](temperature_c),
-                self.vbe1(temperature_c) + self.offsets["vbe1"](temperature_c))
+    def clocked(self, name, temperature_c, code):
+        """The emitter stage's VBE at the sampling instant, at a code, between its two codes by CB."""
+        capacitors = self.parameters["capacitance_f"]
+        low, high = self.parameters["emitter_codes"]
+        share = ((plate_capacitances(capacitors, code)[1] - plate_capacitances(capacitors, low)[1])
+                 / (plate_capacitances(capacitors, high)[1] - plate_capacitances(capacitors, low)[1]))
+        sc_temperatures = self.parameters["sc_temperatures_c"]
+        curves = self.parameters[f"clock_{name}_v"]
+        at_low = np.interp(temperature_c, sc_temperatures, curves[0])
+        at_high = np.interp(temperature_c, sc_temperatures, curves[1])
+        return float(at_low + share * (at_high - at_low))
+
+    def offset(self, name, temperature_c, code):
+        fitted = getattr(self, name)
+        if self.measured is None:
+            sc_temperatures = np.asarray(self.parameters["sc_temperatures_c"], dtype=float)
+            differences = [self.clocked(name, t, code) - fitted(t) for t in sc_temperatures]
+            return float(np.interp(temperature_c, sc_temperatures, differences))
+        temperatures, values = self.measured[name]
+        moved = float(np.interp(temperature_c, temperatures, values - fitted(temperatures)))
+        return moved + self.clocked(name, temperature_c, code) - self.clocked(name, temperature_c, self.search_code)
+
+    def emitter(self, temperature_c, code):
+        return (float(self.vbe8(temperature_c)) + self.offset("vbe8", temperature_c, code),
+                float(self.vbe1(temperature_c)) + self.offset("vbe1", temperature_c, code))
 
     def terms(self, temperature_c, code):
         """Each term's share of vref at one temperature and code, in volts."""
         ca, cb, cf, _ = plate_capacitances(self.parameters["capacitance_f"], code)
-        vbe8, vbe1 = self.emitter(temperature_c)
+        vbe8, vbe1 = self.emitter(temperature_c, code)
         ideal = float(charge_sum(vbe8, vbe1, ca, cb, cf))
         terms = {"ideal": ideal,
                  "gain": float(finite_gain(ideal, self.y(temperature_c), self.a0_db(temperature_c), self.beta))}
@@ -266,27 +306,36 @@ class Reference:
     def curve(self, code, temperatures_c):
         return np.array([self.vref(t, code) for t in temperatures_c])
 
+    def drift(self, code, low=0.0, high=85.0):
+        """vref at high less vref at low, signed."""
+        return self.vref(high, code) - self.vref(low, code)
+
     def noise_v(self, temperature_c, code):
         _, _, cf, total = plate_capacitances(self.parameters["capacitance_f"], code)
         return ktc_noise_v(temperature_c, total, cf, self.parameters["capacitance_f"]["vref"])
 
 
-def best_code(box_by_code):
-    """The code of least box TC; of two equal, the lower."""
-    if not box_by_code:
+def best_code(drift_by_code):
+    """The code whose drift is least in magnitude; of two equal, the lower."""
+    if not drift_by_code:
         raise ModelInputError("no codes to choose from")
-    return min(sorted(box_by_code), key=lambda code: box_by_code[code])
+    return min(sorted(drift_by_code), key=lambda code: abs(drift_by_code[code]))
 
 
-def predict(reference, corner_temperature_c, codes=CODES, low=0.0, high=85.0, points=86):
-    """The code that minimises box TC over the range, and what the model says of vref there."""
-    grid = np.linspace(low, high, points)
-    box = {code: box_tc_ppm(grid, reference.curve(code, grid)) for code in codes}
-    code = best_code(box)
+def predict(reference, corner_temperature_c, codes=CODES, low=0.0, high=85.0):
+    """The code that drifts least from low to high, and what the model says of vref there.
+
+    The transistors check the code by its drift between the two ends of the range, so the model
+    picks by the same figure. Its box TC over the seven temperatures is printed beside it.
+    """
+    drift = {code: reference.drift(code, low, high) for code in codes}
+    code = best_code(drift)
+    box = {each: box_tc_ppm(TC_TEMPERATURES, reference.curve(each, TC_TEMPERATURES)) for each in codes}
     terms = reference.terms(corner_temperature_c, code)
     return {
         "best_code": code,
         "model_vref_v": sum(terms.values()),
+        "model_drift_mv": drift[code] * 1e3,
         "model_box_tc_ppm": box[code],
         "model_gain_mv": terms["gain"] * 1e3,
         "model_gain_error_mv": abs(terms["gain"]) * 1e3,
@@ -295,5 +344,6 @@ def predict(reference, corner_temperature_c, codes=CODES, low=0.0, high=85.0, po
         "model_input_coupling_mv": terms["input_coupling"] * 1e3,
         "model_hold_mv": terms["hold"] * 1e3,
         "model_ktc_noise_mv": reference.noise_v(high, code) * 1e3,
+        "drift_by_code": drift,
         "box_tc_by_code": box,
     }

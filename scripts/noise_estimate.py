@@ -191,10 +191,11 @@ def block(name):
     if len(parts) > 3 and parts[1:3] == ["xcore", "xbody"]:
         if parts[3] == "xota":
             return "ota"
-        if parts[3] == "xbias":
-            return "bias"
-        if parts[3] == "xrow":
-            return "emitter"
+        if parts[3] == "xfront" and len(parts) > 4:
+            if parts[4] == "xbias":
+                return "bias"
+            if parts[4] == "xrow":
+                return "emitter"
         if parts[3] == "xsw" and len(parts) > 4:
             if parts[4] in ("xs3n", "xs3p", "xd3n", "xd3p"):
                 return "x_switch"
@@ -330,7 +331,7 @@ def estimate(folder, mode, delay, meta):
 
     # poly resistors must make noise
     resistors = {}
-    for label, device in (("core", "xbias.xrc"), ("zero", "xota.xrz")):
+    for label, device in (("core", "xfront.xbias.xrc"), ("zero", "xota.xrz")):
         name = f"onoise_n.xcore.xbody.{device}.nr1_body thermal noise"
         density = column(second_names, second, name)
         resistors[label] = 1e6 * math.sqrt(max(spectral_integral(frequency, density**2).real, 0.0))

@@ -14,61 +14,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import seq_timing  # noqa: E402
+from model import records, seq_timing  # noqa: E402
 
 
-class MeasureError(Exception):
-    pass
-
-
-# waveform files
-
-def read_wrdata(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            if not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(header) < 2 or len(rows) < 2:
-        raise MeasureError(f"{path}: no waveform")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
-
-
-def column(waves, name):
-    try:
-        return waves[name.lower()]
-    except KeyError:
-        raise MeasureError(f"no column {name}; have {', '.join(sorted(waves))}") from None
-
-
-# edges and means
-
-def crossings(time, signal, level, rising=True):
-    """Times at which the signal crosses the level, linearly interpolated."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+MeasureError = records.RecordError
+read_wrdata = records.read_wrdata
+column = records.column
+crossings = records.crossings
+logic_level = records.logic_level
+trim_code = records.trim_code
 
 
 def first_crossing(time, signal, level, rising=True, after=None):
@@ -223,10 +177,6 @@ def code_margin_mv(drift_by_code, code):
 
 # benches
 
-def logic_level(waves, name="vdd"):
-    return 0.5 * float(np.median(column(waves, name)))
-
-
 def open_record(folder, filename):
     """A deck's record, its time axis, the logic threshold and the first rises of enable and of valid."""
     waves = read_wrdata(os.path.join(folder, filename))
@@ -264,8 +214,10 @@ def measure_top_run(folder):
     window = frame_window(starts, valid_time, time[-1], frames=2)
     final = time_average(time, vref, *window)
     at_valid = float(np.interp(valid_time, time, vref))
+    bias_ok = column(waves, "v(xtop.bias_ok)")
     return {
         "vref_mean_v": final,
+        "bias_ok_falls": len(crossings(time[time >= valid_time], bias_ok[time >= valid_time], half, rising=False)),
         "valid_time_us": (valid_time - enable_time) * 1e6,
         "valid_error_mv": abs(at_valid - final) * 1e3,
         "ripple_mv": peak_to_peak(time, vref, *window) * 1e3,
@@ -287,66 +239,101 @@ def hold_edges(waves):
             crossings(time, hold, half, rising=False))
 
 
-def trim_code(waves, time_point):
-    """The code on the trim pins at a time, from their levels."""
-    half = logic_level(waves, "v(dvdd)")
-    time = column(waves, "time")
-    code = 0
-    for bit in range(4):
-        if np.interp(time_point, time, column(waves, f"v(trim_in{bit})")) > half:
-            code += 1 << bit
-    return code
-
-
 TC_TEMPERATURES = (0, 14, 27, 42, 56, 70, 85)
+
+
+def zero_drift_code(drift_by_code):
+    """The fractional code at which a straight line through the signed drifts crosses zero."""
+    codes = sorted(drift_by_code)
+    if len(codes) < 2:
+        raise MeasureError("the zero-drift code needs the drift at two codes or more")
+    values = [drift_by_code[code] for code in codes]
+    slope, intercept = np.polyfit(codes, values, 1)
+    if not abs(slope) > 1e-6 * max(abs(value) for value in values):
+        raise MeasureError("the drift does not change with the code")
+    return float(-intercept / slope)
+
+
+def half_step_distance(code):
+    """How far a fractional code lies from the half step between two codes, in steps (0 to 0.5)."""
+    return float(abs(code - np.floor(code) - 0.5))
 
 
 def measure_top_tc(folder):
     """Box TC of the code over seven temperatures, and the drift of the code and its neighbours from 0 to 85 C.
 
-    Each record runs one code from enable. Its mean is taken over the two frames after the fifth hold
-    pulse, the second short one, which are held by short pulses alone.
+    Each record runs one code from enable. Its mean is taken over the two last whole frames after the
+    first hold pulse that follows valid, which are held by short pulses alone.
     """
     means = {}
     codes = {}
     names = [(temperature, 0) for temperature in TC_TEMPERATURES]
     names += [(temperature, offset) for temperature in (0, 85) for offset in (-1, 1)]
     for temperature, offset in names:
-        waves, time, _, enable_time, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
+        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
         starts, holds = edges(waves)
         vref = column(waves, "v(vref)")
         codes[(temperature, offset)] = trim_code(waves, valid_time)
-        means[(temperature, offset)] = settled_mean(time, vref, starts, holds, enable_time, time[-1], frames=2,
-                                                    holds_before=5)
+        means[(temperature, offset)] = settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2)
     code = codes[(27, 0)]
     for (temperature, offset), each in codes.items():
         if each != code + offset:
             raise MeasureError(f"the record at {temperature} C with offset {offset} runs code {each}, "
                                f"not {code + offset}")
-    drift = {code + offset: abs(means[(85, offset)] - means[(0, offset)]) for offset in (-1, 0, 1)}
-    return {
+    drift = {code + offset: means[(85, offset)] - means[(0, offset)] for offset in (-1, 0, 1)}
+    prediction = model_prediction(folder, code)
+    zero = zero_drift_code(drift)
+    figures = {
         "vref_27_v": means[(27, 0)],
         "box_tc_ppm": box_tc_ppm(TC_TEMPERATURES, [means[(t, 0)] for t in TC_TEMPERATURES]),
-        "code_margin_mv": code_margin_mv(drift, code),
-        "model_error_mv": model_error_mv(folder, code, {t: means[(t, 0)] for t in TC_TEMPERATURES}),
+        "code_margin_mv": code_margin_mv({each: abs(value) for each, value in drift.items()}, code),
+        "model_error_mv": model_error_mv(prediction, {t: means[(t, 0)] for t in TC_TEMPERATURES}),
+        "model_drift_error_mv": abs(prediction["model_drift_mv"][code] - drift[code] * 1e3),
+        "blocks_drift_error_mv": abs(prediction["blocks_drift_mv"][code] - drift[code] * 1e3),
+        "zero_drift_code": zero,
+        "half_step_distance": half_step_distance(zero),
     }
+    return figures
 
 
-def model_error_mv(folder, code, means):
-    """The model's mean VREF at the corner's temperature against the transistors', in mV."""
+def model_prediction(folder, code):
+    """What model/deck_code.py wrote for this run, checked against the code that the records run."""
     path = os.path.join(folder, "model_prediction.json")
     try:
         with open(path) as handle:
-            prediction = json.load(handle)
-        temperature = float(prediction["corner_temp_c"])
-        predicted = float(prediction["model_vref_v"])
-        model_code = int(prediction["code"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
+            raw = json.load(handle)
+        prediction = {
+            "code": int(raw["code"]),
+            "corner_temp_c": float(raw["corner_temp_c"]),
+            "sample": raw["sample"],
+            "model_vref_v": float(raw["model_vref_v"]),
+            "blocks_vref_v": float(raw["blocks_vref_v"]),
+        }
+        for name in ("model_drift_mv", "blocks_drift_mv"):
+            prediction[name] = {int(each): float(value) for each, value in raw[name].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise MeasureError(f"no usable model prediction in {path}: {error}") from error
-    if model_code != code:
-        raise MeasureError(f"the model chose code {model_code}, but the records run code {code}")
+    if not isinstance(prediction["sample"], bool):
+        raise MeasureError(f"{path}: sample is not true or false")
+    if prediction["code"] != code:
+        raise MeasureError(f"the model chose code {prediction['code']}, but the records run code {code}")
+    for name in ("model_drift_mv", "blocks_drift_mv"):
+        if code not in prediction[name]:
+            raise MeasureError(f"{path}: no {name} at code {code}")
+    return prediction
+
+
+def model_error_mv(prediction, means):
+    """The model's mean VREF at the corner's temperature against the transistors', in mV.
+
+    At a corner the model is built from its block benches alone. On a mismatch sample the block
+    benches cannot share the sample's draw, so the model is the one fed with the run's own VBE and
+    MIM units.
+    """
+    temperature = prediction["corner_temp_c"]
     if temperature not in means:
         raise MeasureError(f"the corner's temperature {temperature:g} C is not among the records'")
+    predicted = prediction["model_vref_v"] if prediction["sample"] else prediction["blocks_vref_v"]
     return abs(predicted - means[temperature]) * 1e3
 
 

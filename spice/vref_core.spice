@@ -15,8 +15,7 @@ XDRV vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1
 + p1_d p1b_d p1e_d p1eb_d p1y_d p1yb_d p2_d p2b_d hold_d holdb_d i8_d i8b_d i1_d i1b_d phase_drivers
 
 * bias and emitter stage
-XBIAS vdd vss en_d enb_d fast_d fastb_d vb ib vcm bias_ok bias_core
-XROW vdd vss vb vbe i8_d i8b_d i1_d i1b_d unit_row
+XFRONT vdd vss en_d enb_d fast_d fastb_d i8_d i8b_d i1_d i1b_d vb ib vcm vbe bias_ok vref_front
 
 * amplifier and switched-capacitor network
 XOTA vdd vss y x oa ib en_d enb_d fast_d p1_d p1b_d ota
@@ -32,8 +31,14 @@ XCH vref vss cap_cmim w=25.8u l=25.8u
 * Those of x, y, ca and cf inside the array come with the array's extraction.
 XWX x vss cparasitic c=10f
 XWY y vss cparasitic c=10f
-XWVBE vbe vss cparasitic c=40f
 XWOUT out vss cparasitic c=20f
+.ends vref_core_open
+
+* bias core and unit row with their wires, which the emitter-stage fixture of the benches shares
+.subckt vref_front vdd vss en enb fast fastb i8 i8b i1 i1b vb ib vcm vbe bias_ok
+XBIAS vdd vss en enb fast fastb vb ib vcm bias_ok bias_core
+XROW vdd vss vb vbe i8 i8b i1 i1b unit_row
+XWVBE vbe vss cparasitic c=40f
 XWVB vb vss cparasitic c=30f
 XWVCM vcm vss cparasitic c=20f
-.ends vref_core_open
+.ends vref_front

@@ -127,7 +127,7 @@ def test_the_run_s_units_move_vref_by_their_ratio():
     drawn = mim_of(parameters)
     drawn["ca"] *= 1.01
     drawn["total"] += 0.01 * parameters["capacitance_f"]["ca"]
-    ca_share = parameters["capacitance_f"]["ca"] * vm.Reference(parameters).emitter(27)[0] / parameters["capacitance_f"]["cf"]
+    ca_share = parameters["capacitance_f"]["ca"] * vm.Reference(parameters).emitter(27, 8)[0] / parameters["capacitance_f"]["cf"]
     assert vm.Reference(parameters, drawn=drawn).vref(27, 8) - base.vref(27, 8) == pytest.approx(0.01 * ca_share, rel=1e-4)
 
 

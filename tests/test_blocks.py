@@ -51,3 +51,36 @@ def test_the_block_decks_need_the_kit_s_init(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(blocks.BlockError):
         blocks.run_deck("emitter", "", "* header", tmp_path / "cells.spice", tmp_path)
+
+
+def test_the_header_drops_the_mismatch_draw_on_request(tmp_path):
+    header = tmp_path / "run.sp"
+    header.write_text("* run\n.lib models.lib mos_tt_mismatch\n.lib res.lib res_typ_mismatch\n.lib hbt.lib hbt_typ\n"
+                      ".temp 27\n.include cells.spice\n")
+    drawn = blocks.header_text(header)
+    plain = blocks.header_text(header, mismatch=False)
+    assert "mos_tt_mismatch" in drawn and "res_typ_mismatch" in drawn
+    assert ".lib models.lib mos_tt\n" in plain + "\n" and ".lib res.lib res_typ\n" in plain + "\n"
+    assert "_mismatch" not in plain and ".lib hbt.lib hbt_typ" in plain
+    assert blocks.is_sample(header)
+    header.write_text("* run\n.lib models.lib mos_tt\n.temp 27\n.include cells.spice\n")
+    assert not blocks.is_sample(header)
+
+
+def test_the_block_decks_instantiate_the_core_and_the_shared_fixture():
+    core = blocks.sc_deck(0.6)
+    assert "vref_core\n" in core and "XCORE vdd 0 vdd vdd t0 t1 t2 t3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core" in core
+    for deck in (blocks.emitter_deck(), blocks.clocked_emitter_deck()):
+        assert "benches/include/emitter_stage.spice" in deck and " emitter_stage\n" in deck
+        assert "XROW" not in deck and "XBIAS" not in deck and "phase_drivers" not in deck
+
+
+def test_the_clocked_decks_sample_the_last_frame_at_the_timing_edges():
+    timing = blocks.seq_timing.read_timing()
+    frame = timing.frame("fast", "steady")
+    length = timing.seconds(frame.clocks)
+    text = blocks.measures(timing, blocks.EMITTER_MEASURES, 2)
+    p1e_at = blocks.nanoseconds(length + timing.seconds(frame.fall("p1e")) - 1e-9)
+    hold_at = blocks.nanoseconds(length + timing.seconds(frame.fall("hold")) - 1e-9)
+    assert f"meas tran vbe8 find v(vbe) at={p1e_at}" in text
+    assert f"meas tran vbe1 find v(vbe) at={hold_at}" in text

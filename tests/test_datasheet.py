@@ -157,6 +157,7 @@ def write_top_run(folder, base):
     columns["v(xtop.xcore.xbody.vbe)"] = np.full_like(time, 0.72)
     columns["v(xtop.xcore.xbody.x)"] = np.full_like(time, 0.401)
     columns["v(xtop.xcore.xbody.y)"] = np.full_like(time, 0.4)
+    columns["v(xtop.bias_ok)"] = np.full_like(time, 1.2)
     columns["i(vdd)"] = np.full_like(time, -87e-6)
     write_wave(os.path.join(folder, "top_run.txt"), columns)
 
@@ -183,7 +184,10 @@ def make_run(root):
             if bench == "top_tc":
                 write(path, base, code)
                 with open(os.path.join(path, "model_prediction.json"), "w") as handle:
-                    json.dump({"code": code, "corner_temp_c": 27, "model_vref_v": vref_at(base, 27)}, handle)
+                    drift = {str(code + offset): float(offset) for offset in (-1, 0, 1)}
+                    json.dump({"code": code, "corner_temp_c": 27, "sample": False, "model_vref_v": vref_at(base, 27),
+                               "blocks_vref_v": vref_at(base, 27), "model_drift_mv": drift,
+                               "blocks_drift_mv": drift}, handle)
             else:
                 write(path, base)
         tc = vm.measure_top_tc(os.path.join(folder, "spec", "top_tc", corner))

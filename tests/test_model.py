@@ -34,6 +34,8 @@ def ideal_parameters(eta=3.5):
         "sc_dy_s7_v": flat(0.0), "sc_y1_v": flat(0.4), "sc_x1_v": flat(0.4), "sc_x1s_v": flat(0.4),
         "sc_y2_v": flat(0.4), "sc_x2_v": flat(0.4), "sc_vbe8_v": at_bench(vbe8), "sc_vbe1_v": at_bench(vbe8 - dvbe),
         "sc_out_v": flat(0.6), "sc_vref_v": flat(0.6),
+        "emitter_codes": [0, 15],
+        "clock_vbe8_v": [at_bench(vbe8)] * 2, "clock_vbe1_v": [at_bench(vbe8 - dvbe)] * 2,
         "capacitance_f": capacitors,
     }
 
@@ -125,10 +127,12 @@ def test_box_tc_known_answer():
 
 # choosing a code
 
-@pytest.mark.parametrize("box, expected", [({3: 1.0, 4: 2.0}, 3), ({3: 2.0, 4: 1.0}, 4),
-                                           ({4: 2.0, 3: 1.0}, 3), ({9: 5.0, 2: 5.0}, 2)])
-def test_best_code_takes_the_least_in_either_order(box, expected):
-    assert vm.best_code(box) == expected
+@pytest.mark.parametrize("drift, expected", [({3: 1.0, 4: 2.0}, 3), ({3: 2.0, 4: 1.0}, 4),
+                                             ({4: 2.0, 3: 1.0}, 3), ({9: 5.0, 2: 5.0}, 2),
+                                             ({6: -0.3, 7: 0.5}, 6), ({7: 0.5, 6: -0.3}, 6),
+                                             ({6: -0.5, 7: 0.3}, 7), ({7: -0.4, 6: 0.4}, 6)])
+def test_best_code_takes_the_least_drift_in_magnitude_in_either_order(drift, expected):
+    assert vm.best_code(drift) == expected
 
 
 def test_best_code_needs_codes():
@@ -144,8 +148,29 @@ def test_predict_finds_the_drift_zero_code(shift_units):
     expected = round(drift_zero_code(ideal_parameters(eta=0.0)) - shift_units)
     figures = vm.predict(reference, 27.0)
     assert figures["best_code"] == expected
+    assert abs(figures["drift_by_code"][expected]) < min(abs(figures["drift_by_code"][expected - 1]),
+                                                         abs(figures["drift_by_code"][expected + 1]))
+    assert figures["model_drift_mv"] == pytest.approx(figures["drift_by_code"][expected] * 1e3)
     assert figures["box_tc_by_code"][expected] < min(figures["box_tc_by_code"][expected - 1],
                                                      figures["box_tc_by_code"][expected + 1])
+
+
+def test_predict_picks_by_drift_where_the_box_tc_would_pick_the_other():
+    # Zero drift at 6.55 codes, under a bow that is nil at both ends and peaks near 49 C: code 7
+    # drifts least, while the seven-point box TC, which sees the bow's late peak, is least at code 6.
+    reference = vm.Reference(ideal_parameters(eta=0.0))
+    slope = 0.87e-3 / 85
+    zero = 6.55
+
+    def curve(code, temperatures):
+        share = np.asarray(temperatures, dtype=float) / 85
+        return 0.6 + (code - zero) * slope * 85 * share + 2e-3 * share * (1 - share ** 2)
+
+    reference.curve = curve
+    reference.drift = lambda code, low=0.0, high=85.0: float(curve(code, [high])[0] - curve(code, [low])[0])
+    figures = vm.predict(reference, 27.0, codes=range(5, 10))
+    assert figures["best_code"] == 7
+    assert figures["box_tc_by_code"][6] < figures["box_tc_by_code"][7]
 
 
 def test_predict_stays_within_the_codes_it_is_given():
@@ -159,19 +184,31 @@ def test_predicted_vref_is_the_charge_sum_when_the_core_is_perfect():
     reference = vm.Reference(parameters)
     figures = vm.predict(reference, 27.0)
     code = figures["best_code"]
-    vbe8, vbe1 = reference.emitter(27.0)
+    vbe8, vbe1 = reference.emitter(27.0, code)
     ca, cb, cf, _ = vm.plate_capacitances(parameters["capacitance_f"], code)
     assert figures["model_vref_v"] == pytest.approx(vm.charge_sum(vbe8, vbe1, ca, cb, cf), abs=1e-9)
 
 
-def test_the_bench_frames_move_the_fit():
+def test_the_clocked_emitter_stage_moves_the_fit():
     parameters = ideal_parameters()
     plain = vm.Reference(parameters)
-    parameters["sc_vbe1_v"] = [value + 0.2e-3 for value in parameters["sc_vbe1_v"]]
+    parameters["clock_vbe1_v"] = [[value + 0.2e-3 for value in curve] for curve in parameters["clock_vbe1_v"]]
     moved = vm.Reference(parameters)
-    # VBE1 up 0.2 mV at every bench temperature: delta VBE falls by as much under CB
+    # VBE1 up 0.2 mV at every bench temperature and code: delta VBE falls by as much under CB
     _, cb, cf, _ = vm.plate_capacitances(parameters["capacitance_f"], 8)
     assert moved.vref(27, 8) - plain.vref(27, 8) == pytest.approx(-cb / cf * 0.2e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [0, 5, 12, 15])
+def test_the_emitter_stage_is_taken_between_its_codes_by_cb(code):
+    parameters = ideal_parameters()
+    plain = vm.Reference(parameters)
+    parameters["clock_vbe1_v"][1] = [value + 0.3e-3 for value in parameters["clock_vbe1_v"][1]]
+    moved = vm.Reference(parameters)
+    capacitors = parameters["capacitance_f"]
+    cb = lambda each: vm.plate_capacitances(capacitors, each)[1]
+    share = (cb(code) - cb(0)) / (cb(15) - cb(0))
+    assert moved.emitter(42, code)[1] - plain.emitter(42, code)[1] == pytest.approx(0.3e-3 * share, abs=1e-9)
 
 
 def test_measured_vbe_moves_the_fit():
@@ -179,9 +216,31 @@ def test_measured_vbe_moves_the_fit():
     plain = vm.Reference(parameters)
     measured = {"vbe8": {0.0: plain.vbe8(0) + 1e-3, 85.0: plain.vbe8(85) + 1e-3},
                 "vbe1": {0.0: plain.vbe1(0) + 1e-3, 85.0: plain.vbe1(85) + 1e-3}}
-    moved = vm.Reference(parameters, measured)
+    moved = vm.Reference(parameters, measured, search_code=8)
     # VBE8 up 1 mV and delta VBE unchanged: vref moves by CA/CF of it
     assert moved.vref(42, 8) - plain.vref(42, 8) == pytest.approx(10 / 21 * 1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("search_code, code", [(8, 3), (3, 8)])
+def test_measured_vbe_is_carried_to_other_codes_by_the_emitter_stage(search_code, code):
+    parameters = ideal_parameters()
+    parameters["clock_vbe1_v"][1] = [value + 0.3e-3 for value in parameters["clock_vbe1_v"][1]]
+    plain = vm.Reference(parameters)
+    measured = {name: {t: plain.emitter(t, search_code)[index] for t in (0.0, 85.0)}
+                for index, name in enumerate(("vbe8", "vbe1"))}
+    run = vm.Reference(parameters, measured, search_code=search_code)
+    # the run saw exactly what the blocks give at its code, so every code agrees with the blocks
+    assert run.emitter(42, code)[1] == pytest.approx(plain.emitter(42, code)[1], abs=1e-7)
+    assert run.emitter(42, code)[1] != pytest.approx(plain.emitter(42, search_code)[1], abs=1e-6)
+
+
+def test_measured_vbe_needs_its_code():
+    parameters = ideal_parameters()
+    measured = {"vbe8": {0.0: 0.75, 85.0: 0.66}, "vbe1": {0.0: 0.70, 85.0: 0.59}}
+    with pytest.raises(vm.ModelInputError):
+        vm.Reference(parameters, measured)
+    with pytest.raises(vm.ModelInputError):
+        vm.Reference(parameters, measured, search_code=16)
 
 
 def test_gain_term_known_answer():
@@ -229,6 +288,10 @@ def test_load_parameters_fails_on_a_missing_or_garbled_file(tmp_path):
     lambda p: p.__setitem__("sc_code", 16),
     lambda p: p.__setitem__("temperatures_c", [85, 0, 27, 14, 42, 56, 70]),
     lambda p: p["capacitance_f"].__setitem__("ca", 0.0),
+    lambda p: p.__setitem__("emitter_codes", [8, 8]),
+    lambda p: p.__setitem__("emitter_codes", [0]),
+    lambda p: p["clock_vbe1_v"].pop(),
+    lambda p: p["clock_vbe8_v"][0].pop(),
 ])
 def test_check_parameters_rejects_a_bad_set(change):
     parameters = copy.deepcopy(ideal_parameters())
@@ -239,20 +302,34 @@ def test_check_parameters_rejects_a_bad_set(change):
 
 # the decks' entry
 
-def test_deck_code_reads_measured_points_and_the_corner_temperature(tmp_path):
+def test_deck_code_reads_search_records_and_the_corner_temperature(tmp_path):
     from model import deck_code
-    measured = deck_code.measured_points(["0:0.751:0.701", "85:0.655:0.5887"])
-    assert measured == {"vbe8": {0.0: 0.751, 85.0: 0.655}, "vbe1": {0.0: 0.701, 85.0: 0.5887}}
+    found = deck_code.search_records(["0:search_0c.txt", "85:search_85c.txt"])
+    assert found == [(0.0, deck_code.Path("search_0c.txt")), (85.0, deck_code.Path("search_85c.txt"))]
     deck = tmp_path / "run.sp"
     deck.write_text("* run at tt\n.option seed=1\n.temp 85\n.param vdd=1.32\n")
     assert deck_code.corner_temperature(deck) == 85.0
 
 
-@pytest.mark.parametrize("arguments", [[], ["0:0.751"], ["0:0.751:x"], ["85;0.655;0.5887"]])
-def test_deck_code_rejects_unreadable_points(arguments):
+@pytest.mark.parametrize("arguments", [[], ["0:search_0c.txt"], ["x:search.txt", "85:b.txt"], ["0:", "85:b.txt"],
+                                       ["0:a.txt", "0:b.txt"]])
+def test_deck_code_rejects_unreadable_records(arguments):
     from model import deck_code
     with pytest.raises(vm.ModelInputError):
-        deck_code.measured_points(arguments)
+        deck_code.search_records(arguments)
+
+
+def test_deck_code_refuses_records_of_two_codes_or_temperatures_that_did_not_take(tmp_path, monkeypatch):
+    from model import deck_code
+    readings = {"cold": (0.755, 0.705, 8), "hot": (0.660, 0.594, 8), "other": (0.660, 0.594, 7),
+                "flat": (0.750, 0.700, 8)}
+    monkeypatch.setattr(deck_code.records, "emitter_readings", lambda path, timing: readings[str(path)])
+    measured, code = deck_code.measured_points([(0.0, "cold"), (85.0, "hot")], None)
+    assert code == 8 and measured["vbe1"] == {0.0: 0.705, 85.0: 0.594}
+    with pytest.raises(vm.ModelInputError):
+        deck_code.measured_points([(0.0, "cold"), (85.0, "other")], None)
+    with pytest.raises(vm.ModelInputError):
+        deck_code.measured_points([(0.0, "cold"), (85.0, "flat")], None)
 
 
 def test_deck_code_needs_a_temperature_line(tmp_path):

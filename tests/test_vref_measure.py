@@ -127,8 +127,11 @@ def test_frame_mean_uses_whole_frames_only():
 
 # top_run figures from a synthetic record
 
-def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0):
-    """Frames every 0.5 us from 1.6 us; VREF dips by the ripple during each hold pulse, y moves by y_step in phase 2."""
+def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0, bias_ok_drops=()):
+    """Frames every 0.5 us from 1.6 us; VREF dips by the ripple during each hold pulse, y moves by y_step in phase 2.
+
+    bias_ok is high from 1 us and drops for 20 ns at each of bias_ok_drops.
+    """
     time = np.linspace(0, 6e-6, 6001)
     dvdd = np.full_like(time, 1.2)
     enable = np.where(time > 0.1e-6, 1.2, 0.0)
@@ -143,9 +146,12 @@ def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0):
     vref = vref - ripple * (hold > 0.6)
     y = 0.4 + y_step * (running & (offset > 0.25e-6))
     x = 0.401 + 2 * y_step * (running & (offset > 0.25e-6))
+    bias_ok = np.where(time > 1e-6, 1.2, 0.0)
+    for drop in bias_ok_drops:
+        bias_ok = np.where((time > drop) & (time < drop + 20e-9), 0.0, bias_ok)
     write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.p1e)", "v(xtop.hold)", "v(vref)",
-                      "v(xtop.xcore.xbody.x)", "v(xtop.xcore.xbody.y)"],
-               [time, dvdd, enable, valid, p1, p1e, hold, vref, x, y])
+                      "v(xtop.xcore.xbody.x)", "v(xtop.xcore.xbody.y)", "v(xtop.bias_ok)"],
+               [time, dvdd, enable, valid, p1, p1e, hold, vref, x, y, bias_ok])
 
 
 def test_top_run_known_answer(tmp_path):
@@ -163,6 +169,12 @@ def test_top_run_ripple_and_sample_shifts(tmp_path, step):
     assert figures["ripple_mv"] == pytest.approx(0.25, abs=1e-3)
     assert figures["y_shift_mv"] == pytest.approx(step * 1e3, abs=1e-3)
     assert figures["x_shift_mv"] == pytest.approx(2 * step * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("drops, falls", [((), 0), ((2.0e-6,), 0), ((4.0e-6,), 1), ((2.0e-6, 4.0e-6, 5.0e-6), 2)])
+def test_top_run_counts_the_falls_of_bias_ok_after_valid(tmp_path, drops, falls):
+    synthetic_run(tmp_path / "top_run.txt", bias_ok_drops=drops)
+    assert vm.measure_top_run(str(tmp_path))["bias_ok_falls"] == falls
 
 
 def test_peak_to_peak_needs_its_window_inside():
@@ -331,7 +343,8 @@ def test_top_modes_fails_on_a_missing_record(tmp_path, record):
 def sequencer_with_slots(fast, slow):
     frames = {(mode, "steady"): vm.seq_timing.Frame(mode=mode, clocks=2 * slot, rises={}, falls={})
               for mode, slot in (("fast", fast), ("slow", slow))}
-    return vm.seq_timing.Timing(clock_s=10e-9, frames=frames)
+    starts = {mode: vm.seq_timing.Start(first_held=2, long_holds=3, first_steady=5) for mode in ("fast", "slow")}
+    return vm.seq_timing.Timing(clock_s=10e-9, frames=frames, starts=starts)
 
 
 def test_a_slow_frame_is_judged_by_the_sequencer_slots(tmp_path, monkeypatch):
@@ -457,9 +470,13 @@ def synthetic_tc_record(path, code, level):
                [time, np.full_like(time, 1.2), enable, valid, p1, hold, np.full_like(time, level), *pins])
 
 
-def synthetic_prediction(folder, code, vref, temperature=27):
-    (folder / "model_prediction.json").write_text(json.dumps(
-        {"code": code, "corner_temp_c": temperature, "model_vref_v": vref}))
+def synthetic_prediction(folder, code, vref, temperature=27, sample=False, run_vref=None, drift=0.0, blocks_drift=0.0):
+    """The model's prediction: the blocks' own VREF, the run-fed one, and each model's drift at the code in mV."""
+    (folder / "model_prediction.json").write_text(json.dumps({
+        "code": code, "corner_temp_c": temperature, "sample": sample,
+        "model_vref_v": vref if run_vref is None else run_vref, "blocks_vref_v": vref,
+        "model_drift_mv": {str(code + offset): drift + offset for offset in (-1, 0, 1)},
+        "blocks_drift_mv": {str(code + offset): blocks_drift + offset for offset in (-1, 0, 1)}}))
 
 
 def synthetic_tc(folder, code, bow, drifts):
@@ -476,7 +493,7 @@ def synthetic_tc(folder, code, bow, drifts):
 
 @pytest.mark.parametrize("lower, upper", [(1e-3, 2e-3), (2e-3, 1e-3)])
 def test_top_tc_known_answer_and_worse_neighbour_either_order(tmp_path, lower, upper):
-    synthetic_tc(tmp_path, 7, 1e-3, {"lower": lower, "code": 0.0, "upper": upper})
+    synthetic_tc(tmp_path, 7, 1e-3, {"lower": -lower, "code": 0.0, "upper": upper})
     figures = vm.measure_top_tc(str(tmp_path))
     temperatures = np.array(vm.TC_TEMPERATURES)
     levels = 0.600 + 1e-3 * (1 - ((temperatures - 56) / 56) ** 2)
@@ -489,17 +506,28 @@ def test_top_tc_known_answer_and_worse_neighbour_either_order(tmp_path, lower, u
 
 @pytest.mark.parametrize("temperature, vref", [(0, 0.5990), (85, 0.6030)])
 def test_top_tc_model_error_at_the_corner_temperature(tmp_path, temperature, vref):
-    synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": -1e-3, "code": 0.0, "upper": 1e-3})
     synthetic_prediction(tmp_path, 7, vref, temperature)
     assert vm.measure_top_tc(str(tmp_path))["model_error_mv"] == pytest.approx(abs(vref - 0.6) * 1e3, abs=1e-3)
 
 
 def test_top_tc_fails_without_the_model_or_on_another_code(tmp_path):
-    synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": -1e-3, "code": 0.0, "upper": 1e-3})
     synthetic_prediction(tmp_path, 8, 0.6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_tc(str(tmp_path))
     synthetic_prediction(tmp_path, 7, 0.6, temperature=30)
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
+    synthetic_prediction(tmp_path, 7, 0.6)
+    prediction = json.loads((tmp_path / "model_prediction.json").read_text())
+    del prediction["blocks_drift_mv"]["7"]
+    (tmp_path / "model_prediction.json").write_text(json.dumps(prediction))
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_tc(str(tmp_path))
+    prediction["blocks_drift_mv"]["7"] = 0.0
+    prediction["sample"] = "no"
+    (tmp_path / "model_prediction.json").write_text(json.dumps(prediction))
     with pytest.raises(vm.MeasureError):
         vm.measure_top_tc(str(tmp_path))
     (tmp_path / "model_prediction.json").write_text("{garbled")
@@ -510,13 +538,47 @@ def test_top_tc_fails_without_the_model_or_on_another_code(tmp_path):
         vm.measure_top_tc(str(tmp_path))
 
 
+@pytest.mark.parametrize("sample, expected", [(False, 0.6010), (True, 0.5995)])
+def test_top_tc_model_error_takes_the_blocks_at_a_corner_and_the_run_on_a_sample(tmp_path, sample, expected):
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": -1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_prediction(tmp_path, 7, 0.6010, sample=sample, run_vref=0.5995)
+    assert vm.measure_top_tc(str(tmp_path))["model_error_mv"] == pytest.approx(abs(expected - 0.6) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("model_drift, transistor_drift", [(0.30, 0.10), (0.10, 0.30), (-0.20, 0.05)])
+def test_top_tc_model_drift_error_either_sign(tmp_path, model_drift, transistor_drift):
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": -1e-3, "code": transistor_drift * 1e-3, "upper": 1.5e-3})
+    synthetic_prediction(tmp_path, 7, 0.6, drift=model_drift, blocks_drift=2 * model_drift)
+    figures = vm.measure_top_tc(str(tmp_path))
+    assert figures["model_drift_error_mv"] == pytest.approx(abs(model_drift - transistor_drift), abs=1e-3)
+    assert figures["blocks_drift_error_mv"] == pytest.approx(abs(2 * model_drift - transistor_drift), abs=1e-3)
+
+
+@pytest.mark.parametrize("drifts, zero", [({6: -0.6, 7: 0.2, 8: 1.0}, 6.75), ({8: 1.0, 7: 0.2, 6: -0.6}, 6.75),
+                                          ({4: 0.1, 5: 0.9, 6: 1.7}, 3.875)])
+def test_zero_drift_code_known_answer_in_either_order(drifts, zero):
+    assert vm.zero_drift_code(drifts) == pytest.approx(zero)
+
+
+@pytest.mark.parametrize("code, distance", [(6.75, 0.25), (7.0, 0.5), (6.5, 0.0), (7.45, 0.05), (3.875, 0.375)])
+def test_half_step_distance_known_answer(code, distance):
+    assert vm.half_step_distance(code) == pytest.approx(distance)
+
+
+def test_zero_drift_code_needs_two_codes_and_a_slope():
+    with pytest.raises(vm.MeasureError):
+        vm.zero_drift_code({7: 0.1})
+    with pytest.raises(vm.MeasureError):
+        vm.zero_drift_code({6: 0.2, 7: 0.2})
+
+
 def test_top_tc_margin_is_negative_when_a_neighbour_drifts_less(tmp_path):
     synthetic_tc(tmp_path, 7, 0.0, {"lower": 0.5e-3, "code": 1e-3, "upper": 2e-3})
     assert vm.measure_top_tc(str(tmp_path))["code_margin_mv"] == pytest.approx(-0.5, abs=1e-3)
 
 
 def test_top_tc_fails_on_a_wrong_neighbour_or_a_missing_record(tmp_path):
-    synthetic_tc(tmp_path, 7, 0.0, {"lower": 1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_tc(tmp_path, 7, 0.0, {"lower": -1e-3, "code": 0.0, "upper": 1e-3})
     synthetic_tc_record(tmp_path / "top_tc_85c_1.txt", 9, 0.6)
     with pytest.raises(vm.MeasureError):
         vm.measure_top_tc(str(tmp_path))

@@ -23,8 +23,6 @@ VDD vdd_src 0 PWL(0 0 100n {supply1} {tstep1} {supply1} {tstep1+tramp} {supply2}
 RVDD vdd_src vdd 1
 VDVDD dvdd 0 PWL(0 0 100n {dvdd})
 VLD vld 0 PWL(0 0 100n {vdd})
-RH1 dvdd half 100k
-RH2 half 0 100k
 
 * firmware pins
 VRST rst_src 0 PWL(0 0 200n 0 201n {dvdd})
