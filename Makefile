@@ -47,7 +47,7 @@ demo: deps rtl layout
 
 # the sequencer through the kit's OpenROAD flow, routed, and timed at the slow and fast corners (build/flow)
 flow:
-	$(PYTHON) scripts/seq_flow.py
+	$(PYTHON) flow/seq_flow.py
 
 # the blocks' short benches and the whole circuit at the crossings of the ranges, once, outside CI
 CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_bcs,ff_passives_wcs,sf,fs

@@ -1,5 +1,5 @@
 # vref_seq through the stock OpenROAD-flow-scripts flow on ihp-sg13g2.
-# scripts/seq_flow.py runs it with WORK_HOME under build/flow and then times the final database itself.
+# flow/seq_flow.py runs it with WORK_HOME under build/flow and then times the final database itself.
 
 SEQ_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 SEQ_ROOT     := $(patsubst %/,%,$(dir $(SEQ_FLOW_DIR)))

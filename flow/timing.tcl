@@ -1,5 +1,5 @@
 # Times the final database at one corner, the only one loaded, with a 5 % derate and the flow's extracted parasitics.
-# scripts/seq_flow.py runs it once for each corner. Environment: SEQ_LIB, SEQ_ODB, SEQ_SPEF, SEQ_SDC_FILE, SEQ_CHECK
+# flow/seq_flow.py runs it once for each corner. Environment: SEQ_LIB, SEQ_ODB, SEQ_SPEF, SEQ_SDC_FILE, SEQ_CHECK
 # (setup or hold, the check whose worst slack it prints as the line 'SEQ_SLACK CHECK VALUE', in ns).
 
 read_liberty $::env(SEQ_LIB)

@@ -1,4 +1,4 @@
-# vref_seq: constraints for the kit's flow and for scripts/seq_flow.py's own timing.
+# vref_seq: constraints for the kit's flow and for flow/seq_flow.py's own timing.
 # Times in ns, loads in pF (the kit's Liberty units).
 
 # Port budgets count from the clock's mean arrival at the registers once the tree is built.

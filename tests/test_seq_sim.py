@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tb"))
 
 import seq_sim  # noqa: E402
 
@@ -61,7 +61,7 @@ def test_broken_rtl_fails(tmp_path):
 
 def test_real_run():
     result = subprocess.run(
-        [sys.executable, "scripts/seq_sim.py"], cwd=ROOT, capture_output=True, text=True, timeout=600
+        [sys.executable, "tb/seq_sim.py"], cwd=ROOT, capture_output=True, text=True, timeout=600
     )
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["failures = 0", "min_dead_clocks = 2"]

@@ -1,6 +1,6 @@
 # Sequencer layout flow
 
-scripts/seq_flow.py takes rtl/vref_seq.sv through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/config.mk) from a clean folder under build/flow, to the flow's `finish` step. It then times the final database itself with one corner loaded at a time, setup at the slow Liberty (1.08 V, 125 °C) and hold at the fast one (1.32 V, −40 °C), each with a 5 % derate and the flow's SPEF. Both Liberty corners are wider than our 0 to 85 °C, and the flow writes one SPEF, so the same parasitics serve both corners.
+flow/seq_flow.py takes rtl/vref_seq.sv through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 (flow/config.mk) from a clean folder under build/flow, to the flow's `finish` step. It then times the final database itself with one corner loaded at a time, setup at the slow Liberty (1.08 V, 125 °C) and hold at the fast one (1.32 V, −40 °C), each with a 5 % derate and the flow's SPEF. Both Liberty corners are wider than our 0 to 85 °C, and the flow writes one SPEF, so the same parasitics serve both corners.
 
 The run in the working copy, and the sign-off run named in the README, gave 3.68 ns of setup slack (enable to the i8 flop, 3 ns of it outside the block), 0.106 ns of hold slack (the output ports, on the flow's 0.1 ns hold margin) and no routing violations, in about 135 s on one core.
 
