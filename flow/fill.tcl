@@ -1,3 +1,3 @@
-# Filler before detailed routing, so that the router sees it.
+# filler ahead of detailed routing
 filler_placement $::env(FILL_CELLS)
 check_placement

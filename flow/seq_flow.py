@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Run vref_seq through the kit's OpenROAD flow, routed, and print its slack and routing violations.
-
-The flow (flow/config.mk) runs from a clean folder under build/flow. The final database is then timed here,
-one corner loaded at a time (flow/timing.tcl): setup at the slow corner and hold at the fast corner, both with
-a 5 % derate and the flow's extracted parasitics. The figures are printed even when they fail; the script exits
-non-zero only when the flow, the timer or a report can't be run or read.
-"""
+"""Run vref_seq through the kit's OpenROAD flow, routed, and print its slack and routing violations."""
 
 import os
 import re
@@ -19,11 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 TIMING = ROOT / "flow" / "timing.tcl"
-# a worst slack this large means that no path was timed
+# slack of an untimed path
 NO_PATH_NS = 1e6
 
-# The flow's 'make lvs' checks nothing on this platform as installed (it names no LVS rule file, and the target
-# only writes "LVS not supported on this platform"), so the run leaves it out and stops at 'finish'.
+# The run stops at 'finish' because the flow's 'make lvs' checks nothing on this platform as installed.
+# It names no LVS rule file and only writes "LVS not supported on this platform".
 TARGET = "finish"
 
 
@@ -113,20 +107,25 @@ def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
     try:
+        # flow and tools present
         if not (flow_home / "Makefile").is_file():
             raise FlowError(f"no OpenROAD-flow-scripts at {flow_home}")
         for tool in ("make", "openroad"):
             if shutil.which(tool) is None:
                 raise FlowError(f"{tool} not found")
+
+        # flow from a clean folder
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
 
+        # flow run, with its time
         start, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
         run(make_command(flow_home, work) + [TARGET], work / "flow.log", "the flow", cwd=work)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         print(f"seq_flow: flow wall {time.monotonic() - start:.0f} s, CPU {cpu:.0f} s", file=sys.stderr)
 
+        # final database and parasitics
         values = flow_variables(flow_home, work, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES",
                                                   "FAST_LIB_FILES"])
         results, reports, logs = (single(values, name) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
@@ -135,6 +134,7 @@ def main():
             if not path.is_file():
                 raise FlowError(f"no {what}: {path}")
 
+        # setup slow, hold fast
         figures = {}
         for corner, check, figure in (("slow", "setup", "setup_slack_ns"), ("fast", "hold", "hold_slack_ns")):
             env = dict(os.environ, SEQ_LIB=str(single(values, f"{corner.upper()}_LIB_FILES")), SEQ_ODB=str(odb),
@@ -143,6 +143,7 @@ def main():
                        work / f"timing_{corner}.log", f"timing at the {corner} corner", cwd=work, env=env)
             figures[figure] = parse_slack(text, check)
 
+        # report and log must agree
         violations = parse_drc_report(read(reports / "5_route_drc.rpt", "detailed routing DRC report"))
         last = parse_route_log(read(logs / "5_2_route.log", "detailed routing log"))
         if violations != last:
@@ -152,6 +153,7 @@ def main():
         print(f"seq_flow: {error}", file=sys.stderr)
         return 1
 
+    # figures, even when failing
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"drc_violations = {figures['drc_violations']}")

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Draw cell cap_array, the MIM unit array of vref, and its plot.
-
-Usage: python3 layout/cap_array.py GDS PNG. `make layout` runs it; the PNG under doc/img is generated
-by this script and committed with it.
-"""
+"""Draw cell cap_array, the MIM unit array of vref, and its plot."""
 
 import math
 import random
@@ -12,51 +8,51 @@ from pathlib import Path
 
 import gdstk
 
-# IHP SG13G2 layers (layer, datatype)
+# SG13G2 layers and datatypes
 METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 MIM, VMIM, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (36, 0), (129, 0), (125, 0), (126, 0), (133, 0), (134, 0)
 PIN, TEXT = 2, 25
 
-# Lengths are integer nanometres until written.
-UNIT = 2300                 # MIM side, the schematic's w = l = 2.3u
-HALF = 1150                 # half unit's l: MIM.a is 1.14 um, and MIM.d wants 0.36 um around the Vmim
+# lengths in integer nm
+UNIT = 2300                 # schematic's 2.3 um side
+HALF = 1150                 # half unit, MIM.a and MIM.d
 PLATE = UNIT + 2 * 600      # Metal5 bottom plate, MIM.c
-STRIP = 2000                # TopMetal1 and TopMetal2 top-plate strips, room for a TopVia2
-SHIELD = 1640               # vss TopMetal1 between the columns, TM1.a
-PITCH_X = 7000              # strip, 1.68 um, shield, 1.68 um (TM1.b 1.64)
-PITCH_Y = 4100              # plate and a 0.6 um gap
-SLIT = 600                  # Metal5 cut around the array, as wide as the gaps between the rows
-WINDOW = 3300               # half-width of the Metal4 window at every column, 0.4 um of plane between columns
-TRACK = 1600                # outermost Metal3 trunk from the column centre, under the plate
+STRIP = 2000                # top-plate strips, TopVia2 room
+SHIELD = 1640               # vss shield, TM1.a
+PITCH_X = 7000              # strip, shield, TM1.b gaps
+PITCH_Y = 4100              # plate and 0.6 um gap
+SLIT = 600                  # Metal5 cut around the array
+WINDOW = 3300               # Metal4 window half-width
+TRACK = 1600                # outermost Metal3 trunk offset
 TRACK_PITCH = 800
-PAD = 1000                  # Metal4 under the four Via4 of a unit that carries a bottom net
+PAD = 1000                  # Metal4 under four Via4
 BUS_PITCH = 2000
 BUS_WIDTH = 300
-DUMMY_GAP = 5000            # row centre to dummy row centre: strip ends clear the dummy TopMetal1 by 1.64 um
+DUMMY_GAP = 5000            # dummy row offset, TM1.b
 STRIP_END = PLATE // 2 + 600
 
+# array and groups
 COLUMNS, ROWS = 12, 17
 BOTTOM_NETS = ["ca", "cf", "vbe", "tp0", "tp1", "tp2", "tp3"]
 BUS_ORDER = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3"]        # from the array down
-TRUNK_ORDER = ["tp3", "ca", "vbe", "cf", "tp2", "tp0", "tp1"]      # centre, then alternately left and right
+TRUNK_ORDER = ["tp3", "ca", "vbe", "cf", "tp2", "tp0", "tp1"]      # centre, then alternating sides
 COUNTS = {"ca": 11, "cf": 19, "vbe": 56, "tp0": 1, "tp1": 2, "tp2": 4, "tp3": 8}
 
-# vbe's half unit sits at the centre site and CY's at its half-turn image. The half unit puts the
-# zero-drift trim code near a whole step at every corner.
+# The half unit of vbe puts the zero-drift trim code near a whole step at every corner. CY's half
+# unit sits at its half-turn image.
 HALF_SITE = (6, 8)
 
-# Columns whose top plates are x; the others are y (CY). The set is mapped onto y by a half turn
-# (c -> 11 - c) and has its mean at the array's centre, so x and y share one centroid and y is
-# routed as x turned by 180 degrees.
+# columns with x top plates
 X_COLUMNS = [0, 2, 6, 7, 8, 10]
 
 # Seeds 1 and 7 put six bottom nets into one column, one more than the trunk tracks under a plate.
-# Of the seeds up to 24 that reach the least centroid offsets with at most five nets a column, seed 19
-# gives the fewest trunks and the least wiring.
+# Of the seeds up to 24 with at most five nets a column, seed 19 gives the fewest trunks and the least
+# wiring at the least centroid offsets.
 SEED = 19
 STEPS = 200000
 
 
+# x and y centroids agree
 def check_columns():
     y_columns = [c for c in range(COLUMNS) if c not in X_COLUMNS]
     assert sorted(COLUMNS - 1 - c for c in X_COLUMNS) == y_columns
@@ -74,7 +70,7 @@ def weight(net):
     return COUNTS[net] + (0.5 if net == "vbe" else 0)
 
 
-# common-centroid assignment of the x slots
+# common-centroid assignment
 
 def assign_groups():
     """Bottom net of every x slot, {(column, row): net}, by annealing from a fixed seed.
@@ -83,6 +79,7 @@ def assign_groups():
     group's spread (second moments) equal to that of all slots, so that no group clusters. The half
     unit stays at its site and counts as half a unit of vbe.
     """
+    # offsets and target spread
     sites = [(c, r) for c in X_COLUMNS for r in range(ROWS)]
     centre_x, centre_y = (COLUMNS - 1) / 2, (ROWS - 1) / 2
     offsets = {site: (site[0] - centre_x, site[1] - centre_y) for site in sites}
@@ -90,11 +87,13 @@ def assign_groups():
     spread_y = sum(dy * dy for _, dy in offsets.values()) / len(sites)
     slots = [site for site in sites if site != HALF_SITE]
 
+    # random start
     rng = random.Random(SEED)
     nets = [net for net in BOTTOM_NETS for _ in range(COUNTS[net])]
     rng.shuffle(nets)
     owner = dict(zip(slots, nets))
 
+    # running moments of each group
     sums = {net: [0.0, 0.0, 0.0, 0.0] for net in BOTTOM_NETS}
     half_x, half_y = offsets[HALF_SITE]
     sums["vbe"] = [0.5 * half_x, 0.5 * half_y, 0.5 * half_x * half_x, 0.5 * half_y * half_y]
@@ -110,6 +109,7 @@ def assign_groups():
         spread = ((qx / count - spread_x) ** 2 + (qy / count - spread_y) ** 2) * count
         return centroid + 0.001 * spread
 
+    # annealing by swaps
     temperature = 2.0
     cooling = math.exp(math.log(1e-4 / temperature) / STEPS)
     for _ in range(STEPS):
@@ -164,6 +164,7 @@ def draw(owner):
     library = gdstk.Library("cap_array", unit=1e-6, precision=1e-9)
     cell = library.new_cell("cap_array")
 
+    # outline and buses
     top_row, bottom_row = row_y(ROWS - 1) + DUMMY_GAP, row_y(0) - DUMMY_GAP
     left, right = column_x(-1), column_x(COLUMNS)
     x_bus = (top_row + 2000, top_row + 5000)
@@ -172,8 +173,7 @@ def draw(owner):
     edge_bottom, edge_top = y_bus[0] - 1000, x_bus[1] + 1000
     net_bus = {net: bottom_row - PLATE // 2 - 1500 - BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
 
-    # unit sites: every unit, dummies included, has the same single Vmim. The two half units are
-    # centred in their sites and keep a full plate, strip and vias, so their neighbours see no change.
+    # MIM and Vmim per site
     real = [(c, r) for c in range(COLUMNS) for r in range(ROWS)]
     dummy_sites = ([(column_x(c), row_y(r)) for c in (-1, COLUMNS) for r in range(ROWS)]
                    + [(column_x(c), y) for c in range(-1, COLUMNS + 1) for y in (bottom_row, top_row)])
@@ -187,8 +187,8 @@ def draw(owner):
         square(cell, MIM, x, y, UNIT)
         square(cell, VMIM, x, y, 420)
 
-    # Metal5: a plate under every real unit, vss around the array (dummy plates and the periphery).
-    # There is no vss Metal5 between the columns, because its coupling to the plates loaded the bottom nets.
+    # Metal5 plates and vss periphery
+    # No vss Metal5 runs between the columns, because its coupling to the plates loaded the bottom nets.
     plane = region(edge_left, edge_bottom, edge_right, edge_top)
     cut = region(column_x(0) - PLATE // 2 - SLIT, row_y(0) - PLATE // 2 - SLIT,
                  column_x(COLUMNS - 1) + PLATE // 2 + SLIT, row_y(ROWS - 1) + PLATE // 2 + SLIT)
@@ -200,10 +200,7 @@ def draw(owner):
             for dy in (-300, 300):
                 square(cell, VIA4, column_x(c) + dx, row_y(r) + dy, 190)
 
-    # Metal4: a vss plane with a window beside every plate. The windows leave vss bars under the row
-    # gaps, so the strips see the same Metal4 over x and y columns. Under an x column the window also
-    # spans the plates, and a channel runs down to the buses. Under a y column the plane stays below
-    # the plates, which reach vss through it.
+    # Metal4 vss plane with windows
     plane_bottom = net_bus[BUS_ORDER[0]] + 600
     channel_top = row_y(0) - PLATE // 2 - SLIT
     plane = region(edge_left, plane_bottom, edge_right, edge_top)
@@ -222,17 +219,16 @@ def draw(owner):
     for shape in gdstk.boolean(plane, openings, "not", layer=METAL4[0], datatype=METAL4[1]):
         cell.add(shape)
 
-    # Metal4 to Metal5 in the periphery
+    # periphery Via4 to vss
     for y in (top_row + PLATE // 2 + 1500, bottom_row - PLATE // 2 - 600):
         for x in range(edge_left + 1000, edge_right - 999, 1000):
             if y < 0 and any(abs(x - column_x(c)) < WINDOW + 300 for c in X_COLUMNS):
-                continue    # channel
+                continue    # skip the channel
             square(cell, VIA4, x, y, 190)
 
-    # bottom nets: one Metal3 trunk a net and column, down to a Metal2 bus below the array, and a
-    # Metal4 pad under each plate from its Via4 to its trunk. The first net of a column takes the
-    # centre and the others alternate to the sides, outermost first. A centre trunk picks up about
-    # 0.02 fF more from x than a side one, so the centre goes to a small group and vbe to a side.
+    # bottom-net trunks
+    # A centre trunk picks up about 0.02 fF more from x than a side one, so the centre goes to a small
+    # group and vbe to a side.
     trunks = {}
     for c in X_COLUMNS:
         nets = [net for net in TRUNK_ORDER if any(owner[(c, r)] == net for r in range(ROWS))]
@@ -242,6 +238,7 @@ def draw(owner):
         for index, net in enumerate(nets[1:]):
             side = -1 if index % 2 == 0 else 1
             trunks[(c, net)] = column_x(c) + side * (TRACK - index // 2 * TRACK_PITCH)
+    # trunks, vias and pads
     for (c, net), x in trunks.items():
         rows = [r for r in range(ROWS) if owner[(c, r)] == net]
         box(cell, METAL3, x - 100, net_bus[net] - 200, x + 100, row_y(max(rows)) + 250)
@@ -250,25 +247,25 @@ def draw(owner):
             square(cell, VIA3, x, row_y(r), 190)
             square(cell, METAL4, column_x(c), row_y(r), PAD)
             box(cell, METAL4, min(x - 150, column_x(c)), row_y(r) - 200, max(x + 150, column_x(c)), row_y(r) + 200)
+    # Metal2 buses and pins
     for net, y in net_bus.items():
         end = max(x for (c, owned), x in trunks.items() if owned == net) + 400
         box(cell, METAL2, edge_left - 2000, y - BUS_WIDTH // 2, end, y + BUS_WIDTH // 2)
         box(cell, (METAL2[0], PIN), edge_left - 2000, y - BUS_WIDTH // 2, edge_left - 1500, y + BUS_WIDTH // 2)
         cell.add(gdstk.Label(net, (um(edge_left - 1750), um(y)), layer=METAL2[0], texttype=TEXT))
 
-    # top plates: a TopMetal1 strip down each real column with a TopMetal2 strip over it and one
-    # TopVia2 a unit. Every strip reaches 0.6 um past its end plates, so the end units see the
-    # same strip as the inner ones.
+    # top-plate strips
     for c in range(COLUMNS):
         x = column_x(c)
         box(cell, TOPMETAL1, x - STRIP // 2, row_y(0) - STRIP_END, x + STRIP // 2, row_y(ROWS - 1) + STRIP_END)
         for r in range(ROWS):
             square(cell, TOPVIA2, x, row_y(r), 900)
-        # x leaves at the top, y at the bottom; each strip stops 2 um short of the other bus
+        # x up, y down
         if c in X_COLUMNS:
             box(cell, TOPMETAL2, x - STRIP // 2, y_bus[1] + 2000, x + STRIP // 2, x_bus[0])
         else:
             box(cell, TOPMETAL2, x - STRIP // 2, y_bus[1], x + STRIP // 2, x_bus[0] - 2000)
+    # top-plate buses and pins
     bus_left, bus_right = column_x(0) - STRIP // 2, column_x(COLUMNS - 1) + STRIP // 2
     box(cell, TOPMETAL2, bus_left, x_bus[0], bus_right, x_bus[1])
     box(cell, TOPMETAL2, bus_left, y_bus[0], bus_right, y_bus[1])
@@ -276,8 +273,7 @@ def draw(owner):
         box(cell, (TOPMETAL2[0], PIN), x, y0, x + 3000, y1)
         cell.add(gdstk.Label(name, (um(x + 1500), um((y0 + y1) // 2)), layer=TOPMETAL2[0], texttype=TEXT))
 
-    # vss TopMetal1: shields between all columns, the dummy columns' strips and the dummy rows' bars,
-    # tied by TopVia1 to the vss Metal5 of the dummy rows, or all along for the two outer shields
+    # vss TopMetal1 shields and bars
     low, high = bottom_row - STRIP // 2, top_row + STRIP // 2
     for c in range(-1, COLUMNS):
         x = column_x(c) + PITCH_X // 2
@@ -292,12 +288,13 @@ def draw(owner):
         box(cell, TOPMETAL1, column_x(c) - STRIP // 2, low, column_x(c) + STRIP // 2, high)
     for y in (bottom_row, top_row):
         box(cell, TOPMETAL1, column_x(-1) - STRIP // 2, y - STRIP // 2, column_x(COLUMNS) + STRIP // 2, y + STRIP // 2)
+    # vss pin
     box(cell, (METAL5[0], PIN), edge_left, edge_bottom, edge_left + 1000, edge_bottom + 1000)
     cell.add(gdstk.Label("vss", (um(edge_left + 500), um(edge_bottom + 500)), layer=METAL5[0], texttype=TEXT))
     return library
 
 
-# plot
+# plot of the array
 
 COLOURS = {"ca": "#d62728", "cf": "#1f77b4", "vbe": "#2ca02c", "tp0": "#9467bd", "tp1": "#8c564b",
            "tp2": "#e377c2", "tp3": "#ff7f0e", "cy": "#bcbd22", "dummy": "#c7c7c7"}
@@ -309,6 +306,7 @@ def plot(owner, path):
     import matplotlib.pyplot as plt
     from matplotlib.patches import Patch, Rectangle
 
+    # units by bottom net
     figure, axes = plt.subplots(figsize=(7, 6.6), dpi=100)
     halves = half_sites()
     for c in range(-1, COLUMNS + 1):
@@ -319,10 +317,12 @@ def plot(owner, path):
             height = HALF if (c, r) in halves else UNIT
             axes.add_patch(Rectangle((um(column_x(c) - UNIT // 2), um(y - height // 2)), um(UNIT), um(height),
                                      color=COLOURS[kind], linewidth=0))
+    # top-plate lines
     for c in range(COLUMNS):
         colour = "black" if c in X_COLUMNS else "white"
         axes.add_patch(Rectangle((um(column_x(c) - 150), um(row_y(0) - STRIP_END)), 0.3,
                                  um(row_y(ROWS - 1) - row_y(0) + 2 * STRIP_END), color=colour, linewidth=0))
+    # axes and legend
     axes.set_xlim(um(column_x(-1) - PITCH_X), um(column_x(COLUMNS) + PITCH_X))
     axes.set_ylim(um(row_y(0) - DUMMY_GAP - PITCH_Y), um(row_y(ROWS - 1) + DUMMY_GAP + PITCH_Y))
     axes.set_aspect("equal")
@@ -344,7 +344,7 @@ def main():
     check_columns()
     owner = assign_groups()
 
-    # centroid offsets with the half units at half weight
+    # weighted centroid offsets
     halves = half_sites()
     groups = {net: [site for site, owned in owner.items() if owned == net] for net in BOTTOM_NETS}
     groups["x"] = list(owner)
@@ -355,6 +355,7 @@ def main():
         cx = sum(w * c for w, (c, _) in zip(weights, sites)) / total - (COLUMNS - 1) / 2
         cy = sum(w * r for w, (_, r) in zip(weights, sites)) / total - (ROWS - 1) / 2
         print(f"{name:4s} {total:5.1f} units, centroid offset {cx:+.4f} {cy:+.4f} pitches")
+    # GDS and plot
     gds, png = Path(sys.argv[1]), Path(sys.argv[2])
     gds.parent.mkdir(parents=True, exist_ok=True)
     png.parent.mkdir(parents=True, exist_ok=True)

@@ -39,6 +39,7 @@ module vref_seq (
     RUN
   } state_t;
 
+  // frame state
   state_t      state, state_next;
   logic [9:0]  position, position_next;
   logic        quiet, quiet_next;
@@ -64,11 +65,12 @@ module vref_seq (
     end
   end
 
-  // slot length of the running frame and of the next one
+  // slot length
   function automatic logic [9:0] slot_length(input logic fast_slot);
     return fast_slot ? 10'(FAST_SLOT) : 10'(SLOW_SLOT);
   endfunction
 
+  // frame and hold ends
   logic [9:0] slot;
   logic       frame_end;
   logic       hold_end;
@@ -131,17 +133,18 @@ module vref_seq (
     end
   end
 
-  // outputs decoded from the next state, so every output leaves a flop
+  // Outputs are decoded from the next state so that every output leaves a flop.
   logic [9:0] slot_next;
   logic       p1_next, p1e_next, p1y_next, p2_next, hold_next, i8_next, i1_next;
 
   assign slot_next = slot_length(fast_next);
 
-  // long hold pulses for the first three after a start or a change
+  // long or short hold
   logic [9:0] hold_start;
   assign hold_start = fresh_next == 2'd3 ? slot_next + slot_next / 2 + slot_next / 4
                                          : slot_next + slot_next / 2;
 
+  // phase decode
   always_comb begin
     p1_next   = 1'b0;
     p1e_next  = 1'b0;

@@ -1,12 +1,13 @@
 `timescale 1ns/1ps
 
-// vref_seq with one input and one output vector, for d_cosim on Verilator,
-// whose generated model reorders named ports
+// vref_seq with one input and one output vector, because Verilator's model for d_cosim
+// reorders named ports
 module vref_seq_pins (
     input  logic [8:0]  pins_in,
     output logic [13:0] pins_out
 );
 
+  // bit map of both vectors
   vref_seq sequencer (
       .clk      (pins_in[8]),
       .rst_n    (pins_in[7]),

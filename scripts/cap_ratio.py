@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
-"""Ratio errors of the capacitor array, from the capacitances that benches/cap_ratio.sp writes.
-
-Run as the bench's post script in $SIGNOFF_DIR; prints `name = number` lines.
-"""
+"""Ratio errors of the capacitor array, from the capacitances that benches/cap_ratio.sp writes."""
 
 import os
 import sys
 
-# units in spice/cap_array.spice (tests/test_cap_ratio.py checks them against it)
-# CB0's half unit is 2.3 x 1.15 um. The kit's perimeter term makes it 0.511 of a unit, and it keeps a
-# whole site's wiring to x, so CB0/CF reads about 0.07 % high on the extracted array. We keep 56.5 as
-# the target and let the row count that against its limit.
+# units of spice/cap_array.spice
+# CB0/CF reads about 0.07 % high on the extracted array, because the kit's perimeter term makes the half
+# unit 0.511 of a unit and it keeps a whole site's wiring to x. The target stays 56.5, and the row
+# counts the difference against its limit.
 CA_UNITS, CF_UNITS, CB0_UNITS = 11, 19, 56.5
 NAMES = ("ca", "cf", "cb0", "cx", "cy")
 
@@ -29,6 +26,7 @@ def read_capacitances(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
+    # header and one row
     if len(lines) != 2:
         raise MeasureError(f"{path}: expected a header and one row, found {len(lines)} lines")
     header, row = lines
@@ -38,6 +36,7 @@ def read_capacitances(path):
         numbers = [float(field) for field in row]
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
+    # real and imaginary pairs
     values = {}
     for index in range(1, len(header), 2):
         name = header[index].lower()
@@ -47,6 +46,7 @@ def read_capacitances(path):
         if abs(imaginary) > 1e-6 * abs(real):
             raise MeasureError(f"{path}: {name} is not real ({real} {imaginary:+}j)")
         values[name] = real
+    # expected columns, all positive
     found = {}
     for name in NAMES:
         if name not in values:
@@ -72,12 +72,13 @@ def main():
         caps = read_capacitances(os.path.join(folder, "cap_ratio.txt"))
     except MeasureError as error:
         sys.exit(f"cap_ratio: {error}")
+    # capacitances and ratio errors
     for name in NAMES:
         print(f"{name}_ff = {caps[name] * 1e15:.6g}")
     errors = ratio_errors(caps)
     for name, value in errors.items():
         print(f"{name} = {value:.6g}")
-    # the row judges the three under one name
+    # one row judges all three
     for value in errors.values():
         print(f"ratio_error_pct = {value:.6g}")
 

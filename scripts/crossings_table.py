@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""Print the crossings run's main figures as a Markdown table, from the log of `make crossings`.
-
-Usage: crossings_table.py LOG. Each bench's line in the log reads `BENCH CORNER: name=value, ...`, or
-`BENCH CORNER: <what failed>` when the run gave no figures, which is printed as it is. A figure printed
-more than once (pm_deg, once for each loop) keeps its least value.
-"""
+"""Print the crossings run's main figures as a Markdown table, from the log of `make crossings`."""
 
 import re
 import sys
 
+# figures shown for each bench
 FIGURES = {
     "unit_row": ["vbe8_27c_v", "dvbe_27c_mv", "unit_error_pct"],
     "ota_loop": ["a0_fast_db", "a0_slow_db", "pm_deg"],
@@ -29,9 +25,11 @@ def parse(text):
             continue
         bench, corner, at, rest = match.groups()
         key = (bench, corner, (at or "").strip())
+        # a failed run, as printed
         if "=" not in rest:
             found[key] = rest.strip()
             continue
+        # A figure printed more than once (pm_deg, once for each loop) keeps its least value.
         figures = {}
         for name, value in re.findall(r"(\w+)=([^,]+)", rest):
             value = value.strip()
@@ -46,6 +44,7 @@ def table(found):
     lines = ["| Bench | Corner | Figures |", "|---|---|---|"]
     for (bench, corner, at), figures in sorted(found.items()):
         where = f"{corner} {at}".strip()
+        # failure text or figures
         if isinstance(figures, str):
             text = f"no figures: {figures}"
         else:

@@ -23,16 +23,17 @@ import vref_measure as vm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# benches whose figures come from something other than a transistor netlist
+# benches without a transistor netlist
 KINDS = {
     "trim_model": "model",
     "seq_sim": "RTL",
     "seq_flow": "layout flow",
 }
 
-# rows that hold the model against the transistors
+# rows judging the model
 AGAINST_MODEL = ("trim_code", "model_agreement", "trim_code_mismatch", "model_agreement_mismatch")
 
+# footer words for each source
 SOURCE_NOTES = {
     "model": "the model",
     "extracted": "capacitor array extracted, other blocks schematic",
@@ -41,6 +42,7 @@ SOURCE_NOTES = {
     "layout flow": "the sequencer's layout flow",
 }
 
+# typical corner and check tolerance
 TYPICAL = "tt"
 CHECK_TOLERANCE = 1e-5
 
@@ -66,7 +68,7 @@ def load_config(path):
     config = read_toml(path)
     corners, rows = [], []
     if "include" in config:
-        # the include is named from the project root, one folder above the configuration
+        # The include is named from the project root, one folder above the configuration.
         folder = os.path.dirname(os.path.abspath(path))
         candidates = [os.path.join(base, config["include"]) for base in (folder, os.path.dirname(folder))]
         found = [each for each in candidates if os.path.isfile(each)]
@@ -83,6 +85,7 @@ def load_config(path):
     return corners, rows
 
 
+# rows and limits
 def bench_of(row):
     return row["figure"].split(".")[0]
 
@@ -148,6 +151,7 @@ def read_values(folder):
     return values
 
 
+# commit of the run
 def git(folder, *arguments):
     try:
         result = subprocess.run(["git", "-C", folder, *arguments], capture_output=True, text=True)
@@ -189,6 +193,7 @@ def run_label(folder, report, commit=None):
     return f"{os.path.relpath(os.path.abspath(folder), top)} at commit {resolved}"
 
 
+# one sign-off run
 class Run:
     def __init__(self, folder, config, commit=None):
         if not os.path.isdir(folder):
@@ -268,11 +273,13 @@ def results(run):
         if name in AGAINST_MODEL:
             source = f"model against {source}"
         item = items.get(name)
+        # limit the run stated
         stated = re.search(r"\(((?:at least|at most)[^)]*)\)", item["text"]) if item else None
         if stated and stated.group(1) != limit_text(row):
             raise DatasheetError(f"row {name}: the run's limit is {stated.group(1)}, the configuration's "
                                  f"{limit_text(row)}")
 
+        # worst value, checked against report.json
         values = run.values_of(name)
         worst = min(values, key=lambda each: margin(row, each["value"])) if values else None
         reported = run.report["figures"].get(f"spec.{name}")
@@ -316,7 +323,7 @@ def temperature_curve(folder):
         waves, time, _, _, valid_time = vm.open_record(folder, f"top_tc_{temperature}c_0.txt")
         starts, holds = vm.edges(waves)
         codes.add(vm.trim_code(waves, valid_time))
-        # the window of vref_measure.measure_top_tc, checked against the run's figures by the caller
+        # This repeats the window of vref_measure.measure_top_tc, and the caller checks it against the run.
         means.append(vm.settled_mean(time, vm.column(waves, "v(vref)"), starts, holds, valid_time, time[-1],
                                      frames=2, holds_before=2))
     if len(codes) != 1:
@@ -331,8 +338,8 @@ def supply_curve(folder):
     vref = vm.column(waves, "v(vref)")
     starts, holds = vm.edges(waves)
 
-    # The steps and windows repeat vref_measure.measure_top_line, which returns only the slope.
-    # The caller checks the slope against the run's line_sensitivity.
+    # The steps and windows repeat vref_measure.measure_top_line, which returns only the slope, and the
+    # caller checks the slope against the run's line_sensitivity.
     low = float(np.interp(valid_time, time, vdd))
     high = float(vdd[-1])
     steps = [vm.first_crossing(time, vdd, low + (high - low) * share, after=valid_time) for share in (0.25, 0.75)]
@@ -355,6 +362,7 @@ def start_record(folder):
     return {"waves": waves, "time": time, "half": half, "enable": enable_time, "valid": valid_time, **figures}
 
 
+# checks against the run
 def check_figure(run, figure, where, value, what):
     recorded = run.figure_at(figure, where)
     if not recorded:
@@ -432,6 +440,7 @@ def draw_start(run, start, path):
     final = start["vref_mean_v"]
     valid_at = (start["valid"] - start["enable"]) * 1e6
 
+    # vref and its error band
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6), gridspec_kw={"height_ratios": [2, 1.4, 1.6]})
     axes[0].plot(micro, vref)
     axes[0].axhline(final, color="grey", lw=0.6)
@@ -442,12 +451,14 @@ def draw_start(run, start, path):
     axes[1].set_ylim(-5, 5)
     axes[1].set_ylabel("vref − final (mV)")
 
+    # phases
     names = ("v(enable)", "v(xtop.p1)", "v(xtop.p2)", "v(xtop.hold)", "v(valid)")
     for offset, name in enumerate(names):
         axes[2].plot(micro, vm.column(waves, name) / (2 * half) + 1.3 * offset, lw=0.8)
     axes[2].set_yticks([1.3 * offset + 0.5 for offset in range(len(names))], [name[2:-1] for name in names])
     axes[2].set_xlabel("time from enable (µs)")
 
+    # valid marker
     for each in axes:
         each.axvline(valid_at, color="C3", lw=0.8, ls="--")
     axes[0].annotate(f"valid {start['valid_time_us']:.2f} µs after enable,\n"
@@ -465,6 +476,7 @@ def build(folder, images, table_path=None, commit=None, config=None):
     table = format_table(results(run), run.label, run.report["verdict"])
     temperature, supply, start = curves(run)
 
+    # curves and table
     os.makedirs(images, exist_ok=True)
     draw_temperature(run, temperature, os.path.join(images, "vref_temperature.png"))
     draw_supply(run, supply, os.path.join(images, "vref_supply.png"))

@@ -22,6 +22,7 @@ def supply_current(waves):
 
 
 def main(folder, picture):
+    # figures of the run
     waves = vm.read_wrdata(os.path.join(folder, "top_run.txt"))
     figures = vm.measure_top_run(folder)
     time = vm.column(waves, "time")
@@ -30,11 +31,13 @@ def main(folder, picture):
     valid_at = figures["valid_time_us"] * 1e-6 + vm.first_crossing(time, vm.column(waves, "v(enable)"), half)
     current = vm.frame_mean(time, supply_current(waves), starts, valid_at, time[-1], frames=2)
 
+    # summary
     print(f"VREF           {figures['vref_mean_v']:.4f} V (mean of the last two frames)")
     print(f"enable to valid {figures['valid_time_us']:.2f} us")
     print(f"VREF at valid  {figures['valid_error_mv']:.2f} mV from its final value")
     print(f"supply current {current * 1e6:.1f} uA (vdd, fast mode)")
 
+    # vref, vbe and the phases
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
     micro = time * 1e6
     axes[0].plot(micro, vm.column(waves, "v(vref)"), label="vref")
@@ -49,6 +52,7 @@ def main(folder, picture):
     axes[2].set_yticks([])
     axes[2].legend(loc="upper left", ncol=4, fontsize="small")
     axes[2].set_xlabel("time (us)")
+    # plot file
     figure.suptitle("vref at tt, fast mode, from enable (schematic)")
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(picture)), exist_ok=True)

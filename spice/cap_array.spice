@@ -1,6 +1,6 @@
 * cap_array: MIM unit array CA, CB0, trim units, CF and CY
 
-* one unit, 2.3 um square, about 8.3 fF; the top plate (PLUS) faces x
+* unit, top plate on x
 .subckt cap_unit top bottom
 XC1 top bottom cap_cmim w=2.3u l=2.3u
 .ends cap_unit
@@ -15,7 +15,8 @@ XU4 top bottom cap_unit
 
 .subckt cap_array x y vbe ca cf tp0 tp1 tp2 tp3 vss
 
-* CA, 11 u; CA/CF = 0.579 takes the extracted array's V0 of 1.038 V to 0.601 V
+* CA, 11 u
+* CA/CF = 0.579 takes the extracted array's V0 of 1.038 V to 0.601 V.
 XA1 x ca cap_quad
 XA2 x ca cap_quad
 XA3 x ca cap_unit
@@ -31,9 +32,9 @@ XF5 x cf cap_unit
 XF6 x cf cap_unit
 XF7 x cf cap_unit
 
-* CB0, 56.5 u, always on vbe. With whole units the zero-drift code fell near half a step at every
-* corner (6.54, 5.42 and 7.55 with 57 u), where two codes drift alike. The half unit moves it to
-* about 7.0, 5.9 and 8.0.
+* CB0, 56.5 u on vbe
+* With 57 whole units the zero-drift code fell near half a step at every corner (6.54, 5.42 and
+* 7.55), where two codes drift alike. The half unit moves it to about 7.0, 5.9 and 8.0.
 XB1 x vbe cap_quad
 XB2 x vbe cap_quad
 XB3 x vbe cap_quad
@@ -48,10 +49,10 @@ XB11 x vbe cap_quad
 XB12 x vbe cap_quad
 XB13 x vbe cap_quad
 XB14 x vbe cap_quad
-* half unit, 1.15 um (MIM.a allows 1.14 um, and the Vmim needs 0.36 um of MIM around it)
+* half unit, MIM.a and MIM.d
 XB15 x vbe cap_cmim w=2.3u l=1.15u
 
-* trim units 1, 2, 4, 8 u
+* binary trim units
 XT0 x tp0 cap_unit
 XT1A x tp1 cap_unit
 XT1B x tp1 cap_unit
@@ -59,8 +60,9 @@ XT2 x tp2 cap_quad
 XT3A x tp3 cap_quad
 XT3B x tp3 cap_quad
 
-* CY, 101.5 u on y, as many as hang on x at every code, so both inputs of the OTA see the same
-* capacitance and the same top-plate parasitics. Its half unit sits at the image of CB0's.
+* CY, 101.5 u on y
+* As many units as hang on x at every code, so both OTA inputs see the same capacitance and
+* top-plate parasitics.
 XY1 y vss cap_quad
 XY2 y vss cap_quad
 XY3 y vss cap_quad

@@ -1,12 +1,12 @@
 * phase_drivers: local inverters giving both polarities of every control
 
-* small inverter; the loads are a few switch gates of about 10 fF each
+* small inverter, 10 fF loads
 .subckt phase_inv a y vdd vss
 XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends phase_inv
 
-* one control: the complement after one stage, the true level after two
+* complement, then true level
 .subckt phase_pair a q qb vdd vss
 X1 a qb vdd vss phase_inv
 X2 qb q vdd vss phase_inv

@@ -3,47 +3,46 @@
 .subckt sc_switches vdd vss vbe x y vcm out vref ca cf tp0 tp1 tp2 tp3
 + p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb t0 t0b t1 t1b t2 t2b t3 t3b
 
-* S1, vbe to CA in phase 1; vbe reaches 0.75 V cold, so the PMOS carries it there
+* S1, vbe to CA
+* vbe reaches 0.75 V cold, where only the PMOS carries it.
 XS1N vbe p1 ca vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS1P vbe p1b ca vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* S2, CA to vss in phase 2
+* S2, CA to vss
 XS2 ca p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* S3, x to out on p1e
-* Kept at 2 um because its dummies leak into x for all of phase 2 (tens of pA at
-* fast_hot), which shifts slow-mode VREF. Its resistance is covered by the extra
-* Miller capacitance in the OTA during phase 1.
+* S3, x to out
+* Kept at 2 um, because its dummies leak into x through phase 2 (tens of pA at fast_hot)
+* and shift slow-mode VREF.
 XS3N out p1e x vss sg13_lv_nmos w=2u l=0.13u ng=1
 XS3P out p1eb x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* S3 dummies on x, half size, drain and source shorted, driven in antiphase
+* S3 dummies, half size
 XD3N x p1eb x vss sg13_lv_nmos w=1u l=0.13u ng=1
 XD3P x p1e x vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* S7, vcm to the held + input y in the first half of phase 1
-* A replica of S3 and its dummies, so that y takes the same injection and the same
-* dummy leakage as x and both reach the OTA as common mode.
+* S7, vcm to y
+* A copy of S3 and its dummies, so that y takes the same injection and leakage as x.
 XS7N vcm p1y y vss sg13_lv_nmos w=2u l=0.13u ng=1
 XS7P vcm p1yb y vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XD7N y p1yb y vss sg13_lv_nmos w=1u l=0.13u ng=1
 XD7P y p1y y vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* S4, CF to vss in phase 1
+* S4, CF to vss
 XS4 cf p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* S5, CF to out in phase 2
+* S5, CF to out
 XS5N out p2 cf vss sg13_lv_nmos w=2u l=0.13u ng=1
 XS5P out p2b cf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* S6, out to vref while hold is high
-* Wide, because hold lasts only 40 ns in fast mode and vref sits near mid-supply, where
-* both devices are weak at 1.08 V and 0 C. Half-size dummies were tried and doubled the
-* edge spikes on vref, since hold and holdb switch one inverter delay apart.
+* S6, out to vref
+* Wide, because hold lasts only 40 ns in fast mode and both devices are weak near mid-supply
+* at 1.08 V and 0 C. No dummies, because hold and holdb switch one inverter delay apart and
+* half-size dummies doubled the edge spikes on vref.
 XS6N out hold vref vss sg13_lv_nmos w=2u l=0.13u ng=1
 XS6P out holdb vref vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
-* trim plates: on vbe when the bit is set, else on vss
+* trim plates, vbe or vss
 XT0N vbe t0 tp0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XT0P vbe t0b tp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XT0G tp0 t0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1

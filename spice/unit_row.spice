@@ -2,11 +2,10 @@
 
 .subckt unit_row vdd vss vb vbe i8 i8b i1 i1b
 
-* reference diode, eight units at 8 uA
-* Eight copies of the unit, so vb sits at the units' own VSG whatever the corner, and the row copies
-* it at 1:1 per unit. 18/1.5 um runs a unit at about 1 uA in weak inversion (IC near 0.3), where VDSAT
-* is near 0.1 V and leaves the units saturated above VBE at 1.08 V, 0 C, slow (unit_row prints the
-* headroom). L = 1.5 um keeps the output conductance low for the 8:1 ratio across the VSD step.
+* reference diode, eight units
+* Eight copies put vb at the units' own VSG at every corner. 18/1.5 um runs a unit at about 1 uA
+* in weak inversion (IC near 0.3), with VDSAT near 0.1 V, which keeps the units saturated above VBE
+* at 1.08 V, 0 C, slow. L = 1.5 um holds the 8:1 ratio across the VSD step.
 XREF1 vb vb vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XREF2 vb vb vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XREF3 vb vb vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
@@ -17,8 +16,6 @@ XREF7 vb vb vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XREF8 vb vb vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 
 * row D U U U U 1 U U U U D
-* The centre unit alone feeds phase 2, the eight around it phase 1, and the dummies give the end
-* units the same neighbours as the others.
 XDUMA vdd vdd vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XU1 vbe g1 vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XU2 vbe g2 vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
@@ -31,9 +28,9 @@ XU8 vbe g8 vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XU9 vbe g9 vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 XDUMB vdd vdd vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
 
-* gate switches, to vb when on and to vdd when off
-* Minimum width, because vb carries no decap and every attach pulls the gate charge of the units
-* from it; the kick must settle before p1e falls.
+* gate switches, vb or vdd
+* Minimum width, because vb has no decap and every attach pulls the units' gate charge from it.
+* The kick must settle before p1e falls.
 XSN1 g1 i8 vb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XSP1 g1 i8b vb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XSU1 g1 i8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -63,8 +60,8 @@ XSP9 g9 i8b vb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XSU9 g9 i8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * emitter stage
-* selft=0: the npn13G2 self-heating node stalls ngspice at zero emitter current and when cold,
-* and the heating itself is under 0.1 K here.
+* selft=0, because the self-heating node stalls ngspice at zero current and when cold. The
+* heating itself is under 0.1 K.
 XQ vbe vbe vss vss npn13G2 Nx=1 selft=0
 
 .ends unit_row

@@ -2,12 +2,13 @@
 
 .subckt vref_top vdd dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 vref valid
 
+* sequencer and core
 XSEQ dvdd vss rst_n enable fast_mode trim_in0 trim_in1 trim_in2 trim_in3 bias_ok
 + en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 valid vref_seq
 
 XCORE vdd vss en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 
-* routes from the sequencer's buffers to the core
+* estimated route loads
 XWEN en vss cparasitic c=10f
 XWFAST fast vss cparasitic c=10f
 XWT0 trim0 vss cparasitic c=10f

@@ -41,16 +41,19 @@ def run(command, what):
 
 
 def simulate(rtl, bench, build):
+    # simulators present
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
 
+    # compile afresh
     build.mkdir(parents=True, exist_ok=True)
     image = build / "vref_seq_tb.vvp"
     if image.exists():
         image.unlink()
     run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(bench)], "iverilog")
 
+    # run and keep the log
     log = run(["vvp", "-n", str(image)], "vvp")
     (build / "vref_seq_tb.log").write_text(log)
     return log
@@ -70,10 +73,12 @@ def main(argv=None):
         print(f"seq_sim: {error}", file=sys.stderr)
         return 1
 
-    # Bench messages go to stderr so that stdout carries the figures alone.
+    # bench messages to stderr
     for line in log.splitlines():
         if line.strip() and not any(line.startswith(name) for name in FIGURES):
             print(line, file=sys.stderr)
+
+    # figures alone on stdout
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
     return 0

@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of vref_seq against a behavioural model of the frame timing
+// vref_seq against its reference model
 module vref_seq_tb;
 
+  // stimulus and outputs
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       enable = 1'b0;
@@ -23,14 +24,16 @@ module vref_seq_tb;
 
   always #5 clk = ~clk;
 
+  // slots and limits
   localparam int FAST_SLOT = 25;
   localparam int SLOW_SLOT = 500;
   localparam int SYNC_STAGES = 2;
   localparam int MAX_MESSAGES = 20;
 
-  // The whole bench takes about 12 300 clocks; a stuck wait ends here.
+  // The bench needs about 12 300 clocks. This limit only ends a stuck wait.
   localparam int MAX_CLOCKS = 60_000;
 
+  // failure count and messages
   int failures = 0;
   int messages = 0;
   bit reset_seen = 1'b0;
@@ -41,6 +44,7 @@ module vref_seq_tb;
     messages++;
   endtask
 
+  // watchdog
   initial begin
     repeat (MAX_CLOCKS) @(posedge clk);
     fail($sformatf("bench still running after %0d clocks", MAX_CLOCKS));
@@ -54,15 +58,12 @@ module vref_seq_tb;
   endfunction
 
   // ------------------------------------------------------------------
-  // Reference model
-  //
-  // The model keeps absolute clock numbers: when the next frame starts,
-  // when the running one started and its slot. Each output is then a range
-  // of the offset into the frame or of the distance to the next frame.
+  // reference model in absolute clocks
   // ------------------------------------------------------------------
 
   typedef enum int {OFF, WAITING, RUNNING} mode_t;
 
+  // model state
   mode_t    model_mode;
   int       edge_count;
   int       next_start;
@@ -78,6 +79,7 @@ module vref_seq_tb;
   bit [SYNC_STAGES+1:0] bias_history;
   bit       stopped;
 
+  // expected outputs
   bit       exp_en, exp_fast, exp_p1, exp_p1e, exp_p1y, exp_p2, exp_hold, exp_i8, exp_i1, exp_valid;
   bit [3:0] exp_trim;
 
@@ -98,6 +100,7 @@ module vref_seq_tb;
     predict();
   endtask
 
+  // outputs from frame offsets
   task automatic predict();
     int offset, to_next;
 
@@ -132,6 +135,7 @@ module vref_seq_tb;
     end
   endtask
 
+  // one clock of the model
   task automatic model_step();
     bit synced_now, synced_before, change;
 
@@ -162,6 +166,7 @@ module vref_seq_tb;
       fresh       = 0;
       model_valid = 1'b0;
     end else begin
+      // frame start
       if (edge_count == next_start) begin
         change      = fast_mode != model_fast || trim != model_trim;
         frame_quiet = change;
@@ -175,6 +180,7 @@ module vref_seq_tb;
         next_start  = edge_count + 2 * frame_slot;
       end
 
+      // end of a hold pulse
       if (in_frame && !frame_quiet && edge_count - frame_start == 2 * frame_slot - 3) begin
         counted++;
         fresh++;
@@ -191,7 +197,7 @@ module vref_seq_tb;
   end
 
   // ------------------------------------------------------------------
-  // Checks, taken in the middle of every clock
+  // checks in mid-clock
   // ------------------------------------------------------------------
 
   int  sample_count = 0;
@@ -244,7 +250,7 @@ module vref_seq_tb;
       if (p1) last_phase = 1;
       if (p2) last_phase = 2;
 
-      // p1e inside p1, p1y inside p1e, hold inside p2
+      // nesting of the phases
       if (p1e && !p1) fail("p1e high outside p1");
       if (p1y && !p1e) fail("p1y high outside p1e");
       if (prev_p1e && !p1e && prev_p1y && !stopped) fail("p1y still high when p1e fell");
@@ -254,7 +260,7 @@ module vref_seq_tb;
       if (hold && !p2) fail("hold high outside p2");
       if (prev_p2 && !p2 && prev_hold && !stopped) fail("hold still high in the last clock of p2");
 
-      // make before break, and only in the dead time
+      // unit enables, make before break
       if (en && !i8 && !i1) fail("i8 and i1 both low while enabled");
       if (prev_i1 && !i1 && !stopped && !(prev_i8 && i8)) fail("i1 fell without i8 high");
       if (prev_i8 && !i8 && !stopped && !(prev_i1 && i1)) fail("i8 fell without i1 high");
@@ -262,10 +268,12 @@ module vref_seq_tb;
       if (!prev_en && en && !i1) fail("i1 did not rise with en");
       if (!en && (p1 || p1e || p1y || p2 || hold || i8 || i1 || valid)) fail("output high while en is low");
 
+      // frame count and valid
       if (!prev_p1 && p1) p1_rises++;
       if (prev_hold && !hold) hold_falls++;
       if (!prev_valid && valid && !prev_hold) fail("valid rose away from the end of a hold pulse");
 
+      // previous values
       prev_en    = en;
       prev_p1    = p1;
       prev_p1e   = p1e;
@@ -279,14 +287,14 @@ module vref_seq_tb;
   end
 
   // ------------------------------------------------------------------
-  // Stimulus helpers; inputs change on the falling edge
+  // stimulus on falling edges
   // ------------------------------------------------------------------
 
   task automatic clocks(input int count);
     repeat (count) @(negedge clk);
   endtask
 
-  // Assert reset now, check that every output is a known 0, release it after three clocks.
+  // reset with outputs checked
   task automatic reset_now(input string when, input int after);
     rst_n = 1'b0;
     #1;
@@ -297,6 +305,7 @@ module vref_seq_tb;
     clocks(after);
   endtask
 
+  // reset between cases
   task automatic apply_reset();
     @(negedge clk);
     enable    = 1'b0;
@@ -306,7 +315,7 @@ module vref_seq_tb;
     #2 reset_now("between cases", 2);
   endtask
 
-  // Wait for valid and check how many frames it took from the mark.
+  // frames from mark to valid
   task automatic expect_valid(input int frames, input int mark, input string label);
     int waited;
     waited = 0;
@@ -320,6 +329,7 @@ module vref_seq_tb;
     else $display("%s: valid after %0d frames at %0t", label, frames, $time);
   endtask
 
+  // no frames allowed
   task automatic expect_no_frames(input int count, input string label);
     int mark;
     mark = p1_rises;
@@ -327,8 +337,8 @@ module vref_seq_tb;
     if (p1_rises != mark) fail($sformatf("%s: frames ran without a fresh bias_ok edge", label));
   endtask
 
-  // Enable low for some clocks while bias_ok stays high: no frames may run until bias_ok
-  // falls and rises again, and valid then needs four frames.
+  // Frames must wait for a fresh bias_ok edge after enable has been low, even when bias_ok
+  // stayed high throughout.
   task automatic enable_pulse(input int off_clocks, input string label);
     int mark;
     enable = 1'b0;
@@ -342,6 +352,7 @@ module vref_seq_tb;
     expect_valid(4, mark, label);
   endtask
 
+  // enable off, then bias_ok
   task automatic switch_off();
     enable = 1'b0;
     clocks(3);
@@ -349,7 +360,7 @@ module vref_seq_tb;
     clocks(20);
   endtask
 
-  // Start from enable low; bias_ok follows enable after a start-up delay.
+  // start, bias_ok delayed
   task automatic start(input bit mode, input bit [3:0] code, input int frames, input string label);
     int mark;
     fast_mode = mode;
@@ -361,12 +372,13 @@ module vref_seq_tb;
     expect_valid(frames, mark, label);
   endtask
 
-  // Move to the middle of the phase-1 slot of the next frame.
+  // middle of next phase 1
   task automatic mid_phase1();
     @(posedge p1);
     clocks(5);
   endtask
 
+  // valid must stay high
   task automatic check_valid_held(input int count, input string label);
     repeat (count) begin
       clocks(1);
@@ -378,7 +390,7 @@ module vref_seq_tb;
   endtask
 
   // ------------------------------------------------------------------
-  // Cases
+  // cases
   // ------------------------------------------------------------------
 
   int mark, holds_before;
@@ -386,21 +398,21 @@ module vref_seq_tb;
   initial begin
     $timeformat(-9, 0, " ns", 0);
 
-    // reset test from power-up
+    // reset at power-up
     #1 reset_now("at power-up", 2);
 
-    // normal fast start; fast differs from its reset value, so five frames
+    // The first frame of a fast start is a change of mode, so valid takes five frames.
     start(1'b1, 4'd0, 5, "fast start");
     clocks(3 * 2 * FAST_SLOT);
     switch_off();
 
-    // normal slow start from reset, nothing changes at the first frame
+    // slow start from reset
     apply_reset();
     start(1'b0, 4'd0, 4, "slow start");
     clocks(2 * SLOW_SLOT);
     switch_off();
 
-    // mode change mid-frame, both ways, with valid high
+    // mode change with valid high
     start(1'b1, 4'd0, 5, "fast restart");
     mid_phase1();
     holds_before = hold_falls;
@@ -411,7 +423,7 @@ module vref_seq_tb;
     fast_mode = 1'b1;
     check_valid_held(2 * SLOW_SLOT + 4 * FAST_SLOT, "mode change to fast");
 
-    // trim change mid-frame with valid high
+    // trim change with valid high
     mid_phase1();
     holds_before = hold_falls;
     trim = 4'd9;
@@ -419,7 +431,7 @@ module vref_seq_tb;
     if (hold_falls != holds_before + 1) fail("trim change: hold pulse in the changed frame");
     switch_off();
 
-    // trim change taken in frame 4 while valid is low: the count starts again
+    // A trim change in frame 4, before valid, restarts the count, so valid takes eight frames.
     fast_mode = 1'b1;
     trim      = 4'd9;
     enable    = 1'b1;
@@ -434,11 +446,11 @@ module vref_seq_tb;
     expect_valid(8, mark, "trim change in frame 4");
     switch_off();
 
-    // trim pins differ from the registered code at the first frame
+    // new trim at first frame
     start(1'b1, 4'd12, 5, "new trim at first frame");
     clocks(4 * FAST_SLOT);
 
-    // bias_ok lost and back with enable held high
+    // bias_ok loss and return
     mid_phase1();
     bias_ok = 1'b0;
     clocks(SYNC_STAGES + 2);
@@ -450,10 +462,10 @@ module vref_seq_tb;
     expect_valid(4, mark, "bias_ok return");
     clocks(2 * FAST_SLOT);
 
-    // enable off for 50 ns with bias_ok still high: a fresh edge is needed
+    // enable off for 50 ns
     enable_pulse(5, "enable off 50 ns");
 
-    // enable off for 1 us, bias_ok falls behind it and returns late
+    // enable off for 1 us
     enable = 1'b0;
     clocks(3);
     bias_ok = 1'b0;
@@ -464,14 +476,15 @@ module vref_seq_tb;
     bias_ok = 1'b1;
     expect_valid(4, mark, "enable off 1 us");
 
-    // bias_ok already high when enable rises
+    // bias_ok high at enable
     enable_pulse(20, "bias_ok high at enable");
 
-    // reset in the middle of a frame
+    // reset mid-frame
     mid_phase1();
     #3 reset_now("mid-frame", 20);
     switch_off();
 
+    // figures
     if (min_dead_12 < 0 || min_dead_21 < 0) fail("no dead time seen in one direction");
     $display("least dead time: %0d clocks p1 to p2, %0d clocks p2 to p1", min_dead_12, min_dead_21);
     $display("failures = %0d", failures);

@@ -1,12 +1,13 @@
 `timescale 1ns/1ps
 
-// Fixed stimulus from which model/seq_timing.py reads the sequencer's timing out of a VCD
+// fixed stimulus for model/seq_timing.py
 module vref_seq_timing;
 
-  // frames in each mode, enough for the hold pulse to reach its steady form
+  // frames for a steady hold
   localparam int FRAMES = 8;
   localparam int MAX_CLOCKS = 100_000;
 
+  // inputs
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       enable = 1'b0;
@@ -14,7 +15,7 @@ module vref_seq_timing;
   logic [3:0] trim = 4'd8;
   logic       bias_ok = 1'b0;
 
-  // The outputs are left open and dumped from inside the instance, so that an output added to the
+  // The outputs are left open and dumped from inside the instance, so that a new output of the
   // RTL needs no edit here.
   vref_seq dut (
       .clk(clk), .rst_n(rst_n), .enable(enable), .fast_mode(fast_mode), .trim(trim),
@@ -23,7 +24,7 @@ module vref_seq_timing;
 
   always #5 clk = ~clk;
 
-  // start in fast mode, then change to slow mode
+  // fast start, then slow mode
   initial begin
     $dumpfile("vref_seq_timing.vcd");
     $dumpvars(1, dut);
@@ -41,6 +42,7 @@ module vref_seq_timing;
     $finish;
   end
 
+  // watchdog
   initial begin
     repeat (MAX_CLOCKS) @(posedge clk);
     $fatal(1, "fewer than %0d frames in each mode after %0d clocks", FRAMES, MAX_CLOCKS);
