@@ -59,7 +59,7 @@ The plot of the start at the typical corner is under Curves.
 
 The code sets CB, and with it the weight of ΔVBE against VBE8. One code step moves VREF by about 2.2 mV and its drift from 0 to 85 °C by about 0.85 mV, so the right code is the one whose drift is least. The code must be chosen for each part, because the best code moves with process and mismatch. The model put it at 7, 6 and 8 at tt, slow_cold and fast_hot, and between 6 and 9 on the 20 fixed-seed mismatch samples at tt (trim_model).
 
-In simulation the code comes from the error model (model/, and the project's README, "How the trim code is found"). It predicts VREF against temperature at every code from short block simulations at the part's corner, and takes the code of least box TC from 0 to 85 °C. Every whole-circuit bench runs the model within its own run and then judges the circuit at that code. In the run below the model's VREF at the corner's temperature was within 0.78 mV of the transistors', and its code drifted less from 0 to 85 °C than both neighbours at every corner, by 0.12 to 0.76 mV.
+In simulation the code comes from the error model (model/, and vref verification, "How the trim code is found"). It predicts VREF against temperature at every code from short block simulations at the part's corner, and takes the code of least box TC from 0 to 85 °C. Every whole-circuit bench runs the model within its own run and then judges the circuit at that code. In the run below the model's VREF at the corner's temperature was within 0.78 mV of the transistors', and its code drifted less from 0 to 85 °C than both neighbours at every corner, by 0.12 to 0.76 mV.
 
 ## Results
 

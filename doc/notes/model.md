@@ -1,6 +1,6 @@
 # Error model
 
-The model in model/ predicts the held VREF at any temperature and trim code from three block decks run on the corner's own header and cells (README, "How the trim code is found"). We judge it against the transistors in top_tc, which prints the model's VREF at the corner's temperature against the settled VREF of the whole circuit (model_error_mv), and checks that the model's code drifts less from 0 to 85 °C than both neighbours (code_margin_mv).
+The model in model/ predicts the held VREF at any temperature and trim code from three block decks run on the corner's own header and cells (vref verification, "How the trim code is found"). We judge it against the transistors in top_tc, which prints the model's VREF at the corner's temperature against the settled VREF of the whole circuit (model_error_mv), and checks that the model's code drifts less from 0 to 85 °C than both neighbours (code_margin_mv).
 
 At tt the terms add up as follows at code 7 and 27 °C, with the model run on the header and cells of top_tc at tt from the fresh-clone sign-off run of 05ecfdb (extracted array):
 

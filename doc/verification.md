@@ -1,0 +1,61 @@
+# vref verification
+
+vref is verified by plain ngspice decks, one per bench, and by a few command benches, all run by `signoff` at tt, slow_cold and fast_hot and on fixed-seed mismatch samples at tt. The whole-circuit decks simulate vref_top with the sequencer's RTL inside ngspice, and each deck finds its own trim code from the error model before it judges the circuit, much as a part would be trimmed. The results are in the datasheet, "Results".
+
+## Benches
+
+The times below are the wall time of one run at tt in the sign-off run that the datasheet's results come from, made by `.ci/run` in a fresh clone of commit e95823b on 2026-12-23 (CI time 1392 s). That run had eight runs at a time on eight cores with one thread each, so the times are close to the CPU time of a run. Its whole-circuit decks include the model's code (two 3.4 µs transients and about 25 s of block decks).
+
+| Bench | What it does | Figures | Time, one tt run |
+|---|---|---|---|
+| top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
+| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 4.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 616 s |
+| top_modes | fast mode from enable to two frames past valid (4.6 µs), then slow mode from enable (71 µs each) at 0, 27 and 85 °C and at 1.08 and 1.32 V, judged past the first short slow-mode hold pulse | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv, slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
+| top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 177 s |
+| top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
+| top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 84 s |
+| trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 23 s |
+| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row driven by phase_drivers | unit_current_ua, bias_ok_us | 25 s (both ramps) |
+| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, on vref_core's own netlist opened at the OTA output, with the load | pm_deg, a0_db | 13 s |
+| unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand, no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
+| seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s |
+| seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 122 s |
+
+## How the trim code is found
+
+The trim code comes from the error model in model/, which predicts VREF against temperature at every code and takes the code with the least box TC from 0 to 85 °C. Its parameters come from three short block decks that run on the corner's own header and cell netlist, the extracted array included (model/blocks.py).
+
+| Deck | What it gives | Temperatures |
+|---|---|---|
+| emitter | VBE at eight units and at the centre unit (operating points of bias_core and unit_row), vcm, and the OTA's DC gain at the point where ota_loop takes a0_db | 0, 14, 27, 42, 56, 70, 85 °C |
+| capacitors | the capacitance from x to each plate net of the array, to vref, and in all on x, from an AC run at 1 MHz, and each MIM unit as this deck drew it | one |
+| sc_core | two fast-mode frames of bias_core, unit_row, OTA, switches, array, CH and load, driven by ideal phases: the moves of x and y between the two samples, out at hold fall and what CH keeps | 0, 42 and 85 °C |
+
+The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and takes CA, CF and CB at each code from the capacitances. It then adds the switched-capacitor core's own errors, which are the OTA's finite gain, S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and the step from out to what CH keeps (S6's injection and the short hold pulse). `trim_model` runs this at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
+
+Every whole-circuit deck takes its code the same way within its own ngspice run. Two 3.3 µs transients at 0 and 85 °C give VBE at one unit when the fourth hold pulse falls (the first short one) and at eight units when p1e falls in the frame after it. The long hold pulses before them kick vbe through x and CB, which is why the deck waits that long. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
+
+benches/include/trim_search.ngs passes both to model/deck_code.py. That script runs the block decks in the deck's own folder, moves the VBE fits onto the run's VBE and puts the run's units in place of the block deck's own draw, so the code follows the run's emitter stage and capacitor ratios. The block decks' other devices (OTA, switches) keep their own draw, which the model does not share with the run. The deck then sets the trim pins with alterparam. top_tc also compares the model's VREF at the corner's temperature with the transistors' (model_error_mv), at the corners and on the mismatch samples.
+
+## The sequencer inside ngspice
+
+The decks load a Verilator build of rtl/vref_seq.sv through d_cosim, clocked by an XSPICE digital oscillator. Its outputs pass through sg13g2_buf_1 cells on dvdd, so every edge that reaches vref_core is a real one. Icarus would serve the same purpose, but its simulation library runs once per ngspice process and each deck runs three transients. The Icarus testbench (tb/seq_sim.py) remains the reference for the sequencer's timing.
+
+The sequencer's outputs leave d_cosim 9.5 ns after the clock edge. The decks limit their time step to 2 ns in fast mode and 9 ns in slow mode, because d_cosim must never cut back a time step that the Verilog has already run past (Whole-circuit decks, "Time step").
+
+## The sequencer's timing outside the RTL
+
+The model, the scripts and unit_row take the sequencer's timing from the RTL itself. model/seq_timing.py compiles rtl/vref_seq.sv in Icarus with a fixed stimulus (tb/vref_seq_timing.sv) and records every output at each clock. For fast and slow mode it returns the slot length and the rise and fall of each output within a frame, counted from the first clock of phase 1.
+
+It gives two frame kinds, the first frame with a hold pulse after a start or a change (long hold) and the steady frame (short hold). The clock period comes from the d_osc model in benches/include/sequencer.spice. A missing tool, a failed compile, a missing output or an unreadable line raises an error.
+
+| Where | What it takes |
+|---|---|
+| model/blocks.py, sc_core | the phase sources (two steady fast-mode frames) and every sample time, each a fixed offset from an edge |
+| benches/unit_row.sp | i8 and i1 of the steady fast-mode frame and the time from i8's rise to p1e's fall, from build/seq_timing.spice, which `make rtl` writes |
+| scripts/noise_estimate.py | the sample interval, from p1e's fall to hold's fall in the steady frame |
+| scripts/vref_measure.py | the slow slot, to tell a slow frame from a fast one |
+
+The stimulus dumps the whole instance, so a new output is added by naming it in OUTPUTS of seq_timing.py. A new frame kind is a named entry in FRAME_KINDS, a function that picks its frame from those that follow a start or a change of mode.
+
+The testbench's reference model in tb/vref_seq_tb.sv keeps its own copy of the timing, so that it checks the RTL independently.
