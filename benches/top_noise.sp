@@ -7,8 +7,8 @@ vref top_noise: held-value noise as the difference of two samples, an estimate f
 * static configurations and scripts/noise_estimate.py combines the phase-1 and phase-2 ones
 * over the time from p1e fall to hold fall.
 
-* the trim code that top_tc finds at tt
-.param code=6
+* trim code, set by the model's blocks within the run
+.param code=8
 
 * working levels: vref and out in phase 2 at the nominal VREF, x on y, y on vcm
 .param vref_work=0.6
@@ -100,6 +100,18 @@ IINLOAD vdd xcore.out dc 0 ac 0
 IINIB xcore.xbody.ib 0 dc 0 ac 0
 
 .control
+* the model's code at this corner, from its blocks alone, since the deck has no whole circuit
+let model_code = -1
+shell python3 $ROOT/model/deck_code.py 0 15
+source model_code.ngs
+if model_code < 0
+  echo "top_noise: the model gave no code"
+  quit
+end
+alterparam code=$&model_code
+reset
+echo "code = $&model_code"
+
 * KLU gives wrong .noise results, so the sparse solver is forced here
 option sparse
 

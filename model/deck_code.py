@@ -1,11 +1,12 @@
 """The model's trim code for a whole-circuit deck, called from its control block.
 
-    deck_code.py LOW HIGH TEMP:RECORD [TEMP:RECORD ...]
+    deck_code.py LOW HIGH [TEMP:RECORD TEMP:RECORD ...]
 
 Each record is a trim-search transient that the deck wrote at one temperature. The blocks run on
 the corner's libraries in the deck's folder, and the array's MIM units come from array_units.txt,
-which the deck wrote from its own draw. This writes model_code.ngs, which the deck sources, and
-model_prediction.json for its post script.
+which the deck wrote from its own draw. A deck with no whole circuit (top_noise) gives no records
+and takes the code of the blocks' own model. This writes model_code.ngs, which the deck sources,
+and model_prediction.json for its post script.
 """
 
 import json
@@ -66,11 +67,28 @@ def by_code(reference, codes, low=0.0, high=85.0):
     return {str(code): reference.drift(code, low, high) * 1e3 for code in codes}
 
 
+def write_code(folder, code, vref):
+    (folder / "model_code.ngs").write_text(f"*ng_script\nlet model_code = {code}\nlet model_vref = {vref:.7f}\n")
+
+
+def blocks_code(low, high, folder):
+    """The code of the blocks' own model, for a deck that has no search records."""
+    alone = Reference(blocks.parameters_for_run(folder / "run.sp", folder / "cells.spice", folder, mismatch=False))
+    temperature = corner_temperature(folder / "run.sp")
+    figures = predict(alone, temperature, codes=range(low, high + 1))
+    write_code(folder, figures["best_code"], figures["model_vref_v"])
+    print(f"model: code {figures['best_code']} from the blocks alone, vref {figures['model_vref_v']:.6f} V "
+          f"at {temperature:g} C")
+    return 0
+
+
 def main(argv):
-    if len(argv) < 4:
-        raise ModelInputError("usage: deck_code.py LOW HIGH TEMP:RECORD TEMP:RECORD ...")
+    if len(argv) < 2 or len(argv) == 3:
+        raise ModelInputError("usage: deck_code.py LOW HIGH [TEMP:RECORD TEMP:RECORD ...]")
     low, high = int(argv[0]), int(argv[1])
     folder = Path.cwd()
+    if len(argv) == 2:
+        return blocks_code(low, high, folder)
     timing = seq_timing.read_timing()
     measured, search_code = measured_points(search_records(argv[2:]), timing)
     units = array_capacitors.array_units((folder / "cells.spice").read_text())
@@ -99,10 +117,7 @@ def main(argv):
         "mim_blocks_f": parameters["mim_f"],
     }
     (folder / "model_prediction.json").write_text(json.dumps(prediction, indent=1) + "\n")
-    (folder / "model_code.ngs").write_text(
-        "*ng_script\n"
-        f"let model_code = {code}\n"
-        f"let model_vref = {figures['model_vref_v']:.7f}\n")
+    write_code(folder, code, figures["model_vref_v"])
     print(f"model: code {code}, vref {figures['model_vref_v']:.6f} V at {temperature:g} C, "
           f"drift {figures['model_drift_mv']:.4f} mV, box TC {figures['model_box_tc_ppm']:.2f} ppm/C")
     return 0
