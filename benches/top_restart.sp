@@ -7,7 +7,9 @@ vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at t
 .param off2_start={7u + (1 - restarts)*1m} off2_width=1u
 
 * the held + input y before the first frame, 0 V or vdd (yhigh=1)
-* CY keeps y there through the supply ramp, as after a long enable-off, until the first p1y.
+* CY keeps y there, as after a long enable-off, until the first p1y. The y starts run with every
+* supply at its level from t = 0, because on the ramp from 0 V a y at vdd forward-biases the drains
+* of S7 and its dummy into their n-well, and the operating point then leaves y one junction drop up.
 .param yhigh=0
 .ic v(xtop.xcore.xbody.y)={yhigh*vdd}
 
@@ -28,14 +30,29 @@ option temp=$corner_temp
 tran 1n 12u 0 2n
 wrdata top_restart.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.p2) v(xtop.hold) v(vref)
 
-* one start each with y at 0 V, as after a long enable-off, and at vdd, with no restart
+* one start each with y at 0 V and at vdd, with no restart
+* Each start holds the three supplies at their settled level, the fourth number of each ramp, from
+* t = 0. With the supplies up and the core off, the operating point fails where gmin stepping ends,
+* so rshunt puts 1 TOhm on every node, which on CY is a time constant of 0.8 s.
 alterparam restarts=0
 reset
+foreach source vdd vdvdd vld
+  let ramp = @{$source}[pwl]
+  let settled = ramp[3]
+  alter @{$source}[pwl] = [ 0 $&settled 1 $&settled ]
+end
+option rshunt=1e12
 tran 1n 5u 0 2n
-wrdata top_restart_ylow.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
+wrdata top_restart_ylow.txt v(dvdd) v(vdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
 alterparam yhigh=1
 reset
+foreach source vdd vdvdd vld
+  let ramp = @{$source}[pwl]
+  let settled = ramp[3]
+  alter @{$source}[pwl] = [ 0 $&settled 1 $&settled ]
+end
+option rshunt=1e12
 tran 1n 5u 0 2n
-wrdata top_restart_yhigh.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
+wrdata top_restart_yhigh.txt v(dvdd) v(vdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
 .endc
 .end

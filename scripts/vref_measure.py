@@ -487,12 +487,55 @@ def enable_starts(folder, filename, first=0):
     return found
 
 
+# y before the first frame, and the operating points
+
+Y_START_TOLERANCE_V = 0.010
+
+# what ngspice prints when an operating point converges only through its transient fallback
+FALLBACK_MESSAGES = ("Transient op started", "Transient op finished")
+
+
+def check_y_start(folder, filename, high):
+    """y must stay at 0 V, or at the settled analog supply when high, from t = 0 until enable rises.
+
+    The window ends at enable, because the first edges of the sequencer kick y by up to 20 mV before p1y.
+    """
+    waves = read_wrdata(os.path.join(folder, filename))
+    time = column(waves, "time")
+    rise = first_crossing(time, column(waves, "v(enable)"), logic_level(waves, "v(dvdd)"))
+    target = float(np.median(column(waves, "v(vdd)"))) if high else 0.0
+    before = time <= rise
+    y = column(waves, "v(xtop.xcore.xbody.y)")[before]
+    worst = int(np.argmax(np.abs(y - target)))
+    if abs(y[worst] - target) > Y_START_TOLERANCE_V:
+        raise MeasureError(f"{filename}: y is {y[worst]:.4f} V at {time[before][worst]:g} s, "
+                           f"not {target:.4f} V as it must be until enable rises at {rise:g} s")
+
+
+def refuse_fallback(folder):
+    """The deck's ngspice log must hold its analyses and no operating point from the transient fallback."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    if "Doing analysis" not in text:
+        raise MeasureError(f"{path}: no analysis")
+    for message in FALLBACK_MESSAGES:
+        if message in text:
+            raise MeasureError(f"{path}: \"{message}\", so an operating point came from ngspice's transient fallback")
+
+
 def measure_top_restart(folder):
     """Valid time and VREF error at valid after each return of enable, and from y held at 0 V and at vdd.
 
     The first start of the main record is not judged, because enable falls again one frame after valid.
-    Each figure is the worst of its cases.
+    Each figure is the worst of its cases. A run whose log shows the transient fallback, or whose y leaves
+    0 V or vdd before enable rises, is refused.
     """
+    refuse_fallback(folder)
+    check_y_start(folder, "top_restart_ylow.txt", high=False)
+    check_y_start(folder, "top_restart_yhigh.txt", high=True)
     restarts = enable_starts(folder, "top_restart.txt", first=1)
     ystarts = enable_starts(folder, "top_restart_ylow.txt") + enable_starts(folder, "top_restart_yhigh.txt")
     return {

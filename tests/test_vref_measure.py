@@ -403,8 +403,11 @@ def synthetic_restart(path, errors, valid_delays, second_valid=True):
                [time, dvdd, enable, valid, p1, hold, vref])
 
 
-def synthetic_start(path, error, delay):
-    """One enable at 0.3 us, frames every 0.5 us, valid after the delay with VREF off by the error."""
+def synthetic_start(path, error, delay, supply=1.2, y_start=0.0, y_held=None):
+    """One enable at 0.3 us, frames every 0.5 us, valid after the delay with VREF off by the error.
+
+    y is y_start at t = 0, y_held after it until the first frame, and then vcm.
+    """
     time = np.linspace(0, 5e-6, 5001)
     starts = np.arange(0.5e-6, 5.5e-6, 0.5e-6)
     p1, hold = frame_signals(time, starts, range(len(starts)))
@@ -412,15 +415,38 @@ def synthetic_start(path, error, delay):
     valid = np.where(time > 0.3e-6 + delay, 1.2, 0.0)
     vref = 0.6 + error * np.exp(-(time - 0.3e-6 - delay) / 0.1e-6)
     vref = np.where(time > 0.3e-6 + delay, vref, 0.6 + error)
-    write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)"],
-               [time, np.full_like(time, 1.2), enable, valid, p1, hold, vref])
+    y = np.where(time < 0.5e-6, y_start if y_held is None else y_held, 0.6)
+    y[0] = y_start
+    write_wave(path, ["time", "v(dvdd)", "v(vdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.hold)", "v(vref)",
+                      "v(xtop.xcore.xbody.y)"],
+               [time, np.full_like(time, 1.2), np.full_like(time, supply), enable, valid, p1, hold, vref, y])
+
+
+RESTART_CASES = os.path.join(os.path.dirname(__file__), "cases", "top_restart")
+
+
+def run_log(folder, case="run_clean.log", drop=None):
+    """A deck log from tests/cases/top_restart, without the lines that hold drop."""
+    with open(os.path.join(RESTART_CASES, case)) as handle:
+        lines = handle.readlines()
+    (folder / "run.log").write_text("".join(line for line in lines if drop is None or drop not in line))
+
+
+def restart_run(folder, supply=1.2, y_low=0.0, y_high=None, y_high_held=None):
+    """A whole top_restart run with good records and a clean log, y_high defaulting to the supply."""
+    synthetic_restart(folder / "top_restart.txt", (1e-3, 1e-3), (2e-6, 2e-6))
+    synthetic_start(folder / "top_restart_ylow.txt", 1e-3, 2e-6, supply, y_low)
+    synthetic_start(folder / "top_restart_yhigh.txt", 1e-3, 2e-6, supply, supply if y_high is None else y_high,
+                    y_high_held)
+    run_log(folder)
 
 
 @pytest.mark.parametrize("errors, delays", [((2e-3, 0.5e-3), (2.2e-6, 2.0e-6)), ((0.5e-3, 2e-3), (2.0e-6, 2.2e-6))])
 def test_top_restart_takes_the_worst_in_either_order(tmp_path, errors, delays):
     synthetic_restart(tmp_path / "top_restart.txt", errors, delays)
     synthetic_start(tmp_path / "top_restart_ylow.txt", errors[0] / 2, delays[0] - 0.1e-6)
-    synthetic_start(tmp_path / "top_restart_yhigh.txt", errors[1] / 2, delays[1] - 0.1e-6)
+    synthetic_start(tmp_path / "top_restart_yhigh.txt", errors[1] / 2, delays[1] - 0.1e-6, y_start=1.2)
+    run_log(tmp_path)
     figures = vm.measure_top_restart(str(tmp_path))
     assert figures["restart_valid_time_us"] == pytest.approx(2.2, abs=2e-3)
     assert figures["restart_valid_error_mv"] == pytest.approx(2.0, abs=0.05)
@@ -429,17 +455,54 @@ def test_top_restart_takes_the_worst_in_either_order(tmp_path, errors, delays):
 
 
 def test_top_restart_fails_when_valid_stays_low(tmp_path):
+    restart_run(tmp_path)
     synthetic_restart(tmp_path / "top_restart.txt", (1e-3, 1e-3), (2e-6, 2e-6), second_valid=False)
-    synthetic_start(tmp_path / "top_restart_ylow.txt", 1e-3, 2e-6)
-    synthetic_start(tmp_path / "top_restart_yhigh.txt", 1e-3, 2e-6)
-    with pytest.raises(vm.MeasureError):
+    with pytest.raises(vm.MeasureError, match="no rising crossing"):
         vm.measure_top_restart(str(tmp_path))
 
 
 def test_top_restart_fails_without_the_y_starts(tmp_path):
-    synthetic_restart(tmp_path / "top_restart.txt", (1e-3, 1e-3), (2e-6, 2e-6))
-    synthetic_start(tmp_path / "top_restart_ylow.txt", 1e-3, 2e-6)
-    with pytest.raises(vm.MeasureError):
+    restart_run(tmp_path)
+    (tmp_path / "top_restart_yhigh.txt").unlink()
+    with pytest.raises(vm.MeasureError, match="no such file"):
+        vm.measure_top_restart(str(tmp_path))
+
+
+# y before the first frame and the operating points of a top_restart run
+
+def test_top_restart_good_starts_pass_within_the_tolerance(tmp_path):
+    restart_run(tmp_path, supply=1.08, y_low=0.006, y_high=1.08 - 0.006)
+    assert vm.measure_top_restart(str(tmp_path))["ystart_valid_time_us"] == pytest.approx(2.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("y_low, y_high", [(0.0, 0.678), (0.015, 1.08), (0.0, 1.065), (1.08, 0.0)])
+def test_top_restart_refuses_a_y_away_from_its_start(tmp_path, y_low, y_high):
+    restart_run(tmp_path, supply=1.08, y_low=y_low, y_high=y_high)
+    with pytest.raises(vm.MeasureError, match="y is"):
+        vm.measure_top_restart(str(tmp_path))
+
+
+def test_top_restart_refuses_a_y_that_leaves_vdd_before_enable(tmp_path):
+    restart_run(tmp_path, y_high=1.2, y_high_held=0.868)
+    with pytest.raises(vm.MeasureError, match="y is 0.8680 V"):
+        vm.measure_top_restart(str(tmp_path))
+
+
+@pytest.mark.parametrize("drop", [None, "Transient op started", "Transient op finished"])
+def test_top_restart_refuses_the_transient_fallback(tmp_path, drop):
+    restart_run(tmp_path)
+    run_log(tmp_path, "run_fallback.log", drop)
+    with pytest.raises(vm.MeasureError, match="transient fallback"):
+        vm.measure_top_restart(str(tmp_path))
+
+
+def test_top_restart_fails_without_its_log_or_on_an_empty_one(tmp_path):
+    restart_run(tmp_path)
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(vm.MeasureError, match="no analysis"):
+        vm.measure_top_restart(str(tmp_path))
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(vm.MeasureError, match="no such file"):
         vm.measure_top_restart(str(tmp_path))
 
 
