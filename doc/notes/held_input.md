@@ -4,7 +4,7 @@ The OTA's + input is the held node y. S7, a replica of S3 with its half-size dum
 
 top_run prints the change of y and of x from the last p1e fall to the hold fall after it (y_shift_mv, x_shift_mv), so that the cancellation can be seen. At tt, on the schematic before the array was drawn, y moved by −0.089 mV and x by 0.000 mV between the two samples (`signoff sim signoff/vref.toml top_run --corner tt`).
 
-top_restart also starts the circuit twice with y set by `.ic` before the supply ramp, once at 0 V (as after a long enable-off, when leakage has drained CY) and once at vdd, and judges the time to valid and VREF at valid for both (ystart_valid_time_us, ystart_valid_error_mv). CY keeps y within 30 mV of where it started through the ramp and until the first p1y, 0.45 µs after the start at slow_cold, which then pulls vcm towards y by charge sharing before the follower brings both back.
+top_restart also starts the circuit twice with y set by `.ic`, once at 0 V (as after a long enable-off, when leakage has drained CY) and once at vdd, and judges the time to valid and VREF at valid for both (ystart_valid_time_us, ystart_valid_error_mv). Both starts have every supply at its level from t = 0, because y can't sit at vdd above an unpowered n-well. CY keeps y within 0.1 mV of where it started until enable rises (3.2 mV at fast_hot from vdd, by leakage), and the first edges of the sequencer move it by up to 20 mV at tt before the first p1y (a 0.7 µs rerun of both starts from the header and cells of a tt run), 0.49 µs after the start at slow_cold. p1y then pulls vcm towards y by charge sharing before the follower brings both back, which from vdd takes four frames at slow_cold (doc/notes/whole_circuit_decks.md).
 
 ## Design failures met
 
