@@ -32,12 +32,12 @@ class BlockError(RuntimeError):
     pass
 
 
-def core_line(name):
-    """One device line of vref_core.spice, CH or a wire estimate, as the decks instantiate it."""
-    text = (ROOT / "spice" / "vref_core.spice").read_text()
+def core_line(name, source="vref_core.spice"):
+    """One device line of a netlist under spice/, CH or a wire estimate, as the decks instantiate it."""
+    text = (ROOT / "spice" / source).read_text()
     match = re.search(rf"^{name}\s+.*$", text, re.MULTILINE)
     if not match:
-        raise BlockError(f"vref_core.spice has no line {name}")
+        raise BlockError(f"{source} has no line {name}")
     return match.group(0)
 
 
@@ -174,7 +174,7 @@ def nanoseconds(seconds):
     return f"{round(seconds * 1e9, 6):g}n"
 
 
-def phase_sources(timing):
+def phase_sources(timing, suffix=""):
     """A PULSE source on each of the sequencer's outputs, repeating the steady fast-mode frame."""
     frame = timing.frame("fast", "steady")
     period = nanoseconds(timing.seconds(frame.clocks))
@@ -187,7 +187,16 @@ def phase_sources(timing):
             levels, width = "0 {vdd}", timing.seconds(fall - rise)
         else:
             delay, levels, width = nanoseconds(timing.seconds(fall)), "{vdd} 0", timing.seconds(rise - fall)
-        lines.append(f"V{name.upper()} {name} 0 pulse({levels} {delay} 0.1n 0.1n {nanoseconds(width)} {period})")
+        lines.append(f"V{name.upper()} {name}{suffix} 0 pulse({levels} {delay} 0.1n 0.1n {nanoseconds(width)} {period})")
+    return "\n".join(lines)
+
+
+def buffered_phases(timing):
+    """The phase sources through kit buffers and the route loads of vref_top, as the sequencer drives the core."""
+    lines = [phase_sources(timing, "_src")]
+    for name in PHASES:
+        lines.append(f"XB{name.upper()} {name} {name}_src vdd 0 sg13g2_buf_1")
+        lines.append(core_line(f"XW{name.upper()}", "vref_top.spice").replace(" vss ", " 0 "))
     return "\n".join(lines)
 
 
@@ -244,17 +253,23 @@ set num_threads=1
 
 
 def sc_deck(vref_start, rtl=seq_timing.RTL):
-    """Steady fast-mode frames of vref_core itself, driven by ideal phases, for the core's step terms.
+    """Steady fast-mode frames of vref_core itself, for the core's step terms.
 
     The phases repeat the sequencer's steady frame as the RTL gives it, with its short hold pulse,
-    and the samples are taken at its edges in the last frame. CH starts near its held value.
+    and reach the core through the kit buffers and route loads that the sequencer drives it with,
+    since S3's and S6's injection follow their edges. The samples are taken at the timing's edges
+    in the last frame, and CH starts near its held value.
     """
-    timing, sources, length = clocked(rtl, SC_FRAMES)
+    timing, _, length = clocked(rtl, SC_FRAMES)
+    try:
+        sources = buffered_phases(timing)
+    except seq_timing.TimingError as error:
+        raise BlockError(f"sequencer timing: {error}") from error
     points = measures(timing, SC_MEASURES, SC_FRAMES)
     steps = []
     for temperature in SC_TEMPERATURES:
         steps.append(f"""option temp={temperature}
-tran 0.2n {nanoseconds(length)} 0 1n
+tran 1n {nanoseconds(length)} 0 2n
 {points}let dy_s7 = y_s7 - y_p1y
 echo "model sc_dy_s7 {temperature} $&dy_s7"
 echo "model sc_y1 {temperature} $&y_1"
