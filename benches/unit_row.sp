@@ -10,40 +10,35 @@ VDD vdd 0 {vdd}
 .param i8_rise = {t_frame + seq_fast_steady_i8_rise}
 .param i1_rise = {t_frame + seq_fast_steady_i1_rise}
 .param i1_fall = {t_frame + seq_fast_steady_i1_fall}
-VI8 i8_in 0 dc 0 pwl(0 {vdd} {i8_fall} {vdd} {i8_fall + 2n} 0 {i8_rise} 0 {i8_rise + 2n} {vdd})
-VI1 i1_in 0 dc 0 pwl(0 0 {i1_rise} 0 {i1_rise + 2n} {vdd} {i1_fall} {vdd} {i1_fall + 2n} 0)
+VI8 i8 0 dc 0 pwl(0 {vdd} {i8_fall} {vdd} {i8_fall + 2n} 0 {i8_rise} 0 {i8_rise + 2n} {vdd})
+VI1 i1 0 dc 0 pwl(0 0 {i1_rise} 0 {i1_rise + 2n} {vdd} {i1_fall} {vdd} {i1_fall + 2n} 0)
 
 * from the attach of the eight units to the next fall of p1e
 .csparam t_to_p1e = {seq_fast_frame - seq_fast_steady_i8_rise + seq_fast_steady_p1e_fall}
 
-* the core's own drivers, enabled in fast mode with the phases idle
-XDRV vdd 0 vdd vdd 0 0 0 0 0 0 0 0 0 i8_in i1_in
-+ en enb fast fastb t0 t0b t1 t1b t2 t2b t3 t3b
-+ p1 p1b p1e p1eb p1y p1yb p2 p2b hold holdb i8 i8b i1 i1b phase_drivers
+* the emitter stage of the core, in fast mode with the phases idle
+.include $ROOT/spice/vref_core.spice
+.include $ROOT/benches/include/emitter_stage.spice
+XSTAGE vdd 0 vdd vdd 0 0 0 0 0 0 0 0 0 i8 i1 bias_ok vbe ib vcm xs emitter_stage
 
-* blocks
-XBIAS vdd 0 en enb fast fastb vb ib vcm bias_ok bias_core
-XROW vdd 0 vb vbe i8 i8b i1 i1b unit_row
-
-* loads: CA, CB and CF plates on vbe, the OTA bias diode on ib, its input gate on vcm
-XCVBE vbe 0 cap_cmim w=24.5u l=24.5u
-XOTAD ib ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XOTAIN otad vcm otat vdd sg13_lv_pmos w=10u l=0.5u ng=1
+* x held at vcm, where the OTA keeps it, and the OTA itself as the load on ib and vcm
+EXS xs 0 vcm 0 1
+XOTA vdd 0 vcm vcm oa ib vdd 0 vdd 0 vdd ota
 
 .control
 set num_threads=1
-save v(i8) v(vbe) v(vb) @n.xrow.xu1.nsg13_lv_pmos[ids] @n.xrow.xu2.nsg13_lv_pmos[ids]
-+ @n.xrow.xu3.nsg13_lv_pmos[ids] @n.xrow.xu4.nsg13_lv_pmos[ids] @n.xrow.xu6.nsg13_lv_pmos[ids]
-+ @n.xrow.xu7.nsg13_lv_pmos[ids] @n.xrow.xu8.nsg13_lv_pmos[ids] @n.xrow.xu9.nsg13_lv_pmos[ids]
+save v(i8) v(vbe) v(vb) @n.xstage.xfront.xrow.xu1.nsg13_lv_pmos[ids] @n.xstage.xfront.xrow.xu2.nsg13_lv_pmos[ids]
++ @n.xstage.xfront.xrow.xu3.nsg13_lv_pmos[ids] @n.xstage.xfront.xrow.xu4.nsg13_lv_pmos[ids] @n.xstage.xfront.xrow.xu6.nsg13_lv_pmos[ids]
++ @n.xstage.xfront.xrow.xu7.nsg13_lv_pmos[ids] @n.xstage.xfront.xrow.xu8.nsg13_lv_pmos[ids] @n.xstage.xfront.xrow.xu9.nsg13_lv_pmos[ids]
 
 * attach transient at the corner's own temperature
 tran 0.5n 2.5u
 let vsup = v(i8)[0]
 let vhalf = vsup / 2
-let isum = @n.xrow.xu1.nsg13_lv_pmos[ids] + @n.xrow.xu2.nsg13_lv_pmos[ids]
-+ + @n.xrow.xu3.nsg13_lv_pmos[ids] + @n.xrow.xu4.nsg13_lv_pmos[ids]
-+ + @n.xrow.xu6.nsg13_lv_pmos[ids] + @n.xrow.xu7.nsg13_lv_pmos[ids]
-+ + @n.xrow.xu8.nsg13_lv_pmos[ids] + @n.xrow.xu9.nsg13_lv_pmos[ids]
+let isum = @n.xstage.xfront.xrow.xu1.nsg13_lv_pmos[ids] + @n.xstage.xfront.xrow.xu2.nsg13_lv_pmos[ids]
++ + @n.xstage.xfront.xrow.xu3.nsg13_lv_pmos[ids] + @n.xstage.xfront.xrow.xu4.nsg13_lv_pmos[ids]
++ + @n.xstage.xfront.xrow.xu6.nsg13_lv_pmos[ids] + @n.xstage.xfront.xrow.xu7.nsg13_lv_pmos[ids]
++ + @n.xstage.xfront.xrow.xu8.nsg13_lv_pmos[ids] + @n.xstage.xfront.xrow.xu9.nsg13_lv_pmos[ids]
 meas tran t_attach when v(i8)=vhalf rise=1
 let t_sample = t_attach + t_to_p1e
 meas tran i_sample find isum at=$&t_sample
@@ -58,7 +53,7 @@ alter vi8 dc=$vsup
 alter vi1 dc=0
 op
 set vbe8_0 = $&v(vbe)
-let vdsat = abs(@n.xrow.xu1.nsg13_lv_pmos[vdss])
+let vdsat = abs(@n.xstage.xfront.xrow.xu1.nsg13_lv_pmos[vdss])
 set vdsat_0 = $&vdsat
 alter vi8 dc=0
 alter vi1 dc=$vsup
