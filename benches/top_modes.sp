@@ -4,6 +4,7 @@ vref top_modes: fast mode, then slow mode at 0, 27 and 85 C and at 1.08 and 1.32
 * slow legs end two frames after the first steady frame, which starts near 40 us from enable
 .include $ROOT/build/seq_timing.spice
 .csparam slow_leg = {(seq_slow_first_steady + 2)*seq_slow_frame + 1u}
+.csparam corner_vdd = {vdd}
 
 .control
 set wr_singlescale
@@ -36,12 +37,18 @@ foreach temperature 0 27 85
   tran 1n $&slow_leg 0 9n
   wrdata top_modes_slow_{$temperature}c.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref) i(vdd)
 end
+* A supply end that is the corner's own was run above, at the corner's temperature.
 foreach supply 1.08 1.32
-  alterparam supply1=$supply
-  reset
-  option temp=$corner_temp
-  tran 1n $&slow_leg 0 9n
-  wrdata top_modes_slow_vdd{$supply}.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
+  let level = $supply
+  if abs(level - corner_vdd) < 1e-6
+    shell cp top_modes_slow_{$corner_temp}c.txt top_modes_slow_vdd{$supply}.txt
+  else
+    alterparam supply1=$supply
+    reset
+    option temp=$corner_temp
+    tran 1n $&slow_leg 0 9n
+    wrdata top_modes_slow_vdd{$supply}.txt v(dvdd) v(enable) v(valid) v(fast_mode) v(xtop.p1) v(xtop.hold) v(vref)
+  end
 end
 .endc
 .end

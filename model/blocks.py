@@ -20,7 +20,8 @@ TEMPERATURES = [0, 14, 27, 42, 56, 70, 85]
 SC_TEMPERATURES = [0, 42, 85]
 SC_CODE = 8
 EMITTER_CODES = [0, 15]
-SC_FRAMES = 3
+EMITTER_TEMPERATURES = [0, 85]
+SC_FRAMES = 2
 EMITTER_FRAMES = 2
 PLATES = ["vbe", "ca", "cf", "tp0", "tp1", "tp2", "tp3", "y"]
 TIMEOUT_S = 600
@@ -231,7 +232,7 @@ def clocked_emitter_deck(rtl=seq_timing.RTL):
     steps = []
     for code in EMITTER_CODES:
         steps.append(f"alterparam code={code}\nreset\n")
-        for temperature in SC_TEMPERATURES:
+        for temperature in EMITTER_TEMPERATURES:
             steps.append(f"""option temp={temperature}
 tran 1n {nanoseconds(length)} 0 2n
 {measures(timing, EMITTER_MEASURES, EMITTER_FRAMES)}echo "model clock_vbe8_code{code} {temperature} $&vbe8"
@@ -419,6 +420,7 @@ def simulate(header_path, netlist_path, folder, mismatch=True):
         "sc_code": SC_CODE,
         "sc_temperatures_c": SC_TEMPERATURES,
         "emitter_codes": EMITTER_CODES,
+        "emitter_temperatures_c": EMITTER_TEMPERATURES,
         "capacitance_f": caps,
         "mim_f": mim,
     }
@@ -428,7 +430,7 @@ def simulate(header_path, netlist_path, folder, mismatch=True):
             raise BlockError(f"sc_core: sc_{name} missing")
     for name in ("vbe8", "vbe1"):
         parameters[f"clock_{name}_v"] = [[clock.get(f"clock_{name}_code{code}", {}).get(float(t))
-                                          for t in SC_TEMPERATURES] for code in EMITTER_CODES]
+                                          for t in EMITTER_TEMPERATURES] for code in EMITTER_CODES]
         if any(None in values for values in parameters[f"clock_{name}_v"]):
             raise BlockError(f"emitter_clocked: clock_{name} missing")
     return parameters

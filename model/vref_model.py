@@ -82,14 +82,20 @@ def check_parameters(parameters):
             or not all(isinstance(code, int) and not isinstance(code, bool) and code in CODES for code in codes)):
         raise ModelInputError(f"emitter_codes needs two distinct trim codes: {codes!r}")
     checked["emitter_codes"] = codes
+    emitter_temperatures = parameters.get("emitter_temperatures_c")
+    if not isinstance(emitter_temperatures, list) or len(emitter_temperatures) < 2:
+        raise ModelInputError("emitter_temperatures_c needs two or more temperatures")
+    checked["emitter_temperatures_c"] = [finite(t, "a temperature") for t in emitter_temperatures]
+    if sorted(set(checked["emitter_temperatures_c"])) != checked["emitter_temperatures_c"]:
+        raise ModelInputError("emitter_temperatures_c must rise")
     for name in CLOCK_CURVES:
         values = parameters.get(name)
         if not isinstance(values, list) or len(values) != 2:
             raise ModelInputError(f"{name} needs one curve for each emitter code")
         checked[name] = []
         for curve in values:
-            if not isinstance(curve, list) or len(curve) != len(checked["sc_temperatures_c"]):
-                raise ModelInputError(f"{name} needs one value for each of the sc temperatures")
+            if not isinstance(curve, list) or len(curve) != len(checked["emitter_temperatures_c"]):
+                raise ModelInputError(f"{name} needs one value for each of the emitter temperatures")
             checked[name].append([finite(v, name) for v in curve])
     capacitors = parameters.get("capacitance_f")
     if not isinstance(capacitors, dict):
@@ -270,18 +276,18 @@ class Reference:
         low, high = self.parameters["emitter_codes"]
         share = ((plate_capacitances(capacitors, code)[1] - plate_capacitances(capacitors, low)[1])
                  / (plate_capacitances(capacitors, high)[1] - plate_capacitances(capacitors, low)[1]))
-        sc_temperatures = self.parameters["sc_temperatures_c"]
+        temperatures = self.parameters["emitter_temperatures_c"]
         curves = self.parameters[f"clock_{name}_v"]
-        at_low = np.interp(temperature_c, sc_temperatures, curves[0])
-        at_high = np.interp(temperature_c, sc_temperatures, curves[1])
+        at_low = np.interp(temperature_c, temperatures, curves[0])
+        at_high = np.interp(temperature_c, temperatures, curves[1])
         return float(at_low + share * (at_high - at_low))
 
     def offset(self, name, temperature_c, code):
         fitted = getattr(self, name)
         if self.measured is None:
-            sc_temperatures = np.asarray(self.parameters["sc_temperatures_c"], dtype=float)
-            differences = [self.clocked(name, t, code) - fitted(t) for t in sc_temperatures]
-            return float(np.interp(temperature_c, sc_temperatures, differences))
+            temperatures = np.asarray(self.parameters["emitter_temperatures_c"], dtype=float)
+            differences = [self.clocked(name, t, code) - fitted(t) for t in temperatures]
+            return float(np.interp(temperature_c, temperatures, differences))
         temperatures, values = self.measured[name]
         moved = float(np.interp(temperature_c, temperatures, values - fitted(temperatures)))
         return moved + self.clocked(name, temperature_c, code) - self.clocked(name, temperature_c, self.search_code)

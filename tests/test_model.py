@@ -11,6 +11,7 @@ from model import vref_model as vm
 
 TEMPERATURES = [0, 14, 27, 42, 56, 70, 85]
 SC_TEMPERATURES = [0, 42, 85]
+EMITTER_TEMPERATURES = [0, 85]
 UNIT = 8e-15
 
 
@@ -21,6 +22,7 @@ def ideal_parameters(eta=3.5):
     dvbe = vm.BOLTZMANN * kelvin / vm.CHARGE * math.log(8)
     flat = lambda value: [value] * len(SC_TEMPERATURES)
     at_bench = lambda values: list(np.interp(SC_TEMPERATURES, TEMPERATURES, values))
+    at_ends = lambda values: list(np.interp(EMITTER_TEMPERATURES, TEMPERATURES, values))
     capacitors = {"vbe": 62 * UNIT, "ca": 10 * UNIT, "cf": 21 * UNIT, "tp0": UNIT, "tp1": 2 * UNIT,
                   "tp2": 4 * UNIT, "tp3": 8 * UNIT, "total": 110 * UNIT, "vref": 1.5e-12, "wire_x": 0.0}
     return {
@@ -34,8 +36,8 @@ def ideal_parameters(eta=3.5):
         "sc_dy_s7_v": flat(0.0), "sc_y1_v": flat(0.4), "sc_x1_v": flat(0.4), "sc_x1s_v": flat(0.4),
         "sc_y2_v": flat(0.4), "sc_x2_v": flat(0.4), "sc_vbe8_v": at_bench(vbe8), "sc_vbe1_v": at_bench(vbe8 - dvbe),
         "sc_out_v": flat(0.6), "sc_vref_v": flat(0.6),
-        "emitter_codes": [0, 15],
-        "clock_vbe8_v": [at_bench(vbe8)] * 2, "clock_vbe1_v": [at_bench(vbe8 - dvbe)] * 2,
+        "emitter_codes": [0, 15], "emitter_temperatures_c": EMITTER_TEMPERATURES,
+        "clock_vbe8_v": [at_ends(vbe8)] * 2, "clock_vbe1_v": [at_ends(vbe8 - dvbe)] * 2,
         "capacitance_f": capacitors,
     }
 
@@ -292,6 +294,7 @@ def test_load_parameters_fails_on_a_missing_or_garbled_file(tmp_path):
     lambda p: p.__setitem__("emitter_codes", [0]),
     lambda p: p["clock_vbe1_v"].pop(),
     lambda p: p["clock_vbe8_v"][0].pop(),
+    lambda p: p.__setitem__("emitter_temperatures_c", [85, 0]),
 ])
 def test_check_parameters_rejects_a_bad_set(change):
     parameters = copy.deepcopy(ideal_parameters())

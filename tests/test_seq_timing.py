@@ -63,9 +63,9 @@ def test_present_deck_keeps_its_times():
     assert "VHOLD hold_src 0 pulse(0 {vdd} 430n 0.1n 0.1n 40n 500n)" in deck
     assert "XBHOLD hold hold_src vdd 0 sg13g2_buf_1" in deck
     assert "VI8 i8_src 0 pulse({vdd} 0 240n 0.1n 0.1n 240n 500n)" in deck
-    assert "tran 1n 1500n 0 2n" in deck
-    for measure, at in (("y_p1y", "1119n"), ("x_1", "1219n"), ("x_1s", "1228n"), ("y_2", "1469n"),
-                        ("out_2", "1470n"), ("vref_2", "1485n"), ("y_s7", "1140n")):
+    assert "tran 1n 1000n 0 2n" in deck
+    for measure, at in (("y_p1y", "619n"), ("x_1", "719n"), ("x_1s", "728n"), ("y_2", "969n"),
+                        ("out_2", "970n"), ("vref_2", "985n"), ("y_s7", "640n")):
         assert re.search(rf"meas tran {measure} find v\([\w.]+\) at={at}\n", deck)
 
 
@@ -81,10 +81,10 @@ def test_a_longer_fast_slot_moves_the_edges_and_the_deck(tmp_path):
     assert "VP1 p1_src 0 pulse(0 {vdd} -0.1n 0.1n 0.1n 280n 600n)" in deck
     assert "VHOLD hold_src 0 pulse(0 {vdd} 520n 0.1n 0.1n 50n 600n)" in deck
     assert "VI1 i1_src 0 pulse(0 {vdd} 280n 0.1n 0.1n 310n 600n)" in deck
-    assert "tran 1n 1800n 0 2n" in deck
-    assert "meas tran x_1 find v(xcore.xbody.x) at=1469n" in deck
-    assert "meas tran y_2 find v(xcore.xbody.y) at=1769n" in deck
-    assert "meas tran vref_2 find v(vref) at=1785n" in deck
+    assert "tran 1n 1200n 0 2n" in deck
+    assert "meas tran x_1 find v(xcore.xbody.x) at=869n" in deck
+    assert "meas tran y_2 find v(xcore.xbody.y) at=1169n" in deck
+    assert "meas tran vref_2 find v(vref) at=1185n" in deck
 
 
 def test_present_rtl_starts(present):

@@ -9,6 +9,13 @@
 
 * trim code on the pins, fast mode until tslow
 .param code=8 tslow=1
+.csparam pin_code = {code}
+
+* valid high long enough for the frames that top_tc judges: two after the second short hold
+* pulse, which end four frames after the start of the frame whose hold pulse raises valid
+.include $ROOT/build/seq_timing.spice
+.csparam valid_to_end = {4*seq_fast_frame - seq_fast_steady_hold_fall + 50n}
+.csparam dvdd_level = {dvdd}
 
 * analog supply: the corner's level, or up to three levels stepped at tstep1 and tstep2
 .param supply1={vdd} supply2={vdd} supply3={vdd} tstep1=1 tstep2=2 tramp=100n

@@ -9,7 +9,7 @@ The times below are the wall time of one run at tt in the sign-off run that the 
 | Bench | What it does | Figures | Time, one tt run |
 |---|---|---|---|
 | top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
-| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 4.6 µs each | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv | 616 s |
+| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 4.6 µs each (again for longer after a late start), judged on the frames after valid | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv, model_drift_error_mv | 616 s |
 | top_modes | fast mode from enable to two frames past valid (4.6 µs), then slow mode from enable (71 µs each) at 0, 27 and 85 °C and at 1.08 and 1.32 V, judged past the first short slow-mode hold pulse | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv, slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
 | top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 177 s |
 | top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
@@ -23,19 +23,31 @@ The times below are the wall time of one run at tt in the sign-off run that the 
 
 ## How the trim code is found
 
-The trim code comes from the error model in model/, which predicts VREF against temperature at every code and takes the code with the least box TC from 0 to 85 °C. Its parameters come from three short block decks that run on the corner's own header and cell netlist, the extracted array included (model/blocks.py).
+The trim code comes from the error model in model/, which predicts VREF against temperature at every code and takes the code whose VREF moves least from 0 to 85 °C. That is the drift that the transistors check at the two ends of the range (trim_code), and for the concave bow of a trimmed reference it picks the same code as the seven-point box TC except within a few per cent of a step of the half step. The model's box TC over the seven temperatures is printed beside it. Its parameters come from four short block decks that run in the deck's own folder on the corner's libraries, with any mismatch draw taken out, and on the deck's cell netlist with the extracted array (model/blocks.py).
 
 | Deck | What it gives | Temperatures |
 |---|---|---|
-| emitter | VBE at eight units and at the centre unit (operating points of bias_core and unit_row), vcm, and the OTA's DC gain at the point where ota_loop takes a0_db | 0, 14, 27, 42, 56, 70, 85 °C |
-| capacitors | the capacitance from x to each plate net of the array, to vref, and in all on x, from an AC run at 1 MHz, and each MIM unit as this deck drew it | one |
-| sc_core | two fast-mode frames of bias_core, unit_row, OTA, switches, array, CH and load, driven by ideal phases: the moves of x and y between the two samples, out at hold fall and what CH keeps | 0, 42 and 85 °C |
+| emitter | VBE at eight units and at the centre unit from operating points of the emitter-stage fixture, vcm, and the OTA's DC gain at the point where ota_loop takes a0_db | 0, 14, 27, 42, 56, 70, 85 °C |
+| emitter_clocked | VBE8 when p1e falls and VBE1 when hold falls, in the second of two steady fast-mode frames of the fixture, at codes 0 and 15 | 0 and 85 °C |
+| capacitors | the capacitance from x to each plate net of the array, to vref, and in all on x, from an AC run at 1 MHz, and each MIM unit | one |
+| sc_core | two steady fast-mode frames of vref_core itself, its phases through the kit buffers and route loads that the sequencer drives it with: the moves of x and y between the two samples, out at hold fall and what CH keeps | 0, 42 and 85 °C |
 
-The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and takes CA, CF and CB at each code from the capacitances. It then adds the switched-capacitor core's own errors, which are the OTA's finite gain, S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and the step from out to what CH keeps (S6's injection and the short hold pulse). `trim_model` runs this at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
+The fixture (benches/include/emitter_stage.spice) is the core's drivers, bias core, unit row, switches and array without the OTA. Its x is held at vcm by an ideal buffer, where the OTA's loop keeps it, so CA and CB load vbe as in the core while none of the OTA's own steps reach vbe. unit_row.sp judges the same fixture. Every phase of the clocked decks and every sampling instant comes from the timing function below.
 
-Every whole-circuit deck takes its code the same way within its own ngspice run. Two 3.3 µs transients at 0 and 85 °C give VBE at one unit when the fourth hold pulse falls (the first short one) and at eight units when p1e falls in the frame after it. The long hold pulses before them kick vbe through x and CB, which is why the deck waits that long. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
+The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and moves the fits onto the clocked readings, between the two codes in proportion to CB. It takes CA, CF and CB at each code from the capacitances and adds the switched-capacitor core's own errors, which are the OTA's finite gain, S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and the step from out to what CH keeps (S6's injection and the short hold pulse). Only these step terms come from vref_core itself, never VBE. `trim_model` runs the model at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. On the samples it keeps the sample's draw in its block decks, since its figure is the spread of the code under mismatch. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
 
-benches/include/trim_search.ngs passes both to model/deck_code.py. That script runs the block decks in the deck's own folder, moves the VBE fits onto the run's VBE and puts the run's units in place of the block deck's own draw, so the code follows the run's emitter stage and capacitor ratios. The block decks' other devices (OTA, switches) keep their own draw, which the model does not share with the run. The deck then sets the trim pins with alterparam. top_tc also compares the model's VREF at the corner's temperature with the transistors' (model_error_mv), at the corners and on the mismatch samples.
+Every whole-circuit deck takes its code within its own ngspice run, as a part would be trimmed at two temperatures. Two transients from enable at 0 and 85 °C run 4.3 µs, past the third steady frame, and are written out (benches/include/trim_search.ngs). model/records.py reads VBE8 and VBE1 in them by time. Frames are counted from the first rise of p1 after enable, the first steady frame is the one that the timing function gives (the fifth, after three long hold pulses), and each figure is the mean over three steady frames, 1 ns before p1e and hold fall as the timing places them. A frame that does not last one frame, or whose hold pulse is not the steady one, fails the reading. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
+
+model/deck_code.py then runs the block decks and builds two models. The run's model moves the VBE fits onto the run's own readings at the code that the search ran (8), carries them to the other codes with the clocked emitter stage, and puts the run's units in place of the block deck's. It chooses the code, so the code follows the run's emitter stage and capacitor ratios. The blocks' own model uses the block decks alone. The deck then sets the trim pins with alterparam. top_noise has no whole circuit and takes the code of the blocks' own model.
+
+top_tc judges the models against the transistors.
+
+| Figure | What it compares |
+|---|---|
+| model_error_mv | VREF at the corner's temperature: at a corner the blocks' own model, on a mismatch sample the run's model (the block decks cannot share the sample's draw) |
+| model_drift_error_mv | the run's model's drift from 0 to 85 °C at its code against the transistors' |
+| blocks_drift_error_mv | the same for the blocks' own model, printed only |
+| zero_drift_code, half_step_distance | where a line through the transistors' drifts at the code and its neighbours crosses zero, and how far that lies from the half step, in steps |
 
 ## The sequencer inside ngspice
 
@@ -47,11 +59,13 @@ The sequencer's outputs leave d_cosim 9.5 ns after the clock edge. The decks lim
 
 The model, the scripts and unit_row take the sequencer's timing from the RTL itself. model/seq_timing.py compiles rtl/vref_seq.sv in Icarus with a fixed stimulus (tb/vref_seq_timing.sv) and records every output at each clock. For fast and slow mode it returns the slot length and the rise and fall of each output within a frame, counted from the first clock of phase 1.
 
-It gives two frame kinds, the first frame with a hold pulse after a start or a change (long hold) and the steady frame (short hold). The clock period comes from the d_osc model in benches/include/sequencer.spice. A missing tool, a failed compile, a missing output or an unreadable line raises an error.
+It gives two frame kinds, the first frame with a hold pulse after a start or a change (long hold) and the steady frame (short hold), and for each mode the number of the first frame with a hold pulse, the count of long hold pulses and the number of the first steady frame. The clock period comes from the d_osc model in benches/include/sequencer.spice. A missing tool, a failed compile, a missing output or an unreadable line raises an error.
 
 | Where | What it takes |
 |---|---|
-| model/blocks.py, sc_core | the phase sources (two steady fast-mode frames) and every sample time, each a fixed offset from an edge |
+| model/blocks.py, emitter_clocked and sc_core | the phase sources (steady fast-mode frames) and every sample time, each a fixed offset from an edge |
+| model/records.py | the first steady frame after a start, the frame length, the steady hold pulse and the sampling instants of the trim search |
+| benches/top_tc.sp and top_modes.sp | the time that the judged frames need after valid, and the length of the slow legs (first steady frame and two more), through build/seq_timing.spice |
 | benches/unit_row.sp | i8 and i1 of the steady fast-mode frame and the time from i8's rise to p1e's fall, from build/seq_timing.spice, which `make rtl` writes |
 | scripts/noise_estimate.py | the sample interval, from p1e's fall to hold's fall in the steady frame |
 | scripts/vref_measure.py | the slow slot, to tell a slow frame from a fast one |
