@@ -1,6 +1,6 @@
 # Error model
 
-The model in model/ predicts the held VREF at any temperature and trim code from three block decks run on the corner's own header and cells (vref verification, "How the trim code is found"). We judge it against the transistors in top_tc, which prints the model's VREF at the corner's temperature against the settled VREF of the whole circuit (model_error_mv), and checks that the model's code drifts less from 0 to 85 °C than both neighbours (code_margin_mv).
+The model in model/ predicts the held VREF at any temperature and trim code from four block decks run on the corner's libraries and cells (vref verification, "How the trim code is found"). We judge it against the transistors in top_tc, which prints the model's VREF at the corner's temperature against the settled VREF of the whole circuit (model_error_mv), the model's drift from 0 to 85 °C against the transistors' (model_drift_error_mv), and checks that the model's code drifts less from 0 to 85 °C than both neighbours (code_margin_mv).
 
 At tt the terms add up as follows at code 7 and 27 °C, with the model run on the header and cells of top_tc at tt from the fresh-clone sign-off run of 05ecfdb (extracted array):
 
@@ -16,8 +16,27 @@ Against that run's top_tc records at code 8, the model agreed within 0.03 mV at 
 
 ## Design failures met
 
-- **Injection from an ideal out.** The first model took S3's and S6's injection from a bench of the switches alone, with out an ideal source, and the gain term from a0_db. At tt it read 1.3 to 1.8 mV above the transistors, and its drift from 0 to 85 °C was 0.66 mV short, so it kept code 8 where code 7 drifts less. In the whole circuit x rose by 44 µV when S3 opened, not fell by 75 µV as on the bench, and y fell by 68 µV between p1e fall and hold fall (79 µV at 0 °C, 41 µV at 85 °C), which the loop carries onto out through 1/β. Both come from the OTA's input pair, whose gate charge follows its tail and drain nodes from phase 1 to phase 2, and neither exists without the OTA. The switched-capacitor terms now come from sc_core, two frames of the real blocks with ideal phases, and the charge on x splits them into terms.
-- **VBE from operating points.** The operating points of the emitter stage gave ΔVBE 0.16 mV higher than the frames of the whole circuit at 27 °C, which is 0.5 mV at vref through CB/CF. The VBE fits are now moved onto the VBE8 and VBE1 that sc_core sees in its second frame, and in the whole-circuit decks onto the run's own search transients.
+- **Injection from an ideal out.** The first model took S3's and S6's injection from a bench of the switches alone, with out an ideal source, and the gain term from a0_db. At tt it read 1.3 to 1.8 mV above the transistors, and its drift from 0 to 85 °C was 0.66 mV short, so it kept code 8 where code 7 drifts less. In the whole circuit x rose by 44 µV when S3 opened, not fell by 75 µV as on the bench, and y fell by 68 µV between p1e fall and hold fall, which the loop carries onto out through 1/β. Both come from the OTA's input pair, whose gate charge follows its tail and drain nodes from phase 1 to phase 2, and neither exists without the OTA. The step terms now come from sc_core, and the charge on x splits them into terms.
+- **VBE from operating points.** The operating points of the emitter stage gave ΔVBE 0.16 mV higher than the frames of the whole circuit at 27 °C, which is 0.5 mV at vref through CB/CF. VBE is now read at the sampling instants of steady frames.
+- **A false crossing at t = 0 in the trim search.** The search read VBE with `when v(p1e)=v(half) fall=5` and `when v(hold)=v(half) fall=4`. At t = 0 both nets sat within 1e-18 V of half, and at 0 °C the sign of that residue counted a false fall, so the cold point was read in frame 4, behind a long hold pulse, and the hot point in frame 5. The model's drift then read about 0.13 mV high at every corner, and whenever zero drift fell more than half a step above a code the model picked the worse neighbour (trim_code −0.222 mV at slow_cold in the fresh-clone run of 6788d4b). The search now writes its transients, and model/records.py reads them by time, counting frames from the first rise of p1 after enable and taking the first steady frame and the sampling instants from the timing function, with the mean of three frames. A test puts a false rise of p1 and of hold near t = 0 into a record and reads the same frames.
+- **The emitter-stage fixture with x on vcm.** The first fixture tied x, y and out to vcm. In phase 2 CB's charge pulls vcm down, the vcm follower recovers slowly, and vbe follows vcm through CB, so VBE1 read 0.98 mV high at 0 °C at slow_cold (0.70575 V against 0.70493 V in the whole circuit). The blocks' own model was 3.9 mV off the transistors there (top_tc at slow_cold, 66b9773, extracted array). x is now held at vcm by an ideal buffer, where the OTA's loop keeps it, and VBE1 reads 0.70477 V. The blocks' own model is then 0.16 to 0.26 mV off at the three corners.
+- **Ideal phase edges on the core bench.** With 0.1 ns ideal phases on vref_core and a 1 ns time step, S3's step on x drifted 26 µV more from 0 to 85 °C than in the whole circuit at fast_hot, and the run's model drifted 0.114 mV more than the transistors there. The core bench now drives vref_core through the kit buffers and route loads of vref_top, at the whole-circuit decks' time step (2 ns), and the drift error at fast_hot is 0.087 mV.
+
+## The model against the transistors
+
+top_tc at the three corners (`signoff sim signoff/vref.toml top_tc --corner tt,slow_cold,fast_hot`, commit c673e1e with three-frame block decks, extracted array) gives:
+
+| Corner | Code | Zero-drift code | Code margin | model_error_mv (blocks alone) | model_drift_error_mv (run's model) | blocks_drift_error_mv |
+|---|---|---|---|---|---|---|
+| tt | 7 | 7.04 | 0.82 mV | 0.14 | 0.074 | 0.025 |
+| slow_cold | 7 | 6.63 | 0.22 mV | 0.16 | 0.030 | 0.062 |
+| fast_hot | 8 | 8.04 | 0.80 mV | 0.26 | 0.087 | 0.059 |
+
+To see how much of that is numerical, top_tc at tt ran once more with reltol = 1e-5 and every time step halved (the whole-circuit transients at 1 ns, the block decks at 1 ns), outside CI, on a copy of commit 929ac58 (24.7 CPU-minutes against about 10). model_drift_error_mv moved from 0.074 to 0.076 mV, blocks_drift_error_mv from 0.025 to 0.027 mV and the zero-drift code from 7.035 to 7.034. The numerical part of the drift error is therefore about 2 µV, and the rest belongs to the model.
+
+The block decks now run two frames, which moved the drift error at fast_hot by less than 1 µV when it was tried on the same run's folder.
+
+The run's model reads VBE1 with the residue that the OTA's loop leaves on vbe at hold fall (0.15 to 0.17 mV above the settled value), while the fixture with an ideal x reads it settled. The core bench's step terms already carry part of that loop's settling, so the run's model drifts 20 to 50 µV further from the transistors than the blocks' own at tt and fast_hot. We keep the run's VBE for the choice, because on a mismatch sample only the run sees the sample's emitter stage.
 
 ## The run's own capacitors
 
