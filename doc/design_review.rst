@@ -423,3 +423,135 @@ signoff/pending. Figures are extracted (the array) with the other blocks schemat
      - Documents pointed to a plan outside the repository, and the unit row's sizes had no reasons.
      - Documents stand alone, and unit_row.spice gives the reasons beside its devices.
      - The documents and unit_row.spice (read).
+
+Fourth review, after the repairs and the re-centring landed
+-----------------------------------------------------------
+
+The landing was read in three passes (analog design, truth of each figure and pending row, style and
+structure) against a fresh-clone sign-off run that ended open on trim_code at slow_cold (−0.222 mV). The
+change to the plan that followed (the model and the trim, bias_ok) was reviewed on its own before it was
+built, and R40 to R45 come from that review. Figures are extracted (the array) with the other blocks
+schematic, from the runs named; "c673e1e" is `signoff sim signoff/vref.toml top_tc --corner
+tt,slow_cold,fast_hot` on that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - R35
+     - high
+     - The trim search counted edges from t = 0, where a residue of 1e-18 V counted a false fall at 0 °C,
+       so the cold VBE was read in a frame behind a long hold pulse and the model's drift read about 0.13 mV
+       high. The model picked the worse neighbour at slow_cold (−0.222 mV).
+     - The search writes its transients and model/records.py reads VBE by time in the first three steady
+       frames after enable, with the frame count and every edge from the timing function. top_tc saves vbe,
+       x and y. The measurements that counted frames (the fifth hold pulse, the 71 µs slow leg) take the
+       count from the timing function or follow valid.
+     - tests/test_records.py puts a false rise at t = 0 into a record (run, passes). trim_code at c673e1e:
+       0.82, 0.22 and 0.80 mV at tt, slow_cold and fast_hot (run, met).
+   * - R36
+     - high
+     - The model's sc deck rebuilt vref_core from its parts and its held-input step differed from the whole
+       circuit's, and vbe is still settling at the samples.
+     - The core bench is vref_core itself, driven through the kit buffers and route loads of vref_top at the
+       whole-circuit time step. VBE comes from the emitter-stage fixture at the sampling instants of steady
+       frames. model/blocks.py rebuilds no part of the core, and unit_row.sp judges the same fixture.
+     - model_drift_error_mv at c673e1e: 0.074, 0.030 and 0.087 mV (run, met against 0.1 mV). The step terms
+       of the core bench against the whole circuit's records at fast_hot are in doc/notes/model.md.
+   * - R37
+     - medium
+     - The model picked the code of least seven-point box TC while trim_code judges the drift from 0 to
+       85 °C.
+     - The model picks the code of least drift from 0 to 85 °C and prints its box TC beside it.
+     - tests/test_model.py has a bow where the two choices differ (run, passes). box_tc at c673e1e: 4.7, 6.3
+       and 8.2 ppm/°C (run, met).
+   * - R38
+     - medium
+     - The bias_ok replica hung on g3, so bias_ok rose at 96.9 % of the supply at which the centre unit
+       reaches half its current, and the row's 95 % let it pass.
+     - See the bias_ok row below.
+     - core_start, bias_ok_with_current (see below).
+   * - R39
+     - high
+     - The start with y at vdd converged at slow_cold only through the transient fallback, with y at
+       0.678 V.
+     - The y starts set the supplies at their settled level from t = 0 with a 1 TΩ shunt, and the
+       measurement refuses a run whose log shows the fallback or whose y leaves 0 V or vdd by 10 mV before
+       enable.
+     - tests/test_vref_measure.py with the cases under tests/cases/top_restart (run, passes). top_restart at
+       the three corners converges without the fallback (run); see the y-start row below for its result.
+   * - R40
+     - high
+     - Block benches copied a sample's header and drew a third set of devices.
+     - The block benches run on the corner's libraries with the mismatch sections taken out. On a sample the
+       run's own VBE and MIM units feed the model, and model_error_mv says which model it judges.
+     - tests/test_blocks.py (run, passes). model_agreement_mismatch on the four samples (see below).
+   * - R41
+     - high
+     - With the core bench as vref_core, a model with no run VBE would take its VBE from the whole
+       circuit's own core.
+     - VBE comes from the emitter-stage fixture only, with x held at vcm by an ideal buffer. The first
+       fixture with x tied to vcm read VBE1 0.98 mV high (doc/notes/model.md).
+     - model_error_mv from the blocks alone at c673e1e: 0.14, 0.16 and 0.26 mV (run, met against 2 mV).
+   * - R42
+     - high
+     - A bias_ok made from a vb replica would fall at each phase-1 start and in hold.
+     - See the bias_ok row below. A project row counts the falls of bias_ok from valid to the end of
+       top_run.
+     - bias_ok_holds (see below).
+   * - R43
+     - medium
+     - A drift error of 0.1 mV still fails trim_code near the half step, and reltol = 1e-4 allows 60 to
+       75 µV a node.
+     - model_drift_error_mv is a project row of at most 0.1 mV at the corners and is printed on the samples
+       with the distance of the zero-drift point from the half step. The emitter stage is read at codes 0
+       and 15.
+     - top_tc at tt with reltol = 1e-5 and half the time step, outside CI: the drift error moved by 2 µV
+       (doc/notes/model.md, run).
+   * - R44
+     - medium
+     - CB0 might be re-centred to pass trim_code.
+     - CB0 stays as VREF and the trim range set it (56 units and a half unit). trim_code is met by the
+       model's accuracy alone.
+     - trim_code at c673e1e (run, met).
+   * - R45
+     - medium
+     - A start one slot late left top_tc's fixed 4.6 µs run without its judged frames.
+     - top_tc judges the frames that follow valid, and a run whose valid leaves too little time runs again
+       for 7 µs, enough for a valid 5 µs after enable. The trim search does the same.
+     - benches/include/start_run.ngs in every top_tc run (run at the corners).
+   * - V6
+     - high
+     - trim_code had been put into the pending list after it failed.
+     - It left the pending list and is met again (R35 to R37).
+     - trim_code at c673e1e (run, met).
+   * - V7
+     - medium
+     - Pending figures and attempts that no run or note held, and top_noise at a fixed code.
+     - top_noise takes the code of the model's blocks within its run. Every pending figure names its run.
+     - top_noise at tt: code 7 (run).
+   * - V8
+     - medium
+     - model_agreement moved the model's VBE onto the run's own, so it did not test the model's main term.
+     - At the corners model_error_mv is the blocks' own model. The run's VBE still chooses the code.
+     - model_agreement at c673e1e (run, met). The planted fault tests/faults/trim_bits_swapped.patch
+       swaps two trim bits between the sequencer and the core, which only the transistors see.
+   * - S3
+     - medium
+     - Facts were copied: two results tables, frame counts assumed in several places, benches that rebuilt
+       the core, i8 naming two nets.
+     - One results table (the datasheet's). The counts come from the timing function. Benches instantiate
+       vref_core or the emitter-stage fixture, and i8 names the sequencer's net everywhere.
+     - tests/test_seq_timing.py, tests/test_blocks.py (run).
+   * - S4
+     - low
+     - scripts/ mixed post-processors, whole benches and generators, comments were mostly sentences, and
+       the README ran to 3,700 words.
+     - seq_flow.py sits in flow/ and seq_sim.py in tb/, most comments are labels, and the README points to
+       doc/verification.md and the datasheet.
+     - The files (read), the sequencer's tests (run).

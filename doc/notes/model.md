@@ -44,7 +44,9 @@ Every cap_cmim unit carries its own mismatch draw, and a block deck draws differ
 
 ## Codes that sit between two steps
 
-The row trim_code asks that the model's code drift less from 0 to 85 °C than both neighbours. One code step changes the drift by about 0.87 mV, so where the zero-drift point falls half-way between two codes, both drift by about 0.43 mV and the model must be right to a few tens of µV to pick the better one. With CA = 11 units and CB0 = 57 whole units the zero-drift point fell at 6.54, 5.42 and 7.55 at tt, slow_cold and fast_hot, and the model's code was the worse neighbour at all three (code margin −0.08 to −0.13 mV, its drift 0.16 to 0.24 mV off). The half unit in CB0 (doc/notes/cap_array.md) moved the corners to 7.02, 5.76 and 8.04. On a mismatch sample the point falls where the draw puts it, and on sample 1 of the run above it fell at 6.54 again: the model's drift was 0.07 mV off and its code 6 drifted 0.07 mV more than code 7 (code margin −0.072 mV). On the other three samples the margin was 0.011, 0.43 and 0.56 mV. The model's drift error on the four samples was +0.07 to +0.29 mV.
+The row trim_code asks that the model's code drift less from 0 to 85 °C than both neighbours. One code step changes the drift by about 0.87 mV, so where the zero-drift point falls close to the half step between two codes, both drift by about 0.43 mV and the model must be right to a few tens of µV to pick the better one. With CA = 11 units and CB0 = 57 whole units the zero-drift point fell at 6.54, 5.42 and 7.55 at tt, slow_cold and fast_hot. The half unit in CB0 (doc/notes/cap_array.md) moved the corners to 7.04, 6.63 and 8.04 (c673e1e), and the drift error now picks the better code at all three.
+
+On a mismatch sample the point falls where the draw puts it. On the four fixed-seed samples at tt (`signoff sim signoff/vref.toml top_tc --corner tt --samples 4` on e9bcd37) it falls at 6.54, 7.18, 6.75 and 7.49, and the model's drift error is 0.029 to 0.069 mV. Sample 1 lies 0.04 of a step from the half step, where the two codes differ in drift by only 0.07 mV, and the model's code 6 drifts 0.071 mV more than code 7. Sample 4 lies 0.007 of a step from it and passes with 0.012 mV. Before the search read VBE by time, sample 1 read −0.072 mV.
 
 ## Limits
 
