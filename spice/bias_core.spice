@@ -63,36 +63,59 @@ XAOFF na enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XVCOFF vcm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * unit replica for bias_ok
-* On a slow supply ramp the centre unit of the row gets room for its current 0.1 to
-* 0.2 V of supply after the core current flows. XUR copies a quarter of the core
-* current into a diode-connected npn13G2 through XRR, which puts its drain 0.14 to
-* 0.19 V above the unit's, so the replica runs out of room first. XRR also makes up
-* for the npn running at a quarter of the unit's current density.
-XUR replica g3 vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-XRR replica replica_base vss rhigh w=0.5u l=240u
-XQR replica_base replica_base vss vss npn13G2 Nx=1 selft=0
+* XUR is a unit on the row's own gate line, so it sees the reference branch on vb. Its drain sits
+* 0.18 V (slow_cold) to 0.28 V (fast_hot) above the centre unit's, which is XRR's drop less kT/q ln 4
+* for XQR at a quarter of the unit's density. So on a rising supply it runs out of room after the
+* unit does, and at 1.08 V it still keeps 0.19 V. XRR is rppd like XRC, so its drop is a fixed
+* multiple of n(kT/q)ln 8 at every corner. At 400 um bias_ok rose at 99.5 % of the supply at which
+* the unit reached 90 % (ss, 1.32 V, 0 C, 100 us ramp).
+XUR rep vb vdd vdd sg13_lv_pmos w=18u l=1.5u ng=1
+XRR rep rb vss rppd w=0.5u l=500u
+XQR rb rb vss vss npn13G2 Nx=4 selft=0
 
-* flow: high once the replica carries 0.6 of its full current
-* The replica current is mirrored up, so only current pulls flow high. XNF sinks
-* 0.6 of the replica's copy, from g1. XNL holds flow low against leakage
-* while the core is off. The mirror stays at 1/1 um, because at 2/2 um bias_ok
-* came 60 ns later after en at slow_cold.
-XQM mirror replica_base vss vss npn13G2 Nx=1 selft=0
-XPM mirror mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-XPF flow mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-XNF flow g1 vss vss sg13_lv_nmos w=1u l=5u ng=1
+* flow: high once the replica's quarter beats the threshold sink
+* XNFC and XNF copy 0.18 of the core current, 0.71 of the quarter with the supply settled. XNF is
+* cascoded, because alone it lost a third of its current at the low flow level of a slow ramp and
+* let flow rise early.
+XQM mirror rb vss vss npn13G2 Nx=1 selft=0
+XPM mirror mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XPF flow mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XNFC flow g1c nnf vss sg13_lv_nmos w=1.3u l=1u ng=1
+XNF nnf g1 vss vss sg13_lv_nmos w=1.3u l=4u ng=1
+* XNL, always off, holds flow low against the leakage of XPF while the core is off.
 XNL flow vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XFLOWOFF flow enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* bias_ok = en and not s and flow
+* core_on: the PTAT mirror conducts
+* With en tied high on a supply ramp, s starts low and cannot clear the latch. core_on stays low
+* until the mirror conducts, so the latch cannot keep a state it took before then. XCS is 1/16 of
+* XP3 and XCL only leaks.
+XCS core_on g3 vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+XCL core_on vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCOFF core_on enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* q1 = en and not s
 XOKP1 q1 s okp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOKP2 okp enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOKN1 q1 s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XOKN2 q1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XOKIP q2 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XOKFP q2 flow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XOKIN q2 q1 okn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XOKFN okn flow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* latch: held = q1 and (flow or (held and core_on)), q2 = not held
+* flow only sets it. It falls with the replica when the phase-1 attach pulls vb, and the unit row's
+* reference may be gated while the core runs, so only en low, s high (the core's current lost)
+* or core_on low clears it.
+XLN1 q2 q1 nl vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN2 nl flow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN3 nl held nh vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLN4 nh core_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLP1 q2 q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XLP2 q2 flow pf vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XLP3 pf held vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XLP4 pf core_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XHN held q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XHP held q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* output, apart from the latch's own feedback
 XOKOP bias_ok q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOKON bias_ok q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
