@@ -47,7 +47,7 @@ vref_seq runs from a 100 MHz clock on dvdd. Every output leaves a flop.
 |---|---|---|
 | clk, rst_n | in | 100 MHz clock, asynchronous reset |
 | enable, fast_mode, trim[3:0] | in | from the pins of vref_top |
-| bias_ok | in | the core's current flows, synchronised in two flops |
+| bias_ok | in | the centre unit carries its current, held until en falls or the core's current is lost; synchronised in two flops |
 | en, fast, trim_q[3:0] | out | for vref_core, registered at frame starts |
 | p1, p2 | out | the two phases, with two dead clocks between them |
 | p1e | out | falls one clock before p1 (bottom-plate sampling) |
@@ -97,7 +97,7 @@ doc/verification.md gives each bench's figures and run time, and how the benches
 | top_restart | restarts after valid, and the held OTA input starting at either rail |
 | top_noise | output noise from .noise and the kT/C terms (an estimate) |
 | trim_model | the model's block decks and the model |
-| core_start | supply ramps through the bias core and unit row |
+| core_start | supply ramps of 1 and 100 µs through vref_core itself, and the margin of bias_ok's qualification |
 | ota_loop | the OTA's loop gain in each feedback configuration |
 | unit_row | VBE8, ΔVBE and the unit current error, run by hand |
 | seq_sim | the sequencer's testbench in Icarus |
