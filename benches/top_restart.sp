@@ -2,7 +2,8 @@ vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at t
 .include $ROOT/benches/include/stimulus.spice
 
 * enable off from 3.5 to 3.55 us and from 7 to 8 us; restarts=0 moves both past the run
-.param restarts=1
+* The trim search runs 4.3 us from the same enable, so the windows are set only for the run itself.
+.param restarts=0
 .param off1_start={3.5u + (1 - restarts)*1m} off1_width=50n
 .param off2_start={7u + (1 - restarts)*1m} off2_width=1u
 
@@ -25,6 +26,7 @@ source $ROOT/benches/include/trim_search.ngs
 
 * the run itself, at the corner's temperature
 alterparam code=$code
+alterparam restarts=1
 reset
 option temp=$corner_temp
 tran 1n 12u 0 2n
@@ -33,7 +35,8 @@ wrdata top_restart.txt v(dvdd) v(enable) v(valid) v(xtop.p1) v(xtop.p2) v(xtop.h
 * one start each with y at 0 V and at vdd, with no restart
 * Each start holds the three supplies at their settled level, the fourth number of each ramp, from
 * t = 0. With the supplies up and the core off, the operating point fails where gmin stepping ends,
-* so rshunt puts 1 TOhm on every node, which on CY is a time constant of 0.8 s.
+* so rshunt puts 100 GOhm on every node, which on CY is a time constant of 90 ms. At 1 TOhm the start
+* with y at 0 V still failed at tt.
 alterparam restarts=0
 reset
 foreach source vdd vdvdd vld
@@ -41,7 +44,7 @@ foreach source vdd vdvdd vld
   let settled = ramp[3]
   alter @{$source}[pwl] = [ 0 $&settled 1 $&settled ]
 end
-option rshunt=1e12
+option rshunt=1e11
 tran 1n 5u 0 2n
 wrdata top_restart_ylow.txt v(dvdd) v(vdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
 alterparam yhigh=1
@@ -51,7 +54,7 @@ foreach source vdd vdvdd vld
   let settled = ramp[3]
   alter @{$source}[pwl] = [ 0 $&settled 1 $&settled ]
 end
-option rshunt=1e12
+option rshunt=1e11
 tran 1n 5u 0 2n
 wrdata top_restart_yhigh.txt v(dvdd) v(vdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref) v(xtop.xcore.xbody.y)
 .endc

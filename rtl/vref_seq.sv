@@ -3,10 +3,11 @@
 // Sequencer of the vref switched-capacitor core. After enable rises it waits for a fresh
 // rising edge of the synchronised bias_ok, then runs frames of a phase-1 slot and a
 // phase-2 slot, each S clocks with the phase high for S-2 and two dead clocks at the end.
-// p1y samples vcm onto the OTA's held + input in the first half of phase 1 only, so the
-// + input is frozen well before p1e falls. hold copies out onto CH from the middle of phase 2
-// for the first three hold pulses after a start or a change, so that CH charges quickly, and
-// in the last quarter of phase 2 only after that, once the emitter node and out have settled.
+// p1y samples vcm onto the OTA's held + input from enable until the first frame, and then in
+// the first half of phase 1 only, so the + input is frozen well before p1e falls. hold copies
+// out onto CH from the middle of phase 2 for the first three hold pulses after a start or a
+// change, so that CH charges quickly, and in the last quarter of phase 2 only after that, once
+// the emitter node and out have settled.
 // The unit enables i8 and i1 switch only in those dead clocks, make before break, and
 // valid rises once four frames in a row have completed their hold pulse.
 module vref_seq (
@@ -155,7 +156,13 @@ module vref_seq (
     i1_next   = state_next != IDLE;
 
     case (state_next)
+      // CY may still sit anywhere from 0 V to vdd after a long enable-off. The vcm follower
+      // sinks only its bias current, so y is shared with vcm for the whole wait rather than
+      // a little at each p1y, which from vdd took four frames to settle.
+      ARMED: p1y_next = 1'b1;
+
       LEAD: begin
+        p1y_next = 1'b1;
         i8_next = 1'b1;
         i1_next = position_next == 0;
       end

@@ -116,6 +116,9 @@ module vref_seq_tb;
     exp_i8    = 1'b0;
     exp_i1    = model_mode != OFF;
 
+    // y follows vcm from enable until the first frame
+    exp_p1y   = model_mode == WAITING || (model_mode == RUNNING && !in_frame);
+
     if (model_mode == RUNNING) begin
       to_next = next_start - edge_count;
       exp_i8  = to_next <= 2;
@@ -252,7 +255,8 @@ module vref_seq_tb;
 
       // nesting of the phases
       if (p1e && !p1) fail("p1e high outside p1");
-      if (p1y && !p1e) fail("p1y high outside p1e");
+      if (p1y && !p1e && model_mode == RUNNING && in_frame) fail("p1y high outside p1e in a frame");
+      if (p1y && (p2 || hold)) fail("p1y high with p2 or hold");
       if (prev_p1e && !p1e && prev_p1y && !stopped) fail("p1y still high when p1e fell");
       if (!prev_p1 && p1 && !p1y) fail("p1y did not rise with p1");
       if (!prev_p1 && p1 && !p1e) fail("p1e did not rise with p1");
@@ -367,6 +371,7 @@ module vref_seq_tb;
     trim      = code;
     enable    = 1'b1;
     clocks(150);
+    if (!p1y) fail($sformatf("%s: p1y low while waiting for bias_ok", label));
     mark    = p1_rises;
     bias_ok = 1'b1;
     expect_valid(frames, mark, label);
