@@ -51,7 +51,7 @@ vref_seq runs from a 100 MHz clock on dvdd. Every output leaves a flop.
 | en, fast, trim_q[3:0] | out | for vref_core, registered at frame starts |
 | p1, p2 | out | the two phases, with two dead clocks between them |
 | p1e | out | falls one clock before p1 (bottom-plate sampling) |
-| p1y | out | first half of phase 1, when S7 samples vcm onto y |
+| p1y | out | first half of phase 1, and from enable to the first frame, when S7 samples vcm onto y |
 | hold | out | late in phase 2, copies the OTA output onto CH |
 | i8, i1 | out | gate enables of the eight outer units and of the centre one |
 | valid | out | four complete frames since enable, bias_ok or a change |

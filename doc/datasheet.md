@@ -14,7 +14,7 @@ CA is 11 units and CF is 19 units, so VREF at the best code sits at 0.600 V. CB 
 
 ![MIM unit array, bottom net of every unit](img/cap_array.png)
 
-The OTA is a two-stage Miller amplifier with a PMOS input pair, and it is auto-zeroed. In phase 1 it sits in unity feedback through S3, so its offset is stored on x together with the sampled VBE. S3 opens on p1e, which falls one clock before p1 (bottom-plate sampling). The OTA's + input is the held node y. S7 samples the common-mode voltage vcm onto CY (102 units, as many as hang on x) in the first half of phase 1 only, so y is frozen well before p1e falls. Whatever vcm does before that is present in both samples and cancels. In phase 2 CF closes the loop and out settles to the reference value.
+The OTA is a two-stage Miller amplifier with a PMOS input pair, and it is auto-zeroed. In phase 1 it sits in unity feedback through S3, so its offset is stored on x together with the sampled VBE. S3 opens on p1e, which falls one clock before p1 (bottom-plate sampling). The OTA's + input is the held node y. S7 samples the common-mode voltage vcm onto CY (102 units, as many as hang on x) in the first half of phase 1 only, so y is frozen well before p1e falls. It is also closed from enable until the first frame, so that y starts from vcm whatever CY kept through an enable-off. Whatever vcm does before that is present in both samples and cancels. In phase 2 CF closes the loop and out settles to the reference value.
 
 Late in phase 2 the hold pulse closes S6 and copies out onto CH, a 1 pF MIM capacitor on the vref pin. CH holds VREF until the next hold pulse, so the vref pin must drive gates only. A self-biased PTAT core (bias_core) biases the unit row and the OTA, makes vcm, and reports with bias_ok that its current flows.
 
