@@ -15,7 +15,7 @@ The times below are the wall time of one run at tt in the sign-off run that the 
 | top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
 | top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 84 s |
 | trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 23 s |
-| core_start | supply ramps of 1 and 100 µs, en low and en following the supply, bias core and unit row driven by phase_drivers | unit_current_ua, bias_ok_us | 25 s (both ramps) |
+| core_start | supply ramps of 1 and 100 µs through vref_core itself with its pins as the sequencer leaves them before the frames, en after the ramp and en following the supply, and a third core for the margin of bias_ok's qualification | unit_current_ua, bias_ok_us, ok_vdd_vs_unit90_pct, qualify_margin_pct | 25 s (both ramps) |
 | ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, on vref_core's own netlist opened at the OTA output, with the load | pm_deg, a0_db | 13 s |
 | unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand, no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
 | seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s |
