@@ -42,15 +42,15 @@ XLATE vdd 0 en_late vdd bias_ok start_case
 * a third core as the first, with a slow ramp of sink current added at flow from tsweep on
 * The probe pulls flow below ground once it has won, so it stays out of the first case.
 XMARGIN vdd 0 en_late vdd bias_ok_margin start_case
-IMARGIN xmargin.xcore.xbody.xbias.flow 0 pwl(0 0 {tsweep} 0 {tstop} {isweep})
+IMARGIN xmargin.xcore.xbody.xfront.xbias.flow 0 pwl(0 0 {tsweep} 0 {tstop} {isweep})
 
 * en tied high on the board, so the pins follow the supply through their 1 kOhm
 XRAMP vddr 0 vddr vddr bias_ok_ramp start_case
 
 .save v(xlate.en) v(bias_ok) v(bias_ok_ramp) v(vdd) v(vddr)
-+ @n.xlate.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids] @n.xramp.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids]
-+ v(xmargin.xcore.xbody.xbias.flow) @n.xmargin.xcore.xbody.xbias.xnf.nsg13_lv_nmos[ids]
-+ @n.xmargin.xcore.xbody.xbias.xpf.nsg13_lv_pmos[ids]
++ @n.xlate.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids] @n.xramp.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids]
++ v(xmargin.xcore.xbody.xfront.xbias.flow) @n.xmargin.xcore.xbody.xfront.xbias.xnf.nsg13_lv_nmos[ids]
++ @n.xmargin.xcore.xbody.xfront.xbias.xpf.nsg13_lv_pmos[ids]
 .tran 10n {tstop}
 
 * Measures run in the control block: ngspice drops .meas param lines after a run
@@ -64,13 +64,13 @@ let sample = time[last] - 20n
 * en after the ramp: unit current, and bias_ok after en
 meas tran t_en when v(xlate.en)=$&half rise=1
 meas tran t_ok when v(bias_ok)=$&half rise=1 from=$&t_en
-meas tran i_late find @n.xlate.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
+meas tran i_late find @n.xlate.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
 let unit_late = abs(i_late)*1e6
 let ok_late = (t_ok - t_en)*1e6
 
 * en with the ramp: unit current, and bias_ok from the start of the ramp
 meas tran t_ok_ramp when v(bias_ok_ramp)=$&half rise=1
-meas tran i_ramp find @n.xramp.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
+meas tran i_ramp find @n.xramp.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids] at=$&sample
 let unit_ramp = abs(i_ramp)*1e6
 let ok_ramp = t_ok_ramp*1e6
 
@@ -84,7 +84,7 @@ let over = v(bias_ok_ramp) - 0.5*v(vddr)
 let over[0] = -1
 let over[1] = -1
 meas tran t_ok_edge when over=0 rise=last
-let unit_now = abs(@n.xramp.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids])
+let unit_now = abs(@n.xramp.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids])
 let unit_90 = 0.9*unit_now[last]
 meas tran t_unit_90 when unit_now=$&unit_90 rise=last
 meas tran vdd_ok find v(vddr) at=t_ok_edge
@@ -96,9 +96,9 @@ let ok_supply = 100*vdd_ok/vdd_unit_90
 * threshold sink XNF are saturated, and the margin is how far XPF's current, the replica's
 * quarter as mirrored, exceeds XNF's, in % of XNF's. The probe's own current at that instant
 * would read several points high, since flow's capacitance takes part of it while flow falls.
-meas tran t_flip when v(xmargin.xcore.xbody.xbias.flow)=$&half fall=1 from=$&sweep_start
-meas tran i_threshold find @n.xmargin.xcore.xbody.xbias.xnf.nsg13_lv_nmos[ids] at=t_flip
-meas tran i_copy find @n.xmargin.xcore.xbody.xbias.xpf.nsg13_lv_pmos[ids] at=t_flip
+meas tran t_flip when v(xmargin.xcore.xbody.xfront.xbias.flow)=$&half fall=1 from=$&sweep_start
+meas tran i_threshold find @n.xmargin.xcore.xbody.xfront.xbias.xnf.nsg13_lv_nmos[ids] at=t_flip
+meas tran i_copy find @n.xmargin.xcore.xbody.xfront.xbias.xpf.nsg13_lv_pmos[ids] at=t_flip
 let margin = 100*(abs(i_copy) - abs(i_threshold))/abs(i_threshold)
 
 * the row's figure once for each case, and each case under its own name

@@ -12,11 +12,11 @@ BENCH = Path(__file__).resolve().parents[1] / "benches" / "core_start.sp"
 # the deck's probes, and the nets of the synthetic deck that stand in for them, named apart from
 # the deck's own vectors
 PROBES = {
-    "@n.xlate.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids]": "v(probe_unit_late)",
-    "@n.xramp.xcore.xbody.xrow.xu5.nsg13_lv_pmos[ids]": "v(probe_unit_ramp)",
-    "@n.xmargin.xcore.xbody.xbias.xnf.nsg13_lv_nmos[ids]": "v(probe_sink)",
-    "@n.xmargin.xcore.xbody.xbias.xpf.nsg13_lv_pmos[ids]": "v(probe_copy)",
-    "v(xmargin.xcore.xbody.xbias.flow)": "v(probe_flow)",
+    "@n.xlate.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids]": "v(probe_unit_late)",
+    "@n.xramp.xcore.xbody.xfront.xrow.xu5.nsg13_lv_pmos[ids]": "v(probe_unit_ramp)",
+    "@n.xmargin.xcore.xbody.xfront.xbias.xnf.nsg13_lv_nmos[ids]": "v(probe_sink)",
+    "@n.xmargin.xcore.xbody.xfront.xbias.xpf.nsg13_lv_pmos[ids]": "v(probe_copy)",
+    "v(xmargin.xcore.xbody.xfront.xbias.flow)": "v(probe_flow)",
     "v(xlate.en)": "v(probe_en_late)",
 }
 
