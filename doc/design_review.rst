@@ -516,8 +516,10 @@ tt,slow_cold,fast_hot` on that commit.
    * - R44
      - medium
      - CB0 might be re-centred to pass trim_code.
-     - CB0 stays as VREF and the trim range set it (56 units and a half unit). trim_code is met by the
-       model's accuracy alone.
+     - CB0's half unit was first drawn for trim_code (doc/notes/cap_array.md). It stays because it puts
+       the corners' zero-drift codes at 6.6 to 8.0, around the middle (7.5) of the trim range, where 57
+       whole units put them at 5.4 to 7.6. The miss on mismatch sample 1 is analysed and stands in
+       signoff/pending, and CB0 was not moved for it.
      - trim_code at c673e1e (run, met).
    * - R45
      - medium

@@ -31,7 +31,7 @@ KINDS = {
 }
 
 # rows judging the model
-AGAINST_MODEL = ("trim_code", "model_agreement", "trim_code_mismatch", "model_agreement_mismatch")
+AGAINST_MODEL = ("trim_code", "model_agreement", "trim_code_mismatch", "model_agreement_mismatch", "model_drift")
 
 # footer words for each source
 SOURCE_NOTES = {

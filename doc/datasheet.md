@@ -10,11 +10,11 @@ Capacitor ratios weight VBE and ΔVBE. In phase 1 CA and CB both sit on the emit
 
 CF·vout = CA·VBE8 + CB·ΔVBE
 
-CA is 11 units and CF is 19 units, so VREF at the best code sits at 0.600 V. CB is CB0 (57 units) plus a 4-bit binary trim of 1, 2, 4 and 8 units, so the trim code sets CB between 57 and 72 units. All of them are the same 2.3 µm square MIM units in one common-centroid array with a ring of dummies, shown below with the bottom net of every unit.
+CA:CF sets VREF near 0.600 V at the best code. CB is a fixed part CB0 plus a 4-bit binary trim of 1, 2, 4 and 8 units, and CB0 is sized so that the best codes of the corners sit near the middle of the trim range. The unit counts are those of spice/cap_array.spice (doc/notes/cap_array.md gives the reasons). All of them are the same MIM units, with one half unit in CB0 and its mirror in CY, in one common-centroid array with a ring of dummies, shown below with the bottom net of every unit.
 
 ![MIM unit array, bottom net of every unit](img/cap_array.png)
 
-The OTA is a two-stage Miller amplifier with a PMOS input pair, and it is auto-zeroed. In phase 1 it sits in unity feedback through S3, so its offset is stored on x together with the sampled VBE. S3 opens on p1e, which falls one clock before p1 (bottom-plate sampling). The OTA's + input is the held node y. S7 samples the common-mode voltage vcm onto CY (102 units, as many as hang on x) in the first half of phase 1 only, so y is frozen well before p1e falls. It is also closed from enable until the first frame, so that y starts from vcm whatever CY kept through an enable-off. Whatever vcm does before that is present in both samples and cancels. In phase 2 CF closes the loop and out settles to the reference value.
+The OTA is a two-stage Miller amplifier with a PMOS input pair, and it is auto-zeroed. In phase 1 it sits in unity feedback through S3, so its offset is stored on x together with the sampled VBE. S3 opens on p1e, which falls one clock before p1 (bottom-plate sampling). The OTA's + input is the held node y. S7 samples the common-mode voltage vcm onto CY (as many units as hang on x) in the first half of phase 1 only, so y is frozen well before p1e falls. It is also closed from enable until the first frame, so that y starts from vcm whatever CY kept through an enable-off. Whatever vcm does before that is present in both samples and cancels. In phase 2 CF closes the loop and out settles to the reference value.
 
 Late in phase 2 the hold pulse closes S6 and copies out onto CH, a 1 pF MIM capacitor on the vref pin. CH holds VREF until the next hold pulse, so the vref pin must drive gates only. A self-biased PTAT core (bias_core) biases the unit row and the OTA, makes vcm, and reports with bias_ok that its current flows.
 

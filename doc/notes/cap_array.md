@@ -10,7 +10,7 @@ The MIM array is drawn by layout/cap_array.py (`make layout`), which writes buil
 |---|---|---|---|
 | CA | ca | 11 | CA/CF = 11/19 = 0.579 takes the effective V0 of the extracted array (1.038 V) to 0.601 V |
 | CF | cf | 19 | |
-| CB0 | vbe | 56.5 | 56 units and a half unit, so that zero drift falls near a whole code at every corner (below) |
+| CB0 | vbe | 56.5 | 56 units and a half unit, which puts the corners' zero-drift codes (6.6 to 8.0) around the middle of the trim range (below) |
 | trim | tp0 to tp3 | 1, 2, 4, 8 | |
 | CY | y | 101.5 | as many as hang on x at every code, with its own half unit |
 
