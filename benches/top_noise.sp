@@ -49,6 +49,10 @@ XRT3 t3_src trim3 0 rppd w=0.5u l=4u
 XCORE vdd 0 en fast trim0 trim1 trim2 trim3 p1 p1e p1y p2 hold i8 i1 bias_ok vref vref_core
 XLOAD vld 0 vref vref_load
 
+* The model's core bench drives vref_core through the kit's buffer cell, so one idle buffer here
+* puts that cell into this run's netlist, which the deck's model entry shares.
+XBUFFER buffer_out 0 vld 0 sg13g2_buf_1
+
 * a second array, apart from the core, for the capacitance from x to every other net
 * The extraction's wiring is counted with the units, so the probe below sees all of it.
 VMX mx 0 dc 0 ac 1

@@ -9,7 +9,7 @@ The times below are the wall time of one run at tt in the sign-off run that the 
 | Bench | What it does | Figures | Time, one tt run |
 |---|---|---|---|
 | top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
-| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 4.6 µs each (again for longer after a late start), judged on the frames after valid | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv, model_drift_error_mv | 616 s |
+| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5 µs each (again for longer after a late start), judged on the frames after valid | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv, model_drift_error_mv | 616 s |
 | top_modes | fast mode from enable to two frames past valid (4.6 µs), then slow mode from enable (71 µs each) at 0, 27 and 85 °C and at 1.08 and 1.32 V, judged past the first short slow-mode hold pulse | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv, slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
 | top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 177 s |
 | top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
