@@ -474,8 +474,14 @@ tt,slow_cold,fast_hot` on that commit.
      - medium
      - The bias_ok replica hung on g3, so bias_ok rose at 96.9 % of the supply at which the centre unit
        reaches half its current, and the row's 95 % let it pass.
-     - See the bias_ok row below.
-     - core_start, bias_ok_with_current (see below).
+     - A copy of the unit PMOS on vb, 0.18 to 0.28 V above the unit's drain through an rppd resistor and an
+       npn, qualifies the rise against a threshold of 0.18 of the core current (doc/notes/bias_core.md).
+       bias_ok_with_current judges the supply at which the centre unit reaches 90 % of its current, at
+       least 100 %, and bias_ok_margin the qualification's margin at slow_cold and on four samples.
+     - core_start at the three corners on db60c2c (run): 100 to 110.5 %, margin 40.4 to 47.3 %, 35.2 to
+       87.6 % on the samples, every crossing met. On the 1 µs ramp at fast_hot bias_ok still rises 55 ns
+       before the 90 % point in time, because both fall after the supply has settled; that stands in
+       signoff/pending.
    * - R39
      - high
      - The start with y at vdd converged at slow_cold only through the transient fallback, with y at
@@ -483,14 +489,19 @@ tt,slow_cold,fast_hot` on that commit.
      - The y starts set the supplies at their settled level from t = 0 with a 1 TΩ shunt, and the
        measurement refuses a run whose log shows the fallback or whose y leaves 0 V or vdd by 10 mV before
        enable.
-     - tests/test_vref_measure.py with the cases under tests/cases/top_restart (run, passes). top_restart at
-       the three corners converges without the fallback (run); see the y-start row below for its result.
+     - tests/test_vref_measure.py with the cases under tests/cases/top_restart (run, passes). Once really
+       simulated, the start from vdd missed ystart_vref_at_valid at slow_cold (3.69 mV): CY dumped its
+       charge onto vcm at the first p1y and the follower sank it slowly. The sequencer now keeps S7 closed
+       from enable to the first frame, so y settles onto vcm first. top_restart on 35b099b (run): 0.44,
+       0.59 and 0.76 mV at slow_cold, tt and fast_hot, with no fallback.
    * - R40
      - high
      - Block benches copied a sample's header and drew a third set of devices.
      - The block benches run on the corner's libraries with the mismatch sections taken out. On a sample the
        run's own VBE and MIM units feed the model, and model_error_mv says which model it judges.
-     - tests/test_blocks.py (run, passes). model_agreement_mismatch on the four samples (see below).
+     - tests/test_blocks.py (run, passes). model_agreement_mismatch on the four samples at tt on e9bcd37
+       (run): 0.001 to 0.123 mV. trim_code_mismatch misses on sample 1 (−0.071 mV), which lies 0.04 of a
+       step from the half step, and stands in signoff/pending.
    * - R41
      - high
      - With the core bench as vref_core, a model with no run VBE would take its VBE from the whole
@@ -501,9 +512,11 @@ tt,slow_cold,fast_hot` on that commit.
    * - R42
      - high
      - A bias_ok made from a vb replica would fall at each phase-1 start and in hold.
-     - See the bias_ok row below. A project row counts the falls of bias_ok from valid to the end of
-       top_run.
-     - bias_ok_holds (see below).
+     - The replica qualifies the rise only. A latch set by en, the start-up sensor and the replica holds
+       bias_ok until en falls or a sense of the core current drops. A project row counts the falls of
+       bias_ok from valid to the end of top_run.
+     - bias_ok_holds at tt (run on abeee4f: 0 falls). In top_run at slow_cold on db60c2c bias_ok rose once,
+       344 ns after enable, and never fell while the replica's node dipped at each phase-1 start (run).
    * - R43
      - medium
      - A drift error of 0.1 mV still fails trim_code near the half step, and reltol = 1e-4 allows 60 to

@@ -15,6 +15,9 @@ The specification's ranges cross at corners that CI does not run: slow or fast t
 
 ## Results
 
+The crossings were not rerun on the head. A rerun of `make crossings` after the trim search was read by time was started on de9ca80 and stopped unfinished, because its whole-circuit decks met the same fault in the late-start message (benches/include/start_run.ngs) that voided that commit's sign-off run. The figures below are therefore those of fc061c7, before the repairs of the model, bias_ok and the held input's start. At that commit the model's drift error was 0.15 to 0.22 mV, so the misses of trim_code below are expected to move. core_start at all eight crossings was run on the new bias_ok (db60c2c, schematic): both ramps met, the least supply figure 103.3 % (ss_cold_high, 100 µs ramp) and margins of 40 to 47 % (doc/notes/bias_core.md).
+
+
 The latest run is `signoff sim crossings/vref_crossings.toml top_tc ota_loop core_start --corner ... -j 3` on commit fc061c7, after the array was re-centred with its half unit, the OTA's second stage was made to scale with the mode and bias_ok gained its replica (schematic blocks, extracted array). core_start ran with its 1 µs ramp only. top_run and top_modes were not run at the crossings on this commit. pm_deg is the least and greatest over the three loops and both modes.
 
 | Bench | Corner | Figures |
