@@ -1,10 +1,10 @@
 vref top_line: VREF at analog supplies of 1.08, 1.2 and 1.32 V in one run, fast mode, at the trim code found in this run
 .include $ROOT/benches/include/stimulus.spice
 
-* vdd steps up at 5 and 8 us, in 100 ns; dvdd and the load stay at the corner's supply
+* vdd steps up at 6 and 9.5 us, in 100 ns; dvdd and the load stay at the corner's supply
 * The trim search holds all three levels at the corner's supply, so the code is the one the
 * other decks find. The run then sets them to the ends and the middle of the range.
-.param tstep1=5u tstep2=8u
+.param tstep1=6u tstep2=9.5u
 
 .control
 set wr_singlescale
@@ -23,7 +23,7 @@ alterparam supply2=1.2
 alterparam supply3=1.32
 reset
 option temp=$corner_temp
-tran 1n 11.5u 0 2n
+tran 1n 13u 0 2n
 wrdata top_line.txt v(dvdd) v(vdd) v(enable) v(valid) v(xtop.p1) v(xtop.hold) v(vref)
 .endc
 .end

@@ -461,7 +461,9 @@ tt,slow_cold,fast_hot` on that commit.
      - The core bench is vref_core itself, driven through the kit buffers and route loads of vref_top at the
        whole-circuit time step. VBE comes from the emitter-stage fixture at the sampling instants of steady
        frames. model/blocks.py rebuilds no part of the core, and unit_row.sp judges the same fixture.
-     - model_drift_error_mv at c673e1e: 0.074, 0.030 and 0.087 mV (run, met against 0.1 mV). The step terms
+     - model_drift_error_mv at c673e1e: 0.074, 0.030 and 0.087 mV (run, met against 0.1 mV). In the
+       fresh-clone run of abeee4f, after the bias_ok and y-start merges, 0.123, 0.082 and 0.117 mV (run,
+       missed, in signoff/pending). The step terms
        of the core bench against the whole circuit's records at fast_hot are in doc/notes/model.md.
    * - R37
      - medium
@@ -500,8 +502,9 @@ tt,slow_cold,fast_hot` on that commit.
      - The block benches run on the corner's libraries with the mismatch sections taken out. On a sample the
        run's own VBE and MIM units feed the model, and model_error_mv says which model it judges.
      - tests/test_blocks.py (run, passes). model_agreement_mismatch on the four samples at tt on e9bcd37
-       (run): 0.001 to 0.123 mV. trim_code_mismatch misses on sample 1 (−0.071 mV), which lies 0.04 of a
-       step from the half step, and stands in signoff/pending.
+       (run): 0.001 to 0.123 mV. trim_code_mismatch missed there on sample 1 (−0.071 mV, 0.04 of a step
+       from the half step). In the fresh-clone run of abeee4f the samples drew differently and
+       trim_code_mismatch was met on all four (0.29 to 0.68 mV, run).
    * - R41
      - high
      - With the core bench as vref_core, a model with no run VBE would take its VBE from the whole

@@ -21,9 +21,9 @@ One diode-connected npn13G2 is fed 8 µA in phase 1 and 1 µA in phase 2 by nine
 
 ## Results
 
-doc/datasheet.md holds the results table, with the curves of the same sign-off run (commit e95823b, verdict SIGNOFF OPEN, because the ripple row is missed and stands in signoff/pending). In that run the capacitor array is drawn and extracted, and every other block is schematic with estimated wire loads. The same run gave SIGNOFF PASS for signoff/cap_array.toml and caught all three planted faults of signoff/vref.toml.
+doc/datasheet.md holds the one results table, with the curves of the same sign-off run (commit e95823b, verdict SIGNOFF OPEN, because the ripple row is missed and stands in signoff/pending). In that run the capacitor array is drawn and extracted, and every other block is schematic with estimated wire loads. The same run gave SIGNOFF PASS for signoff/cap_array.toml and caught all three planted faults of signoff/vref.toml. The table has not been regenerated since.
 
-<!-- HEADLINE FIGURES go here, from the datasheet's table and with the run that it names. -->
+The later fresh-clone run of abeee4f, with the trim search read by time, the model's new block benches, the latched bias_ok and the held input's new start, gave trim_code margins of 0.61, 0.32 and 0.71 mV at tt, slow_cold and fast_hot, model_error_mv of 0.11 to 0.26 mV, and enable to valid in 2.70 to 2.87 µs (extracted array). trim_code_mismatch was met on all four samples (0.29 to 0.68 mV). The run ended SIGNOFF FAIL on two rows. line_sensitivity at fast_hot was refused as not settled (24 µV between its first and last frame), and top_line now runs its supply steps later (doc/notes/whole_circuit_decks.md). The project's model_drift row read 0.117 to 0.123 mV against 0.1 mV and stands in signoff/pending.
 
 ## Pins
 

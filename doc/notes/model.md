@@ -46,7 +46,7 @@ Every cap_cmim unit carries its own mismatch draw, and a block deck draws differ
 
 The row trim_code asks that the model's code drift less from 0 to 85 °C than both neighbours. One code step changes the drift by about 0.87 mV, so where the zero-drift point falls close to the half step between two codes, both drift by about 0.43 mV and the model must be right to a few tens of µV to pick the better one. With CA = 11 units and CB0 = 57 whole units the zero-drift point fell at 6.54, 5.42 and 7.55 at tt, slow_cold and fast_hot. The half unit in CB0 (doc/notes/cap_array.md) moved the corners to 7.04, 6.63 and 8.04 (c673e1e), and the drift error now picks the better code at all three.
 
-On a mismatch sample the point falls where the draw puts it. On the four fixed-seed samples at tt (`signoff sim signoff/vref.toml top_tc --corner tt --samples 4` on e9bcd37) it falls at 6.54, 7.18, 6.75 and 7.49, and the model's drift error is 0.029 to 0.069 mV. Sample 1 lies 0.04 of a step from the half step, where the two codes differ in drift by only 0.07 mV, and the model's code 6 drifts 0.071 mV more than code 7. Sample 4 lies 0.007 of a step from it and passes with 0.012 mV. Before the search read VBE by time, sample 1 read −0.072 mV.
+On a mismatch sample the point falls where the draw puts it. On the four fixed-seed samples at tt (`signoff sim signoff/vref.toml top_tc --corner tt --samples 4` on e9bcd37) it falls at 6.54, 7.18, 6.75 and 7.49, and the model's drift error is 0.029 to 0.069 mV. Sample 1 lies 0.04 of a step from the half step, where the two codes differ in drift by only 0.07 mV, and the model's code 6 drifts 0.071 mV more than code 7. Sample 4 lies 0.007 of a step from it and passes with 0.012 mV. Before the search read VBE by time, sample 1 read −0.072 mV. In the fresh-clone run of abeee4f, after the new bias_ok was merged, the four samples drew differently (zero drift at 5.12, 6.66, 6.27 and 6.78) and trim_code_mismatch was met on all of them (0.29 to 0.68 mV), with drift errors of 0.053 to 0.145 mV. The same run read 0.082 to 0.123 mV at the corners, above the 0.074 to 0.087 mV of c673e1e, which stands open as the project's model_drift row.
 
 ## Limits
 
