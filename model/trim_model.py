@@ -28,7 +28,7 @@ def main():
                                                     folder))
     figures = predict(reference, temperature)
     for name in ("best_code", "model_vref_v", "model_drift_mv", "model_box_tc_ppm", "model_gain_mv", "model_gain_error_mv", "model_s3_mv",
-                 "model_held_input_mv", "model_input_coupling_mv", "model_hold_mv", "model_ktc_noise_mv"):
+                 "model_held_input_mv", "model_input_coupling_mv", "model_hold_mv", "model_remainder_mv", "model_ktc_noise_mv"):
         print(f"{name} = {figures[name]:.6g}")
     for code, box in figures["box_tc_by_code"].items():
         print(f"model_box_tc_code{code}_ppm = {box:.4g}")

@@ -2,11 +2,12 @@
 
 The charge on x at p1e fall equals the charge at hold fall, which gives
 
-    CF·out = CA·VBE8 + CB·ΔVBE + Ctot·(x2 − x1) − q3
+    CF·out = CA·VBE8 + CB·ΔVBE + Ctot·(x2 − x1) − q3 + qr
 
-with x2 − x1 = (y − out)/A from the OTA's finite gain and q3 the charge that S3 leaves on x.
-vref then takes out plus the step that S6 leaves on CH. Every parameter comes from the block
-simulations of model/blocks.py at one corner: VBE from the emitter stage, the steps from vref_core.
+with x2 − x1 = (y − out)/A from the OTA's finite gain, q3 the charge that S3 leaves on x and qr
+what the core bench's output shows beyond x's readings. vref then takes out plus the step that S6
+leaves on CH. Every parameter comes from the block simulations of model/blocks.py at one corner:
+VBE from the emitter stage, the steps from vref_core.
 """
 
 import json
@@ -184,22 +185,31 @@ def finite_gain(ideal, y, a0_db, beta):
 def core_steps(parameters):
     """The switched-capacitor core's own errors at its bench temperatures, each in volts at vref.
 
-    From the charge on x: out = ideal + (x2 − x1s)/β, split into S3's step on x when p1e falls,
-    the held input's move between the samples, and the move of the OTA's input difference, which
-    holds the finite-gain term and the charge that the input pair's own capacitances carry. hold
-    is the step from out to what CH keeps, S6's injection and what a short hold pulse leaves.
+    The core's whole term is the bench's output less the ideal charge sum of the bench's own VBE
+    at its code. x's readings split it as out = ideal + (x2 − x1s)/β + remainder: S3's step on x
+    when p1e falls, the held input's move between the samples, the move of the OTA's input
+    difference (the finite-gain term and the input pair's own charge), and what they leave. hold is
+    the step from out to what CH keeps, S6's injection and what a short hold pulse leaves.
+
+    The remainder is kept because it is not small. At tt it is about −0.19 mV at 0 C and −0.09 mV
+    at 85 C, and it shrinks as phase 2 settles, so x's small-signal capacitance does not account
+    for all of the charge still moving at the sample.
     """
     capacitors = parameters["capacitance_f"]
     beta = capacitors["cf"] / (capacitors["total"] + capacitors["wire_x"])
+    ca, cb, cf, _ = plate_capacitances(capacitors, parameters["sc_code"])
     get = lambda name: np.asarray(parameters[name])
+    ideal = charge_sum(get("sc_vbe8_v"), get("sc_vbe1_v"), ca, cb, cf)
     difference_1 = get("sc_x1_v") - get("sc_y1_v")
     difference_2 = get("sc_x2_v") - get("sc_y2_v")
-    return {
+    steps = {
         "s3": -(get("sc_x1s_v") - get("sc_x1_v")) / beta,
         "held_input": (get("sc_y2_v") - get("sc_y1_v")) / beta,
         "input_difference": (difference_2 - difference_1) / beta,
         "hold": get("sc_vref_v") - get("sc_out_v"),
     }
+    steps["remainder"] = get("sc_out_v") - ideal - steps["s3"] - steps["held_input"] - steps["input_difference"]
+    return steps
 
 
 def ktc_noise_v(temperature_c, total, cf, ch):
@@ -233,6 +243,7 @@ class Reference:
 
     def __init__(self, parameters, measured=None, drawn=None, search_code=None):
         self.parameters = check_parameters(parameters)
+        steps = core_steps(self.parameters)
         if drawn is not None:
             if "mim_f" not in self.parameters:
                 raise ModelInputError("the parameters carry no MIM units to replace")
@@ -246,7 +257,6 @@ class Reference:
         self.y = smooth(sc_temperatures, self.parameters["sc_y2_v"])
         capacitors = self.parameters["capacitance_f"]
         self.beta = capacitors["cf"] / (capacitors["total"] + capacitors["wire_x"])
-        steps = core_steps(self.parameters)
         gain_at_bench = finite_gain(np.asarray(self.parameters["sc_out_v"]), np.asarray(self.parameters["sc_y2_v"]),
                                     self.a0_db(sc_temperatures), self.beta)
         self.steps = {
@@ -254,6 +264,7 @@ class Reference:
             "held_input": smooth(sc_temperatures, steps["held_input"]),
             "input_coupling": smooth(sc_temperatures, steps["input_difference"] - gain_at_bench),
             "hold": smooth(sc_temperatures, steps["hold"]),
+            "remainder": smooth(sc_temperatures, steps["remainder"]),
         }
         if measured is not None:
             if search_code not in CODES:
@@ -349,6 +360,7 @@ def predict(reference, corner_temperature_c, codes=CODES, low=0.0, high=85.0):
         "model_held_input_mv": terms["held_input"] * 1e3,
         "model_input_coupling_mv": terms["input_coupling"] * 1e3,
         "model_hold_mv": terms["hold"] * 1e3,
+        "model_remainder_mv": terms["remainder"] * 1e3,
         "model_ktc_noise_mv": reference.noise_v(high, code) * 1e3,
         "drift_by_code": drift,
         "box_tc_by_code": box,

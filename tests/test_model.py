@@ -15,7 +15,7 @@ EMITTER_TEMPERATURES = [0, 85]
 UNIT = 8e-15
 
 
-def ideal_parameters(eta=3.5):
+def ideal_parameters(eta=3.5, cb0_units=62):
     """A reference whose SC core is perfect: steps of zero and a very large gain."""
     kelvin = np.array(TEMPERATURES) + vm.ZERO_C
     vbe8 = vm.vbe_form(kelvin, 1.17, 0.80, eta)
@@ -23,8 +23,9 @@ def ideal_parameters(eta=3.5):
     flat = lambda value: [value] * len(SC_TEMPERATURES)
     at_bench = lambda values: list(np.interp(SC_TEMPERATURES, TEMPERATURES, values))
     at_ends = lambda values: list(np.interp(EMITTER_TEMPERATURES, TEMPERATURES, values))
-    capacitors = {"vbe": 62 * UNIT, "ca": 10 * UNIT, "cf": 21 * UNIT, "tp0": UNIT, "tp1": 2 * UNIT,
+    capacitors = {"vbe": cb0_units * UNIT, "ca": 10 * UNIT, "cf": 21 * UNIT, "tp0": UNIT, "tp1": 2 * UNIT,
                   "tp2": 4 * UNIT, "tp3": 8 * UNIT, "total": 110 * UNIT, "vref": 1.5e-12, "wire_x": 0.0}
+    out = list(vm.charge_sum(np.array(at_bench(vbe8)), np.array(at_bench(vbe8 - dvbe)), 10 * UNIT, (cb0_units + 8) * UNIT, 21 * UNIT))
     return {
         "temperatures_c": TEMPERATURES,
         "vbe8_v": list(vbe8),
@@ -35,7 +36,7 @@ def ideal_parameters(eta=3.5):
         "sc_temperatures_c": SC_TEMPERATURES,
         "sc_dy_s7_v": flat(0.0), "sc_y1_v": flat(0.4), "sc_x1_v": flat(0.4), "sc_x1s_v": flat(0.4),
         "sc_y2_v": flat(0.4), "sc_x2_v": flat(0.4), "sc_vbe8_v": at_bench(vbe8), "sc_vbe1_v": at_bench(vbe8 - dvbe),
-        "sc_out_v": flat(0.6), "sc_vref_v": flat(0.6),
+        "sc_out_v": out, "sc_vref_v": out,
         "emitter_codes": [0, 15], "emitter_temperatures_c": EMITTER_TEMPERATURES,
         "clock_vbe8_v": [at_ends(vbe8)] * 2, "clock_vbe1_v": [at_ends(vbe8 - dvbe)] * 2,
         "capacitance_f": capacitors,
@@ -98,12 +99,23 @@ def test_core_steps_known_answer():
     parameters["sc_x1s_v"] = [0.4 + 50e-6] * 3
     parameters["sc_y2_v"] = [0.4 - 20e-6] * 3
     parameters["sc_x2_v"] = [0.4 - 20e-6 + 10e-6] * 3
-    parameters["sc_vref_v"] = [0.6 + 0.4e-3] * 3
+    parameters["sc_vref_v"] = [value + 0.4e-3 for value in parameters["sc_out_v"]]
     steps = vm.core_steps(vm.check_parameters(parameters))
     assert steps["s3"][0] == pytest.approx(-50e-6 / beta)
     assert steps["held_input"][0] == pytest.approx(-20e-6 / beta)
     assert steps["input_difference"][0] == pytest.approx(10e-6 / beta)
     assert steps["hold"][0] == pytest.approx(0.4e-3)
+    # the output did not move, so the remainder takes back what x's readings claim
+    assert steps["remainder"][0] == pytest.approx(60e-6 / beta)
+
+
+def test_the_remainder_is_what_x_leaves_of_the_bench_output():
+    parameters = ideal_parameters()
+    parameters["sc_out_v"] = [value - 0.15e-3 for value in parameters["sc_out_v"]]
+    parameters["sc_vref_v"] = list(parameters["sc_out_v"])
+    steps = vm.core_steps(vm.check_parameters(parameters))
+    assert steps["remainder"] == pytest.approx([-0.15e-3] * 3, abs=1e-12)
+    assert steps["s3"] == pytest.approx([0.0] * 3, abs=1e-12)
 
 
 def test_the_steps_add_up_to_the_charge_on_x():
@@ -144,8 +156,7 @@ def test_best_code_needs_codes():
 
 @pytest.mark.parametrize("shift_units", [-3, 2])
 def test_predict_finds_the_drift_zero_code(shift_units):
-    parameters = ideal_parameters(eta=0.0)
-    parameters["capacitance_f"]["vbe"] += shift_units * UNIT
+    parameters = ideal_parameters(eta=0.0, cb0_units=62 + shift_units)
     reference = vm.Reference(parameters)
     expected = round(drift_zero_code(ideal_parameters(eta=0.0)) - shift_units)
     figures = vm.predict(reference, 27.0)
@@ -252,15 +263,38 @@ def test_gain_term_known_answer():
     beta = 21 / 110
     assert terms["gain"] == pytest.approx((0.4 - terms["ideal"]) / (beta * 1000), rel=1e-6)
     # the bench saw no input move, so the coupling term carries the rest
-    assert terms["input_coupling"] == pytest.approx(-(0.4 - 0.6) / (beta * 1000), rel=1e-6)
+    bench_out = float(vm.smooth(SC_TEMPERATURES, parameters["sc_out_v"])(27))
+    assert terms["input_coupling"] == pytest.approx(-(0.4 - bench_out) / (beta * 1000), rel=1e-3)
 
 
-def test_an_input_move_on_the_bench_lowers_vref():
+def test_a_lower_bench_output_lowers_vref_at_every_code():
     parameters = ideal_parameters()
-    before = vm.Reference(parameters).vref(27, 8)
+    before = vm.Reference(copy.deepcopy(parameters))
+    parameters["sc_out_v"] = [value - 0.2e-3 for value in parameters["sc_out_v"]]
+    parameters["sc_vref_v"] = list(parameters["sc_out_v"])
+    after = vm.Reference(parameters)
+    for code in (0, 8, 15):
+        assert after.vref(27, code) - before.vref(27, code) == pytest.approx(-0.2e-3, rel=1e-6)
+
+
+def test_an_input_move_on_the_bench_only_splits_the_core_term():
+    parameters = ideal_parameters()
+    before = vm.Reference(copy.deepcopy(parameters))
     parameters["sc_x2_v"] = [0.4 - 0.2e-3] * 3
-    after = vm.Reference(parameters).vref(27, 8)
-    assert after - before == pytest.approx(-0.2e-3 * 110 / 21, rel=1e-6)
+    after = vm.Reference(parameters)
+    assert after.vref(27, 8) == pytest.approx(before.vref(27, 8), abs=1e-12)
+    assert after.terms(27, 8)["input_coupling"] - before.terms(27, 8)["input_coupling"] == pytest.approx(
+        -0.2e-3 * 110 / 21, rel=1e-6)
+
+
+def test_the_model_gives_the_core_bench_output_at_its_code():
+    parameters = ideal_parameters()
+    parameters["sc_x1s_v"] = [0.4 + 30e-6, 0.4 + 25e-6, 0.4 + 20e-6]
+    parameters["sc_out_v"] = [value - shift for value, shift in zip(parameters["sc_out_v"], (0.3e-3, 0.2e-3, 0.1e-3))]
+    parameters["sc_vref_v"] = [value + 0.5e-3 for value in parameters["sc_out_v"]]
+    reference = vm.Reference(parameters)
+    for temperature, expected in zip(SC_TEMPERATURES, parameters["sc_vref_v"]):
+        assert reference.vref(temperature, 8) == pytest.approx(expected, abs=1e-9)
 
 
 # parameter files
