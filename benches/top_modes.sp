@@ -1,4 +1,4 @@
-vref top_modes: fast mode, then slow mode at 0, 27 and 85 C and at 1.08 and 1.32 V, each from enable, at the trim code found in this run
+vref top_modes: fast mode, then slow mode at 0, 27 and 85 C and at 1.08 and 1.32 V, each from enable, at the model's trim code
 .include $ROOT/benches/include/stimulus.spice
 
 * slow legs end two frames after the first steady frame, which starts near 40 us from enable
@@ -10,11 +10,11 @@ vref top_modes: fast mode, then slow mode at 0, 27 and 85 C and at 1.08 and 1.32
 set wr_singlescale
 set wr_vecnames
 
-* trim code from this run's own emitter stage, in fast mode
+* the model's trim code, from this run's block decks
 set code_low = 0
 set code_high = 15
 set root = "$ROOT"
-source $ROOT/benches/include/trim_search.ngs
+source $ROOT/benches/include/model_code.ngs
 
 * fast mode at the corner's temperature, two frames past valid
 alterparam code=$code

@@ -1,8 +1,7 @@
-vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at the trim code found in this run
+vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at the model's trim code
 .include $ROOT/benches/include/stimulus.spice
 
 * enable off from 3.5 to 3.55 us and from 7 to 8 us; restarts=0 moves both past the run
-* The trim search runs 4.3 us from the same enable, so the windows are set only for the run itself.
 .param restarts=0
 .param off1_start={3.5u + (1 - restarts)*1m} off1_width=50n
 .param off2_start={7u + (1 - restarts)*1m} off2_width=1u
@@ -18,11 +17,11 @@ vref top_restart: enable off for 50 ns and for 1 us after valid, fast mode, at t
 set wr_singlescale
 set wr_vecnames
 
-* trim code from this run's own emitter stage
+* the model's trim code, from this run's block decks
 set code_low = 0
 set code_high = 15
 set root = "$ROOT"
-source $ROOT/benches/include/trim_search.ngs
+source $ROOT/benches/include/model_code.ngs
 
 * the run itself, at the corner's temperature
 alterparam code=$code

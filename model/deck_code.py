@@ -2,11 +2,11 @@
 
     deck_code.py LOW HIGH [TEMP:RECORD TEMP:RECORD ...]
 
-Each record is a trim-search transient that the deck wrote at one temperature. The blocks run on
-the corner's libraries in the deck's folder, and the array's MIM units come from array_units.txt,
-which the deck wrote from its own draw. A deck with no whole circuit (top_noise) gives no records
-and takes the code of the blocks' own model. This writes model_code.ngs, which the deck sources,
-and model_prediction.json for its post script.
+With no records the blocks run on the corner's libraries in the deck's folder and the deck takes
+the code of the blocks' own model. Each record is a trim-search transient that the deck then wrote
+at one temperature, and the model is moved onto its VBE and onto the array's MIM units in
+array_units.txt, which the deck wrote from its own draw, on the parameters that the blocks gave.
+This writes model_code.ngs, which the deck sources, and model_prediction.json for its post script.
 """
 
 import json
@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import array_capacitors, blocks, records, seq_timing  # noqa: E402
-from model.vref_model import ModelInputError, Reference, predict  # noqa: E402
+from model.vref_model import ModelInputError, Reference, load_parameters, predict  # noqa: E402
 
 # least fall of VBE8 from the coldest record to the hottest, to tell that the temperatures took
 LEAST_FALL_V = 0.05
@@ -72,14 +72,32 @@ def write_code(folder, code, vref):
 
 
 def blocks_code(low, high, folder):
-    """The code of the blocks' own model, for a deck that has no search records."""
+    """The code of the blocks' own model, before any search record."""
     alone = Reference(blocks.parameters_for_run(folder / "run.sp", folder / "cells.spice", folder, mismatch=False))
     temperature = corner_temperature(folder / "run.sp")
     figures = predict(alone, temperature, codes=range(low, high + 1))
-    write_code(folder, figures["best_code"], figures["model_vref_v"])
-    print(f"model: code {figures['best_code']} from the blocks alone, vref {figures['model_vref_v']:.6f} V "
-          f"at {temperature:g} C")
+    code = figures["best_code"]
+    prediction = {
+        "code": code,
+        "blocks_code": code,
+        "corner_temp_c": temperature,
+        "sample": blocks.is_sample(folder / "run.sp"),
+        "model_vref_v": figures["model_vref_v"],
+        "blocks_vref_v": figures["model_vref_v"],
+        "blocks_drift_mv": by_code(alone, (code - 1, code, code + 1)),
+    }
+    (folder / "model_prediction.json").write_text(json.dumps(prediction, indent=1) + "\n")
+    write_code(folder, code, figures["model_vref_v"])
+    print(f"model: code {code} from the blocks alone, vref {figures['model_vref_v']:.6f} V at {temperature:g} C")
     return 0
+
+
+def block_parameters(folder):
+    """What the blocks gave earlier in this run; a search is never fed blocks that did not run."""
+    path = folder / "model_parameters.json"
+    if not path.exists():
+        raise ModelInputError(f"{path} is missing: the deck must take the blocks' code before its search")
+    return load_parameters(path)
 
 
 def main(argv):
@@ -93,7 +111,7 @@ def main(argv):
     measured, search_code = measured_points(search_records(argv[2:]), timing)
     units = array_capacitors.array_units((folder / "cells.spice").read_text())
     drawn = array_capacitors.group_sums(units, array_capacitors.read_values(folder / "array_units.txt", units))
-    parameters = blocks.parameters_for_run(folder / "run.sp", folder / "cells.spice", folder, mismatch=False)
+    parameters = block_parameters(folder)
 
     # the run's model chooses; the blocks' own model is judged at the corners
     run = Reference(parameters, measured, drawn, search_code)
@@ -104,6 +122,7 @@ def main(argv):
     neighbours = (code - 1, code, code + 1)
     prediction = {
         "code": code,
+        "blocks_code": predict(alone, temperature, codes=range(low, high + 1))["best_code"],
         "corner_temp_c": temperature,
         "sample": blocks.is_sample(folder / "run.sp"),
         "model_vref_v": figures["model_vref_v"],

@@ -215,8 +215,10 @@ def measure_top_run(folder):
     final = time_average(time, vref, *window)
     at_valid = float(np.interp(valid_time, time, vref))
     bias_ok = column(waves, "v(xtop.bias_ok)")
+    predicted = blocks_prediction(folder, trim_code(waves, valid_time))
     return {
         "vref_mean_v": final,
+        "model_error_mv": abs(predicted - final) * 1e3,
         "bias_ok_falls": len(crossings(time[time >= valid_time], bias_ok[time >= valid_time], half, rising=False)),
         "valid_time_us": (valid_time - enable_time) * 1e6,
         "valid_error_mv": abs(at_valid - final) * 1e3,
@@ -290,6 +292,8 @@ def measure_top_tc(folder):
         "model_error_mv": model_error_mv(prediction, {t: means[(t, 0)] for t in TC_TEMPERATURES}),
         "model_drift_error_mv": abs(prediction["model_drift_mv"][code] - drift[code] * 1e3),
         "blocks_drift_error_mv": abs(prediction["blocks_drift_mv"][code] - drift[code] * 1e3),
+        "blocks_code": prediction["blocks_code"],
+        "code_offset": abs(code - prediction["blocks_code"]),
         "zero_drift_code": zero,
         "half_step_distance": half_step_distance(zero),
     }
@@ -308,6 +312,7 @@ def model_prediction(folder, code):
             "sample": raw["sample"],
             "model_vref_v": float(raw["model_vref_v"]),
             "blocks_vref_v": float(raw["blocks_vref_v"]),
+            "blocks_code": int(raw["blocks_code"]),
         }
         for name in ("model_drift_mv", "blocks_drift_mv"):
             prediction[name] = {int(each): float(value) for each, value in raw[name].items()}
@@ -321,6 +326,20 @@ def model_prediction(folder, code):
         if code not in prediction[name]:
             raise MeasureError(f"{path}: no {name} at code {code}")
     return prediction
+
+
+def blocks_prediction(folder, code):
+    """The blocks' model's VREF at the corner's temperature, for a deck that ran the blocks' code."""
+    path = os.path.join(folder, "model_prediction.json")
+    try:
+        with open(path) as handle:
+            raw = json.load(handle)
+        chosen, predicted = int(raw["blocks_code"]), float(raw["blocks_vref_v"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise MeasureError(f"no usable model prediction in {path}: {error}") from error
+    if chosen != code:
+        raise MeasureError(f"the blocks' model chose code {chosen}, but the record runs code {code}")
+    return predicted
 
 
 def model_error_mv(prediction, means):

@@ -150,7 +150,7 @@ def write_top_line(folder, base):
     write_wave(os.path.join(folder, "top_line.txt"), columns)
 
 
-def write_top_run(folder, base):
+def write_top_run(folder, base, code):
     time = timeline(7.6e-6)
     columns = {"time": time, **frames(time)}
     columns["v(vref)"] = vref_at(base, 27) * (1 - np.exp(-np.clip(time - 1.4e-6, 0, None) / 0.5e-6))
@@ -159,7 +159,12 @@ def write_top_run(folder, base):
     columns["v(xtop.xcore.xbody.y)"] = np.full_like(time, 0.4)
     columns["v(xtop.bias_ok)"] = np.full_like(time, 1.2)
     columns["i(vdd)"] = np.full_like(time, -87e-6)
+    for bit in range(4):
+        columns[f"v(trim_in{bit})"] = np.full_like(time, 1.2 * ((code >> bit) & 1))
     write_wave(os.path.join(folder, "top_run.txt"), columns)
+    with open(os.path.join(folder, "model_prediction.json"), "w") as handle:
+        json.dump({"code": code, "blocks_code": code, "corner_temp_c": 27, "sample": False,
+                   "model_vref_v": vref_at(base, 27), "blocks_vref_v": vref_at(base, 27)}, handle)
 
 
 EXTRACTED_ARRAY = ".subckt cap_array x y vbe ca cf tp0 tp1 tp2 tp3 vss\nX0 x ca cap_cmim l=2.3u w=2.3u\nC1 x vss 1.2f\n.ends\n"
@@ -185,9 +190,12 @@ def make_run(root):
                 write(path, base, code)
                 with open(os.path.join(path, "model_prediction.json"), "w") as handle:
                     drift = {str(code + offset): float(offset) for offset in (-1, 0, 1)}
-                    json.dump({"code": code, "corner_temp_c": 27, "sample": False, "model_vref_v": vref_at(base, 27),
+                    json.dump({"code": code, "blocks_code": code, "corner_temp_c": 27, "sample": False,
+                               "model_vref_v": vref_at(base, 27),
                                "blocks_vref_v": vref_at(base, 27), "model_drift_mv": drift,
                                "blocks_drift_mv": drift}, handle)
+            elif bench == "top_run":
+                write(path, base, code)
             else:
                 write(path, base)
         tc = vm.measure_top_tc(os.path.join(folder, "spec", "top_tc", corner))

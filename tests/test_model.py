@@ -375,3 +375,11 @@ def test_deck_code_needs_a_temperature_line(tmp_path):
     deck.write_text("* run at tt\n.param vdd=1.2\n")
     with pytest.raises(vm.ModelInputError):
         deck_code.corner_temperature(deck)
+
+
+def test_deck_code_search_needs_the_blocks_of_the_same_run(tmp_path):
+    from model import deck_code
+    with pytest.raises(vm.ModelInputError):
+        deck_code.block_parameters(tmp_path)
+    (tmp_path / "model_parameters.json").write_text(json.dumps(ideal_parameters()))
+    assert deck_code.block_parameters(tmp_path)["sc_code"] == 8

@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -127,10 +128,11 @@ def test_frame_mean_uses_whole_frames_only():
 
 # top_run figures from a synthetic record
 
-def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0, bias_ok_drops=()):
+def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0, bias_ok_drops=(), code=7, model_vref=0.6):
     """Frames every 0.5 us from 1.6 us; VREF dips by the ripple during each hold pulse, y moves by y_step in phase 2.
 
-    bias_ok is high from 1 us and drops for 20 ns at each of bias_ok_drops.
+    bias_ok is high from 1 us and drops for 20 ns at each of bias_ok_drops. The blocks' model chose
+    code, which the pins carry, and expects model_vref.
     """
     time = np.linspace(0, 6e-6, 6001)
     dvdd = np.full_like(time, 1.2)
@@ -149,9 +151,14 @@ def synthetic_run(path, settle_error=0.0, ripple=0.0, y_step=0.0, bias_ok_drops=
     bias_ok = np.where(time > 1e-6, 1.2, 0.0)
     for drop in bias_ok_drops:
         bias_ok = np.where((time > drop) & (time < drop + 20e-9), 0.0, bias_ok)
+    pins = [np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(4)]
     write_wave(path, ["time", "v(dvdd)", "v(enable)", "v(valid)", "v(xtop.p1)", "v(xtop.p1e)", "v(xtop.hold)", "v(vref)",
-                      "v(xtop.xcore.xbody.x)", "v(xtop.xcore.xbody.y)", "v(xtop.bias_ok)"],
-               [time, dvdd, enable, valid, p1, p1e, hold, vref, x, y, bias_ok])
+                      "v(xtop.xcore.xbody.x)", "v(xtop.xcore.xbody.y)", "v(xtop.bias_ok)",
+                      "v(trim_in0)", "v(trim_in1)", "v(trim_in2)", "v(trim_in3)"],
+               [time, dvdd, enable, valid, p1, p1e, hold, vref, x, y, bias_ok, *pins])
+    Path(path).with_name("model_prediction.json").write_text(json.dumps({
+        "code": code, "blocks_code": code, "corner_temp_c": 27, "sample": False,
+        "model_vref_v": model_vref, "blocks_vref_v": model_vref}))
 
 
 def test_top_run_known_answer(tmp_path):
@@ -160,6 +167,25 @@ def test_top_run_known_answer(tmp_path):
     assert figures["valid_time_us"] == pytest.approx(3.5, abs=2e-3)
     assert figures["valid_error_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["vref_mean_v"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["model_error_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("model_vref", [0.6025, 0.5975])
+def test_top_run_model_error_either_side(tmp_path, model_vref):
+    synthetic_run(tmp_path / "top_run.txt", model_vref=model_vref)
+    assert vm.measure_top_run(str(tmp_path))["model_error_mv"] == pytest.approx(2.5, abs=0.05)
+
+
+def test_top_run_refuses_a_prediction_of_another_code_or_none(tmp_path):
+    synthetic_run(tmp_path / "top_run.txt", code=7)
+    prediction = json.loads((tmp_path / "model_prediction.json").read_text())
+    prediction["blocks_code"] = 8
+    (tmp_path / "model_prediction.json").write_text(json.dumps(prediction))
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_run(str(tmp_path))
+    (tmp_path / "model_prediction.json").unlink()
+    with pytest.raises(vm.MeasureError):
+        vm.measure_top_run(str(tmp_path))
 
 
 @pytest.mark.parametrize("step", [0.3e-3, -0.3e-3])
@@ -533,10 +559,12 @@ def synthetic_tc_record(path, code, level):
                [time, np.full_like(time, 1.2), enable, valid, p1, hold, np.full_like(time, level), *pins])
 
 
-def synthetic_prediction(folder, code, vref, temperature=27, sample=False, run_vref=None, drift=0.0, blocks_drift=0.0):
+def synthetic_prediction(folder, code, vref, temperature=27, sample=False, run_vref=None, drift=0.0, blocks_drift=0.0,
+                         blocks_code=None):
     """The model's prediction: the blocks' own VREF, the run-fed one, and each model's drift at the code in mV."""
     (folder / "model_prediction.json").write_text(json.dumps({
-        "code": code, "corner_temp_c": temperature, "sample": sample,
+        "code": code, "blocks_code": code if blocks_code is None else blocks_code,
+        "corner_temp_c": temperature, "sample": sample,
         "model_vref_v": vref if run_vref is None else run_vref, "blocks_vref_v": vref,
         "model_drift_mv": {str(code + offset): drift + offset for offset in (-1, 0, 1)},
         "blocks_drift_mv": {str(code + offset): blocks_drift + offset for offset in (-1, 0, 1)}}))
@@ -565,6 +593,15 @@ def test_top_tc_known_answer_and_worse_neighbour_either_order(tmp_path, lower, u
     code_drift = 1e-3 * (1 - ((85 - 56) / 56) ** 2)
     assert figures["code_margin_mv"] == pytest.approx((1e-3 - code_drift) * 1e3, abs=1e-3)
     assert figures["model_error_mv"] == pytest.approx(abs(0.6015 - levels[2]) * 1e3, abs=1e-3)
+    assert figures["blocks_code"] == 7 and figures["code_offset"] == 0
+
+
+@pytest.mark.parametrize("blocks_code", [6, 8])
+def test_top_tc_code_offset_from_the_blocks_code_either_side(tmp_path, blocks_code):
+    synthetic_tc(tmp_path, 7, 1e-3, {"lower": -1e-3, "code": 0.0, "upper": 1e-3})
+    synthetic_prediction(tmp_path, 7, 0.6015, blocks_code=blocks_code)
+    figures = vm.measure_top_tc(str(tmp_path))
+    assert figures["blocks_code"] == blocks_code and figures["code_offset"] == 1
 
 
 @pytest.mark.parametrize("temperature, vref", [(0, 0.5990), (85, 0.6030)])

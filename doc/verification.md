@@ -34,13 +34,13 @@ The trim code comes from the error model in model/, which predicts VREF against 
 
 The fixture (benches/include/emitter_stage.spice) is the core's drivers, bias core, unit row, switches and array without the OTA. Its x is held at vcm by an ideal buffer, where the OTA's loop keeps it, so CA and CB load vbe as in the core while none of the OTA's own steps reach vbe. unit_row.sp judges the same fixture. Every phase of the clocked decks and every sampling instant comes from the timing function below.
 
-The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and moves the fits onto the clocked readings, between the two codes in proportion to CB. It takes CA, CF and CB at each code from the capacitances and adds the switched-capacitor core's own errors, which are the OTA's finite gain, S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and the step from out to what CH keeps (S6's injection and the short hold pulse). Only these step terms come from vref_core itself, never VBE. `trim_model` runs the model at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. On the samples it keeps the sample's draw in its block decks, since its figure is the spread of the code under mismatch. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
+The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and moves the fits onto the clocked readings, between the two codes in proportion to CB. It takes CA, CF and CB at each code from the capacitances and adds the switched-capacitor core's own errors, which are the OTA's finite gain and the core's step term, and the step from out to what CH keeps (S6's injection and the short hold pulse). The core's step term is sc_core's out at hold fall less the ideal charge sum of sc_core's own VBE at its code (8), taken whole. x's and y's readings split it into S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and a remainder of −0.09 to −0.36 mV, most of which is the input pair's gate charge following its tail node as phase 2 settles (doc/notes/model.md). Only the step terms come from vref_core itself, never VBE. `trim_model` runs the model at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. On the samples it keeps the sample's draw in its block decks, since its figure is the spread of the code under mismatch. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
 
-Every whole-circuit deck takes its code within its own ngspice run, as a part would be trimmed at two temperatures. Two transients from enable at 0 and 85 °C run 4.3 µs, past the third steady frame, and are written out (benches/include/trim_search.ngs). model/records.py reads VBE8 and VBE1 in them by time. Frames are counted from the first rise of p1 after enable, the first steady frame is the one that the timing function gives (the fifth, after three long hold pulses), and each figure is the mean over three steady frames, 1 ns before p1e and hold fall as the timing places them. A frame that does not last one frame, or whose hold pulse is not the steady one, fails the reading. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
+Every whole-circuit deck takes its code within its own ngspice run. The deck first runs the block decks in its folder on its own cells and takes the code of the blocks' own model (benches/include/model_code.ngs). top_run, top_modes, top_line and top_restart run at the corners alone, where the block decks have the same libraries and no mismatch draw to share, and they stop there. top_tc, which judges the code, then trims the part at two temperatures as a tester would (benches/include/trim_search.ngs). Two transients from enable at 0 and 85 °C run at the blocks' code for 5 µs, past the third steady frame, and are written out. model/records.py reads VBE8 and VBE1 in them by time. Frames are counted from the first rise of p1 after enable, the first steady frame is the one that the timing function gives (the fifth, after three long hold pulses), and each figure is the mean over three steady frames, 1 ns before p1e and hold fall as the timing places them. A frame that does not last one frame, or whose hold pulse is not the steady one, fails the reading. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
 
-model/deck_code.py then runs the block decks and builds two models. The run's model moves the VBE fits onto the run's own readings at the code that the search ran (8), carries them to the other codes with the clocked emitter stage, and puts the run's units in place of the block deck's. It chooses the code, so the code follows the run's emitter stage and capacitor ratios. The blocks' own model uses the block decks alone. The deck then sets the trim pins with alterparam. top_noise has no whole circuit and takes the code of the blocks' own model.
+model/deck_code.py then builds two models on the parameters that the block decks gave earlier in the run. The run's model moves the VBE fits onto the run's own readings at the code that the search ran, carries them to the other codes with the clocked emitter stage, and puts the run's units in place of the block deck's. It chooses top_tc's code, so the code follows the run's emitter stage and capacitor ratios. The blocks' own model uses the block decks alone. Where the two choose the same code, the search's records serve as that code's own runs at 0 and 85 °C. The deck then sets the trim pins with alterparam. top_noise has no whole circuit and takes the code of the blocks' own model.
 
-top_tc judges the models against the transistors.
+top_tc judges the models against the transistors, and top_run judges the blocks' own model at the code that it runs.
 
 | Figure | What it compares |
 |---|---|
@@ -48,6 +48,8 @@ top_tc judges the models against the transistors.
 | model_drift_error_mv | the run's model's drift from 0 to 85 °C at its code against the transistors' |
 | blocks_drift_error_mv | the same for the blocks' own model, printed only |
 | zero_drift_code, half_step_distance | where a line through the transistors' drifts at the code and its neighbours crosses zero, and how far that lies from the half step, in steps |
+| code_offset | top_tc's code against the blocks' own model's, at which the other decks run (row code_agreement, 0 at the corners) |
+| top_run's model_error_mv | the blocks' own model's VREF at the corner's temperature against top_run's settled fast-mode mean (row model_agreement_run, at most 2 mV) |
 
 ## The sequencer inside ngspice
 

@@ -20,6 +20,7 @@ Against that run's top_tc records at code 8, the model agreed within 0.03 mV at 
 - **VBE from operating points.** The operating points of the emitter stage gave ΔVBE 0.16 mV higher than the frames of the whole circuit at 27 °C, which is 0.5 mV at vref through CB/CF. VBE is now read at the sampling instants of steady frames.
 - **A false crossing at t = 0 in the trim search.** The search read VBE with `when v(p1e)=v(half) fall=5` and `when v(hold)=v(half) fall=4`. At t = 0 both nets sat within 1e-18 V of half, and at 0 °C the sign of that residue counted a false fall, so the cold point was read in frame 4, behind a long hold pulse, and the hot point in frame 5. The model's drift then read about 0.13 mV high at every corner, and whenever zero drift fell more than half a step above a code the model picked the worse neighbour (trim_code −0.222 mV at slow_cold in the fresh-clone run of 6788d4b). The search now writes its transients, and model/records.py reads them by time, counting frames from the first rise of p1 after enable and taking the first steady frame and the sampling instants from the timing function, with the mean of three frames. A test puts a false rise of p1 and of hold near t = 0 into a record and reads the same frames.
 - **The emitter-stage fixture with x on vcm.** The first fixture tied x, y and out to vcm. In phase 2 CB's charge pulls vcm down, the vcm follower recovers slowly, and vbe follows vcm through CB, so VBE1 read 0.98 mV high at 0 °C at slow_cold (0.70575 V against 0.70493 V in the whole circuit). The blocks' own model was 3.9 mV off the transistors there (top_tc at slow_cold, 66b9773, extracted array). x is now held at vcm by an ideal buffer, where the OTA's loop keeps it, and VBE1 reads 0.70477 V. The blocks' own model is then 0.16 to 0.26 mV off at the three corners.
+- **The charge equation short of the core bench's output.** The model added up the core's terms from x's readings, out = ideal + (x2 − x1s)/β, with the ideal charge sum taken from the emitter stage. On the core bench itself, with the bench's own VBE at its code, that sum missed the bench's output by −0.19 mV at 0 °C and −0.09 mV at 85 °C at tt, and by −0.36 to −0.22 mV at slow_cold and +0.06 to +0.16 mV at fast_hot (sc_core of the fresh-clone run of abeee4f). Read at earlier instants in phase 2 the gap was larger (−0.35 mV 20 ns before hold falls, tt at 0 °C), so it is charge still moving at the sample on capacitance that x's small-signal total does not include. Its change from 0 to 85 °C, about +0.1 mV, went straight into the model's drift, which missed the transistors' by 0.082 to 0.123 mV against the 0.1 mV row. The core's term is now the bench's output less the ideal charge sum of the bench's own VBE, taken whole, and x's readings only split it, with what they leave printed as the remainder. Recomputed on the same run's folders the drift error is 0.015 to 0.059 mV at the corners and 0.006 to 0.053 mV on the four samples, with the same codes.
 - **Ideal phase edges on the core bench.** With 0.1 ns ideal phases on vref_core and a 1 ns time step, S3's step on x drifted 26 µV more from 0 to 85 °C than in the whole circuit at fast_hot, and the run's model drifted 0.114 mV more than the transistors there. The core bench now drives vref_core through the kit buffers and route loads of vref_top, at the whole-circuit decks' time step (2 ns), and the drift error at fast_hot is 0.087 mV.
 
 ## The model against the transistors
