@@ -573,3 +573,88 @@ tt,slow_cold,fast_hot` on that commit.
      - seq_flow.py sits in flow/ and seq_sim.py in tb/, most comments are labels, and the README points to
        doc/verification.md and the datasheet.
      - The files (read), the sequencer's tests (run).
+
+Review of the change to the trim and the CI budget
+--------------------------------------------------
+
+The landing of 19315ee failed CI: three planted faults no longer applied after the OTA's comments were
+shortened, and CI took 65 minutes and 242 CPU-minutes against 30 minutes and 180. The planned change
+(the trim search in top_tc alone, the core's step term taken whole, the trim-bit fault moved to top_run,
+the KLU solver) was reviewed before it was built, by a reviewer who read only the specification and the
+changed plan. C1 to C10 are that review's findings. "2dff21e" is `signoff sim signoff/vref.toml top_tc
+--corner tt,slow_cold,fast_hot --samples 0` on that commit (extracted array, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - C1
+     - high
+     - A core term taken whole from the core bench is a reading and no longer tests the charge equation.
+     - The gap was traced. Over phase 2 it follows the move of x against the input pair's tail, and a fit
+       gives 0.41 pF to the tail (the pair's gate) but leaves ±50 µV at the sample, changing with
+       temperature, so a linear capacitance does not close it. The step term stays whole from sc_core,
+       which is vref_core as the plan asks for every step term, and x's readings split it, with the rest
+       printed as model_remainder_mv. VBE, the capacitor ratios at every code and the gain stay equations.
+     - model_drift at 2dff21e (run, met: 0.018, 0.059 and 0.015 mV). tests/test_model.py gives the
+       bench's output back at its code and moves every code by a shift of it (run).
+   * - C2
+     - high
+     - A swap inside vref_core would also reach the core bench and be absorbed.
+     - The swap is in vref_top, between vref_seq's trim outputs and vref_core's pins, and the core bench
+       drives vref_core's pins itself. The patch's first lines say so.
+     - The fault check in CI.
+   * - C3
+     - high
+     - A swap of two bits does nothing where they are equal, and trim0 with trim1 moves one step only.
+     - The patch swaps trim2 and trim3, four steps at every code from 4 to 11. The corners choose 7 and 8.
+     - top_tc at 2dff21e (codes 7, 7 and 8, run).
+   * - C4
+     - high
+     - top_tc's code and the other decks' code can differ at a corner.
+     - top_tc prints the blocks' code beside its own and their difference (code_offset). The project
+       row code_agreement holds it to 0 at the corners, so no deck runs at a code that top_tc did not judge.
+     - code_agreement in CI.
+   * - C5
+     - medium
+     - With the output stage's direct frames the 5 µs search records leave too few averaging frames.
+     - The output stage is not built yet. Its pending row says that the search length must then come from
+       the timing function.
+     - signoff/pending (output_stage).
+   * - C6
+     - medium
+     - No CPU total was given, and the coming benches and faults were not counted.
+     - The CPU of each bench from the fresh-clone run is in vref verification, "Benches". The output
+       stage's and hold mode's faults are to be aimed at their block bench and at seq_sim.
+     - CI time and CPU-minutes printed by .ci/run.
+   * - C7
+     - medium
+     - A 12 % gain from the solver does not fit 90 % of the time in the device models.
+     - A second back-to-back run of the same whole-circuit transient took 55.7 s with the sparse solver and
+       58.4 s with KLU (device loading 48.6 and 50.7 s), so the first gain was the noise of a loaded
+       machine. KLU is not used.
+     - Both runs on one top_tc transient at tt (run, no gain).
+   * - C8
+     - low
+     - model_agreement_run names no mode or temperature.
+     - It compares top_run's settled fast-mode mean at the corner's temperature with the blocks' model,
+       whose core bench runs at 0, 42 and 85 °C and is interpolated between.
+     - signoff/vref.toml, the row's about line (read).
+   * - C9
+     - low
+     - The core bench runs at one code and its term is used at every code.
+     - Not changed. The corners choose codes 7 and 8 and the four samples 5 to 7, and the run's model's
+       drift error there is at most 0.059 mV.
+     - model_drift at 2dff21e (run, met). The samples' figures were recomputed on the folders of the
+       fresh-clone run of abeee4f (0.006 to 0.053 mV).
+   * - C10
+     - low
+     - The agreement rows and figures were named differently in the bench table and the fault text.
+     - top_tc's model_error_mv feeds model_agreement and model_agreement_mismatch, top_run's feeds
+       model_agreement_run, and vref verification lists both.
+     - doc/verification.md (read).

@@ -21,3 +21,7 @@ Every sequencer output leaves d_cosim 9.5 ns after its clock edge, so the delay 
 - With y really starting at vdd, the row ystart_vref_at_valid was missed at slow_cold. VREF was 3.69 mV from its final value when valid rose, where the specification allows 1 mV, against 0.50 mV at tt and 0.78 mV at fast_hot (`signoff sim signoff/vref.toml top_restart --corner CORNER` at commit eee1923, codes 6, 7 and 8, schematic blocks with the extracted array). The start with y at 0 V gave 0.46, 0.59 and 0.76 mV. At the first p1y, CY (0.84 pF at 1.08 V) shares its charge with vcm, which rose from 0.60 to 0.92 V in a 3.2 µs rerun of that start at code 6, from the header and cells of a slow_cold run, with vcm saved. The vcm follower sinks only its bias current, so vcm falls by about 0.6 V/µs between p1y pulses, and each p1y charges it again from CY. In the bench's record y stood at 0.774, 0.644, 0.514 and 0.428 V at the first four hold falls against 0.397 V settled, so the frame before valid still sampled y 31 mV high. The sequencer now keeps S7 closed from enable until the first frame, which meets the row at every corner (Held + input and the phase-2 settling, under Design failures met).
 - **top_line not settled at fast_hot after the later start.** Once bias_ok waited for the unit replica and S7 held y on vcm until the first frame, valid rose about 0.2 µs later, and in the fresh-clone run of abeee4f the segment at 1.2 V (supply steps at 5 and 8 µs) still moved by 24 µV between its first and last judged frame at fast_hot, so the measurement refused it (line_sensitivity, no figure). The steps now come at 6 and 9.5 µs and the run lasts 13 µs, so every segment is judged later after its step.
 - **A vector index inside echo.** The late-start message of benches/include/start_run.ngs first printed `$&high[$&last]`, which ngspice cannot expand, and its "Error:" voided every whole-circuit run that took the longer branch (de9ca80). The message now prints a plain vector.
+
+## Looser tolerances for CPU
+
+CI was over its CPU budget, so two cheaper settings were tried on one top_tc transient at tt (5 µs from enable) and then on top_tc. The KLU solver gave the same figures but no gain once the two runs were repeated back to back (55.7 s sparse, 58.4 s KLU), because about 90 % of the time goes to loading the device models. reltol = 2e-4 took 22 % off the transient and moved its settled VREF by 3 µV, but on top_tc at fast_hot it moved the transistors' drift from 0 to 85 °C by 28 µV (model_drift_error_mv 0.015 against 0.043 mV, zero-drift code 8.09 against 8.12; `signoff sim signoff/vref.toml top_tc --corner tt,slow_cold,fast_hot --samples 0` on 2dff21e, both tolerances). That is too much of the 0.1 mV row, so the decks keep reltol = 1e-4.
