@@ -191,7 +191,7 @@ def core_steps(parameters):
     difference (the finite-gain term and the input pair's own charge), and what they leave. hold is
     the step from out to what CH keeps, S6's injection and what a short hold pulse leaves.
 
-    The remainder is kept because it is not small. At tt it is about −0.19 mV at 0 C and −0.09 mV
+    The remainder is kept because it is not small. At tt it is about +0.19 mV at 0 C and +0.09 mV
     at 85 C, and it shrinks as phase 2 settles, so x's small-signal capacitance does not account
     for all of the charge still moving at the sample.
     """

@@ -31,7 +31,8 @@ KINDS = {
 }
 
 # rows judging the model
-AGAINST_MODEL = ("trim_code", "model_agreement", "trim_code_mismatch", "model_agreement_mismatch", "model_drift")
+AGAINST_MODEL = ("trim_code", "model_agreement", "trim_code_mismatch", "model_agreement_mismatch", "model_drift",
+                 "model_agreement_run", "code_agreement")
 
 # footer words for each source
 SOURCE_NOTES = {
@@ -219,7 +220,7 @@ class Run:
 
     def netlist_of(self, bench):
         """extracted or schematic: what the bench's run at the typical corner simulated of the array."""
-        path = os.path.join(self.bench_folder(bench, TYPICAL), "cells.spice")
+        path = os.path.join(self.typical_folder(bench), "cells.spice")
         try:
             with open(path) as handle:
                 text = handle.read()
@@ -229,6 +230,17 @@ class Run:
         if body and re.search(r"^C\S*\s", body.group(0), re.M | re.I):
             return "extracted"
         return "schematic"
+
+    def typical_folder(self, bench):
+        """The bench's run at the typical corner, or its first run there at a swept point (core_start's ramps)."""
+        base = os.path.join(self.folder, "spec", bench)
+        if os.path.isdir(os.path.join(base, TYPICAL)):
+            return os.path.join(base, TYPICAL)
+        swept = sorted(name for name in (os.listdir(base) if os.path.isdir(base) else [])
+                       if name.startswith(TYPICAL + "_") and "sample" not in name)
+        if not swept:
+            raise DatasheetError(f"{base}: the run has no {bench} at {TYPICAL}")
+        return os.path.join(base, swept[0])
 
     def bench_folder(self, bench, corner):
         path = os.path.join(self.folder, "spec", bench, corner)
@@ -320,12 +332,9 @@ def temperature_curve(folder):
     """The code and the settled VREF (V) at each of top_tc's temperatures, offset 0 only."""
     codes, means = set(), []
     for temperature in vm.TC_TEMPERATURES:
-        waves, time, _, _, valid_time = vm.open_record(folder, f"top_tc_{temperature}c_0.txt")
-        starts, holds = vm.edges(waves)
-        codes.add(vm.trim_code(waves, valid_time))
-        # This repeats the window of vref_measure.measure_top_tc, and the caller checks it against the run.
-        means.append(vm.settled_mean(time, vm.column(waves, "v(vref)"), starts, holds, valid_time, time[-1],
-                                     frames=2, holds_before=2))
+        code, mean = vm.tc_record(folder, temperature, 0)
+        codes.add(code)
+        means.append(mean)
     if len(codes) != 1:
         raise DatasheetError(f"{folder}: the temperatures ran codes {sorted(codes)}, not one code")
     return codes.pop(), np.array(means)

@@ -261,6 +261,14 @@ def half_step_distance(code):
     return float(abs(code - np.floor(code) - 0.5))
 
 
+def tc_record(folder, temperature, offset):
+    """The code of one top_tc record and its mean over the two last whole frames after the first hold after valid."""
+    waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
+    starts, holds = edges(waves)
+    vref = column(waves, "v(vref)")
+    return trim_code(waves, valid_time), settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2)
+
+
 def measure_top_tc(folder):
     """Box TC of the code over seven temperatures, and the drift of the code and its neighbours from 0 to 85 C.
 
@@ -272,11 +280,7 @@ def measure_top_tc(folder):
     names = [(temperature, 0) for temperature in TC_TEMPERATURES]
     names += [(temperature, offset) for temperature in (0, 85) for offset in (-1, 1)]
     for temperature, offset in names:
-        waves, time, _, _, valid_time = open_record(folder, f"top_tc_{temperature}c_{offset}.txt")
-        starts, holds = edges(waves)
-        vref = column(waves, "v(vref)")
-        codes[(temperature, offset)] = trim_code(waves, valid_time)
-        means[(temperature, offset)] = settled_mean(time, vref, starts, holds, valid_time, time[-1], frames=2)
+        codes[(temperature, offset)], means[(temperature, offset)] = tc_record(folder, temperature, offset)
     code = codes[(27, 0)]
     for (temperature, offset), each in codes.items():
         if each != code + offset:

@@ -21,9 +21,19 @@ One diode-connected npn13G2 is fed 8 µA in phase 1 and 1 µA in phase 2 by nine
 
 ## Results
 
-doc/datasheet.md holds the one results table, with the curves of the same sign-off run (commit e95823b, verdict SIGNOFF OPEN, because the ripple row is missed and stands in signoff/pending). In that run the capacitor array is drawn and extracted, and every other block is schematic with estimated wire loads. The same run gave SIGNOFF PASS for signoff/cap_array.toml and caught all three planted faults of signoff/vref.toml. The table has not been regenerated since.
+doc/datasheet.md holds the one results table, with the curves of the same sign-off run: `.ci/run` in a fresh clone of commit e837434, verdict SIGNOFF OPEN, 29 minutes and 168 CPU-minutes on eight cores. The capacitor array is drawn and extracted there, and every other block is schematic with estimated wire loads. The same run gave SIGNOFF PASS for signoff/cap_array.toml and caught all five planted faults of signoff/vref.toml.
 
-The later fresh-clone run of abeee4f, with the trim search read by time, the model's new block benches, the latched bias_ok and the held input's new start, gave trim_code margins of 0.61, 0.32 and 0.71 mV at tt, slow_cold and fast_hot, model_error_mv of 0.11 to 0.26 mV, and enable to valid in 2.70 to 2.87 µs (extracted array). trim_code_mismatch was met on all four samples (0.29 to 0.68 mV). The run ended SIGNOFF FAIL on two rows. line_sensitivity at fast_hot was refused as not settled (24 µV between its first and last frame), and top_line now runs its supply steps later (doc/notes/whole_circuit_decks.md). The project's model_drift row read 0.117 to 0.123 mV against 0.1 mV and stands in signoff/pending.
+| Row | Limit | Worst of tt, slow_cold, fast_hot |
+|---|---|---|
+| Mean VREF at 27 °C | 0.582 to 0.618 V | 0.6036 V |
+| Box TC, 0 to 85 °C, after trim | at most 60 ppm/°C | 8.4 ppm/°C |
+| Enable to valid, fast mode | at most 5 µs | 2.87 µs |
+| Line sensitivity | at most 5 mV/V | 2.96 mV/V |
+| Supply current, fast and slow mode (tt) | at most 200 and 30 µA | 88.3 and 25.0 µA |
+| trim_code (the code drifts less than both neighbours) | at least 0 mV | 0.32 mV |
+| Model against the transistors, drift from 0 to 85 °C | at most 0.1 mV | 0.049 mV |
+
+Two rows are open, both listed in signoff/pending: the ripple on the pin (1.43 to 1.79 mV against 0.3 mV) and the stretch row on sampled noise (1.44 to 2.30 mV rms against 1 mV). The output stage, which shares each sample onto a reservoir on the pin, is the planned fix for both and is not built yet, nor is hold mode.
 
 ## Pins
 

@@ -57,49 +57,59 @@ The plot of the start at the typical corner is under Curves.
 
 ## Trim
 
-The code sets CB, and with it the weight of ΔVBE against VBE8. One code step moves VREF by about 2.2 mV and its drift from 0 to 85 °C by about 0.85 mV, so the right code is the one whose drift is least. The code must be chosen for each part, because the best code moves with process and mismatch. The model put it at 7, 6 and 8 at tt, slow_cold and fast_hot, and between 6 and 9 on the 20 fixed-seed mismatch samples at tt (trim_model).
+The code sets CB, and with it the weight of ΔVBE against VBE8. One code step moves VREF by about 2.2 mV and its drift from 0 to 85 °C by about 0.85 mV, so the right code is the one whose drift is least. The code must be chosen for each part, because the best code moves with process and mismatch. The model put it at 7, 7 and 8 at tt, slow_cold and fast_hot, and between 5 and 8 on the 20 fixed-seed mismatch samples at tt (trim_model, run of e837434).
 
-In simulation the code comes from the error model (model/, and vref verification, "How the trim code is found"). It predicts VREF against temperature at every code from short block simulations at the part's corner, and takes the code of least box TC from 0 to 85 °C. Every whole-circuit bench runs the model within its own run and then judges the circuit at that code. In the run below the model's VREF at the corner's temperature was within 0.78 mV of the transistors', and its code drifted less from 0 to 85 °C than both neighbours at every corner, by 0.12 to 0.76 mV.
+In simulation the code comes from the error model (model/, and vref verification, "How the trim code is found"). It predicts VREF against temperature at every code from short block simulations at the part's corner, and takes the code whose VREF moves least from 0 to 85 °C. Every whole-circuit bench runs the block simulations within its own run and judges the circuit at the code of that model. top_tc also trims the part as a tester would, from its own VBE read at 0 and 85 °C, and judges the code that this gives. In the run below the two codes agreed at every corner. The blocks' model was within 0.47 mV of the transistors' VREF at the corner's temperature, the model's drift from 0 to 85 °C within 0.05 mV of theirs, and the code drifted less than both neighbours at every corner, by 0.32 to 0.71 mV.
 
 ## Results
 
-The table below is from the `signoff run signoff/vref.toml` that CI made in a fresh clone of commit e95823b (verdict SIGNOFF OPEN), written by `make datasheet`.
+The table below is from the `signoff run signoff/vref.toml` that CI made in a fresh clone of commit e837434 (verdict SIGNOFF OPEN, CI time 1748 s and 168.2 CPU-minutes), written by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Status | Figure from |
 |---|---|---|---|---|---|---|
-| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.59218 | V | slow_cold | pass | extracted |
-| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 11.002 | ppm/C | fast_hot | pass | extracted |
-| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 1.2367 | mV | slow_cold | pass | extracted |
-| Enable to valid, fast mode, supply settled | at most 5 | 2.6371 | us | slow_cold | pass | extracted |
-| VREF against its final value when valid rises | at most 1 | 0.74865 | mV | fast_hot | pass | extracted |
-| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.9366 | mV/V | fast_hot | pass | extracted |
-| Analog supply current, fast mode | at most 200 | 86.936 | uA | tt | pass | extracted |
-| Analog supply current, slow mode | at most 30 | 23.585 | uA | tt | pass | extracted |
-| Sampled output noise, an estimate from .noise | at most 1 | 3.7852 | mV rms | slow_cold | open (stretch) | extracted |
-| Best trim code over the fixed-seed mismatch run | at least 2, at most 13 | 9 |  | tt sample 15 | pass (stretch) | model |
-| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.59313 | V | tt | pass | extracted |
-| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.59216 | V | slow_cold | pass | extracted |
-| Box temperature coefficient under mismatch | at most 60 | 8.7153 | ppm/C | tt sample 3 | pass | extracted |
-| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.59283 | V | tt sample 1 | pass | extracted |
-| OTA phase margin in every feedback configuration | at least 45 | 60.956 | deg | fast_hot | pass | extracted |
-| Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | pass | schematic |
-| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | 0.12016 | mV | fast_hot | pass | model against extracted |
-| Model mean VREF against the transistors | at most 2 | 0.77703 | mV | slow_cold | pass | model against extracted |
+| Mean VREF at 27 C | at least 0.582, at most 0.618 | 0.6036 | V | slow_cold | pass | extracted |
+| Box temperature coefficient, 0 to 85 C, after trim | at most 60 | 8.4072 | ppm/C | fast_hot | pass | extracted |
+| Fast-mode mean VREF against slow-mode mean VREF | at most 2 | 0.98892 | mV | slow_cold | pass | extracted |
+| Enable to valid, fast mode, supply settled | at most 5 | 2.8741 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises | at most 1 | 0.76165 | mV | fast_hot | pass | extracted |
+| Line sensitivity, 1.08 to 1.32 V | at most 5 | 2.9555 | mV/V | fast_hot | pass | extracted |
+| Analog supply current, fast mode | at most 200 | 88.285 | uA | tt | pass | extracted |
+| Analog supply current, slow mode | at most 30 | 25.018 | uA | tt | pass | extracted |
+| Sampled output noise, an estimate from .noise | at most 1 | 2.2963 | mV rms | fast_hot | open (stretch) | extracted |
+| Best trim code over the fixed-seed mismatch run | at least 2, at most 13 | 5 |  | tt sample 12 | pass (stretch) | model |
+| Whole circuit, mean VREF at the typical corner | at least 0.582, at most 0.618 | 0.60187 | V | tt | pass | extracted |
+| Whole circuit, mean VREF at every corner | at least 0.582, at most 0.618 | 0.60344 | V | slow_cold | pass | extracted |
+| Box temperature coefficient under mismatch | at most 60 | 7.7363 | ppm/C | tt sample 2 | pass | extracted |
+| Mean VREF at 27 C under mismatch | at least 0.582, at most 0.618 | 0.60311 | V | tt sample 2 | pass | extracted |
+| OTA phase margin in every feedback configuration | at least 45 | 64.072 | deg | fast_hot | pass | extracted |
+| Unit current after supply ramps of 1 and 100 us | at least 0.5, at most 2 | 0.80001 | uA | slow_cold ramp_us=1 | pass | extracted |
+| Drift of the model's code against its neighbours, 0 and 85 C | at least 0 | 0.31791 | mV | slow_cold | pass | model against extracted |
+| Model mean VREF against the transistors | at most 2 | 0.47081 | mV | slow_cold | pass | model against extracted |
 | Sequencer bench failures, reset test included | at most 0 | 0 |  | tt | pass | RTL |
 | Least dead time between the phases | at least 2 | 2 | clocks | tt | pass | RTL |
-| Sequencer setup slack, slow corner, 5 % derate | at least 0 | 3.6803 | ns | tt | pass | layout flow |
-| Sequencer hold slack, fast corner, 5 % derate | at least 0 | 0.1059 | ns | tt | pass | layout flow |
+| Sequencer setup slack, slow corner, 5 % derate | at least 0 | 3.5321 | ns | tt | pass | layout flow |
+| Sequencer hold slack, fast corner, 5 % derate | at least 0 | 0.1063 | ns | tt | pass | layout flow |
 | Sequencer routing violations | at most 0 | 0 |  | tt | pass | layout flow |
-| Box temperature coefficient in slow mode at the code found, 0, 27 and 85 C | at most 60 | 15.543 | ppm/C | fast_hot | pass | extracted |
-| Line sensitivity in slow mode at the code found, 1.08 and 1.32 V | at most 5 | 3.5549 | mV/V | fast_hot | pass | extracted |
-| Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.1371 | us | slow_cold | pass | extracted |
-| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.75762 | mV | fast_hot | pass | extracted |
-| Enable to valid with the held OTA input starting at 0 V and at vdd, fast mode, the worse | at most 5 | 2.6371 | us | slow_cold | pass | extracted |
-| VREF against its final value when valid rises, the held OTA input starting at 0 V and at vdd, the worse | at most 1 | 0.7542 | mV | fast_hot | pass | extracted |
-| OTA open-loop DC gain | at least 70 | 72.396 | dB | fast_hot | pass | extracted |
-| OTA open-loop DC gain at both ends of the supply and temperature ranges | at least 70 | 71.594 | dB | fast_hot temp=85 vdd=1.08 | pass | extracted |
-| OTA phase margin at both ends of the supply and temperature ranges | at least 45 | 59.646 | deg | fast_hot temp=85 vdd=1.08 | pass | extracted |
-| VREF ripple peak to peak in steady state, the worse of fast and slow mode | at most 0.3 | 1.7973 | mV | fast_hot | open | extracted |
+| Box temperature coefficient in slow mode at the code found, 0, 27 and 85 C | at most 60 | 12.088 | ppm/C | slow_cold | pass | extracted |
+| Line sensitivity in slow mode at the code found, 1.08 and 1.32 V | at most 5 | 3.4768 | mV/V | fast_hot | pass | extracted |
+| Enable to valid after enable off for 50 ns and for 1 us, fast mode, the worse | at most 5 | 2.3741 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises after a restart, the worse | at most 1 | 0.76844 | mV | fast_hot | pass | extracted |
+| Enable to valid with the held OTA input starting at 0 V and at vdd, fast mode, the worse | at most 5 | 2.8741 | us | slow_cold | pass | extracted |
+| VREF against its final value when valid rises, the held OTA input starting at 0 V and at vdd, the worse | at most 1 | 0.75948 | mV | fast_hot | pass | extracted |
+| Supply at the last rise of bias_ok against the supply at which the centre unit reaches 90 % of its current, en following the supply | at least 100 | 100 | % | slow_cold ramp_us=1 | pass | extracted |
+| Current of the unit replica's copy above bias_ok's threshold sink, both read at the flip point of flow, supply settled | at least 15 | 40.378 | % | slow_cold | pass | extracted |
+| Current of the unit replica's copy above bias_ok's threshold sink at the flip point of flow, supply settled, under mismatch at slow_cold | at least 15 | 35.212 | % | slow_cold sample 1 | pass | extracted |
+| OTA open-loop DC gain | at least 70 | 73.087 | dB | fast_hot | pass | extracted |
+| OTA open-loop DC gain at both ends of the supply and temperature ranges | at least 70 | 71.856 | dB | fast_hot temp=85 vdd=1.08 | pass | extracted |
+| OTA phase margin at both ends of the supply and temperature ranges | at least 45 | 64.072 | deg | fast_hot temp=85 vdd=1.32 | pass | extracted |
+| The model's drift from 0 to 85 C at its code against the transistors' | at most 0.1 | 0.0493 | mV | slow_cold | pass | model against extracted |
+| The blocks' model's VREF at its code against top_run's settled mean, fast mode at the corner's temperature | at most 2 | 0.47142 | mV | slow_cold | pass | model against extracted |
+| The run's model's code, which top_tc judges, against the blocks' model's, at which the other decks run | at most 0 | 0 |  | tt | pass | model against extracted |
+| Falls of bias_ok from valid to the end of the run | at most 0 | 0 |  | tt | pass | extracted |
+| Model mean VREF against the transistors under mismatch | at most 2 | 0.56366 | mV | tt sample 3 | pass | model against extracted |
+| Drift of the model's code against its neighbours, 0 and 85 C, under mismatch | at least 0 | 0.28712 | mV | tt sample 2 | pass | model against extracted |
+| The model's finite-gain error of the OTA at VREF | at most 0.5 | 0.25131 | mV | fast_hot | pass | model |
+| VREF ripple peak to peak in steady state, the worse of fast and slow mode | at most 0.3 | 1.7949 | mV | fast_hot | open | extracted |
 
 Each row holds at tt, slow_cold (ss, 1.08 V, 0 °C, worst-case resistor, capacitor and HBT models) and fast_hot (ff, 1.32 V, 85 °C, best-case models) unless it names fewer corners. The mismatch rows come from four fixed-seed samples at tt (twenty for the best trim code), and "Where" then names the sample. "Worst" is the value nearest to or furthest past the specification's limit.
 

@@ -4,22 +4,22 @@ vref is verified by plain ngspice decks, one per bench, and by a few command ben
 
 ## Benches
 
-The times below are the wall time of one run at tt in the sign-off run that the datasheet's results come from, made by `.ci/run` in a fresh clone of commit e95823b on 2026-12-23 (CI time 1392 s). That run had eight runs at a time on eight cores with one thread each, so the times are close to the CPU time of a run. Its whole-circuit decks include the model's code (two 3.4 µs transients and about 25 s of block decks).
+The times below are the wall time of one run at tt in the sign-off run that the datasheet's results come from, made by `.ci/run` in a fresh clone of commit e837434 on 2026-12-23 (CI time 1748 s, 168.2 CPU-minutes). That run had eight runs at a time on eight cores with one thread each, so the times are close to the CPU time of a run. Every whole-circuit deck includes about 60 s of block decks for the model's code, and top_tc also two 5 µs search transients. The last column sums every run of the bench in that CI run (corners, swept points and samples), from the times of its files.
 
-| Bench | What it does | Figures | Time, one tt run |
-|---|---|---|---|
-| top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv | 142 s |
-| top_tc | the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5 µs each (again for longer after a late start), judged on the frames after valid | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv, model_drift_error_mv | 616 s |
-| top_modes | fast mode from enable to two frames past valid (4.6 µs), then slow mode from enable (71 µs each) at 0, 27 and 85 °C and at 1.08 and 1.32 V, judged past the first short slow-mode hold pulse | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv, slow_box_tc_ppm, slow_line_mv_per_v | 612 s |
-| top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 177 s |
-| top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 271 s |
-| top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 84 s |
-| trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 23 s |
-| core_start | supply ramps of 1 and 100 µs through vref_core itself with its pins as the sequencer leaves them before the frames, en after the ramp and en following the supply, and a third core for the margin of bias_ok's qualification | unit_current_ua, bias_ok_us, ok_vdd_vs_unit90_pct, qualify_margin_pct | 25 s (both ramps) |
-| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, on vref_core's own netlist opened at the OTA output, with the load | pm_deg, a0_db | 13 s |
-| unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand, no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s |
-| seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s |
-| seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 122 s |
+| Bench | What it does | Figures | Time, one tt run | All runs |
+|---|---|---|---|---|
+| top_run | the whole circuit from enable in fast mode, 6.5 µs, at the model's code | vref_mean_v, valid_time_us, valid_error_mv, ripple_mv, model_error_mv | 121 s | 5.9 min (10.4 more in its fault) |
+| top_tc | the trim search, then the code from enable at 0, 14, 27, 42, 56, 70 and 85 °C and both neighbours at 0 and 85 °C, 5 µs each (again for longer after a late start), judged on the frames after valid | code, vref_27_v, box_tc_ppm, code_margin_mv, model_error_mv, model_drift_error_mv, code_offset | 599 s | 71.5 min |
+| top_modes | fast mode from enable to two frames past valid (4.6 µs), then slow mode from enable (71 µs each) at 0, 27 and 85 °C and at 1.08 and 1.32 V, judged past the first short slow-mode hold pulse | mode_delta_mv, idd_fast_ua, idd_slow_ua, ripple_mv, slow_box_tc_ppm, slow_line_mv_per_v | 391 s | 17.7 min |
+| top_line | fast mode with vdd stepped to 1.08, 1.2 and 1.32 V in one run, at the code for the corner's supply | line_mv_per_v | 197 s | 9.8 min |
+| top_restart | enable off for 50 ns and for 1 µs after valid, and starts with y at 0 V and at vdd | restart_*, ystart_* | 278 s | 13.8 min |
+| top_noise | vref_core held in each phase, .noise at vref plus the kT/C terms, both modes (an estimate) | noise_mv_rms and its parts | 95 s | 4.8 min |
+| trim_model | the model's block decks and the model (a command bench) | best_code, model_vref_v and the terms | 56 s | 20.5 min (4.6 more in its fault) |
+| core_start | supply ramps of 1 and 100 µs through vref_core itself with its pins as the sequencer leaves them before the frames, en after the ramp and en following the supply, and a third core for the margin of bias_ok's qualification | unit_current_ua, bias_ok_us, ok_vdd_vs_unit90_pct, qualify_margin_pct | 94 s (both ramps) | 6.0 min |
+| ota_loop | loop gain of the OTA in phase 1, phase 2 and phase 2 without CH, both modes, on vref_core's own netlist opened at the OTA output, with the load | pm_deg, a0_db | 14 s | 3.9 min (2.8 more in its faults) |
+| unit_row | VBE8 and ΔVBE at 0, 27 and 85 °C, unit current error when p1e falls, headroom (run by hand, no row uses it) | vbe8_*_v, dvbe_*_mv, cb_over_ca, unit_error_pct | 6 s | not run in CI |
+| seq_sim | the sequencer's Icarus testbench against its reference model | failures, min_dead_clocks | 1 s | under 0.1 min |
+| seq_flow | the sequencer through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, drc_violations | 143 s | 2.4 min |
 
 ## How the trim code is found
 
@@ -34,7 +34,7 @@ The trim code comes from the error model in model/, which predicts VREF against 
 
 The fixture (benches/include/emitter_stage.spice) is the core's drivers, bias core, unit row, switches and array without the OTA. Its x is held at vcm by an ideal buffer, where the OTA's loop keeps it, so CA and CB load vbe as in the core while none of the OTA's own steps reach vbe. unit_row.sp judges the same fixture. Every phase of the clocked decks and every sampling instant comes from the timing function below.
 
-The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and moves the fits onto the clocked readings, between the two codes in proportion to CB. It takes CA, CF and CB at each code from the capacitances and adds the switched-capacitor core's own errors, which are the OTA's finite gain and the core's step term, and the step from out to what CH keeps (S6's injection and the short hold pulse). The core's step term is sc_core's out at hold fall less the ideal charge sum of sc_core's own VBE at its code (8), taken whole. x's and y's readings split it into S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and a remainder of −0.09 to −0.36 mV, most of which is the input pair's gate charge following its tail node as phase 2 settles (doc/notes/model.md). Only the step terms come from vref_core itself, never VBE. `trim_model` runs the model at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. On the samples it keeps the sample's draw in its block decks, since its figure is the spread of the code under mismatch. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
+The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form and moves the fits onto the clocked readings, between the two codes in proportion to CB. It takes CA, CF and CB at each code from the capacitances and adds the switched-capacitor core's own errors, which are the OTA's finite gain and the core's step term, and the step from out to what CH keeps (S6's injection and the short hold pulse). The core's step term is sc_core's out at hold fall less the ideal charge sum of sc_core's own VBE at its code (8), taken whole. x's and y's readings split it into S3's step on x, the held input's move between the samples, the rest of the OTA's input move, and a remainder of −0.16 to +0.36 mV, most of which is the input pair's gate charge following its tail node as phase 2 settles (doc/notes/model.md). Only the step terms come from vref_core itself, never VBE. `trim_model` runs the model at every corner and on the 20 fixed-seed mismatch samples and prints best_code with the terms. On the samples it keeps the sample's draw in its block decks, since its figure is the spread of the code under mismatch. It also prints the finite-gain term alone as a magnitude (model_gain_error_mv), which the project's row model_gain holds to the 0.5 mV that the budget gives it.
 
 Every whole-circuit deck takes its code within its own ngspice run. The deck first runs the block decks in its folder on its own cells and takes the code of the blocks' own model (benches/include/model_code.ngs). top_run, top_modes, top_line and top_restart run at the corners alone, where the block decks have the same libraries and no mismatch draw to share, and they stop there. top_tc, which judges the code, then trims the part at two temperatures as a tester would (benches/include/trim_search.ngs). Two transients from enable at 0 and 85 °C run at the blocks' code for 5 µs, past the third steady frame, and are written out. model/records.py reads VBE8 and VBE1 in them by time. Frames are counted from the first rise of p1 after enable, the first steady frame is the one that the timing function gives (the fifth, after three long hold pulses), and each figure is the mean over three steady frames, 1 ns before p1e and hold fall as the timing places them. A frame that does not last one frame, or whose hold pulse is not the steady one, fails the reading. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
 
