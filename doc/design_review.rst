@@ -608,7 +608,7 @@ changed plan. C1 to C10 are that review's findings. "2dff21e" is `signoff sim si
      - A swap inside vref_core would also reach the core bench and be absorbed.
      - The swap is in vref_top, between vref_seq's trim outputs and vref_core's pins, and the core bench
        drives vref_core's pins itself. The patch's first lines say so.
-     - The fault check in CI.
+     - The fault check in the fresh-clone run of e837434 (run, caught).
    * - C3
      - high
      - A swap of two bits does nothing where they are equal, and trim0 with trim1 moves one step only.
@@ -619,7 +619,9 @@ changed plan. C1 to C10 are that review's findings. "2dff21e" is `signoff sim si
      - top_tc's code and the other decks' code can differ at a corner.
      - top_tc prints the blocks' code beside its own and their difference (code_offset). The project
        row code_agreement holds it to 0 at the corners, so no deck runs at a code that top_tc did not judge.
-     - code_agreement in CI.
+     - code_agreement in the fresh-clone run of e837434 (run, met: 0 at the three corners). At the crossing
+       sf the codes differ by one, 0.02 of a step from the half step (`make crossings` on e837434), which
+       stands in signoff/pending.
    * - C5
      - medium
      - With the output stage's direct frames the 5 µs search records leave too few averaging frames.
@@ -631,7 +633,7 @@ changed plan. C1 to C10 are that review's findings. "2dff21e" is `signoff sim si
      - No CPU total was given, and the coming benches and faults were not counted.
      - The CPU of each bench from the fresh-clone run is in vref verification, "Benches". The output
        stage's and hold mode's faults are to be aimed at their block bench and at seq_sim.
-     - CI time and CPU-minutes printed by .ci/run.
+     - CI time and CPU-minutes printed by .ci/run: 1748 s and 168.2 CPU-minutes for e837434 (run).
    * - C7
      - medium
      - A 12 % gain from the solver does not fit 90 % of the time in the device models.

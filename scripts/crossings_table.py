@@ -9,10 +9,10 @@ FIGURES = {
     "unit_row": ["vbe8_27c_v", "dvbe_27c_mv", "unit_error_pct"],
     "ota_loop": ["a0_fast_db", "a0_slow_db", "pm_deg"],
     "core_start": ["unit_current_late_ua", "unit_current_ramp_ua", "ok_vdd_vs_unit90_pct", "qualify_margin_pct"],
-    "top_run": ["vref_mean_v", "valid_time_us", "valid_error_mv", "ripple_mv"],
+    "top_run": ["vref_mean_v", "valid_time_us", "valid_error_mv", "ripple_mv", "model_error_mv"],
     "top_modes": ["mode_delta_mv", "idd_fast_ua", "idd_slow_ua", "ripple_mv"],
     "top_tc": ["code", "vref_27_v", "box_tc_ppm", "code_margin_mv", "model_error_mv", "model_drift_error_mv",
-               "zero_drift_code"],
+               "zero_drift_code", "code_offset"],
 }
 
 

@@ -15,43 +15,66 @@ The specification's ranges cross at corners that CI does not run: slow or fast t
 
 ## Results
 
-The crossings were not rerun on the head. A rerun of `make crossings` after the trim search was read by time was started on de9ca80 and stopped unfinished, because its whole-circuit decks met the same fault in the late-start message (benches/include/start_run.ngs) that voided that commit's sign-off run. The figures below are therefore those of fc061c7, before the repairs of the model, bias_ok and the held input's start. At that commit the model's drift error was 0.15 to 0.22 mV, so the misses of trim_code below are expected to move. core_start at all eight crossings was run on the new bias_ok (db60c2c, schematic): both ramps met, the least supply figure 103.3 % (ss_cold_high, 100 µs ramp) and margins of 40 to 47 % (doc/notes/bias_core.md).
-
-
-The latest run is `signoff sim crossings/vref_crossings.toml top_tc ota_loop core_start --corner ... -j 3` on commit fc061c7, after the array was re-centred with its half unit, the OTA's second stage was made to scale with the mode and bias_ok gained its replica (schematic blocks, extracted array). core_start ran with its 1 µs ramp only. top_run and top_modes were not run at the crossings on this commit. pm_deg is the least and greatest over the three loops and both modes.
+The run is `make crossings` on commit e837434, the commit of the fresh-clone sign-off run (schematic blocks, extracted array), 29 minutes at six runs at a time. The table is printed by scripts/crossings_table.py from its log. pm_deg is the least and greatest over the three loops and both modes. top_tc sweeps temperature itself, so its transistor runs at ff_cold_high and ss_hot_low are those of fast_hot and slow_cold, and only model_error_mv, taken at the corner's own temperature, differs.
 
 | Bench | Corner | Figures |
 |---|---|---|
-| top_tc | ss_cold_high | code 5, vref_27_v 0.59865, box_tc_ppm 16.9, code_margin_mv −0.829, model_error_mv 1.22 |
-| top_tc | ss_hot_low | code 6, vref_27_v 0.60069, box_tc_ppm 10.6, code_margin_mv −0.222, model_error_mv 0.71 |
-| top_tc | ff_hot_low | code 8, vref_27_v 0.60280, box_tc_ppm 8.8, code_margin_mv 0.788, model_error_mv 0.02 |
-| top_tc | ff_cold_high | code 8, vref_27_v 0.60350, box_tc_ppm 8.2, code_margin_mv 0.805, model_error_mv 0.04 |
-| top_tc | ss_passives_bcs | code 8, vref_27_v 0.60222, box_tc_ppm 8.2, code_margin_mv 0.102, model_error_mv 0.24 |
-| top_tc | ff_passives_wcs | code 6, vref_27_v 0.60217, box_tc_ppm 14.7, code_margin_mv −0.294, model_error_mv 0.17 |
-| top_tc | sf | code 7, vref_27_v 0.60181, box_tc_ppm 9.8, code_margin_mv 0.209, model_error_mv 0.29 |
-| top_tc | fs | code 7, vref_27_v 0.60169, box_tc_ppm 5.2, code_margin_mv 0.548, model_error_mv 0.38 |
-| ota_loop | ss_cold_high | a0 77.9 / 87.3 dB (fast / slow), pm_deg 71.0 to 84.5 |
-| ota_loop | ss_hot_low | a0 75.0 / 83.3 dB, pm_deg 68.6 to 81.6 |
-| ota_loop | ff_hot_low | a0 71.9 / 80.3 dB, pm_deg 64.7 to 77.3 |
-| ota_loop | ff_cold_high | a0 75.0 / 84.9 dB, pm_deg 68.9 to 81.7 |
-| ota_loop | ss_passives_bcs | a0 74.4 / 84.9 dB, pm_deg 68.3 to 81.4 |
-| ota_loop | ff_passives_wcs | a0 75.9 / 82.2 dB, pm_deg 67.1 to 80.7 |
-| ota_loop | sf | a0 75.0 / 84.8 dB, pm_deg 69.5 to 82.2 |
-| ota_loop | fs | a0 76.6 / 85.6 dB, pm_deg 69.2 to 81.8 |
-| core_start | ss_cold_high | unit_current_ua 0.829, ok_vdd_vs_unit_half_pct 98.5, bias_ok_us 0.083 |
-| core_start | ss_hot_low | unit_current_ua 1.076, ok_vdd_vs_unit_half_pct 100, bias_ok_us 0.136 |
-| core_start | ff_hot_low | unit_current_ua 1.386, ok_vdd_vs_unit_half_pct 100, bias_ok_us 0.095 |
-| core_start | ff_cold_high | unit_current_ua 1.074, ok_vdd_vs_unit_half_pct 98.1, bias_ok_us 0.063 |
-| core_start | ss_passives_bcs | unit_current_ua 1.008, ok_vdd_vs_unit_half_pct 100, bias_ok_us 0.116 |
-| core_start | ff_passives_wcs | unit_current_ua 1.121, ok_vdd_vs_unit_half_pct 99.4, bias_ok_us 0.075 |
-| core_start | sf | unit_current_ua 1.023, ok_vdd_vs_unit_half_pct 98.3, bias_ok_us 0.092 |
-| core_start | fs | unit_current_ua 1.018, ok_vdd_vs_unit_half_pct 98.1, bias_ok_us 0.084 |
+| core_start | ff_cold_high | unit_current_late_ua 1.0737, unit_current_ramp_ua 1.0737, ok_vdd_vs_unit90_pct 112.86, qualify_margin_pct 45.761 |
+| core_start | ff_hot_low | unit_current_late_ua 1.3855, unit_current_ramp_ua 1.3855, ok_vdd_vs_unit90_pct 100, qualify_margin_pct 43.593 |
+| core_start | ff_passives_wcs | unit_current_late_ua 1.1209, unit_current_ramp_ua 1.1209, ok_vdd_vs_unit90_pct 102.19, qualify_margin_pct 46.638 |
+| core_start | fs | unit_current_late_ua 1.0183, unit_current_ramp_ua 1.0183, ok_vdd_vs_unit90_pct 103.01, qualify_margin_pct 43.387 |
+| core_start | sf | unit_current_late_ua 1.0229, unit_current_ramp_ua 1.0229, ok_vdd_vs_unit90_pct 104.86, qualify_margin_pct 45.597 |
+| core_start | ss_cold_high | unit_current_late_ua 0.82941, unit_current_ramp_ua 0.82941, ok_vdd_vs_unit90_pct 106.38, qualify_margin_pct 45.168 |
+| core_start | ss_hot_low | unit_current_late_ua 1.0763, unit_current_ramp_ua 1.0763, ok_vdd_vs_unit90_pct 100, qualify_margin_pct 42.609 |
+| core_start | ss_passives_bcs | unit_current_late_ua 1.0082, unit_current_ramp_ua 1.0082, ok_vdd_vs_unit90_pct 100, qualify_margin_pct 40.434 |
+| ota_loop | ff_cold_high | a0_fast_db 74.978, a0_slow_db 84.939, pm_deg 68.902..81.732 |
+| ota_loop | ff_hot_low | a0_fast_db 71.856, a0_slow_db 80.305, pm_deg 64.739..77.26 |
+| ota_loop | ff_passives_wcs | a0_fast_db 75.94, a0_slow_db 82.217, pm_deg 67.123..80.656 |
+| ota_loop | fs | a0_fast_db 76.63, a0_slow_db 85.642, pm_deg 69.245..81.814 |
+| ota_loop | sf | a0_fast_db 74.957, a0_slow_db 84.798, pm_deg 69.467..82.188 |
+| ota_loop | ss_cold_high | a0_fast_db 77.879, a0_slow_db 87.278, pm_deg 71.007..84.456 |
+| ota_loop | ss_hot_low | a0_fast_db 74.986, a0_slow_db 83.347, pm_deg 68.559..81.571 |
+| ota_loop | ss_passives_bcs | a0_fast_db 74.359, a0_slow_db 84.926, pm_deg 68.254..81.371 |
+| top_modes | ff_cold_high | mode_delta_mv 0.67607, idd_fast_ua 94.047, idd_slow_ua 26.61, ripple_mv 1.8906 |
+| top_modes | ff_hot_low | mode_delta_mv 0.55421, idd_fast_ua 121.27, idd_slow_ua 37.57, ripple_mv 1.7345 |
+| top_modes | ff_passives_wcs | mode_delta_mv 1.0613, idd_fast_ua 98.399, idd_slow_ua 31.257, ripple_mv 1.716 |
+| top_modes | fs | mode_delta_mv 0.53478, idd_fast_ua 88.187, idd_slow_ua 25.216, ripple_mv 1.5853 |
+| top_modes | sf | mode_delta_mv 0.65901, idd_fast_ua 88.298, idd_slow_ua 24.831, ripple_mv 1.7195 |
+| top_modes | ss_cold_high | mode_delta_mv 1.0523, idd_fast_ua 70.808, idd_slow_ua 19.82, ripple_mv 1.6905 |
+| top_modes | ss_hot_low | mode_delta_mv 1.3271, idd_fast_ua 92.124, idd_slow_ua 26.456, ripple_mv 1.3963 |
+| top_modes | ss_passives_bcs | mode_delta_mv 0.38873, idd_fast_ua 86.051, idd_slow_ua 24.186, ripple_mv 1.7487 |
+| top_run | ff_cold_high | vref_mean_v 0.60327, valid_time_us 2.7241, valid_error_mv 0.73816, ripple_mv 1.8816, model_error_mv 0.1235 |
+| top_run | ff_hot_low | vref_mean_v 0.60248, valid_time_us 2.7641, valid_error_mv 0.70204, ripple_mv 1.601, model_error_mv 0.11371 |
+| top_run | ff_passives_wcs | vref_mean_v 0.60485, valid_time_us 2.7341, valid_error_mv 0.63362, ripple_mv 1.7152, model_error_mv 0.37421 |
+| top_run | fs | vref_mean_v 0.60183, valid_time_us 2.7641, valid_error_mv 0.54057, ripple_mv 1.5861, model_error_mv 0.26647 |
+| top_run | sf | vref_mean_v 0.60474, valid_time_us 2.7741, valid_error_mv 0.64688, ripple_mv 1.7092, model_error_mv 0.36745 |
+| top_run | ss_cold_high | vref_mean_v 0.60142, valid_time_us 2.7541, valid_error_mv 0.4228, ripple_mv 1.6933, model_error_mv 0.35858 |
+| top_run | ss_hot_low | vref_mean_v 0.60371, valid_time_us 2.8341, valid_error_mv 0.44131, ripple_mv 1.3946, model_error_mv 0.40916 |
+| top_run | ss_passives_bcs | vref_mean_v 0.60213, valid_time_us 2.8341, valid_error_mv 0.55238, ripple_mv 1.7324, model_error_mv 0.078918 |
+| top_tc | ff_cold_high | code 8, vref_27_v 0.60354, box_tc_ppm 8.4072, code_margin_mv 0.71406, model_error_mv 0.12342, model_drift_error_mv 0.014723, zero_drift_code 8.0915, code_offset 0 |
+| top_tc | ff_hot_low | code 8, vref_27_v 0.60285, box_tc_ppm 9.0597, code_margin_mv 0.66762, model_error_mv 0.11375, model_drift_error_mv 0.018814, zero_drift_code 8.1183, code_offset 0 |
+| top_tc | ff_passives_wcs | code 7, vref_27_v 0.60505, box_tc_ppm 11.85, code_margin_mv 0.46933, model_error_mv 0.37205, model_drift_error_mv 0.0036274, zero_drift_code 6.7675, code_offset 0 |
+| top_tc | fs | code 7, vref_27_v 0.60183, box_tc_ppm 3.4762, code_margin_mv 0.78595, model_error_mv 0.26606, model_drift_error_mv 0.0056138, zero_drift_code 6.9403, code_offset 0 |
+| top_tc | sf | code 7, vref_27_v 0.60189, box_tc_ppm 10.545, code_margin_mv 0.034859, model_error_mv 0.30369, model_drift_error_mv 0.0035379, zero_drift_code 7.4787, code_offset 1 |
+| top_tc | ss_cold_high | code 6, vref_27_v 0.60156, box_tc_ppm 4.5432, code_margin_mv 0.69541, model_error_mv 0.34981, model_drift_error_mv 0.022729, zero_drift_code 6.1069, code_offset 0 |
+| top_tc | ss_hot_low | code 7, vref_27_v 0.6036, box_tc_ppm 5.6763, code_margin_mv 0.31791, model_error_mv 0.40811, model_drift_error_mv 0.049293, zero_drift_code 6.6899, code_offset 0 |
+| top_tc | ss_passives_bcs | code 8, vref_27_v 0.60234, box_tc_ppm 6.2809, code_margin_mv 0.31917, model_error_mv 0.080337, model_drift_error_mv 0.027964, zero_drift_code 7.686, code_offset 0 |
+| unit_row | ff_cold_high | vbe8_27c_v 0.71894, dvbe_27c_mv 55.222, unit_error_pct 0.015231 |
+| unit_row | ff_hot_low | vbe8_27c_v 0.71812, dvbe_27c_mv 55.176, unit_error_pct 0.017562 |
+| unit_row | ff_passives_wcs | vbe8_27c_v 0.72686, dvbe_27c_mv 55.276, unit_error_pct 0.021378 |
+| unit_row | fs | vbe8_27c_v 0.72108, dvbe_27c_mv 55.241, unit_error_pct 0.017212 |
+| unit_row | sf | vbe8_27c_v 0.7212, dvbe_27c_mv 55.232, unit_error_pct 0.021091 |
+| unit_row | ss_cold_high | vbe8_27c_v 0.72623, dvbe_27c_mv 55.28, unit_error_pct 0.0020243 |
+| unit_row | ss_hot_low | vbe8_27c_v 0.72531, dvbe_27c_mv 55.232, unit_error_pct 0.026637 |
+| unit_row | ss_passives_bcs | vbe8_27c_v 0.71739, dvbe_27c_mv 55.176, unit_error_pct 0.0094632 |
 
 ## What held and what did not
 
-- VREF at 27 °C lies between 0.5987 and 0.6035 V, box TC at most 16.9 ppm/°C and the model within 1.22 mV of the transistors at every crossing.
-- The OTA keeps at least 71.9 dB and 64.7° everywhere. The fast-mode operating point of ota_loop at ss_passives_bcs, which failed in the run before (commit 17834c1, on a copy of the core), now converges, since the bench opens vref_core's own loop.
-- bias_ok rises after the centre unit reaches half its current, or within 2 % of supply before it, at every crossing (ok_vdd_vs_unit_half_pct at least 98.1).
-- **Failure: the model's code at three crossings.** code_margin_mv is −0.83 mV at ss_cold_high, −0.22 mV at ss_hot_low and −0.29 mV at ff_passives_wcs, so there a neighbour drifts less than the model's code. At ss_cold_high the model is also furthest from the transistors (1.22 mV). This is the drift accuracy of the model (doc/notes/model.md, Codes that sit between two steps) and stands in signoff/pending.
+- trim_code holds at all eight crossings: the model's code drifts less from 0 to 85 °C than both neighbours, by 0.035 mV at sf (zero drift 0.02 of a step from the half step) and by 0.32 to 0.79 mV elsewhere. The model's drift is within 0.049 mV of the transistors' everywhere, and its VREF within 0.41 mV.
+- VREF at 27 °C lies between 0.6016 and 0.6050 V, and box TC is at most 11.9 ppm/°C.
+- The OTA keeps at least 71.9 dB and 64.7° everywhere.
+- bias_ok rises at or after the supply at which the centre unit carries 90 % of its current at every crossing (ok_vdd_vs_unit90_pct at least 100), with qualification margins of 40 to 47 %.
+- top_run and top_modes meet their rows at every crossing (valid after at most 2.83 µs, VREF within 0.74 mV of its final value at valid, mode delta at most 1.33 mV, the blocks' model within 0.41 mV of top_run). Their ripple is 1.39 to 1.89 mV, as at the corners.
+- **Failure: the two models' codes at sf.** top_tc's search picks code 7 there, which is right (0.035 mV better than code 8), but the blocks' own model, whose code the other decks take, picks 8, so top_run and top_modes ran at a code that top_tc did not judge (code_offset 1). The two models differ by about 0.06 mV in drift, and at sf the zero-drift point lies within that of the half step. At a CI corner the row code_agreement would fail. It stands in signoff/pending.
 
-The run of commit 17834c1 before it (the first array, the old OTA and bias_ok) gave top_run VREF 0.5933 to 0.5971 V, valid after 2.59 to 2.65 µs, and top_modes mode_delta at most 0.73 mV at these crossings; its configuration had no layout key, so those runs simulated the schematic array.
+The runs before (fc061c7, before the model's repairs) missed trim_code at ss_cold_high (−0.83 mV), ss_hot_low (−0.22 mV) and ff_passives_wcs (−0.29 mV).
