@@ -601,7 +601,8 @@ changed plan. C1 to C10 are that review's findings. "2dff21e" is `signoff sim si
        temperature, so a linear capacitance does not close it. The step term stays whole from sc_core,
        which is vref_core as the plan asks for every step term, and x's readings split it, with the rest
        printed as model_remainder_mv. VBE, the capacitor ratios at every code and the gain stay equations.
-     - model_drift at 2dff21e (run, met: 0.018, 0.059 and 0.015 mV). tests/test_model.py gives the
+     - model_drift at 2dff21e (run, met: 0.018, 0.059 and 0.015 mV) and in the fresh-clone run of e837434,
+       with the search at the blocks' code (run, met: 0.013, 0.049 and 0.015 mV). tests/test_model.py gives the
        bench's output back at its code and moves every code by a shift of it (run).
    * - C2
      - high
