@@ -38,7 +38,7 @@ The model (model/vref_model.py) fits VBE8 and VBE1 to the usual curvature form a
 
 Every whole-circuit deck takes its code within its own ngspice run. The deck first runs the block decks in its folder on its own cells and takes the code of the blocks' own model (benches/include/model_code.ngs). top_run, top_modes, top_line and top_restart run at the corners alone, where the block decks have the same libraries and no mismatch draw to share, and they stop there. top_tc, which judges the code, then trims the part at two temperatures as a tester would (benches/include/trim_search.ngs). Two transients from enable at 0 and 85 °C run at the blocks' code for 5 µs, past the third steady frame, and are written out. model/records.py reads VBE8 and VBE1 in them by time. Frames are counted from the first rise of p1 after enable, the first steady frame is the one that the timing function gives (the fifth, after three long hold pulses), and each figure is the mean over three steady frames, 1 ns before p1e and hold fall as the timing places them. A frame that does not last one frame, or whose hold pulse is not the steady one, fails the reading. The run also reads each MIM unit of its own array, with the run's mismatch draw (model/array_capacitors.py).
 
-model/deck_code.py then builds two models on the parameters that the block decks gave earlier in the run. The run's model moves the VBE fits onto the run's own readings at the code that the search ran, carries them to the other codes with the clocked emitter stage, and puts the run's units in place of the block deck's. It chooses top_tc's code, so the code follows the run's emitter stage and capacitor ratios. The blocks' own model uses the block decks alone. Where the two choose the same code, the search's records serve as that code's own runs at 0 and 85 °C. The deck then sets the trim pins with alterparam. top_noise has no whole circuit and takes the code of the blocks' own model.
+model/deck_code.py then builds two models on the parameters that the block decks gave earlier in the run. The run's model moves the VBE fits onto the run's own readings at the code that the search ran, carries them to the other codes with the clocked emitter stage, and puts the run's units in place of the block deck's. It chooses top_tc's code, so the code follows the run's emitter stage and capacitor ratios. The blocks' own model uses the block decks alone. Where top_tc's code or one of its neighbours is the blocks' code, the search's records serve as that code's own runs at 0 and 85 °C. The deck then sets the trim pins with alterparam. top_noise has no whole circuit and takes the code of the blocks' own model.
 
 top_tc judges the models against the transistors, and top_run judges the blocks' own model at the code that it runs.
 
