@@ -78,13 +78,9 @@ def blocks_code(low, high, folder):
     figures = predict(alone, temperature, codes=range(low, high + 1))
     code = figures["best_code"]
     prediction = {
-        "code": code,
         "blocks_code": code,
         "corner_temp_c": temperature,
-        "sample": blocks.is_sample(folder / "run.sp"),
-        "model_vref_v": figures["model_vref_v"],
         "blocks_vref_v": figures["model_vref_v"],
-        "blocks_drift_mv": by_code(alone, (code - 1, code, code + 1)),
     }
     (folder / "model_prediction.json").write_text(json.dumps(prediction, indent=1) + "\n")
     write_code(folder, code, figures["model_vref_v"])
