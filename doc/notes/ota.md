@@ -84,3 +84,4 @@ xm3 is diode-connected through xm3c in triode, so its VDS is its own VGS less a 
 - In slow mode at ff and 85 °C, xm4c was 70 to 80 mV below VDSAT and the gain 71.6 dB (1.08 V) and 72.4 dB (1.32 V), with the whole 18/3 xm6 on in both modes (ota_loop at fast_hot, with and without `--at temp=85 --at vdd=1.08`). xm6's VGS there was 0.21 V, and xm4 and xm4c need about 0.27 V. A smaller xm6 in both modes took the room from xm2 in fast mode (67.4 dB at W/L = 4). The OTA now has a fast pin, and only a 6/3 part of xm6 conducts in slow mode. That gives 0.30 V there, xm4c +20 mV and 80.3 dB at ff, 85 °C, 1.08 V. At 2/3 the slow-mode VGS rose to 0.47 V and took the room from xm2 (71.6 dB), and at 8/3 xm4c stayed 15 mV short.
 - With that split alone, the worst slow-mode margin at ff, 85 °C, 1.08 V fell from 62.8° to 57.3°, because at a third of the width xm6 has less gm in slow mode. The extra resistor xrzs in series with rz in slow mode brings it to 64.6° at 20 µm of rppd, against 60.0° at 7 µm. The fast-mode short xrzf at 8/0.13 µm took 0.3° from the fast-mode phase-2 margin there. At 2/0.13 µm its own resistance adds to rz, and the phase-2 margin rose by 0.3° and the phase-1 margin by 3.6°.
 - The source switch xm6s at 10/0.13 µm left the fast-mode gain at ff, 85 °C, 1.08 V 0.13 dB lower than with the single 18/3 device (71.46 against 71.59 dB), through its drop and the body effect on xm6f. At 20 µm it was 0.06 dB lower, and xm6f at 13 rather than 12 µm gives 71.9 dB.
+- Shortening the netlist's comments to labels moved the lines that the two planted OTA faults patch, so in the landing of 19315ee both patches failed to apply and the fault check failed (three entries, since the minimum-length patch serves two rows). The patches were regenerated against the netlist, and tests/test_fault_patches.py now applies every planted patch to the tree with `patch --dry-run` and fails on a reject, an offset or fuzz.
