@@ -25,3 +25,5 @@ Every sequencer output leaves d_cosim 9.5 ns after its clock edge, so the delay 
 ## Looser tolerances for CPU
 
 CI was over its CPU budget, so two cheaper settings were tried on one top_tc transient at tt (5 µs from enable) and then on top_tc. The KLU solver gave the same figures but no gain once the two runs were repeated back to back (55.7 s sparse, 58.4 s KLU), because about 90 % of the time goes to loading the device models. reltol = 2e-4 took 22 % off the transient and moved its settled VREF by 3 µV, but on top_tc at fast_hot it moved the transistors' drift from 0 to 85 °C by 28 µV (model_drift_error_mv 0.015 against 0.043 mV, zero-drift code 8.09 against 8.12; `signoff sim signoff/vref.toml top_tc --corner tt,slow_cold,fast_hot --samples 0` on 2dff21e, both tolerances). That is too much of the 0.1 mV row, so the decks keep reltol = 1e-4.
+
+Three fresh-clone CI runs of the same benches gave 1748 s and 168.2 CPU-minutes (e837434), 1764 s and 167.1 CPU-minutes (f28d182) and 1953 s and 194.6 CPU-minutes (989437d, which only drops one operating point from top_tc's search). The 41 row figures were identical in all three, and every bench ran 10 to 35 % longer in the third, top_modes most (16.2 against 22.2 CPU-minutes), so the machine's speed varies by that much and the budget of 30 minutes and 180 CPU-minutes is met with no margin for it. In the emitter deck, switching i8 and i1 with `alter` on their sources instead of alterparam and reset gave identical figures in 9.4 s against 13.8 s (tt, one run), which is about 3.5 CPU-minutes of CI. That change is not made yet.
