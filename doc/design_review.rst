@@ -661,3 +661,21 @@ changed plan. C1 to C10 are that review's findings. "2dff21e" is `signoff sim si
      - top_tc's model_error_mv feeds model_agreement and model_agreement_mismatch, top_run's feeds
        model_agreement_run, and vref verification lists both.
      - doc/verification.md (read).
+
+Review of the pin's rating
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run, and status
+   * - D1
+     - medium
+     - With CH alone on vref at fast_hot, VREF is more than 1 mV from final when valid rises.
+     - The Pins tables rate vref for no less than vref_load.
+     - A review run outside the benches; no bench judges less.

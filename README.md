@@ -48,7 +48,7 @@ vref_top is the block as placed on the chip, with the sequencer on the digital s
 | enable | in | starts the reference, and low powers everything down |
 | fast_mode | in | 1 for fast mode (250 ns slots), 0 for slow mode (5 µs slots) |
 | trim_in0 to trim_in3 | in | CB trim code, taken at the next frame start |
-| vref | out | the 0.600 V reference, held on CH, for gate loads only |
+| vref | out | the 0.600 V reference, held on CH, for gate loads no smaller than vref_load: 0.5 pF of wiring and the input gates of the ADC's reference buffer and of the brown-out comparator (the datasheet, section Pins, says what less load does) |
 | valid | out | vref is within its limits, after four complete updates |
 
 vref_seq runs from a 100 MHz clock on dvdd. Every output leaves a flop.

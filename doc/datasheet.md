@@ -31,8 +31,10 @@ A SystemVerilog sequencer (vref_seq) on dvdd makes every control from a 100 MHz 
 | enable | in | high starts the reference, low powers the analog core down |
 | fast_mode | in | 1 for fast mode, 0 for slow mode, taken at the next frame start |
 | trim_in3 to trim_in0 | in | trim code, binary with trim_in0 as the least significant bit, taken at the next frame start |
-| vref | out | the reference, held on CH, for gate loads only |
+| vref | out | the reference, held on CH, for gate loads no smaller than vref_load (below) |
 | valid | out | high once VREF has been updated four times since the start |
+
+The benches that judge vref load it with vref_load: 0.5 pF of wiring and the input gates of the ADC's reference buffer and of the brown-out comparator, each an sg13_lv PMOS of 4 × 0.5 µm. The rows hold with it, and it is the least load that vref is rated for, since no bench judges the pin with less. With CH alone on the pin, VREF is more than 1 mV from its final value when valid rises at fast_hot, which fails the row "VREF against its final value when valid rises" (a review run outside the benches, in the design review's section "Review of the pin's rating"). valid rises on the clock edge that ends the fourth hold pulse, just before S6 opens, and the charge step that S6 leaves as it opens moves the pin further the less capacitance the pin carries.
 
 ## Modes
 
@@ -57,7 +59,7 @@ The plot of the start at the typical corner is under Curves.
 
 ## Trim
 
-The code sets CB, and with it the weight of ΔVBE against VBE8. One code step moves VREF by about 2.2 mV and its drift from 0 to 85 °C by about 0.85 mV, so the right code is the one whose drift is least. The code must be chosen for each part, because the best code moves with process and mismatch. The model put it at 7, 7 and 8 at tt, slow_cold and fast_hot, and between 5 and 8 on the 20 fixed-seed mismatch samples at tt (trim_model, run of e837434).
+The code sets CB, and with it the weight of ΔVBE against VBE8. One code step adds one unit to CB and moves VREF by ΔVBE over the 19 units of CF, about 2.9 mV at 27 °C with the 55.2 to 55.3 mV of ΔVBE at 27 °C that unit_row gave at the eight crossings (`make crossings` on e837434, schematic unit row). The step grows with ΔVBE in proportion to absolute temperature, so it moves VREF's drift from 0 to 85 °C by about 0.85 mV, and the right code is the one whose drift is least. The code must be chosen for each part, because the best code moves with process and mismatch. The model put it at 7, 7 and 8 at tt, slow_cold and fast_hot, and between 5 and 8 on the 20 fixed-seed mismatch samples at tt (trim_model, run of e837434).
 
 In simulation the code comes from the error model (model/, and vref verification, "How the trim code is found"). It predicts VREF against temperature at every code from short block simulations at the part's corner, and takes the code whose VREF moves least from 0 to 85 °C. Every whole-circuit bench runs the block simulations within its own run and judges the circuit at the code of that model. top_tc also trims the part as a tester would, from its own VBE read at 0 and 85 °C, and judges the code that this gives. In the run below the two codes agreed at every corner. The blocks' model was within 0.47 mV of the transistors' VREF at the corner's temperature, the model's drift from 0 to 85 °C within 0.05 mV of theirs, and the code drifted less than both neighbours at every corner, by 0.32 to 0.71 mV.
 
