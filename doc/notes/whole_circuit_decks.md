@@ -20,7 +20,7 @@ Every sequencer output leaves d_cosim 9.5 ns after its clock edge, so the delay 
 - The start of top_restart with y at vdd never had y there. Its `.ic` set y to vdd while the supplies still stood at 0 V before their ramp, which forward-biases the drains of S7 and its dummy into their n-well. At tt the operating point converged by gmin stepping with 42 mA through those junctions, and y fell to 0.87 V within 1 ns. At slow_cold it failed, and ngspice's transient fallback left y at 0.678 V. The start with y at 0 V drifted too, to 35 mV at tt during the ramp. The rows ystart_valid and ystart_vref_at_valid passed on both (`signoff sim signoff/vref.toml top_restart` at tt and slow_cold, commit 26029c3, schematic blocks with the extracted array). The two y starts now set every supply to its settled level from t = 0 (alter on each ramp's PWL), as after a long enable-off. They also run with rshunt (1 TΩ at first, now 100 GΩ), because with the supplies up and the core off the operating point failed where gmin stepping ends, as in the first top_run. Their operating point now converges by dynamic gmin stepping at tt, slow_cold and fast_hot, and y stays within 0.1 mV of 0 V and of vdd until enable rises, except for 3.2 mV of leakage from vdd at fast_hot. scripts/vref_measure.py refuses a top_restart run whose run.log holds "Transient op started" or "Transient op finished", and a y more than 10 mV from 0 V or vdd before enable rises.
 - With y really starting at vdd, the row ystart_vref_at_valid was missed at slow_cold. VREF was 3.69 mV from its final value when valid rose, where the specification allows 1 mV, against 0.50 mV at tt and 0.78 mV at fast_hot (`signoff sim signoff/vref.toml top_restart --corner CORNER` at commit eee1923, codes 6, 7 and 8, schematic blocks with the extracted array). The start with y at 0 V gave 0.46, 0.59 and 0.76 mV. At the first p1y, CY (0.84 pF at 1.08 V) shares its charge with vcm, which rose from 0.60 to 0.92 V in a 3.2 µs rerun of that start at code 6, from the header and cells of a slow_cold run, with vcm saved. The vcm follower sinks only its bias current, so vcm falls by about 0.6 V/µs between p1y pulses, and each p1y charges it again from CY. In the bench's record y stood at 0.774, 0.644, 0.514 and 0.428 V at the first four hold falls against 0.397 V settled, so the frame before valid still sampled y 31 mV high. The sequencer now keeps S7 closed from enable until the first frame, which meets the row at every corner (Held + input and the phase-2 settling, under Design failures met).
 - **top_line not settled at fast_hot after the later start.** Once bias_ok waited for the unit replica and S7 held y on vcm until the first frame, valid rose about 0.2 µs later, and in the fresh-clone run of abeee4f the segment at 1.2 V (supply steps at 5 and 8 µs) still moved by 24 µV between its first and last judged frame at fast_hot, so the measurement refused it (line_sensitivity, no figure). The steps now come at 6 and 9.5 µs and the run lasts 13 µs, so every segment is judged later after its step.
-- **top_tc past signoff's time-out.** CI failed on 684cb88 after 4482 s and 429.8 CPU-minutes with SIGNOFF FAIL on spec, although its benches were those of 0b5bde2, which had passed CI in 1746 s. The part of CI's output that was read does not name the failing item. On this machine (2.0 GHz Xeon, eight runs at a time) `signoff sim signoff/vref.toml top_tc top_modes top_restart top_line --corner tt,slow_cold,fast_hot -j 8` on 684cb88 gave the same figures as before, but each top_tc run took 1263 to 1641 s, the longest on the samples whose code differs from the blocks' and so needs more transients (599 s at tt in the run of e837434). A host 10 % slower again takes such a run past 1800 s, signoff's default time-out for a run, and a run that times out fails. top_tc now has `minutes = 60` in signoff/vref.toml; no other run took more than 906 s.
+- **top_tc past signoff's time-out.** CI failed on 684cb88 after 4482 s and 429.8 CPU-minutes with SIGNOFF FAIL on spec, although its benches were those of 0b5bde2, which had passed CI in 1746 s. The part of CI's output that was read does not name the failing item. On this machine (2.0 GHz Xeon, eight runs at a time) `signoff sim signoff/vref.toml top_tc top_modes top_restart top_line --corner tt,slow_cold,fast_hot -j 8` on 684cb88 gave the same figures as before, but each top_tc run took 1263 to 1641 s, the longest (1561 to 1641 s) on the samples whose code lies two steps from the blocks', where none of the search's records serves and the run has 13 transients instead of 11 (599 s at tt in the run of e837434). A host 10 % slower again takes such a run past 1800 s, signoff's default time-out for a run, and a run that times out fails. top_tc now has `minutes = 60` in signoff/vref.toml; no other run took more than 906 s.
 - **A vector index inside echo.** The late-start message of benches/include/start_run.ngs first printed `$&high[$&last]`, which ngspice cannot expand, and its "Error:" voided every whole-circuit run that took the longer branch (de9ca80). The message now prints a plain vector.
 
 ## Looser tolerances for CPU
